@@ -1,0 +1,58 @@
+# stagesizer: the tool, the primitives and tia_pair on IHP SG13G2
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+PYTHON ?= python3
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(1)'
+
+PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
+BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2
+
+NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
+GDS := $(PRIMS:%=build/gds/%.gds)
+
+.PHONY: all netlists gds test signoff check tables size lef osdi datasheet crossings mc
+
+all: netlists gds
+
+netlists: $(NETLISTS)
+
+# cells netlisted as subcircuits for LVS and for the benches
+build/spice/%.spice: xschem/prims/%.sch xschem/prims/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(call XSCHEM,set top_is_subckt 1) -o $(@D) -N $(@F) $< </dev/null
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* to $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@
+
+build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/prims/*.sch xschem/prims/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(call XSCHEM,) -o $(@D) -N $(@F) $< </dev/null
+	@grep -q '^\.control' $@ || { echo "xschem wrote no control block to $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py $(wildcard layout/prims/*.py)
+	klayout -zz -r layout/build.py -rd names=$* -rd out=$(@D)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# only the last line decides: SIGNOFF PASS is signed off
+signoff: netlists gds
+	@mkdir -p build
+	signoff run signoff/prims.toml | tee build/signoff-prims.txt
+	@tail -n 1 build/signoff-prims.txt | grep -q '^SIGNOFF PASS' || { echo "prims: not signed off"; exit 1; }
+
+# the tests, then the sign-off, each timed
+check:
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== make test took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== make signoff took $$(( $$(date +%s) - start )) s"
+
+tables size lef osdi datasheet crossings mc:
+	@echo "make $@: not built yet; its row is in signoff/pending"; exit 1

@@ -1,0 +1,31 @@
+"""Substrate ties (P+ in PWell) and well ties (N+ in NWell)."""
+
+import klayout.db as db
+
+from layout import tech
+from layout.prims.shapes import box
+from layout.prims.via import contacts
+
+
+def _tie(cell, x1, y1, x2, y2):
+    enclosure = tech.r("Cnt.c")
+    width = tech.r("Cnt.a") + 2 * enclosure
+    if x2 - x1 < width or y2 - y1 < width:
+        raise tech.RuleError(f"a tie must be at least {width} nm on each side to hold a contact")
+    activ = box(cell, "Activ", x1, y1, x2, y2)
+    metal = contacts(cell, db.Box(x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure))
+    return activ, metal
+
+
+def substrate_tie(cell, x1, y1, x2, y2):
+    """P+ Activ with contacts; pSD encloses it by pSD.c1 and is at least pSD.a wide."""
+    activ, metal = _tie(cell, x1, y1, x2, y2)
+    grow = max(tech.r("pSD.c1"), (tech.r("pSD.a") - min(activ.width(), activ.height()) + 1) // 2)
+    grow += grow % 5
+    box(cell, "pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    return activ, metal
+
+
+def well_tie(cell, x1, y1, x2, y2):
+    """N+ Activ with contacts; the caller draws the NWell around it."""
+    return _tie(cell, x1, y1, x2, y2)

@@ -1,0 +1,1 @@
+"""stagesizer: sizes transimpedance-amplifier stages on IHP SG13G2."""

@@ -1,0 +1,3 @@
+* no cmim_core model here
+.subckt cap_cmim PLUS MINUS
+.ends cap_cmim

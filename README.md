@@ -1,0 +1,61 @@
+# stagesizer
+
+stagesizer sizes transimpedance-amplifier stages on IHP SG13G2. It runs the
+iterative noise-optimisation loop of the reference paper on current-mode
+common-gate TIAs on device tables made by batch ngspice runs, closes the DC
+point that the paper's loop leaves open, and hands its sizes to xschem
+schematics and a klayout.db layout generator. Its proving block is `tia_pair`,
+a 5 Gb/s common-base npn13G2 TIA with a replica that sets the threshold of the
+limiting amplifier after it.
+
+Everything that reaches a layout is drawn from the project's own primitives
+(`layout/prims/`): thick-oxide MOS transistors, rppd resistors, MIM capacitors,
+via stacks and ties, each drawn from the SG13G2 layout rules, and the kit's
+npn13G2 PCell placed upright.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, and ngspice, xschem,
+KLayout, Magic, Netgen and `signoff` on the path. Python packages (numpy,
+scipy, sympy, spicelib, and pytest and klayout for the tests) go into a venv:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+
+The main job, once it is built, sizes tia_pair on the installed kit:
+
+    make size          # not built yet: see signoff/pending
+
+The tests, and the sign-off of the primitives:
+
+    make check PYTHON=.venv/bin/python
+
+`.ci/run` does both set-up steps and `make check`, prints `signoff/pending` and
+times each stage.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool the project needs but does not
+contain (`signoff help`). `make signoff` runs `signoff run signoff/prims.toml`
+on the primitives' test cells: the kit's KLayout DRC deck, Magic and Netgen
+LVS, extraction, and one characterisation row for each primitive, where an
+xschem testbench simulates the extracted cell beside the kit's model device
+of the same size at tt, slow and fast. Only the last line decides: a cell is
+signed off only when that line is `SIGNOFF PASS`. Everything not yet met or
+not yet built is a row of `signoff/pending`.
+
+| test cell | device | size | characterisation figure |
+|---|---|---|---|
+| prim_nmos_hv | sg13_hv_nmos | W = 2 um in 2 fingers, L = 0.45 um | drain current ratio |
+| prim_pmos_hv | sg13_hv_pmos | W = 4 um in 4 fingers, L = 0.45 um | drain current ratio |
+| prim_rppd | rppd | w = 1 um, l = 7.4 um (1.97 kohm) | resistance ratio |
+| prim_cmim | cap_cmim | 8.2 um by 8.2 um (102 fF) | capacitance ratio at 10 MHz |
+| prim_npn13g2 | npn13G2 | Nx = 1 | collector current ratio |
+
+## Layout
+
+`make gds` writes the test cells to `build/gds/` with
+`klayout -zz -r layout/build.py`, which needs `KLAYOUT_PATH` set to the kit's
+KLayout folder for the SG13_dev PCells (the Makefile sets it). `make netlists`
+writes the cells' schematics to `build/spice/` and the testbenches to
+`build/benches/`. GDS, netlists and sign-off reports stay in `build/` and are
+never committed.
