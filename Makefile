@@ -40,7 +40,7 @@ gds: $(GDS)
 build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py $(wildcard layout/prims/*.py)
 	klayout -zz -r layout/build.py -rd names=$* -rd out=$(@D)
 
-test:
+test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # only the last line decides: SIGNOFF PASS is signed off
