@@ -51,6 +51,16 @@ not yet built is a row of `signoff/pending`.
 | prim_cmim | cap_cmim | 8.2 um by 8.2 um (102 fF) | capacitance ratio at 10 MHz |
 | prim_npn13g2 | npn13G2 | Nx = 1 | collector current ratio |
 
+The resistance and capacitance in the table are the kit's model values at tt,
+printed by `signoff sim signoff/prims.toml char_rppd --corner tt` (and
+`char_cmim`) at commit 9c1945c. The same run reads 0.998 to 1.017 for every
+ratio at tt, slow and fast (`make signoff`, commit 9c1945c), against the rows'
+limits of 0.97 and 1.03.
+
+`.ci/run` on a clean clone with an empty HOME took 60 s on the 8-core machine
+of commit 9c1945c: 28 s to install the Python packages, 10 s of pytest and 21 s
+of sign-off (its log, `build/ci-stages.txt`, times every stage).
+
 ## Layout
 
 `make gds` writes the test cells to `build/gds/` with
