@@ -21,7 +21,7 @@ def rppd_2k(cell):
     ports = rppd.draw(cell, 1.0, 7.4)
     # substrate tie for the body terminal, beside the body and clear of its pSD
     body = cell.bbox()
-    _, tie = substrate_tie(cell, body.right + 600, 0, body.right + 900, 1000)
+    _, tie, _ = substrate_tie(cell, body.right + 600, 0, body.right + 900, 1000)
     ports["SUB"] = ("Metal1", tie)
     return ports
 

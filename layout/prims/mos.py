@@ -105,9 +105,8 @@ def draw(cell, kind, w_um, l_um, fingers=1):
     tie_top -= tie_top % 5
     tie_bottom = tie_top - contact - 2 * enclosure
     if kind == "sg13_hv_nmos":
-        tie_activ, tie_metal = substrate_tie(cell, 0, tie_bottom, right, tie_top)
-        spacing = tech.r("pSD.j1")
-        if -(tie_top + tech.r("pSD.c1")) < spacing:
+        tie_activ, tie_metal, tie_implant = substrate_tie(cell, 0, tie_bottom, right, tie_top)
+        if -tie_implant.top < tech.r("pSD.j1"):
             raise tech.RuleError("the substrate tie's pSD is too near the gate (pSD.j1)")
     else:
         tie_activ, tie_metal = well_tie(cell, 0, tie_bottom, right, tie_top)

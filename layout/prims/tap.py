@@ -18,12 +18,12 @@ def _tie(cell, x1, y1, x2, y2):
 
 
 def substrate_tie(cell, x1, y1, x2, y2):
-    """P+ Activ with contacts; pSD encloses it by pSD.c1 and is at least pSD.a wide."""
+    """P+ Activ with contacts, and pSD that encloses it by pSD.c1 and is at least pSD.a wide."""
     activ, metal = _tie(cell, x1, y1, x2, y2)
     grow = max(tech.r("pSD.c1"), (tech.r("pSD.a") - min(activ.width(), activ.height()) + 1) // 2)
     grow += grow % 5
-    box(cell, "pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    return activ, metal
+    implant = box(cell, "pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    return activ, metal, implant
 
 
 def well_tie(cell, x1, y1, x2, y2):

@@ -212,3 +212,18 @@ def test_build_script_stops_with_status_2(tmp_path, arguments, says):
     done = run_build(tmp_path, *arguments)
     assert done.returncode == 2
     assert says in done.stderr
+
+
+# ties
+
+def test_ties_at_and_just_under_one_contact():
+    from layout.prims.tap import substrate_tie, well_tie
+    cell = new_cell()
+    activ, metal, implant = substrate_tie(cell, 0, 0, 300, 300)
+    assert implant.width() >= tech.r("pSD.a")
+    assert implant.enlarged(-tech.r("pSD.c1"), -tech.r("pSD.c1")).contains(activ.p2)
+    well_tie(cell, 1000, 0, 1300, 300)
+    with pytest.raises(tech.RuleError, match="contact"):
+        substrate_tie(new_cell(), 0, 0, 295, 300)
+    with pytest.raises(tech.RuleError, match="contact"):
+        well_tie(new_cell(), 0, 0, 300, 295)
