@@ -10,7 +10,17 @@ import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+NOMINAL_TEMP_C = 27.0  # ngspice's default TNOM, which the r3_cmc resistors take
 CORNER_SECTIONS = {"typ": "typ", "bcs": "bcs", "wcs": "wcs"}
+
+# the corners of tia_pair's specification: MOS process, resistor, capacitor and HBT libraries, supply, temperature
+CORNERS = {
+    "tt": {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 2.5, "temp": 27},
+    "slow": {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 2.375, "temp": 125},
+    "fast": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "vdd": 2.625, "temp": -40},
+    "lowr": {"mos": "ss", "res": "bcs", "cap": "wcs", "hbt": "wcs", "vdd": 2.375, "temp": 125},
+    "highr": {"mos": "ff", "res": "wcs", "cap": "bcs", "hbt": "bcs", "vdd": 2.625, "temp": -40},
+}
 
 
 class KitError(RuntimeError):
@@ -113,3 +123,65 @@ def cmim_capacitance(cap="typ", kit=KIT):
     if not model:
         raise KitError("no model cmim_core in capacitors_mod.lib")
     return {"area_f_per_um2": area, "perimeter_f_per_um": _param(model.group(1), "CJSW", "capacitors_mod.lib")}
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+
+
+def corner_libraries(name):
+    """The .lib lines of a corner, found through the sourcepath of the kit's .spiceinit."""
+    settings = corner(name)
+    return [
+        f".lib cornerMOShv.lib mos_{settings['mos']}",
+        f".lib cornerHBT.lib hbt_{settings['hbt']}",
+        f".lib cornerRES.lib res_{settings['res']}",
+        f".lib cornerCAP.lib cap_{settings['cap']}",
+    ]
+
+
+def rppd_tempco(kit=KIT):
+    """Temperature coefficients of rppd: body first and second order (1/K, 1/K2) and heads (1/K)."""
+    text = _text("resistors_mod.lib", kit)
+    found = re.search(r"^\.model\s+res_rppd\b(.*?)(?=^\.ends)", text, re.M | re.S | re.I)
+    if not found:
+        raise KitError("no model res_rppd in resistors_mod.lib")
+    model = found.group(1)
+    return _param(model, "tc1", "res_rppd"), _param(model, "tc2", "res_rppd"), _param(model, "tc1rc", "res_rppd")
+
+
+def rppd_resistance_ohm(w_um, l_um, corner_name="tt", kit=KIT):
+    """rppd's resistance at a corner: the corner's sheet resistance and the corner's temperature.
+
+    The body rises with tc1 and tc2 and the heads with tc1rc, each from 27 C.
+    """
+    settings = corner(corner_name)
+    geometry = rppd_geometry(kit)
+    tc1, tc2, tc1_head = rppd_tempco(kit)
+    rise = settings["temp"] - NOMINAL_TEMP_C
+    width = w_um * 1e-6
+    body = rppd_sheet_ohm(settings["res"], kit) * l_um * 1e-6 / (width + geometry["width_offset_m"] + geometry["model_width_offset_m"])
+    heads = 2 * geometry["head_ohm_m"] / width
+    return body * (1 + tc1 * rise + tc2 * rise ** 2) + heads * (1 + tc1_head * rise)
+
+
+def cmim_capacitance_f(w_um, l_um, corner_name="tt", kit=KIT):
+    """cap_cmim's capacitance at a corner: area and perimeter terms scaled by TC1 and TC2 from TNOM."""
+    settings = corner(corner_name)
+    values = cmim_capacitance(settings["cap"], kit)
+    tc1, tc2, nominal = cmim_tempco(kit)
+    rise = settings["temp"] - nominal
+    plates = values["area_f_per_um2"] * w_um * l_um + values["perimeter_f_per_um"] * 2 * (w_um + l_um)
+    return plates * (1 + tc1 * rise + tc2 * rise ** 2)
+
+
+def cmim_tempco(kit=KIT):
+    """First and second order temperature coefficients of cap_cmim (1/K, 1/K2) and their reference temperature."""
+    model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", _text("capacitors_mod.lib", kit), re.M | re.I)
+    if not model:
+        raise KitError("no model cmim_core in capacitors_mod.lib")
+    where = "cmim_core"
+    return _param(model.group(1), "TC1", where), _param(model.group(1), "TC2", where), _param(model.group(1), "TNOM", where)

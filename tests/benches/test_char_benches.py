@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.spice_run import run
+from stagesizer import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 MODELS = """.lib cornerMOShv.lib mos_tt
@@ -45,6 +45,10 @@ def deck(bench, cell, change=None):
     return f"{title}\n{MODELS}{rest}"
 
 
+def measure(text, folder, figure):
+    return spice.run(spice.Deck("bench", text), folder).figures[figure]
+
+
 CASES = [
     # row, bench, cell, change past the upper limit, change past the lower limit
     ("rppd_r", "char_rppd", "prim_rppd", ("l=7.4e-6", "l=7.66e-6"), ("l=7.4e-6", "l=7.14e-6")),
@@ -59,17 +63,17 @@ CASES = [
 @pytest.mark.parametrize("row, bench, cell, above, below", CASES, ids=[case[0] for case in CASES])
 def test_bench_passes_the_drawn_size_and_fails_just_past_each_limit(tmp_path, row, bench, cell, above, below):
     figure, least, most = limits(row)
-    clean = run(deck(bench, cell), tmp_path / "clean")[figure]
+    clean = measure(deck(bench, cell), tmp_path / "clean", figure)
     assert least <= clean <= most
     assert clean == pytest.approx(1.0, abs=1e-3)
-    high = run(deck(bench, cell, above), tmp_path / "above")[figure]
+    high = measure(deck(bench, cell, above), tmp_path / "above", figure)
     assert most < high < (2.1 if row == "npn_ic" else most + 0.02)
     if below:
-        low = run(deck(bench, cell, below), tmp_path / "below")[figure]
+        low = measure(deck(bench, cell, below), tmp_path / "below", figure)
         assert least - 0.02 < low < least
 
 
 def test_bench_with_its_cell_missing_fails(tmp_path):
     text = deck("char_rppd", "prim_rppd").replace(".subckt prim_rppd ", ".subckt prim_other ")
-    with pytest.raises(RuntimeError, match="ngspice failed"):
-        run(text, tmp_path)
+    with pytest.raises(spice.SpiceError, match="char_rppd"):
+        spice.run(spice.Deck("char_rppd", text), tmp_path)

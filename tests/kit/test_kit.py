@@ -41,5 +41,61 @@ def test_garbled_model_files_fail(monkeypatch):
         kit.rppd_sheet_ohm("bcs")
     with pytest.raises(kit.KitError, match="cmim_core"):
         kit.cmim_capacitance("typ")
-    with pytest.raises(kit.KitError, match="resistors_mod.lib"):
+    with pytest.raises(kit.KitError, match="rzspec"):
         kit.rppd_geometry()
+    with pytest.raises(kit.KitError, match="res_rppd"):
+        kit.rppd_tempco()
+
+
+def test_corners_are_those_of_the_locked_specification():
+    import tomllib
+    locked = tomllib.loads((Path(__file__).resolve().parents[2] / "signoff" / "tia_pair.limits.toml").read_text())
+    table = {}
+    for row in locked["corner"]:
+        table[row["name"]] = {"mos": row["process"], "res": row.get("res", "typ"), "cap": row.get("cap", "typ"),
+                              "hbt": row.get("hbt", "typ"), "vdd": row["vdd"], "temp": row["temp"]}
+    assert kit.CORNERS == table
+
+
+def test_corner_libraries_name_each_kind():
+    assert kit.corner_libraries("lowr") == [".lib cornerMOShv.lib mos_ss", ".lib cornerHBT.lib hbt_wcs",
+                                            ".lib cornerRES.lib res_bcs", ".lib cornerCAP.lib cap_wcs"]
+    with pytest.raises(kit.KitError, match="corner"):
+        kit.corner_libraries("nominal")
+
+
+PASSIVES_DECK = """rppd and cap_cmim at {corner}
+{libraries}
+V1 p 0 1
+X1 p 0 0 rppd w=1u l=20u
+V2 q 0 dc 0 ac 1
+X2 q 0 cap_cmim w=20u l=20u
+.control
+option temp = {temp}
+op
+let r = -1 / i(V1)
+echo "r = $&r"
+ac lin 1 10meg 10meg
+let c = -imag(i(V2)) / (2 * pi * 10e6)
+echo "c = $&c"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast", "lowr"])
+def test_passives_at_a_corner_against_ngspice(tmp_path, corner):
+    from stagesizer import spice
+    text = PASSIVES_DECK.format(corner=corner, libraries="\n".join(kit.corner_libraries(corner)),
+                                temp=kit.corner(corner)["temp"])
+    figures = spice.run(spice.Deck(f"passives_{corner}", text), tmp_path).figures
+    assert kit.rppd_resistance_ohm(1.0, 20.0, corner) == pytest.approx(figures["r"], rel=1e-4)
+    assert kit.cmim_capacitance_f(20.0, 20.0, corner) == pytest.approx(figures["c"], rel=1e-4)
+
+
+def test_corner_scaling_has_the_right_sense():
+    # rppd rises with temperature and with its wcs sheet; the slow corner is both
+    typical = kit.rppd_resistance_ohm(1.0, 20.0, "tt")
+    assert kit.rppd_resistance_ohm(1.0, 20.0, "slow") > 1.1 * typical
+    assert kit.rppd_resistance_ohm(1.0, 20.0, "fast") < 0.9 * typical
+    assert kit.cmim_capacitance_f(20.0, 20.0, "slow") > kit.cmim_capacitance_f(20.0, 20.0, "fast")

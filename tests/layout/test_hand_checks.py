@@ -4,7 +4,7 @@ import pytest
 
 from layout.prims import cmim, rppd
 from stagesizer import kit
-from tests.spice_run import run
+from stagesizer import spice
 
 
 def rppd_model_ohm(w_um, l_um, folder):
@@ -19,7 +19,7 @@ echo "r = $&r"
 .endc
 .end
 """
-    return run(deck, folder)["r"]
+    return spice.run(spice.Deck("rppd_model", deck), folder).figures["r"]
 
 
 def cmim_model_f(side_um, folder):
@@ -34,7 +34,7 @@ echo "c = $&c"
 .endc
 .end
 """
-    return run(deck, folder)["c"]
+    return spice.run(spice.Deck("cmim_model", deck), folder).figures["c"]
 
 
 def test_rppd_length_for_2_kohm(tmp_path):

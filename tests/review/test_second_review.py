@@ -2,7 +2,7 @@
 
 import pytest
 
-from tests.spice_run import run
+from stagesizer import spice
 
 VBE_DECK = """V_BE of one diode-connected npn13G2 carrying 0.5 mA, at -40 C and 125 C
 .lib cornerHBT.lib hbt_typ
@@ -25,7 +25,7 @@ echo "vbe_hot = $&vbe_hot"
 def test_vbe_falls_from_cold_to_hot_at_the_same_current(tmp_path):
     # Case 1: V_OUT follows V_X, which holds V_BE2, so OUT falls and V_CE4 grows as the block heats at
     # one supply. The fall is 0.14 V at 0.5 mA here, smaller than the 0.2 V the case assumed.
-    figures = run(VBE_DECK, tmp_path)
+    figures = spice.run(spice.Deck("vbe", VBE_DECK), tmp_path).figures
     fall = figures["vbe_cold"] - figures["vbe_hot"]
     assert 0.10 < fall < 0.20
     assert figures["vbe_hot"] == pytest.approx(0.759, abs=0.01)

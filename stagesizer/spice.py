@@ -1,0 +1,150 @@
+"""Batch ngspice runs through spicelib.
+
+Each deck runs in a folder of its own with one thread, a fixed random seed and
+the kit's .spiceinit beside it. A batch refuses more decks than its run limit,
+and spreads the rest over a pool of workers or over any executor with the
+concurrent.futures interface. Any ngspice error, a missing ngspice, a raw file
+that cannot be read or a result line that does not parse fails the run and
+names its deck.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from stagesizer import kit
+
+SEED = 1
+RUN_LIMIT = 2000
+MINUTES = 5
+RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
+PROBLEM = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown subckt|.*no such|.*not found|.*singular matrix"
+                     r"|.*timestep too small|.*simulation\(s\) aborted|.*doAnalyses)", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    """A run that failed, with the deck's name."""
+
+
+class Ngspice(NGspiceSimulator):
+    """ngspice as the kit expects it: no compatibility mode beyond the kit's own .spiceinit."""
+
+    _compatibility_mode = ""
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+
+
+@dataclass
+class Result:
+    name: str
+    figures: dict = field(default_factory=dict)
+    traces: dict = field(default_factory=dict)
+
+
+def _check_name(name):
+    if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
+        raise SpiceError(f"deck name {name!r} is not a plain file name")
+
+
+def run(deck, folder, seed=SEED, minutes=MINUTES):
+    """Runs one deck in its own folder; returns the figures it printed and the traces of every raw file it wrote."""
+    _check_name(deck.name)
+    if not Ngspice.is_available() or shutil.which("ngspice") is None:
+        raise SpiceError(f"{deck.name}: ngspice is not installed")
+    folder = Path(folder) / deck.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(f"{init}\nset num_threads=1\nset rndseed={int(seed)}\n")
+    netlist = folder / f"{deck.name}.spice"
+    netlist.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
+
+    environment = {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
+    saved = {key: os.environ.get(key) for key in environment}
+    os.environ.update(environment)
+    try:
+        status = Ngspice.run(netlist.name, timeout=60 * minutes, cwd=folder, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+    log = folder / f"{deck.name}.log"
+    console = folder / f"{deck.name}.exe.log"
+    text = (log.read_text(errors="replace") if log.exists() else "") + (console.read_text(errors="replace") if console.exists() else "")
+    if status != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited with status {status}; see {log}")
+    problem = PROBLEM.search(text)
+    if problem:
+        raise SpiceError(f"{deck.name}: {problem.group(0).strip()}; see {log}")
+    return Result(deck.name, _figures(deck.name, text), _traces(deck.name, folder))
+
+
+def _figures(name, text):
+    """Every 'name = number' line; a line of that form whose value is not a finite number fails."""
+    figures = {}
+    for line in text.splitlines():
+        found = RESULT.match(line)
+        if not found:
+            continue
+        key, value = found.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SpiceError(f"{name}: cannot read the result line {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"{name}: the result line {line.strip()!r} is not a finite number")
+        figures[key] = number
+    return figures
+
+
+def _traces(name, folder):
+    """The traces of every raw file the deck wrote itself; the batch raw file named after the deck is left out."""
+    traces = {}
+    for raw in sorted(folder.glob("*.raw")):
+        if raw.stem == name:
+            continue
+        try:
+            read = RawRead(str(raw), verbose=False)
+            traces[raw.stem] = {trace: read.get_trace(trace).get_wave() for trace in read.get_trace_names()}
+        except Exception as problem:
+            raise SpiceError(f"{name}: cannot read {raw.name}: {problem}") from None
+    return traces
+
+
+def run_all(decks, folder, workers=1, run_limit=RUN_LIMIT, executor=None, seed=SEED):
+    """Runs every deck, each in its own folder; returns {name: Result} in the decks' order.
+
+    executor is any concurrent.futures executor; without one a local pool of workers is used.
+    """
+    decks = list(decks)
+    if len(decks) > run_limit:
+        raise SpiceError(f"{len(decks)} runs asked for, over the limit of {run_limit}")
+    names = [deck.name for deck in decks]
+    if len(set(names)) != len(names):
+        raise SpiceError("two decks share a name, so they would share a run folder")
+    own = executor is None
+    pool = ThreadPoolExecutor(max_workers=max(1, int(workers))) if own else executor
+    try:
+        futures = [pool.submit(run, deck, folder, seed) for deck in decks]
+        return {deck.name: future.result() for deck, future in zip(decks, futures)}
+    finally:
+        if own:
+            pool.shutdown(wait=True, cancel_futures=True)

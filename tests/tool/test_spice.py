@@ -1,0 +1,80 @@
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from stagesizer import spice
+
+
+def deck(name, lines):
+    return spice.Deck(name, f"{name}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{lines}\n.endc\n.end\n")
+
+
+def test_printed_figures_are_read(tmp_path):
+    result = spice.run(deck("current", 'let i1 = -i(V1)\necho "i1 = $&i1"'), tmp_path)
+    assert result.figures["i1"] == pytest.approx(1e-3)
+
+
+def test_raw_files_written_by_the_deck_are_read(tmp_path):
+    text = "sweep\nV1 a 0 1\nR1 a 0 1k\n.control\ndc V1 0 2 1\nwrite sweep.raw\n.endc\n.end\n"
+    result = spice.run(spice.Deck("dc_sweep", text), tmp_path)
+    assert list(result.traces["sweep"]["v(a)"]) == pytest.approx([0.0, 1.0, 2.0])
+
+
+@pytest.mark.parametrize("lines, says", [
+    ('echo "gain = abc"', "cannot read"),
+    ('echo "x = nan"', "not a finite"),
+    ('echo "x = inf"', "not a finite"),
+])
+def test_result_lines_that_do_not_parse_fail(tmp_path, lines, says):
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.run(deck("garbled", lines), tmp_path)
+
+
+def test_ngspice_error_fails_with_the_deck_name(tmp_path):
+    text = "broken\nV1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="^broken:"):
+        spice.run(spice.Deck("broken", text), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.Ngspice, "is_available", classmethod(lambda cls: False))
+    with pytest.raises(spice.SpiceError, match="not installed"):
+        spice.run(deck("current", ""), tmp_path)
+
+
+def test_a_run_past_its_time_fails(tmp_path, monkeypatch):
+    def too_long(*arguments, **options):
+        raise subprocess.TimeoutExpired("ngspice", 1)
+    monkeypatch.setattr(spice.Ngspice, "run", classmethod(lambda cls, *a, **k: too_long()))
+    with pytest.raises(spice.SpiceError, match="ran past"):
+        spice.run(deck("current", ""), tmp_path)
+
+
+def test_fixed_seed_repeats_and_another_seed_differs(tmp_path):
+    lines = 'let x = sgauss(0)\necho "x = $&x"'
+    first = spice.run(deck("draw", lines), tmp_path / "a", seed=1).figures["x"]
+    again = spice.run(deck("draw", lines), tmp_path / "b", seed=1).figures["x"]
+    other = spice.run(deck("draw", lines), tmp_path / "c", seed=2).figures["x"]
+    assert first == again != other
+
+
+def test_batch_at_and_over_its_run_limit(tmp_path):
+    decks = [deck(f"run{index}", 'echo "n = 1"') for index in range(3)]
+    assert len(spice.run_all(decks[:2], tmp_path, workers=2, run_limit=2)) == 2
+    with pytest.raises(spice.SpiceError, match="over the limit"):
+        spice.run_all(decks, tmp_path, workers=2, run_limit=2)
+
+
+def test_batch_on_a_given_executor_keeps_the_order(tmp_path):
+    decks = [deck(f"run{index}", f'echo "n = {index}"') for index in range(4)]
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        results = spice.run_all(decks, tmp_path, executor=executor)
+    assert [result.figures["n"] for result in results.values()] == [0, 1, 2, 3]
+
+
+def test_decks_that_would_share_a_folder_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="share"):
+        spice.run_all([deck("same", ""), deck("same", "")], tmp_path)
+    with pytest.raises(spice.SpiceError, match="plain file name"):
+        spice.run(deck("../up", ""), tmp_path)
