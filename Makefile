@@ -54,5 +54,13 @@ check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== make test took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== make signoff took $$(( $$(date +%s) - start )) s"
 
-tables size lef osdi datasheet crossings mc:
+DEVICES := npn13G2 sg13_hv_nmos sg13_hv_pmos
+CORNERS := tt slow fast lowr highr
+
+# the fifteen device tables, committed; each takes seconds on 4 workers
+tables:
+	for device in $(DEVICES); do for corner in $(CORNERS); do \
+	    $(PYTHON) -m stagesizer.cli tables --device $$device --corner $$corner --workers 4 || exit 1; done; done
+
+size lef osdi datasheet crossings mc:
 	@echo "make $@: not built yet; its row is in signoff/pending"; exit 1

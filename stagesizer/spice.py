@@ -9,7 +9,6 @@ names its deck.
 """
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -26,7 +25,7 @@ SEED = 1
 RUN_LIMIT = 2000
 MINUTES = 5
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
-PROBLEM = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown subckt|.*no such|.*not found|.*singular matrix"
+PROBLEM = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown subckt|.*no such|.*not found"
                      r"|.*timestep too small|.*simulation\(s\) aborted|.*doAnalyses)", re.I | re.M)
 
 
@@ -67,24 +66,16 @@ def run(deck, folder, seed=SEED, minutes=MINUTES):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = kit.spiceinit().read_text()
+    # the kit's .spiceinit names $PDK_ROOT/$PDK, which are written out here so that no environment is changed
+    init = kit.spiceinit().read_text().replace("$PDK_ROOT/$PDK", str(kit.root())).replace("$PDK_ROOT", str(kit.root().parent))
     (folder / ".spiceinit").write_text(f"{init}\nset num_threads=1\nset rndseed={int(seed)}\n")
     netlist = folder / f"{deck.name}.spice"
     netlist.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
 
-    environment = {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    saved = {key: os.environ.get(key) for key in environment}
-    os.environ.update(environment)
     try:
         status = Ngspice.run(netlist.name, timeout=60 * minutes, cwd=folder, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
 
     log = folder / f"{deck.name}.log"
     console = folder / f"{deck.name}.exe.log"

@@ -1,0 +1,71 @@
+"""The stagesizer command line."""
+
+import argparse
+import os
+import shlex
+import sys
+import time
+from pathlib import Path
+
+from stagesizer import kit, spice, tables
+
+
+class Refused(Exception):
+    """Bad input: one line on stderr and exit status 2."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Refused(message)
+
+
+def command_tables(arguments):
+    try:
+        kit.corner(arguments.corner)
+        tables.device(arguments.device)
+        kit.models(arguments.kit)
+    except (kit.KitError, tables.TableError) as problem:
+        raise Refused(str(problem)) from None
+    if arguments.workers < 1:
+        raise Refused(f"--workers must be at least 1, not {arguments.workers}")
+    root = Path(arguments.root)
+    path = tables.table_path(root, arguments.device, arguments.corner)
+    work = root / "build" / "tables" / f"{arguments.device}_{arguments.corner}"
+    start = time.monotonic()
+    try:
+        columns, rows = tables.build(arguments.device, arguments.corner, work, workers=arguments.workers)
+    except (spice.SpiceError, tables.TableError, kit.KitError) as problem:
+        raise Refused(str(problem)) from None
+    command = f"stagesizer tables --device {arguments.device} --corner {arguments.corner}"
+    tables.write(path, arguments.device, arguments.corner, columns, rows, command)
+    print(f"wrote {path}: {len(rows)} rows in {time.monotonic() - start:.1f} s with {arguments.workers} workers")
+
+
+def parser():
+    top = Parser(prog="stagesizer", description="Sizes TIA stages on IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", parser_class=Parser)
+    table = commands.add_parser("tables", help="build one device table")
+    table.add_argument("--device", required=True)
+    table.add_argument("--corner", required=True)
+    table.add_argument("--kit", default=kit.KIT)
+    table.add_argument("--root", default=".", help="project folder that holds tables/")
+    table.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    table.set_defaults(run=command_tables)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        arguments = parser().parse_args(argv)
+        if arguments.command is None:
+            raise Refused("give a command: tables")
+        arguments.run(arguments)
+    except Refused as problem:
+        print(f"stagesizer: {problem}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -61,7 +61,32 @@ limits of 0.97 and 1.03.
 of commit 9c1945c: 28 s to install the Python packages, 10 s of pytest and 21 s
 of sign-off (its log, `build/ci-stages.txt`, times every stage).
 
-## Layout
+## Device tables
+
+The sizing loop reads device tables instead of sweeping the whole circuit.
+`make tables` writes the fifteen tables of `tables/ihp-sg13g2/` (npn13G2,
+sg13_hv_nmos and sg13_hv_pmos at tt, slow, fast, lowr and highr), each with
+`stagesizer tables --device DEVICE --corner CORNER`. A row is one bias point
+of one unit device (an npn13G2 with Nx = 1, or W = 1 um at L = 0.45, 0.9 and
+1.8 um) at one of three output voltages:
+
+| column | npn13G2 | hv MOS |
+|---|---|---|
+| current, output and input voltage | ic_a, vce_v, vbe_v | id_a, vds_v, vgs_v, l_m |
+| transconductance, output conductance | gm_s, go_s | gm_s, go_s |
+| input, feedback, output capacitance | cpi_f, cmu_f, ccs_f | cgs_f, cgd_f, cdb_f |
+| input resistance | rb_ohm (rbx + 1/gx of the model) | rg_ohm |
+| current gain, transit frequency | beta, ft_hz | ft_hz |
+| noise factor | gamma | gamma |
+
+Conductances and capacitances are measured at the terminals by two AC runs at
+100 MHz, one driving the input and one the output. gamma is the collector
+shot noise (npn13G2) or channel noise (MOS) generator as it reaches the
+shorted output in a `.noise` run at 500 MHz, over 4kT g_m; base shot noise
+and the base resistance's noise are separate terms of the method. Lookup
+interpolates in log current along each output voltage and refuses every point
+outside a table.
+
 
 `make gds` writes the test cells to `build/gds/` with
 `klayout -zz -r layout/build.py`, which needs `KLAYOUT_PATH` set to the kit's
