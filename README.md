@@ -87,6 +87,12 @@ and the base resistance's noise are separate terms of the method. Lookup
 interpolates in log current along each output voltage and refuses every point
 outside a table.
 
+Building one table took 1.8 s for npn13G2, 5.4 s for sg13_hv_nmos and 4.7 s
+for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine
+(`stagesizer tables --device DEVICE --corner slow --workers 4`, commit
+71b4aa0), and all fifteen took 71 s (`make tables`). A rebuilt table equals the
+committed one to the last digit, which a test checks for npn13G2 at tt.
+
 
 `make gds` writes the test cells to `build/gds/` with
 `klayout -zz -r layout/build.py`, which needs `KLAYOUT_PATH` set to the kit's
