@@ -179,3 +179,41 @@ def test_without_ngspice_nothing_written_is_touched(tmp_path, monkeypatch, capsy
     assert cli.main(["tables", "--device", "npn13G2", "--corner", "tt", "--root", str(tmp_path)]) == 2
     assert "ngspice" in capsys.readouterr().err
     assert path.read_text() == before
+
+
+# a second simulation: the models' own operating-point capacitances at one table point
+
+OP_DECK = """operating-point capacitances at one point
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+Vg g 0 {vgs}
+Vd d 0 {vds}
+X1 d g 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+Vb b 0 {vbe}
+Vc c 0 {vce}
+X2 c b 0 0 npn13G2 Nx=1
+.control
+op
+let cgd = @n.x1.nsg13_hv_nmos[cgdol] + @n.x1.nsg13_hv_nmos[cgd]
+let cmu = @q.x2.qnpn13g2[cbc] + @q.x2.qnpn13g2[cbcx] + @q.x2.qnpn13g2[cbep]
+let beta = @q.x2.qnpn13g2[beta]
+echo "cgd = $&cgd"
+echo "cmu = $&cmu"
+echo "beta = $&beta"
+.endc
+.end
+"""
+
+
+def test_feedback_capacitances_and_beta_against_the_models_operating_point(tmp_path):
+    from stagesizer import spice
+    nmos = table("sg13_hv_nmos").values
+    columns = tables.device("sg13_hv_nmos")["columns"]
+    short = nmos[np.isclose(nmos[:, columns.index("l_m")], 0.45e-6) & np.isclose(nmos[:, 1], 1.25)]
+    mos = dict(zip(columns, short[len(short) // 2]))
+    npn = first_row("npn13G2")
+    text = OP_DECK.format(vgs=mos["vgs_v"], vds=mos["vds_v"], vbe=npn["vbe_v"], vce=npn["vce_v"])
+    figures = spice.run(spice.Deck("op_capacitances", text), tmp_path).figures
+    assert mos["cgd_f"] == pytest.approx(figures["cgd"], rel=0.05)
+    assert npn["cmu_f"] == pytest.approx(figures["cmu"], rel=0.05)
+    assert npn["beta"] == pytest.approx(figures["beta"], rel=0.05)
