@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(1)'
 
 PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
@@ -16,7 +16,7 @@ BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds test signoff check tables size lef osdi datasheet crossings mc
+.PHONY: all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
 
 all: netlists gds
 
@@ -43,16 +43,26 @@ build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py $(wildcard layou
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+test-method:
+	$(PYTHON) -m pytest -q tests/method
+
 # only the last line decides: SIGNOFF PASS is signed off
 signoff: netlists gds
 	@mkdir -p build
 	signoff run signoff/prims.toml | tee build/signoff-prims.txt
 	@tail -n 1 build/signoff-prims.txt | grep -q '^SIGNOFF PASS' || { echo "prims: not signed off"; exit 1; }
 
-# the tests, then the sign-off, each timed
+# tia_pair is not drawn yet: its run must end OPEN, with every open item on signoff/pending
+signoff-tia_pair:
+	@mkdir -p build
+	signoff run signoff/tia_pair.toml | tee build/signoff-tia_pair.txt
+	@tail -n 1 build/signoff-tia_pair.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "tia_pair: a failure is not on signoff/pending"; exit 1; }
+
+# the tests, then the sign-offs, each timed
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== make test took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== make signoff took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-tia_pair; echo "=== make signoff-tia_pair took $$(( $$(date +%s) - start )) s"
 
 DEVICES := npn13G2 sg13_hv_nmos sg13_hv_pmos
 CORNERS := tt slow fast lowr highr

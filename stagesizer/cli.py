@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from stagesizer import kit, spice, tables
+from stagesizer import kit, method, spice, tables
 
 
 class Refused(Exception):
@@ -41,6 +41,13 @@ def command_tables(arguments):
     print(f"wrote {path}: {len(rows)} rows in {time.monotonic() - start:.1f} s with {arguments.workers} workers")
 
 
+def command_paper(arguments):
+    product, gain_db = method.table1_figures(2340.0, 1.57e9)
+    print("The paper's Table 1: Z_T = 2.34 kohm, f_3dB = 1.57 GHz")
+    print(f"Z_T f_3dB = {product / 1e12:.2f} THz ohm")
+    print(f"Z_T = {gain_db:.1f} dBohm")
+
+
 def parser():
     top = Parser(prog="stagesizer", description="Sizes TIA stages on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", parser_class=Parser)
@@ -51,6 +58,8 @@ def parser():
     table.add_argument("--root", default=".", help="project folder that holds tables/")
     table.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     table.set_defaults(run=command_tables)
+    paper = commands.add_parser("paper", help="the paper's figure of merit from its Table 1")
+    paper.set_defaults(run=command_paper)
     return top
 
 
@@ -59,7 +68,7 @@ def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command is None:
-            raise Refused("give a command: tables")
+            raise Refused("give a command: tables or paper")
         arguments.run(arguments)
     except Refused as problem:
         print(f"stagesizer: {problem}", file=sys.stderr)

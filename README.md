@@ -93,6 +93,22 @@ for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine
 71b4aa0), and all fifteen took 71 s (`make tables`). A rebuilt table equals the
 committed one to the last digit, which a test checks for npn13G2 at tt.
 
+## The method
+
+`stagesizer/method.py` holds eqs. 2, 3, 5 and 7 to 13 of the reference paper,
+one function each, in the forms of the project's derivation notes: gamma is
+general (1/2 for an npn13G2's collector shot noise), the HBT's base shot noise
+enters as a white term linear in its size, and its base resistance adds
+g_m r_b to gamma. Tests prove eq. 8 with sympy, find eqs. 8, 12 and 13 again
+as numerical minima of the integrals they come from, and work one point of
+eqs. 2, 3, 9 and 11 by hand. `stagesizer paper` prints the paper's figure of
+merit from its Table 1 (3.67 THz ohm and 67.4 dBohm).
+
+`signoff run signoff/tia_pair.toml` ends SIGNOFF OPEN while tia_pair is not
+drawn, with every row of its specification on `signoff/pending`; its planted
+fault (eq. 3 without its (1 + A) factor) must fail `make test-method`.
+
+## Layout
 
 `make gds` writes the test cells to `build/gds/` with
 `klayout -zz -r layout/build.py`, which needs `KLAYOUT_PATH` set to the kit's
