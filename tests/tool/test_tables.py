@@ -197,6 +197,12 @@ op
 let cgd = @n.x1.nsg13_hv_nmos[cgdol] + @n.x1.nsg13_hv_nmos[cgd]
 let cmu = @q.x2.qnpn13g2[cbc] + @q.x2.qnpn13g2[cbcx] + @q.x2.qnpn13g2[cbep]
 let beta = @q.x2.qnpn13g2[beta]
+let cgs = @n.x1.nsg13_hv_nmos[cgg] + @n.x1.nsg13_hv_nmos[cgsol] - @n.x1.nsg13_hv_nmos[cgd]
+let gds = @n.x1.nsg13_hv_nmos[gds]
+let ccs = @q.x2.qnpn13g2[cbcp]
+echo "cgs = $&cgs"
+echo "gds = $&gds"
+echo "ccs = $&ccs"
 echo "cgd = $&cgd"
 echo "cmu = $&cmu"
 echo "beta = $&beta"
@@ -205,7 +211,7 @@ echo "beta = $&beta"
 """
 
 
-def test_feedback_capacitances_and_beta_against_the_models_operating_point(tmp_path):
+def test_table_columns_against_the_models_operating_point(tmp_path):
     from stagesizer import spice
     nmos = table("sg13_hv_nmos").values
     columns = tables.device("sg13_hv_nmos")["columns"]
@@ -217,3 +223,7 @@ def test_feedback_capacitances_and_beta_against_the_models_operating_point(tmp_p
     assert mos["cgd_f"] == pytest.approx(figures["cgd"], rel=0.05)
     assert npn["cmu_f"] == pytest.approx(figures["cmu"], rel=0.05)
     assert npn["beta"] == pytest.approx(figures["beta"], rel=0.05)
+    assert mos["go_s"] == pytest.approx(figures["gds"], rel=0.05)
+    # the terminal measurement also holds the subcircuits' own parasitics, which the model's figures lack
+    assert mos["cgs_f"] == pytest.approx(figures["cgs"], rel=0.15)
+    assert npn["ccs_f"] == pytest.approx(figures["ccs"], rel=0.15)
