@@ -185,3 +185,23 @@ def cmim_tempco(kit=KIT):
         raise KitError("no model cmim_core in capacitors_mod.lib")
     where = "cmim_core"
     return _param(model.group(1), "TC1", where), _param(model.group(1), "TC2", where), _param(model.group(1), "TNOM", where)
+
+
+def hbt_area_sigma(kit=KIT):
+    """Relative standard deviation of each npn13G2 instance's area in the mismatch models, whatever its Nx."""
+    text = _text("sg13g2_hbt_mod_mismatch.lib", kit)
+    found = re.search(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", text)
+    if not found:
+        raise KitError("no agauss area in sg13g2_hbt_mod_mismatch.lib")
+    return _number(found.group(1), "sg13g2_hbt_mod_mismatch.lib")
+
+
+def rppd_mismatch(kit=KIT):
+    """rppd's mismatch parameters: sheet (relative), width and length (um), from its mismatch model."""
+    text = _text("resistors_mod_mismatch.lib", kit)
+    found = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text, re.M | re.S | re.I)
+    if not found:
+        raise KitError("no subcircuit rppd in resistors_mod_mismatch.lib")
+    where = "rppd of resistors_mod_mismatch.lib"
+    return {"sheet": _param(found.group(1), "smm_rsh", where) / 100, "width_um": _param(found.group(1), "smm_w", where),
+            "length_um": _param(found.group(1), "smm_l", where)}
