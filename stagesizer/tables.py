@@ -30,7 +30,7 @@ DEVICES = {
     "npn13G2": {
         "columns": ["ic_a", "vce_v", "vbe_v", "gm_s", "go_s", "cpi_f", "cmu_f", "ccs_f", "rb_ohm", "beta", "ft_hz", "gamma"],
         "currents": (10e-6, 3e-3),
-        "outputs": (0.6, 1.0, 1.4),
+        "outputs": (0.4, 0.9, 1.4),
         "lengths": (None,),
         "sweep": (0.55, 1.10, 0.002),
     },

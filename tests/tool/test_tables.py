@@ -16,7 +16,7 @@ def table(name, corner="tt"):
     return lookup.Table(tables.table_path(ROOT, name, corner))
 
 
-def first_row(name, corner="tt", output=1.0):
+def first_row(name, corner="tt", output=0.9):
     values = table(name, corner).values
     rows = values[np.isclose(values[:, 1], output)]
     return dict(zip(tables.device(name)["columns"], rows[np.argmin(rows[:, 0])]))
@@ -89,27 +89,27 @@ def test_slow_corner_is_slower():
 
 def test_points_on_each_edge_pass_and_just_outside_fail():
     npn = table("npn13G2")
-    rows = npn.values[np.isclose(npn.values[:, 1], 1.0)]
+    rows = npn.values[np.isclose(npn.values[:, 1], 0.9)]
     low, high = rows[:, 0].min(), rows[:, 0].max()
-    npn("gm_s", low, 1.0)
-    npn("gm_s", high, 1.0)
+    npn("gm_s", low, 0.9)
+    npn("gm_s", high, 0.9)
     npn("gm_s", high * 0.5, 1.4)
     with pytest.raises(lookup.OutsideTable):
-        npn("gm_s", low * 0.999, 1.0)
+        npn("gm_s", low * 0.999, 0.9)
     with pytest.raises(lookup.OutsideTable):
-        npn("gm_s", high * 1.001, 1.0)
+        npn("gm_s", high * 1.001, 0.9)
     with pytest.raises(lookup.OutsideTable):
-        npn("gm_s", 1e-4, 0.599)
+        npn("gm_s", 1e-4, 0.399)
     with pytest.raises(lookup.OutsideTable):
         npn("gm_s", 1e-4, 1.401)
 
 
 def test_interpolation_lies_between_its_neighbours():
     npn = table("npn13G2")
-    below, above = npn("gm_s", 1e-4, 0.6), npn("gm_s", 1e-4, 1.0)
-    middle = npn("gm_s", 1e-4, 0.8)
+    below, above = npn("gm_s", 1e-4, 0.4), npn("gm_s", 1e-4, 0.9)
+    middle = npn("gm_s", 1e-4, 0.65)
     assert min(below, above) <= middle <= max(below, above)
-    assert npn("ic_a", 2e-4, 1.0) == pytest.approx(2e-4, rel=1e-3)
+    assert npn("ic_a", 2e-4, 0.9) == pytest.approx(2e-4, rel=1e-3)
 
 
 def test_mos_lookup_needs_a_listed_length():
