@@ -61,6 +61,12 @@ class Table:
             return float(np.exp(interp1d(np.log(currents), np.log(values))(math.log(current_a))))
         return float(interp1d(np.log(currents), values)(math.log(current_a)))
 
+    def current_range(self, length_m=None):
+        """The currents that every listed output voltage covers."""
+        rows = self._rows(length_m)
+        curves = [rows[np.isclose(rows[:, 1], output)][:, 0] for output in sorted(set(rows[:, 1]))]
+        return max(curve.min() for curve in curves), min(curve.max() for curve in curves)
+
     def __call__(self, column, current_a, output_v, length_m=None):
         """The column's value at a current and output voltage (and length, for a MOS)."""
         if not (current_a > 0 and math.isfinite(current_a) and math.isfinite(output_v)):
