@@ -104,6 +104,14 @@ as numerical minima of the integrals they come from, and work one point of
 eqs. 2, 3, 9 and 11 by hand. `stagesizer paper` prints the paper's figure of
 merit from its Table 1 (3.67 THz ohm and 67.4 dBohm).
 
+Three parts of the loop are built on the tables: `stagesizer/predict.py`
+solves the whole cascade's transimpedance (bandwidth and peaking as the
+specification reads them) and integrates eq. 10 to exactly the stop
+frequency, `stagesizer/dc.py` solves the core's operating point at any corner
+and names every V_CE and power limit it breaks, and `stagesizer/offset.py`
+gives each mismatch source's share of v(OUT) - v(OUTREF). The loop that ties
+them together is not built yet.
+
 `signoff run signoff/tia_pair.toml` ends SIGNOFF OPEN while tia_pair is not
 drawn, with every row of its specification on `signoff/pending`; its planted
 fault (eq. 3 without its (1 + A) factor) must fail `make test-method`.
