@@ -98,13 +98,17 @@ def rppd_sheet_ohm(res="typ", kit=KIT):
     return _param(_section(text, f"res_{_corner(res)}", "cornerRES.lib"), "rsh_rppd", "cornerRES.lib")
 
 
+def _subcircuit(library, name, kit=KIT):
+    """The body of a subcircuit in one of the kit's model files."""
+    found = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends\s+{name}", _text(library, kit), re.M | re.S | re.I)
+    if not found:
+        raise KitError(f"no subcircuit {name} in {library}")
+    return found.group(1)
+
+
 def rppd_geometry(kit=KIT):
     """Head resistance times width (ohm m), and the width offsets of the subcircuit and of the r3_cmc model (m)."""
-    text = _text("resistors_mod.lib", kit)
-    found = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text, re.M | re.S | re.I)
-    if not found:
-        raise KitError("no subcircuit rppd in resistors_mod.lib")
-    body = found.group(1)
+    body = _subcircuit("resistors_mod.lib", "rppd", kit)
     offset = re.search(r"weff\s*=\s*w\s*\+\s*([^\s]+)", body)
     if not offset:
         raise KitError("no weff = w + ... in rppd of resistors_mod.lib")
@@ -198,10 +202,7 @@ def hbt_area_sigma(kit=KIT):
 
 def rppd_mismatch(kit=KIT):
     """rppd's mismatch parameters: sheet (relative), width and length (um), from its mismatch model."""
-    text = _text("resistors_mod_mismatch.lib", kit)
-    found = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text, re.M | re.S | re.I)
-    if not found:
-        raise KitError("no subcircuit rppd in resistors_mod_mismatch.lib")
+    body = _subcircuit("resistors_mod_mismatch.lib", "rppd", kit)
     where = "rppd of resistors_mod_mismatch.lib"
-    return {"sheet": _param(found.group(1), "smm_rsh", where) / 100, "width_um": _param(found.group(1), "smm_w", where),
-            "length_um": _param(found.group(1), "smm_l", where)}
+    return {"sheet": _param(body, "smm_rsh", where) / 100, "width_um": _param(body, "smm_w", where),
+            "length_um": _param(body, "smm_l", where)}

@@ -26,6 +26,14 @@ AC_HZ = 100e6
 NOISE_HZ = 500e6
 POINTS = 25
 
+MOS = {
+    "columns": ["id_a", "vds_v", "vgs_v", "l_m", "gm_s", "go_s", "cgs_f", "cgd_f", "cdb_f", "rg_ohm", "ft_hz", "gamma"],
+    "currents": (0.1e-6, 100e-6),
+    "outputs": (0.5, 1.25, 2.0),
+    "lengths": (0.45, 0.9, 1.8),
+    "sweep": (0.0, 3.3, 0.01),
+}
+
 DEVICES = {
     "npn13G2": {
         "columns": ["ic_a", "vce_v", "vbe_v", "gm_s", "go_s", "cpi_f", "cmu_f", "ccs_f", "rb_ohm", "beta", "ft_hz", "gamma"],
@@ -34,20 +42,8 @@ DEVICES = {
         "lengths": (None,),
         "sweep": (0.55, 1.10, 0.002),
     },
-    "sg13_hv_nmos": {
-        "columns": ["id_a", "vds_v", "vgs_v", "l_m", "gm_s", "go_s", "cgs_f", "cgd_f", "cdb_f", "rg_ohm", "ft_hz", "gamma"],
-        "currents": (0.1e-6, 100e-6),
-        "outputs": (0.5, 1.25, 2.0),
-        "lengths": (0.45, 0.9, 1.8),
-        "sweep": (0.0, 3.3, 0.01),
-    },
-    "sg13_hv_pmos": {
-        "columns": ["id_a", "vds_v", "vgs_v", "l_m", "gm_s", "go_s", "cgs_f", "cgd_f", "cdb_f", "rg_ohm", "ft_hz", "gamma"],
-        "currents": (0.1e-6, 100e-6),
-        "outputs": (0.5, 1.25, 2.0),
-        "lengths": (0.45, 0.9, 1.8),
-        "sweep": (0.0, 3.3, 0.01),
-    },
+    "sg13_hv_nmos": MOS,
+    "sg13_hv_pmos": MOS,
 }
 
 

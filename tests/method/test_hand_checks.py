@@ -1,4 +1,4 @@
-"""One point of each equation worked out by hand; a lost (1 + A), a factor of 2 or a swapped ratio fails."""
+"""One point of each equation against a hand calculation; a lost (1 + A), a factor of 2 or a swapped ratio fails."""
 
 import math
 

@@ -98,11 +98,11 @@ committed one to the last digit, which a test checks for npn13G2 at tt.
 `stagesizer/method.py` holds eqs. 2, 3, 5 and 7 to 13 of the reference paper,
 one function each, in the forms of the project's derivation notes: gamma is
 general (1/2 for an npn13G2's collector shot noise), the HBT's base shot noise
-enters as a white term linear in its size, and its base resistance adds
-g_m r_b to gamma. Tests prove eq. 8 with sympy, find eqs. 8, 12 and 13 again
-as numerical minima of the integrals they come from, and work one point of
-eqs. 2, 3, 9 and 11 by hand. `stagesizer paper` prints the paper's figure of
-merit from its Table 1 (3.67 THz ohm and 67.4 dBohm).
+enters as a white term linear in its size, and its base resistance adds g_m
+r_b to gamma. Tests prove eq. 8 with sympy, find eqs. 8, 12 and 13 again as
+numerical minima of the integrals they come from, and check one point of eqs.
+2, 3, 9 and 11 against a hand calculation. `stagesizer paper` prints the
+paper's figure of merit from its Table 1 (3.67 THz ohm and 67.4 dBohm).
 
 Three parts of the loop are built on the tables: `stagesizer/predict.py`
 solves the whole cascade's transimpedance (bandwidth and peaking as the
