@@ -1,8 +1,9 @@
 """Interpolation in a device table, refusing every point outside it.
 
 Within one table a column is interpolated in log current (log on log where it
-is positive) along each listed output voltage, and linearly between the two output voltages that bracket the
-point. MOS tables are read at one of their listed lengths only.
+is positive) along each listed output voltage, and linearly between the two
+output voltages that bracket the point. MOS tables are read at one of their
+listed lengths only.
 """
 
 import math
@@ -21,8 +22,6 @@ class Table:
     def __init__(self, path):
         self.path = path
         self.device, self.corner, self.columns, self.values = tables.read(path)
-        self.current_column = self.columns[0]
-        self.output_column = self.columns[1]
         self.length_column = "l_m" if "l_m" in self.columns else None
 
     def _column(self, name):

@@ -133,12 +133,6 @@ def transimpedance(cascade, frequencies_hz):
     return np.array(values)
 
 
-def sweep(points_per_decade=200):
-    low, high = SWEEP_HZ
-    count = int(round(math.log10(high / low) * points_per_decade)) + 1
-    return np.geomspace(low, high, count)
-
-
 def bandwidth_hz(response, reference_hz=REFERENCE_HZ, stop_hz=SWEEP_HZ[1]):
     """The first frequency above the reference where |response| is 3 dB below its value there."""
     reference = abs(response(reference_hz))

@@ -106,11 +106,10 @@ def sweep_deck(name, corner_name):
 def biases(name, traces):
     """{(output V, length): [(target current, input V)]} by interpolation in the sweep; unreachable targets are left out."""
     spec = device(name)
-    sign = _sign(name)
-    sweep = traces["sweep"]
-    inputs = np.abs(sweep["v(v-sweep)"]) if "v(v-sweep)" in sweep else None
-    if inputs is None:
+    sweep = traces.get("sweep", {})
+    if "v(v-sweep)" not in sweep:
         raise TableError(f"{name}: the sweep has no sweep vector")
+    inputs = np.abs(sweep["v(v-sweep)"])
     count = len(spec["outputs"])
     if len(inputs) % count:
         raise TableError(f"{name}: the sweep has {len(inputs)} points, not a multiple of {count}")
@@ -143,11 +142,10 @@ def biases(name, traces):
 
 def point_deck(name, corner_name, index, output, length, bias):
     sign = _sign(name)
-    settings = kit.corner(corner_name)
     if name == "npn13G2":
-        generator, instance = "q.x1.qnpn13g2", "q.x1.qnpn13g2"
+        instance = "q.x1.qnpn13g2"
         resistance = [f"let rb = @x1:npn13g2_nx_vbic[rbx] + 1 / @{instance}[gx]", 'echo "rb = $&rb"']
-        noise_vector = f"onoise_{generator}_ic"
+        noise_vector = f"onoise_{instance}_ic"
     else:
         instance = f"n.x1.n{name}"
         resistance = [f"let rb = @{instance}[rg]", 'echo "rb = $&rb"']
