@@ -57,9 +57,10 @@ printed by `signoff sim signoff/prims.toml char_rppd --corner tt` (and
 ratio at tt, slow and fast (`make signoff`, commit 9c1945c), against the rows'
 limits of 0.97 and 1.03.
 
-`.ci/run` on a clean clone with an empty HOME took 60 s on the 8-core machine
-of commit 9c1945c: 28 s to install the Python packages, 10 s of pytest and 21 s
-of sign-off (its log, `build/ci-stages.txt`, times every stage).
+`.ci/run` on a clean clone with an empty HOME took 88 s on the 8-core machine
+at commit 2ca5255: 38 s to install the Python packages, 24 s of pytest, 17 s
+for the primitives' sign-off and 9 s for tia_pair's (its log,
+`build/ci-stages.txt`, times every stage).
 
 ## Device tables
 
@@ -87,11 +88,12 @@ and the base resistance's noise are separate terms of the method. Lookup
 interpolates in log current along each output voltage and refuses every point
 outside a table.
 
-Building one table took 1.8 s for npn13G2, 5.4 s for sg13_hv_nmos and 4.7 s
+Building one table took 1.6 s for npn13G2, 4.4 s for sg13_hv_nmos and 4.0 s
 for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine
 (`stagesizer tables --device DEVICE --corner slow --workers 4`, commit
-71b4aa0), and all fifteen took 71 s (`make tables`). A rebuilt table equals the
-committed one to the last digit, which a test checks for npn13G2 at tt.
+1e66fbd), and all fifteen took 66 s (`make tables`, commit 1e66fbd). A rebuilt
+table equals the committed one to the last digit, which a test checks for
+npn13G2 at tt.
 
 ## The method
 
@@ -102,7 +104,8 @@ enters as a white term linear in its size, and its base resistance adds g_m
 r_b to gamma. Tests prove eq. 8 with sympy, find eqs. 8, 12 and 13 again as
 numerical minima of the integrals they come from, and check one point of eqs.
 2, 3, 9 and 11 against a hand calculation. `stagesizer paper` prints the
-paper's figure of merit from its Table 1 (3.67 THz ohm and 67.4 dBohm).
+paper's figure of merit from its Table 1 (3.67 THz ohm and 67.4 dBohm, commit
+1e66fbd).
 
 Three parts of the loop are built on the tables: `stagesizer/predict.py`
 solves the whole cascade's transimpedance (bandwidth and peaking as the
