@@ -11,8 +11,7 @@ import math
 
 from scipy.optimize import brentq
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from stagesizer.units import BOLTZMANN, CHARGE
 
 
 class MethodError(ValueError):

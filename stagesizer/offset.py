@@ -12,18 +12,11 @@ sigma of one.
 import math
 
 from stagesizer import kit
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-ZERO_CELSIUS = 273.15
+from stagesizer.units import thermal_voltage
 
 
 class OffsetError(ValueError):
     """Input the offset budget cannot take."""
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
 
 
 def vbe_sigma_v(i_over_gm_v, units, area_sigma=None):

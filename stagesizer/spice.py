@@ -1,7 +1,9 @@
 """Batch ngspice runs through spicelib.
 
 Each deck runs in a folder of its own with one thread, a fixed random seed and
-the kit's .spiceinit beside it. A batch refuses more decks than its run limit,
+the kit's .spiceinit beside it. The seed is given twice: `set rndseed` for
+ngspice's own random functions, and `.option seed` in the deck, which is the
+only one that reaches the kit's agauss mismatch draws. A batch refuses more decks than its run limit,
 and spreads the rest over a pool of workers or over any executor with the
 concurrent.futures interface. Any ngspice error, a missing ngspice, a raw file
 that cannot be read or a result line that does not parse fails the run and
@@ -43,6 +45,7 @@ class Ngspice(NGspiceSimulator):
 class Deck:
     name: str
     text: str
+    seed: int | None = None  # a mismatch sample's own seed; the run's seed otherwise
 
 
 @dataclass
@@ -68,9 +71,10 @@ def run(deck, folder, seed=SEED, minutes=MINUTES):
     folder.mkdir(parents=True)
     # the kit's .spiceinit names $PDK_ROOT/$PDK, which are written out here so that no environment is changed
     init = kit.spiceinit().read_text().replace("$PDK_ROOT/$PDK", str(kit.root())).replace("$PDK_ROOT", str(kit.root().parent))
+    seed = seed if deck.seed is None else deck.seed
     (folder / ".spiceinit").write_text(f"{init}\nset num_threads=1\nset rndseed={int(seed)}\n")
     netlist = folder / f"{deck.name}.spice"
-    netlist.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
+    netlist.write_text(seeded(deck.name, deck.text, seed))
 
     try:
         status = Ngspice.run(netlist.name, timeout=60 * minutes, cwd=folder, exe_log=True)
@@ -86,6 +90,15 @@ def run(deck, folder, seed=SEED, minutes=MINUTES):
     if problem:
         raise SpiceError(f"{deck.name}: {problem.group(0).strip()}; see {log}")
     return Result(deck.name, _figures(deck.name, text), _traces(deck.name, folder))
+
+
+def seeded(name, text, seed):
+    """The deck with `.option seed` after its title line; a deck that seeds itself is refused."""
+    if re.search(r"^\s*\.options?\b.*\bseed\s*=", text, re.I | re.M):
+        raise SpiceError(f"{name}: the deck sets its own seed; give it as the deck's seed instead")
+    title, _, rest = text.partition("\n")
+    text = f"{title}\n.option seed={int(seed)}\n{rest}"
+    return text if text.endswith("\n") else text + "\n"
 
 
 def _figures(name, text):

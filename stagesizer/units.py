@@ -7,6 +7,10 @@ value that does not read cleanly is an error, never a zero.
 import math
 import re
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
 PREFIXES = {
     "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3,
     "": 1.0, "k": 1e3, "meg": 1e6, "M": 1e6, "G": 1e9, "T": 1e12,
@@ -50,3 +54,8 @@ def format(value, unit="", digits=3):
     prefix = {-18: "a", -15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}[exponent]
     scaled = value / 10 ** exponent
     return f"{scaled:.{digits}g} {prefix}{unit}".strip()
+
+
+def thermal_voltage(temp_c):
+    """kT/q at a temperature in C."""
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE

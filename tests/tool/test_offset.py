@@ -57,12 +57,11 @@ def test_margin_just_past_the_limit():
 
 
 def mismatch_runs(text, count, folder):
-    decks = [spice.Deck(f"sample{index:03d}", text.format(seed=index + 1)) for index in range(count)]
+    decks = [spice.Deck(f"sample{index:03d}", text, seed=index + 1) for index in range(count)]
     return list(spice.run_all(decks, folder, workers=4).values())
 
 
 RPPD_DECK = """rppd mismatch sample
-.options seed={seed}
 .lib cornerRES.lib res_typ_mismatch
 V1 p 0 1
 X1 p 0 0 rppd w=1u l=10u
@@ -75,7 +74,6 @@ echo "r = $&r"
 """
 
 PAIR_DECK = """two npn13G2 instances at 100 uA each
-.options seed={seed}
 .lib cornerHBT.lib hbt_typ_mismatch
 I1 0 a 100u
 X1 a a 0 0 npn13G2 Nx=1

@@ -59,6 +59,37 @@ def test_fixed_seed_repeats_and_another_seed_differs(tmp_path):
     assert first == again != other
 
 
+MISMATCH_DECK = """one npn13G2 under the kit's mismatch models
+.lib cornerHBT.lib hbt_typ_mismatch
+Vb b 0 0.85
+Vc c 0 1.0
+X1 c b 0 0 npn13G2 Nx=1
+.control
+op
+let ic = -i(Vc)
+echo "ic = $&ic"
+.endc
+.end
+"""
+
+
+def test_a_seed_fixes_the_kits_mismatch_draws(tmp_path):
+    draw = spice.Deck("mismatch", MISMATCH_DECK)
+    first = spice.run(draw, tmp_path / "a", seed=1).figures["ic"]
+    again = spice.run(draw, tmp_path / "b", seed=1).figures["ic"]
+    other = spice.run(draw, tmp_path / "c", seed=2).figures["ic"]
+    assert first == again
+    assert abs(other / first - 1) > 1e-4
+
+
+def test_a_sample_seed_goes_with_its_deck_and_a_deck_that_seeds_itself_is_refused(tmp_path):
+    results = spice.run_all([spice.Deck(f"sample{index}", MISMATCH_DECK, seed=seed) for index, seed in enumerate((1, 2, 1))], tmp_path)
+    first, other, again = (result.figures["ic"] for result in results.values())
+    assert first == again != other
+    with pytest.raises(spice.SpiceError, match="sets its own seed"):
+        spice.run(spice.Deck("own_seed", MISMATCH_DECK.replace(".lib", ".options seed=4\n.lib", 1)), tmp_path)
+
+
 def test_batch_at_and_over_its_run_limit(tmp_path):
     decks = [deck(f"run{index}", 'echo "n = 1"') for index in range(3)]
     assert len(spice.run_all(decks[:2], tmp_path, workers=2, run_limit=2)) == 2
