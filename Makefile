@@ -65,7 +65,7 @@ check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-tia_pair; echo "=== make signoff-tia_pair took $$(( $$(date +%s) - start )) s"
 
 DEVICES := npn13G2 sg13_hv_nmos sg13_hv_pmos
-CORNERS := tt slow fast lowr highr
+CORNERS := tt slow fast lowr highr hot_hv cold_lv
 
 # the fifteen device tables, committed; each takes seconds on 4 workers
 tables:

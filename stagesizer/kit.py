@@ -20,6 +20,9 @@ CORNERS = {
     "fast": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "vdd": 2.625, "temp": -40},
     "lowr": {"mos": "ss", "res": "bcs", "cap": "wcs", "hbt": "wcs", "vdd": 2.375, "temp": 125},
     "highr": {"mos": "ff", "res": "wcs", "cap": "bcs", "hbt": "bcs", "vdd": 2.625, "temp": -40},
+    # the project's own corners: most power and follower V_CE, and the follower's least V_CE
+    "hot_hv": {"mos": "tt", "res": "bcs", "cap": "typ", "hbt": "typ", "vdd": 2.625, "temp": 125},
+    "cold_lv": {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 2.375, "temp": -40},
 }
 
 

@@ -11,7 +11,7 @@ import math
 import numpy as np
 from scipy.interpolate import interp1d
 
-from stagesizer import tables
+from stagesizer import kit, tables, units
 
 
 class OutsideTable(ValueError):
@@ -23,6 +23,15 @@ class Table:
         self.path = path
         self.device, self.corner, self.columns, self.values = tables.read(path)
         self.length_column = "l_m" if "l_m" in self.columns else None
+        # the first two columns are the current and the output voltage (ic_a, vce_v or id_a, vds_v)
+        self.current_column, self.output_column = self.columns[0], self.columns[1]
+
+    def column(self, name, rows=None):
+        """One column of the table (or of the given rows) by its name."""
+        return (self.values if rows is None else rows)[:, self._column(name)]
+
+    def outputs(self):
+        return sorted(set(self.column(self.output_column)))
 
     def _column(self, name):
         if name not in self.columns:
@@ -32,7 +41,7 @@ class Table:
     def lengths(self):
         if self.length_column is None:
             return []
-        return sorted(set(self.values[:, self._column(self.length_column)]))
+        return sorted(set(self.column(self.length_column)))
 
     def _rows(self, length_m):
         if self.length_column is None:
@@ -40,19 +49,21 @@ class Table:
                 raise OutsideTable(f"{self.path}: {self.device} has no length")
             return self.values
         if length_m is None:
-            raise OutsideTable(f"{self.path}: give one of the lengths {self.lengths()}")
-        chosen = self.values[np.isclose(self.values[:, self._column(self.length_column)], length_m, rtol=1e-6, atol=0)]
+            raise OutsideTable(f"{self.path}: give one of the lengths {_listed(self.lengths(), 'm')}")
+        chosen = self.values[np.isclose(self.column(self.length_column), length_m, rtol=1e-6, atol=0)]
         if len(chosen) == 0:
-            raise OutsideTable(f"{self.path}: length {length_m} m is not one of {self.lengths()}")
+            raise OutsideTable(f"{self.path}: length {_si(length_m, 'm')} is not one of {_listed(self.lengths(), 'm')}")
         return chosen
 
     def _along(self, rows, output_v, column, current_a):
-        curve = rows[np.isclose(rows[:, 1], output_v)]
-        order = np.argsort(curve[:, 0])
-        currents, values = curve[order, 0], curve[order, self._column(column)]
+        curve = rows[np.isclose(self.column(self.output_column, rows), output_v)]
+        currents = self.column(self.current_column, curve)
+        order = np.argsort(currents)
+        currents, values = currents[order], self.column(column, curve)[order]
         low, high = currents[0], currents[-1]
         if not low <= current_a <= high:
-            raise OutsideTable(f"{self.path}: {current_a:.4g} A is outside {low:.4g} to {high:.4g} A at {output_v} V")
+            raise OutsideTable(f"{self.path}: {_si(current_a, 'A')} is outside {_si(low, 'A')} to {_si(high, 'A')}"
+                               f" at {_si(output_v, 'V')}")
         if len(currents) == 1:
             return values[0]
         # a positive column is interpolated log on log, so that a power of the current is kept exactly
@@ -63,17 +74,18 @@ class Table:
     def current_range(self, length_m=None):
         """The currents that every listed output voltage covers."""
         rows = self._rows(length_m)
-        curves = [rows[np.isclose(rows[:, 1], output)][:, 0] for output in sorted(set(rows[:, 1]))]
-        return max(curve.min() for curve in curves), min(curve.max() for curve in curves)
+        outputs = self.column(self.output_column, rows)
+        curves = [self.column(self.current_column, rows[np.isclose(outputs, output)]) for output in sorted(set(outputs))]
+        return float(max(curve.min() for curve in curves)), float(min(curve.max() for curve in curves))
 
     def __call__(self, column, current_a, output_v, length_m=None):
         """The column's value at a current and output voltage (and length, for a MOS)."""
         if not (current_a > 0 and math.isfinite(current_a) and math.isfinite(output_v)):
-            raise OutsideTable(f"{self.path}: cannot look up {current_a} A at {output_v} V")
+            raise OutsideTable(f"{self.path}: cannot look up {float(current_a)!r} A at {float(output_v)!r} V")
         rows = self._rows(length_m)
-        outputs = sorted(set(rows[:, 1]))
+        outputs = sorted(set(self.column(self.output_column, rows)))
         if not outputs[0] <= output_v <= outputs[-1]:
-            raise OutsideTable(f"{self.path}: {output_v} V is outside {outputs[0]} to {outputs[-1]} V")
+            raise OutsideTable(f"{self.path}: {_si(output_v, 'V')} is outside {_si(outputs[0], 'V')} to {_si(outputs[-1], 'V')}")
         below = max(value for value in outputs if value <= output_v)
         above = min(value for value in outputs if value >= output_v)
         at_below = self._along(rows, below, column, current_a)
@@ -83,14 +95,32 @@ class Table:
         return at_below + (at_above - at_below) * (output_v - below) / (above - below)
 
 
+def _si(value, unit):
+    return units.format(float(value), unit, digits=4)
+
+
+def _listed(values, unit):
+    return ", ".join(_si(value, unit) for value in values)
+
+
+def _corner_order(name):
+    """Corners in the order the specification lists them, then any other name alphabetically."""
+    order = list(kit.CORNERS)
+    return (order.index(name), "") if name in order else (len(order), name)
+
+
 def worst(values, sense):
-    """The corner whose value is least ("min") or greatest ("max"), as (corner, value)."""
+    """The corner whose value is least ("min") or greatest ("max"), as (corner, value).
+
+    Where corners tie, the one listed first in the specification's order wins,
+    so the answer does not depend on the order the values were given in.
+    """
     if sense not in ("min", "max"):
         raise ValueError(f"sense must be min or max, not {sense!r}")
     if not values:
         raise ValueError("no corner to choose from")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise ValueError(f"a corner has no finite value: {values}")
-    pick = min if sense == "min" else max
-    corner = pick(values, key=lambda name: values[name])
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values.values()):
+        raise ValueError(f"a corner has no finite value: {', '.join(f'{name} {value!r}' for name, value in values.items())}")
+    sign = 1 if sense == "min" else -1
+    corner = min(values, key=lambda name: (sign * values[name], _corner_order(name)))
     return corner, values[corner]

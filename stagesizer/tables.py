@@ -3,11 +3,13 @@
 A first ngspice run sweeps the controlling voltage of an npn13G2 with Nx = 1,
 or of an hv MOS with W = 1 um at each listed length, and finds the bias of
 every target current. Each bias point then gets a run of its own: an operating
-point, two AC runs at 100 MHz that drive the input and then the output
-terminal (the small-signal conductances and the terminal capacitances), and a
-.noise run at 500 MHz with the output held through a noiseless 1 ohm, which
-gives the collector or channel noise generator at the terminal. gamma is that
-noise over 4kT g_m.
+point with self-heating on (the DC columns), two AC runs at 1 GHz that drive
+the input and then the output terminal (the small-signal conductances and the
+terminal capacitances), and a .noise run at 1 GHz with the output held through
+a noiseless 1 ohm, which gives the collector or channel noise generator at the
+terminal. gamma is that noise over 4kT g_m. The small-signal runs sit far above
+the pole of the npn13G2 model's thermal network (near 14 MHz), where the
+device's temperature no longer follows the signal, as in the block at GHz.
 """
 
 import csv
@@ -18,29 +20,30 @@ from pathlib import Path
 
 import numpy as np
 
-from stagesizer import kit, spice
+from stagesizer import kit, spice, units
+from stagesizer.units import BOLTZMANN, ZERO_CELSIUS
 
-BOLTZMANN = 1.380649e-23
-ZERO_CELSIUS = 273.15
-AC_HZ = 100e6
-NOISE_HZ = 500e6
+AC_HZ = 1e9
+NOISE_HZ = 1e9
 POINTS = 25
+# a bias point lands on its target current within the sweep's interpolation
+CURRENT_TOLERANCE = 0.05
 
 MOS = {
     "columns": ["id_a", "vds_v", "vgs_v", "l_m", "gm_s", "go_s", "cgs_f", "cgd_f", "cdb_f", "rg_ohm", "ft_hz", "gamma"],
-    "currents": (0.1e-6, 100e-6),
-    "outputs": (0.5, 1.25, 2.0),
-    "lengths": (0.45, 0.9, 1.8),
-    "sweep": (0.0, 3.3, 0.01),
+    "currents_a": (0.1e-6, 100e-6),
+    "outputs_v": (0.5, 1.25, 2.0),
+    "lengths_um": (0.45, 0.9, 1.8),
+    "sweep_v": (0.0, 3.3, 0.01),
 }
 
 DEVICES = {
     "npn13G2": {
         "columns": ["ic_a", "vce_v", "vbe_v", "gm_s", "go_s", "cpi_f", "cmu_f", "ccs_f", "rb_ohm", "beta", "ft_hz", "gamma"],
-        "currents": (10e-6, 3e-3),
-        "outputs": (0.4, 0.9, 1.4),
-        "lengths": (None,),
-        "sweep": (0.55, 1.10, 0.002),
+        "currents_a": (10e-6, 3e-3),
+        "outputs_v": (0.4, 0.9, 1.4),
+        "lengths_um": (None,),
+        "sweep_v": (0.55, 1.10, 0.002),
     },
     "sg13_hv_nmos": MOS,
     "sg13_hv_pmos": MOS,
@@ -59,7 +62,7 @@ def device(name):
 
 
 def targets(name):
-    low, high = device(name)["currents"]
+    low, high = device(name)["currents_a"]
     return np.geomspace(low, high, POINTS)
 
 
@@ -88,12 +91,12 @@ def _sign(name):
 def sweep_deck(name, corner_name):
     spec = device(name)
     sign = _sign(name)
-    start, stop, step = spec["sweep"]
-    outputs = spec["outputs"]
+    start, stop, step = spec["sweep_v"]
+    outputs = spec["outputs_v"]
     lines = [_header(f"sweep of {name} at {corner_name}", corner_name),
              f"Vin in 0 {sign * start}",
              f"Vout out 0 {sign * outputs[0]}"]
-    for index, length in enumerate(spec["lengths"]):
+    for index, length in enumerate(spec["lengths_um"]):
         lines += [f"Vm{index} out o{index} 0", _instance(name, length, f"o{index}", "in", f"d{index}")]
     out_step = outputs[1] - outputs[0]
     lines += [".control",
@@ -110,17 +113,17 @@ def biases(name, traces):
     if "v(v-sweep)" not in sweep:
         raise TableError(f"{name}: the sweep has no sweep vector")
     inputs = np.abs(sweep["v(v-sweep)"])
-    count = len(spec["outputs"])
+    count = len(spec["outputs_v"])
     if len(inputs) % count:
         raise TableError(f"{name}: the sweep has {len(inputs)} points, not a multiple of {count}")
     per = len(inputs) // count
     found = {}
-    for index, length in enumerate(spec["lengths"]):
+    for index, length in enumerate(spec["lengths_um"]):
         key = f"i(vm{index})"
         if key not in sweep:
             raise TableError(f"{name}: the sweep has no current {key}")
         current = np.abs(np.asarray(sweep[key]))
-        for which, output in enumerate(spec["outputs"]):
+        for which, output in enumerate(spec["outputs_v"]):
             segment_in = inputs[which * per:(which + 1) * per]
             segment_i = current[which * per:(which + 1) * per]
             rising = np.maximum.accumulate(segment_i)
@@ -240,6 +243,8 @@ def write(path, name, corner_name, columns, rows, command):
     text.write(f"# device: {name}\n")
     text.write(f"# corner: {corner_name}\n")
     text.write(f"# libraries: MOS {settings['mos']}, HBT {settings['hbt']}, at {settings['temp']} C\n")
+    text.write(f"# small-signal columns at: {units.format(AC_HZ, 'Hz')}\n")
+    text.write(f"# rows: {len(rows)}\n")
     text.write("# one unit device (npn13G2 with Nx = 1, or W = 1 um and ng = 1); do not edit, rebuild with the command above\n")
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(columns)
@@ -251,7 +256,13 @@ def write(path, name, corner_name, columns, rows, command):
 
 
 def read(path):
-    """(device, corner, columns, array) of a table; a missing, truncated or garbled table fails with its path."""
+    """(device, corner, columns, array) of a table.
+
+    A missing, cut, garbled or damaged table fails with one line that names its
+    path: the row count must match the header, every current must be positive
+    and within the device's listed range, and every listed output voltage (and
+    length) must be present.
+    """
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table at {path}")
@@ -264,10 +275,14 @@ def read(path):
     if fields.get("kit") != kit.KIT or "device" not in fields or "corner" not in fields:
         raise TableError(f"{path}: the header does not name the kit {kit.KIT}, the device and the corner")
     name, corner_name = fields["device"], fields["corner"]
-    kit.corner(corner_name)
+    try:
+        kit.corner(corner_name)
+        spec = device(name)
+    except (kit.KitError, TableError) as problem:
+        raise TableError(f"{path}: {problem}") from None
     columns = body[0].split(",")
-    if columns != device(name)["columns"]:
-        raise TableError(f"{path}: columns {columns} are not those of {name}")
+    if columns != spec["columns"]:
+        raise TableError(f"{path}: columns {', '.join(columns)} are not those of {name}")
     values = []
     for number, line in enumerate(body[1:], start=2):
         cells = line.split(",")
@@ -280,7 +295,42 @@ def read(path):
         if not all(math.isfinite(value) for value in parsed):
             raise TableError(f"{path}: row {number} has a value that is not finite")
         values.append(parsed)
-    return name, corner_name, columns, np.array(values)
+    values = np.array(values)
+    _check_rows(path, spec, fields, values)
+    return name, corner_name, columns, values
+
+
+def _check_rows(path, spec, fields, values):
+    """Refuses a table whose rows are fewer than its header says, or lie outside what was built."""
+    try:
+        count = int(fields.get("rows", ""))
+    except ValueError:
+        raise TableError(f"{path}: the header gives no row count") from None
+    if count != len(values):
+        raise TableError(f"{path}: {len(values)} rows, but the header says {count}")
+    low, high = spec["currents_a"]
+    currents = values[:, 0]
+    for number, current in enumerate(currents, start=2):
+        if not low * (1 - CURRENT_TOLERANCE) <= current <= high * (1 + CURRENT_TOLERANCE):
+            raise TableError(f"{path}: row {number} has a current of {_amperes(current)},"
+                             f" outside the built range {_amperes(low)} to {_amperes(high)}")
+    present = sorted(set(values[:, 1]))
+    listed = sorted(spec["outputs_v"])
+    if len(present) != len(listed) or not np.allclose(present, listed, rtol=0, atol=1e-9):
+        raise TableError(f"{path}: output voltages {_volts_list(present)}, not the built {_volts_list(listed)}")
+    if spec["lengths_um"] != (None,):
+        lengths = sorted(set(values[:, spec["columns"].index("l_m")] * 1e6))
+        if len(lengths) != len(spec["lengths_um"]) or not np.allclose(lengths, sorted(spec["lengths_um"]), rtol=1e-6):
+            raise TableError(f"{path}: lengths {', '.join(units.format(value * 1e-6, 'm') for value in lengths)},"
+                             f" not the built {', '.join(units.format(value * 1e-6, 'm') for value in spec['lengths_um'])}")
+
+
+def _amperes(value):
+    return units.format(float(value), "A")
+
+
+def _volts_list(values):
+    return ", ".join(units.format(float(value), "V") for value in values)
 
 
 def table_path(root, name, corner_name):

@@ -54,7 +54,10 @@ def test_corners_are_those_of_the_locked_specification():
     for row in locked["corner"]:
         table[row["name"]] = {"mos": row["process"], "res": row.get("res", "typ"), "cap": row.get("cap", "typ"),
                               "hbt": row.get("hbt", "typ"), "vdd": row["vdd"], "temp": row["temp"]}
-    assert kit.CORNERS == table
+    assert {name: kit.CORNERS[name] for name in table} == table
+    assert set(kit.CORNERS) - set(table) == {"hot_hv", "cold_lv"}
+    assert kit.CORNERS["hot_hv"] == {"mos": "tt", "res": "bcs", "cap": "typ", "hbt": "typ", "vdd": 2.625, "temp": 125}
+    assert kit.CORNERS["cold_lv"] == {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 2.375, "temp": -40}
 
 
 def test_corner_libraries_name_each_kind():

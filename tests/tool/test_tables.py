@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stagesizer import cli, kit, lookup, tables
+from stagesizer import cli, kit, lookup, spice, tables
+from stagesizer.units import thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "tables"
-BOLTZMANN, CHARGE = 1.380649e-23, 1.602176634e-19
 
 
 def table(name, corner="tt"):
@@ -48,8 +48,7 @@ def model_text():
 def test_npn_gm_is_ic_over_nf_vt_at_low_current():
     assert "+ nf = 1.018" in model_text()
     row = first_row("npn13G2")
-    thermal_v = BOLTZMANN * (27 + 273.15) / CHARGE
-    assert row["gm_s"] == pytest.approx(row["ic_a"] / (1.018 * thermal_v), rel=0.05)
+    assert row["gm_s"] == pytest.approx(row["ic_a"] / (1.018 * thermal_voltage(27)), rel=0.05)
 
 
 def test_npn_cpi_at_low_current_from_cje_and_tf():
@@ -69,15 +68,109 @@ def test_npn_gamma_is_near_one_half_at_low_current():
     assert 0.45 < first_row("npn13G2")["gamma"] < 0.55
 
 
+def test_every_row_has_a_positive_output_conductance():
+    for name in tables.DEVICES:
+        for corner in kit.CORNERS:
+            read = table(name, corner)
+            negative = read.values[read.column("go_s") <= 0]
+            assert len(negative) == 0, f"{name} at {corner}: {len(negative)} rows with go_s <= 0"
+
+
+@pytest.mark.parametrize("pair", [("slow", "lowr"), ("fast", "highr")])
+def test_corners_that_differ_only_in_passives_share_their_device_rows(pair):
+    for name in tables.DEVICES:
+        first, second = (table(name, corner).values for corner in pair)
+        assert np.array_equal(first, second), name
+
+
+# a second simulation: y-parameters of one device at 1 GHz from its own bias, and f_T from h21 at 10 GHz,
+# where f |h21| has flattened (f_beta is near 1 GHz at slow)
+
+NPN_AC_DECK = """npn13G2 at {ic} A: y-parameters at 1 GHz and h21 at 10 GHz
+{libraries}
+.temp {temp}
+* a base current sets the bias; a 1 F capacitor makes the base an AC short for the y-parameters
+Ib 0 b dc {ib} ac 0
+Cb b 0 1
+Vbe_ac bb b dc 0 ac 0
+Vce c 0 dc {vce} ac 0
+X1 c bb 0 0 npn13G2 Nx=1
+* the same bias with the base open to an AC current, for h21
+Ib2 0 b2 dc {ib} ac 0
+Vce2 c2 0 dc {vce} ac 0
+X2 c2 b2 0 0 npn13G2 Nx=1
+.control
+op
+let ic = abs(i(Vce))
+echo "ic = $&ic"
+alter Vbe_ac ac = 1
+ac lin 1 1e9 1e9
+let gm = real(-i(Vce))
+let cin = -imag(i(Vbe_ac)) / (2 * pi * 1e9)
+echo "gm = $&gm"
+echo "cin = $&cin"
+alter Vbe_ac ac = 0
+alter Vce ac = 1
+ac lin 1 1e9 1e9
+let cmu = imag(i(Vbe_ac)) / (2 * pi * 1e9)
+echo "cmu = $&cmu"
+alter Vce ac = 0
+alter Ib2 ac = 1
+ac lin 1 10e9 10e9
+let ft = 10e9 * abs(i(Vce2))
+echo "ft = $&ft"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_npn_small_signal_columns_against_an_ac_run_at_1_ghz(tmp_path, corner):
+    npn = table("npn13G2", corner)
+    settings = kit.corner(corner)
+    libraries = "\n".join(line for line in kit.corner_libraries(corner) if "HBT" in line)
+    vce = 0.9
+    base = 1e-3 / npn("beta", 1e-3, vce)
+    text = NPN_AC_DECK.format(ic=1e-3, libraries=libraries, temp=settings["temp"], ib=base, vce=vce)
+    figures = spice.run(spice.Deck(f"npn_ac_{corner}", text), tmp_path).figures
+    current = figures["ic"]
+    assert 0.9e-3 < current < 1.1e-3
+    cmu = npn("cmu_f", current, vce)
+    assert npn("gm_s", current, vce) == pytest.approx(figures["gm"], rel=0.03)
+    assert cmu == pytest.approx(figures["cmu"], rel=0.03)
+    assert npn("cpi_f", current, vce) == pytest.approx(figures["cin"] - figures["cmu"], rel=0.03)
+    assert npn("ft_hz", current, vce) == pytest.approx(figures["ft"], rel=0.03)
+
+
+MOS_AC_DECK = """{name} W = 1 um, L = 0.45 um at {vgs} V: f_T from h21 at a tenth of the table's f_T
+{libraries}
+.temp 27
+Vg g 0 dc {vgs}
+Ig 0 g dc 0 ac 1
+Vd d 0 dc {vds}
+X1 d g 0 0 {name} w=1u l=0.45u ng=1
+.control
+op
+ac lin 1 {f} {f}
+let ft = {f} * abs(i(Vd) / 1)
+echo "ft = $&ft"
+.endc
+.end
+"""
+
+
 @pytest.mark.parametrize("name", ["sg13_hv_nmos", "sg13_hv_pmos"])
-def test_mos_ft_from_the_tables_own_columns(name):
-    values = table(name).values
-    columns = tables.device(name)["columns"]
-    gm, cgs, cgd, ft = (values[:, columns.index(column)] for column in ("gm_s", "cgs_f", "cgd_f", "ft_hz"))
-    assert np.allclose(ft, gm / (2 * math.pi * (cgs + cgd)), rtol=1e-4)
-    # a thick-oxide device of 1 um by 0.45 um has a gate of about 2 fF
-    short = values[np.isclose(values[:, columns.index("l_m")], 0.45e-6)]
-    assert 1e-15 < np.median(short[:, columns.index("cgs_f")] + short[:, columns.index("cgd_f")]) < 4e-15
+def test_mos_ft_against_h21_of_a_second_simulation(tmp_path, name):
+    read = table(name)
+    sign = -1 if name == "sg13_hv_pmos" else 1
+    rows = read.values[np.isclose(read.column("l_m"), 0.45e-6) & np.isclose(read.column("vds_v"), 1.25)]
+    row = dict(zip(read.columns, rows[len(rows) // 2]))
+    # Vg is an AC short, so the gate is driven through a large resistor in the source's place
+    text = MOS_AC_DECK.format(name=name, vgs=sign * row["vgs_v"], vds=sign * row["vds_v"],
+                              libraries=kit.corner_libraries("tt")[0], f=row["ft_hz"] / 10)
+    text = text.replace("Vg g 0 dc", "Vg gg 0 dc").replace("Ig 0 g dc 0 ac 1", "Rg gg g 1e12\nIg 0 g dc 0 ac 1")
+    figures = spice.run(spice.Deck(f"{name}_ft", text), tmp_path).figures
+    assert row["ft_hz"] == pytest.approx(figures["ft"], rel=0.03)
 
 
 def test_slow_corner_is_slower():
@@ -130,6 +223,72 @@ def test_garbled_or_truncated_tables_fail(case, says):
         lookup.Table(CASES / case)
 
 
+def damaged(tmp_path, change):
+    """A copy of the committed npn13G2 table at tt with one change to its lines."""
+    lines = tables.table_path(ROOT, "npn13G2", "tt").read_text().splitlines()
+    path = tmp_path / "npn13G2_tt.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def data_start(lines):
+    return next(index for index, line in enumerate(lines) if line.startswith("ic_a")) + 1
+
+
+def cut_at_a_row_boundary(lines):
+    return lines[:data_start(lines) + 30]
+
+
+def one_current_a_thousand_times(lines):
+    start = data_start(lines)
+    cells = lines[start + 5].split(",")
+    cells[0] = f"{float(cells[0]) * 1000:.6g}"
+    return lines[:start + 5] + [",".join(cells)] + lines[start + 6:]
+
+
+def one_current_negative(lines):
+    start = data_start(lines)
+    return lines[:start + 5] + ["-" + lines[start + 5]] + lines[start + 6:]
+
+
+def no_rows_at_0v9(lines):
+    kept = [line for line in lines if not (line[:1].isdigit() and line.split(",")[1] == "0.9")]
+    return [f"# rows: {len(kept) - data_start(kept)}" if line.startswith("# rows:") else line for line in kept]
+
+
+def corner_typical(lines):
+    return ["# corner: typical" if line.startswith("# corner:") else line for line in lines]
+
+
+@pytest.mark.parametrize("change, says", [
+    (cut_at_a_row_boundary, "header says"),
+    (one_current_a_thousand_times, "outside the built range 10 uA to 3 mA"),
+    (one_current_negative, "outside the built range"),
+    (no_rows_at_0v9, "output voltages 400 mV, 1.4 V, not the built 400 mV, 900 mV, 1.4 V"),
+    (corner_typical, "unknown corner 'typical'"),
+], ids=lambda value: getattr(value, "__name__", ""))
+def test_a_damaged_table_is_refused_in_one_line_naming_it(tmp_path, change, says):
+    path = damaged(tmp_path, change)
+    with pytest.raises(tables.TableError) as caught:
+        lookup.Table(path)
+    message = str(caught.value)
+    assert message.startswith(str(path)) and says in message
+    assert "\n" not in message and "np.float64" not in message
+
+
+def test_the_undamaged_copy_reads():
+    lookup.Table(tables.table_path(ROOT, "npn13G2", "tt"))
+
+
+def test_outside_messages_give_units():
+    npn = table("npn13G2")
+    with pytest.raises(lookup.OutsideTable) as caught:
+        npn("gm_s", 10e-3, 0.9)
+    assert "10 mA is outside" in str(caught.value) and "np.float64" not in str(caught.value)
+    with pytest.raises(lookup.OutsideTable, match="1.5 V is outside 400 mV to 1.4 V"):
+        npn("gm_s", 1e-3, 1.5)
+
+
 def test_missing_table_fails_with_its_path(tmp_path):
     with pytest.raises(tables.TableError, match=str(tmp_path)):
         lookup.Table(tmp_path / "npn13G2_tt.csv")
@@ -142,6 +301,14 @@ def test_missing_table_fails_with_its_path(tmp_path):
 def test_worst_corner_in_any_order(values):
     assert lookup.worst(values, "min") == ("slow", 1.0)
     assert lookup.worst(values, "max") == ("fast", 5.0)
+
+
+@pytest.mark.parametrize("values", [{"fast": 1.0, "tt": 3.0, "slow": 1.0}, {"slow": 1.0, "tt": 3.0, "fast": 1.0}])
+def test_a_tie_goes_to_the_corner_listed_first_in_either_order(values):
+    assert lookup.worst(values, "min") == ("slow", 1.0)
+    tied = {name: 2.0 for name in reversed(list(kit.CORNERS))}
+    assert lookup.worst(tied, "max") == ("tt", 2.0)
+    assert lookup.worst({"zeta": 1.0, "alpha": 1.0}, "min") == ("alpha", 1.0)
 
 
 def test_worst_of_nothing_or_of_a_bad_value_fails():
@@ -161,6 +328,8 @@ def test_worst_of_nothing_or_of_a_bad_value_fails():
     (["tables", "--device", "npn13G2", "--corner", "tt", "--kit", "nokit"], "nokit"),
     (["tables", "--device", "npn13G2"], "--corner"),
     (["tables", "--device", "npn13G2", "--corner", "tt", "--workers", "0"], "workers"),
+    (["tables", "--device", "npn13G2", "--corner", "tt", "--workers", "-1"], "at least 1, not -1"),
+    (["tables", "--device", "npn13G2", "--corner", "tt", "--workers", "x"], "'x' is not a whole number"),
     ([], "command"),
 ])
 def test_bad_input_is_one_line_and_status_2(tmp_path, capsys, arguments, says):
@@ -179,6 +348,44 @@ def test_without_ngspice_nothing_written_is_touched(tmp_path, monkeypatch, capsy
     assert cli.main(["tables", "--device", "npn13G2", "--corner", "tt", "--root", str(tmp_path)]) == 2
     assert "ngspice" in capsys.readouterr().err
     assert path.read_text() == before
+
+
+def test_a_root_that_does_not_exist_is_refused(tmp_path, capsys):
+    missing = tmp_path / "no_such_project"
+    assert cli.main(["tables", "--device", "npn13G2", "--corner", "tt", "--root", str(missing)]) == 2
+    error = capsys.readouterr().err
+    assert "no project folder" in error and error.count("\n") == 1
+    assert not missing.exists()
+
+
+def test_a_table_folder_that_cannot_be_made_is_refused(tmp_path, capsys):
+    (tmp_path / "tables").write_text("a file where the folder should be\n")
+    assert cli.main(["tables", "--device", "npn13G2", "--corner", "tt", "--root", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "cannot write tables under" in error and error.count("\n") == 1
+
+
+def test_a_table_that_cannot_be_written_is_refused_and_the_old_one_kept(tmp_path, monkeypatch, capsys):
+    path = tables.table_path(tmp_path, "npn13G2", "tt")
+    path.parent.mkdir(parents=True)
+    shutil.copy(tables.table_path(ROOT, "npn13G2", "tt"), path)
+    before = path.read_text()
+
+    def read_only(*arguments, **options):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(tables.os, "replace", read_only)
+    assert cli.main(["tables", "--device", "npn13G2", "--corner", "tt", "--root", str(tmp_path), "--workers", "2"]) == 2
+    error = capsys.readouterr().err
+    assert "Permission denied" in error and error.count("\n") == 1
+    assert path.read_text() == before
+
+
+def test_tables_help_lists_devices_corners_and_defaults(capsys):
+    with pytest.raises(SystemExit):
+        cli.parser().parse_args(["tables", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for word in [*tables.DEVICES, *kit.CORNERS, "default: ihp-sg13g2", "default: ."]:
+        assert word in text
 
 
 # a second simulation: the models' own operating-point capacitances at one table point
