@@ -59,6 +59,7 @@ class OperatingPoint:
     vbc_v: dict = field(default_factory=dict)
     resistors_ohm: dict = field(default_factory=dict)
     power_w: float = 0.0
+    outside: list = field(default_factory=list)
 
 
 def resistor_at(r_tt_ohm, corner_name, w_um=1.0):
@@ -78,7 +79,12 @@ class Devices:
 
     def __init__(self, corner_name, root="."):
         self.corner = corner_name
-        self.table = lookup.Table(tables.table_path(root, "npn13G2", corner_name))
+        try:
+            self.table = lookup.Table(tables.table_path(root, "npn13G2", corner_name))
+        except tables.TableError as problem:
+            raise OperatingPointError(str(problem)) from None
+        self.low_v, self.high_v = self.table.outputs()[0], self.table.outputs()[-1]
+        self.edge_reads = []
 
     def vbe(self, i_c_a, units, vce_v):
         return self._read("vbe_v", i_c_a, units, vce_v)
@@ -87,9 +93,10 @@ class Devices:
         return self._read("beta", i_c_a, units, vce_v)
 
     def _read(self, column, i_c_a, units, vce_v):
-        # V_BE hardly moves with V_CE, so the table's V_CE range is kept to and noted where it is left
-        outputs = self.table.values[:, 1]
-        vce = min(max(vce_v, outputs.min()), outputs.max())
+        # V_BE hardly moves with V_CE, so a V_CE outside the table is read at its nearest edge and recorded
+        vce = min(max(vce_v, self.low_v), self.high_v)
+        if vce != vce_v:
+            self.edge_reads.append(vce_v)
         try:
             return self.table(column, i_c_a / units, vce)
         except lookup.OutsideTable as problem:
@@ -131,6 +138,9 @@ def solve(core, bias, corner_name, root="."):
         v_x = brentq(balance, *_bracket(balance, 0.4, vdd, corner_name), xtol=1e-9)
         vce1 = v_x - v_in
 
+    # the last pass, whose table reads are the ones the point stands on
+    devices.edge_reads = []
+    devices.beta(i_c1, core.n1, vce1)
     _, state = _x_balance(v_x, core, bias, resistors, devices, vdd, i_c1, beta1)
     point = OperatingPoint(corner_name, vdd, resistors_ohm=resistors)
     point.nodes_v = {"in": v_in, "x": v_x, "e2": state["v_e2"], "c2": state["v_c2"], "y": state["v_y"],
@@ -144,6 +154,8 @@ def solve(core, bias, corner_name, root="."):
     # the supply feeds R_L1, R_L2 and Q4's collector of both TIAs, and the bias block
     per_tia = state["i_rl1"] + state["i_rl2"] + state["i_c4"]
     point.power_w = vdd * (2 * per_tia + bias.i_block_a)
+    point.outside = [f"{corner_name}: a V_CE of {value:.3f} V lies outside the table's {devices.low_v} to"
+                     f" {devices.high_v} V and was read at its edge" for value in sorted(set(devices.edge_reads))]
     return point
 
 
@@ -175,17 +187,22 @@ def _x_balance(v_x, core, bias, resistors, devices, vdd, i_c1, beta1):
     v_out = v_y = 0.0
     i_rf = 0.0
     for _ in range(30):
+        # only the reads of the settled pass are kept
+        mark = len(devices.edge_reads)
         i_e4 = bias.i_tail_a + i_rf
         if i_e4 <= 0:
             raise OperatingPointError(f"at {devices.corner}: R_F takes more than the follower's tail")
         beta4 = devices.beta(i_e4, core.n4, 1.0)
         i_b4 = i_e4 / (1 + beta4)
         v_y = vdd - resistors["r_l2"] * (i_c3 + i_b4)
-        v_out = v_y - devices.vbe(i_e4 * beta4 / (1 + beta4), core.n4, max(vdd - v_out, 0.4))
+        v_out = v_y - devices.vbe(i_e4 * beta4 / (1 + beta4), core.n4, vdd - v_out)
         new_rf = (v_out - v_x) / resistors["r_f"]
         if abs(new_rf - i_rf) < 1e-12:
             break
         i_rf = new_rf
+        del devices.edge_reads[mark:]
+    else:
+        raise OperatingPointError(f"at {devices.corner}: the follower's current did not settle in 30 passes")
     i_rl1 = (vdd - v_x) / resistors["r_l1"]
     residual = i_rl1 + i_rf - i_c1 - i_c2 / beta2
     state = {"i_c2": i_c2, "v_e2": v_e2, "v_c2": v_c2, "i_c3": i_c3, "v_y": v_y, "v_out": v_out, "i_rf": i_rf,
@@ -207,4 +224,5 @@ def violations(point):
     for name, value in point.currents_a.items():
         if not math.isfinite(value):
             found.append(f"{point.corner}: the current of {name} is {value}")
+    found.extend(point.outside)
     return found

@@ -72,3 +72,19 @@ def test_every_violation_is_listed_in_any_order():
 def test_a_bias_that_starves_the_core_fails():
     with pytest.raises(dc.OperatingPointError):
         dc.solve(CORE, dc.Bias(v_b1_v=0.5, v_b3_v=1.6, i_tail_a=1.5e-3), "tt")
+
+
+@pytest.mark.parametrize("vce, recorded", [(0.4, False), (0.399, True), (1.4, False), (1.401, True)])
+def test_a_vce_just_outside_each_end_of_the_table_is_recorded(vce, recorded):
+    devices = dc.Devices("tt")
+    devices.vbe(1e-4, 1, vce)
+    assert devices.edge_reads == ([vce] if recorded else [])
+
+
+def test_an_operating_point_read_at_the_table_edge_is_named():
+    # Q1 of this core sits under 0.4 V at slow, where the table ends
+    point = dc.solve(CORE, BIAS, "slow")
+    assert point.vce_v["q1"] < 0.4
+    assert any("outside the table's 0.4 to 1.4 V" in line for line in dc.violations(point))
+    inside = dc.solve(CORE, BIAS, "tt")
+    assert inside.outside == []
