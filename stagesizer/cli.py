@@ -18,6 +18,19 @@ class Parser(argparse.ArgumentParser):
         raise Refused(message)
 
 
+def _writable_table_folder(root, path):
+    """Refuses a root that does not exist, and a table folder that cannot be made or written, before any run."""
+    if not root.is_dir():
+        raise Refused(f"no project folder {root}: give --root an existing folder")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        probe = path.parent / f".{path.name}.probe"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as problem:
+        raise Refused(f"cannot write tables under {path.parent}: {problem.strerror or problem}") from None
+
+
 def command_tables(arguments):
     try:
         kit.corner(arguments.corner)
@@ -29,14 +42,17 @@ def command_tables(arguments):
         raise Refused(f"--workers must be at least 1, not {arguments.workers}")
     root = Path(arguments.root)
     path = tables.table_path(root, arguments.device, arguments.corner)
+    _writable_table_folder(root, path)
     work = root / "build" / "tables" / f"{arguments.device}_{arguments.corner}"
     start = time.monotonic()
     try:
         columns, rows = tables.build(arguments.device, arguments.corner, work, workers=arguments.workers)
+        command = f"stagesizer tables --device {arguments.device} --corner {arguments.corner}"
+        tables.write(path, arguments.device, arguments.corner, columns, rows, command)
     except (spice.SpiceError, tables.TableError, kit.KitError) as problem:
         raise Refused(str(problem)) from None
-    command = f"stagesizer tables --device {arguments.device} --corner {arguments.corner}"
-    tables.write(path, arguments.device, arguments.corner, columns, rows, command)
+    except OSError as problem:
+        raise Refused(f"cannot write {path}: {problem.strerror or problem}") from None
     print(f"wrote {path}: {len(rows)} rows in {time.monotonic() - start:.1f} s with {arguments.workers} workers")
 
 
@@ -47,15 +63,27 @@ def command_paper(arguments):
     print(f"Z_T = {gain_db:.1f} dBohm")
 
 
+def _count(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
 def parser():
     top = Parser(prog="stagesizer", description="Sizes TIA stages on IHP SG13G2.")
     commands = top.add_subparsers(dest="command", parser_class=Parser)
-    table = commands.add_parser("tables", help="build one device table")
-    table.add_argument("--device", required=True)
-    table.add_argument("--corner", required=True)
-    table.add_argument("--kit", default=kit.KIT)
-    table.add_argument("--root", default=".", help="project folder that holds tables/")
-    table.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    table = commands.add_parser(
+        "tables", help="build one device table",
+        description="Builds the table of one unit device at one corner and writes it to"
+                    " ROOT/tables/ihp-sg13g2/DEVICE_CORNER.csv.")
+    table.add_argument("--device", required=True, help=f"one of {', '.join(tables.DEVICES)}")
+    table.add_argument("--corner", required=True, help=f"one of {', '.join(kit.CORNERS)}")
+    table.add_argument("--kit", default=kit.KIT, help=f"process kit under $PDK_ROOT (default: {kit.KIT})")
+    table.add_argument("--root", default=".", help="existing project folder that holds tables/ (default: .)")
+    workers = min(4, os.cpu_count() or 1)
+    table.add_argument("--workers", type=_count, default=workers,
+                       help=f"ngspice runs at once, one thread each (default: {workers} here, at most 4)")
     table.set_defaults(run=command_tables)
     paper = commands.add_parser("paper", help="the paper's figure of merit from its Table 1")
     paper.set_defaults(run=command_paper)
