@@ -186,6 +186,8 @@ def input_noise_density(cascade, gamma1, gamma2, temp_k, white1_a2_hz=0.0, white
 
     def density(f_hz):
         return method.eq10_input_noise_density(
-            f_hz, cascade.r_s_ohm, cascade.r_f_ohm, cascade.r_l1_ohm, 0.0, q1.c_pi_f, cascade.c_pd_f, q1.g_m_s, gamma1,
-            q1.c_cs_f, q1.c_mu_f, q2.c_mu_f, q2.c_pi_f, q2.g_m_s, gamma2, temp_k, white1_a2_hz, white2_a2_hz)
+            f_hz=f_hz, r_s_ohm=cascade.r_s_ohm, r_f_ohm=cascade.r_f_ohm, r_l1_ohm=cascade.r_l1_ohm, c_e1_f=0.0,
+            c_pi1_f=q1.c_pi_f, c_pd_f=cascade.c_pd_f, g_m1_s=q1.g_m_s, gamma1=gamma1, c_d1_f=q1.c_cs_f,
+            c_mu1_f=q1.c_mu_f, c_mu2_f=q2.c_mu_f, c_pi2_f=q2.c_pi_f, g_m2_s=q2.g_m_s, gamma2=gamma2, temp_k=temp_k,
+            white1=white1_a2_hz, white2=white2_a2_hz)
     return density

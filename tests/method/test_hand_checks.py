@@ -75,4 +75,15 @@ def test_bad_input_is_refused(call, says):
 
 
 def test_eq2_just_under_90_degrees_still_solves():
-    assert method.eq2_voltage_gain(89.9, 1e9, 1e10) > 0
+    # tan(a + b) = (x + y) / (1 - x y) with x = 1 + A, y = 0.1 A and a + b = 90.1 deg, tan = -572.957:
+    # 57.2957 A^2 + 56.1957 A - 573.957 = 0, so A = 2.7124
+    assert method.eq2_voltage_gain(89.9, 1e9, 1e10) == pytest.approx(2.7124, rel=1e-4)
+
+
+def test_eq5_at_one_point():
+    # 300 K: 4kT / 1 kohm = 1.65678e-23 A2/Hz; at 1 GHz with 420 fF, 20 mS and gamma = 2/3:
+    # 1.65678e-20 x 2/3 x (2 pi 1e9)^2 x (420 fF)^2 / 20 mS = 3.84593e-24 A2/Hz; the sum is 2.04137e-23 A2/Hz
+    density = method.eq5_input_noise_density(1e9, 1e3, 100e-15, 300e-15, 20e-15, 20e-3, 2 / 3, 300.0)
+    assert density == pytest.approx(2.04137e-23, rel=1e-5)
+    assert method.eq5_input_noise_density(0.0, 1e3, 100e-15, 300e-15, 20e-15, 20e-3, 2 / 3, 300.0) == pytest.approx(
+        1.65678e-23, rel=1e-5)
