@@ -5,8 +5,8 @@ import klayout.db as db
 from layout import tech
 from layout.prims import cmim, mos, npn, rppd
 from layout.prims.shapes import pin
-from layout.prims.tap import substrate_tie
-from layout.prims.via import via_stack
+from layout.prims.tap import implant_grow, substrate_tie
+from layout.prims.via import ENCLOSURE, via_stack
 
 
 def nmos_hv(cell):
@@ -17,23 +17,37 @@ def pmos_hv(cell):
     return mos.draw(cell, "sg13_hv_pmos", 4.0, 0.45, 4)
 
 
+def _extent(cell, layer_name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(layer_name)))).bbox()
+
+
 def rppd_2k(cell):
     ports = rppd.draw(cell, 1.0, 7.4)
-    # substrate tie for the body terminal, beside the body and clear of its pSD
-    body = cell.bbox()
-    _, tie, _ = substrate_tie(cell, body.right + 600, 0, body.right + 900, 1000)
+
+    # substrate tie for the body terminal, one contact wide and long enough for its pSD to meet pSD.k
+    width = tech.rule_nm("Cnt.a") + 2 * tech.rule_nm("Cnt.c")
+    grow = implant_grow(width, width)
+    implant_width = width + 2 * grow
+    length = -(-round(tech.rule("pSD.k") * 1e6) // implant_width) - 2 * grow
+    length = max(width, length + (-length) % tech.GRID_NM)
+
+    # beside the body, its pSD clear of the resistor's EXTBlock and pSD, its Activ clear of the SalBlock
+    implant = max(_extent(cell, "EXTBlock").right + tech.rule_nm("EXTB.c"),
+                  _extent(cell, "pSD").right + tech.rule_nm("pSD.b"))
+    left = max(implant + grow, _extent(cell, "SalBlock").right + tech.rule_nm("Sal.d"))
+    _, tie, _ = substrate_tie(cell, left, 0, left + width, length)
     ports["SUB"] = ("Metal1", tie)
     return ports
 
 
 def cmim_100f(cell):
     ports = cmim.draw(cell, 8.2, 8.2)
-    # bottom plate brought down to Metal1 beside the MIM
+    # bottom plate brought down to Metal1 beside the MIM, the Via4 cut at the plate's left edge
     plate = ports["MINUS"][1]
-    half = tech.r("V1.a") // 2
+    half = tech.rule_nm("V1.a") // 2
     centre = plate.center().y
-    stack = via_stack(cell, db.Box(plate.left + 300, centre - half, plate.left + 300 + 2 * half, centre + half),
-                      "Metal1", "Metal5")
+    left = plate.left + tech.rule_nm(ENCLOSURE[("Metal5", "Via4")])
+    stack = via_stack(cell, db.Box(left, centre - half, left + 2 * half, centre + half), "Metal1", "Metal5")
     ports["MINUS"] = ("Metal1", stack["Metal1"])
     return ports
 

@@ -8,6 +8,7 @@ generators work in database units of 1 nm and keep to the 5 nm drawing grid.
 KIT = "ihp-sg13g2"
 DBU_UM = 0.001
 GRID_UM = 0.005  # section 3.1
+GRID_NM = round(GRID_UM / DBU_UM)
 
 # GDS layer and datatype, section 2
 LAYERS = {
@@ -197,7 +198,7 @@ def nm(value_um, what="value"):
     steps = value / GRID_UM
     if abs(steps - round(steps)) > 1e-6:
         raise RuleError(f"{what} = {value_um} um is not on the {GRID_UM} um grid")
-    return int(round(steps)) * int(round(GRID_UM / DBU_UM))
+    return int(round(steps)) * GRID_NM
 
 
 def at_least(value_um, rule_name, what):
@@ -208,8 +209,7 @@ def at_least(value_um, rule_name, what):
     return size
 
 
-def r(name):
+def rule_nm(name):
     """A rule value in nm, rounded up to the grid."""
     value = rule(name) / DBU_UM
-    step = GRID_UM / DBU_UM
-    return int(-(-round(value, 6) // step) * step)
+    return int(-(-round(value, 6) // GRID_NM) * GRID_NM)

@@ -17,18 +17,18 @@ def draw(cell, w_um, l_um):
         raise tech.RuleError(f"MIM area {area:.1f} um2 is over {tech.rule('MIM.g')} um2 (MIM.g)")
 
     box(cell, "MIM", 0, 0, width, length)
-    bottom = tech.r("MIM.c")
+    bottom = tech.rule_nm("MIM.c")
     plate = box(cell, "Metal5", -bottom, -bottom, width + bottom, length + bottom)
 
     # the top plate keeps MIM.d inside the MIM, and the cuts keep TV1.d inside the plate
-    inset = tech.r("MIM.d")
+    inset = tech.rule_nm("MIM.d")
     top_plate = db.Box(inset, inset, width - inset, length - inset)
-    grow = tech.r("TV1.d")
-    least = tech.r("TM1.a")
+    grow = tech.rule_nm("TV1.d")
+    least = tech.rule_nm("TM1.a")
     if top_plate.width() < least or top_plate.height() < least:
         raise tech.RuleError(f"a MIM of {w_um} by {l_um} um is too small for a TopMetal1 plate of {least / 1000} um")
     field = db.Box(top_plate.left + grow, top_plate.bottom + grow, top_plate.right - grow, top_plate.top - grow)
-    cuts(cell, "Vmim", field, tech.r("TV1.a"), tech.r("TV1.b"))
+    cuts(cell, "Vmim", field, tech.rule_nm("TV1.a"), tech.rule_nm("TV1.b"))
     box(cell, "TopMetal1", top_plate.left, top_plate.bottom, top_plate.right, top_plate.top)
     return {"PLUS": ("TopMetal1", top_plate), "MINUS": ("Metal5", plate)}
 

@@ -29,9 +29,9 @@ def finger_width(w_um, fingers):
     if total % count:
         raise tech.RuleError(f"w = {w_um} um does not split into {count} equal fingers")
     each = total // count
-    if each % 5:
-        raise tech.RuleError(f"w = {w_um} um over {count} fingers is off the 5 nm grid")
-    least = tech.r("Cnt.a") + 2 * tech.r("Cnt.c")
+    if each % tech.GRID_NM:
+        raise tech.RuleError(f"w = {w_um} um over {count} fingers is off the {tech.GRID_NM} nm grid")
+    least = tech.rule_nm("Cnt.a") + 2 * tech.rule_nm("Cnt.c")
     if each < least:
         raise tech.RuleError(f"a finger of {each / 1000} um is under {least / 1000} um, the width that holds a contact (Cnt.a, Cnt.c)")
     return each
@@ -45,7 +45,7 @@ def draw(cell, kind, w_um, l_um, fingers=1):
     length = tech.at_least(l_um, KINDS[kind], "l")
     count = int(fingers)
 
-    contact, enclosure, to_gate = tech.r("Cnt.a"), tech.r("Cnt.c"), tech.r("Cnt.f")
+    contact, enclosure, to_gate = tech.rule_nm("Cnt.a"), tech.rule_nm("Cnt.c"), tech.rule_nm("Cnt.f")
     outer = enclosure + contact + to_gate
     inner = contact + 2 * to_gate
 
@@ -66,18 +66,18 @@ def draw(cell, kind, w_um, l_um, fingers=1):
     box(cell, "Activ", 0, 0, right, width)
 
     # gates and their strap
-    endcap = tech.r("Gat.c")
+    endcap = tech.rule_nm("Gat.c")
     strap_bottom = width + endcap
-    strap_top = strap_bottom + contact + 2 * tech.r("Cnt.d")
+    strap_top = strap_bottom + contact + 2 * tech.rule_nm("Cnt.d")
     for left, right_edge in gates:
         box(cell, "GatPoly", left, -endcap, right_edge, strap_bottom)
     box(cell, "GatPoly", gates[0][0], strap_bottom, gates[-1][1], strap_top)
-    gate_metal = contacts(cell, db.Box(gates[0][0] + tech.r("Cnt.d"), strap_bottom + tech.r("Cnt.d"),
-                                      gates[-1][1] - tech.r("Cnt.d"), strap_top - tech.r("Cnt.d")))
+    gate_metal = contacts(cell, db.Box(gates[0][0] + tech.rule_nm("Cnt.d"), strap_bottom + tech.rule_nm("Cnt.d"),
+                                      gates[-1][1] - tech.rule_nm("Cnt.d"), strap_top - tech.rule_nm("Cnt.d")))
 
     # sources and drains
-    space = tech.r("M1.b")
-    cap = tech.r("M1.c1")
+    space = tech.rule_nm("M1.b")
+    cap = tech.rule_nm("M1.c1")
     strip_bottom = enclosure - cap
     bus_top = strip_bottom - space
     bus_bottom = bus_top - 2 * cap - contact
@@ -92,33 +92,33 @@ def draw(cell, kind, w_um, l_um, fingers=1):
         drain = ("Metal1", drains[0])
     else:
         middle = width // 2
-        half = tech.r("V1.a") // 2
+        half = tech.rule_nm("V1.a") // 2
         for strip in drains:
             centre = strip.center().x
             via_stack(cell, db.Box(centre - half, middle - half, centre + half, middle + half), "Metal1", "Metal2")
-        grow = half + tech.r("Mn.c1")
+        grow = half + tech.rule_nm("Mn.c1")
         drain = ("Metal2", box(cell, "Metal2", drains[0].center().x - grow, middle - grow,
                                drains[-1].center().x + grow, middle + grow))
 
     # body ties under the source bus
     tie_top = bus_bottom - space - cap + enclosure
-    tie_top -= tie_top % 5
+    tie_top -= tie_top % tech.GRID_NM
     tie_bottom = tie_top - contact - 2 * enclosure
     if kind == "sg13_hv_nmos":
         tie_activ, tie_metal, tie_implant = substrate_tie(cell, 0, tie_bottom, right, tie_top)
-        if -tie_implant.top < tech.r("pSD.j1"):
+        if -tie_implant.top < tech.rule_nm("pSD.j1"):
             raise tech.RuleError("the substrate tie's pSD is too near the gate (pSD.j1)")
     else:
         tie_activ, tie_metal = well_tie(cell, 0, tie_bottom, right, tie_top)
-        grow = tech.r("pSD.i1")
+        grow = tech.rule_nm("pSD.i1")
         psd = box(cell, "pSD", -grow, -grow, right + grow, width + grow)
-        if psd.bottom - tie_activ.top < tech.r("pSD.d1"):
+        if psd.bottom - tie_activ.top < tech.rule_nm("pSD.d1"):
             raise tech.RuleError("the well tie is too near the pSD of the PMOS (pSD.d1)")
-        well = tech.r("NW.c1")
-        box(cell, "NWell", -well, tie_bottom - tech.r("NW.e1"), right + well, width + well)
+        well = tech.rule_nm("NW.c1")
+        box(cell, "NWell", -well, tie_bottom - tech.rule_nm("NW.e1"), right + well, width + well)
 
     # thick oxide over the whole device
-    oxide = tech.r("TGO.a")
-    box(cell, "ThickGateOx", -oxide, tie_bottom - oxide, right + oxide, width + tech.r("TGO.c"))
+    oxide = tech.rule_nm("TGO.a")
+    box(cell, "ThickGateOx", -oxide, tie_bottom - oxide, right + oxide, width + tech.rule_nm("TGO.c"))
 
     return {"D": drain, "G": ("Metal1", gate_metal), "S": ("Metal1", source_bus), "B": ("Metal1", tie_metal)}

@@ -36,7 +36,7 @@ def draw(cell, emitters=1):
     activ = region("Activ")
     ring = activ.bbox()
     inner = (db.Region(ring) - activ).bbox()
-    enclosure = tech.r("Cnt.c")
+    enclosure = tech.rule_nm("Cnt.c")
     bar = db.Box(ring.left + enclosure, ring.bottom + enclosure, ring.right - enclosure,
                  min(inner.bottom - enclosure, trans.bottom - CONT_TO_TRANS))
     tie = contacts(cell, bar)

@@ -12,15 +12,15 @@ def draw(cell, w_um, l_um):
     width = tech.at_least(w_um, "Rppd.a", "w")
     length = tech.at_least(l_um, "Rppd.e", "l")
 
-    to_salblock = tech.r("Rppd.c")
-    contact, enclosure = tech.r("Cnt.a"), tech.r("Cnt.d")
+    to_salblock = tech.rule_nm("Rppd.c")
+    contact, enclosure = tech.rule_nm("Cnt.a"), tech.rule_nm("Cnt.d")
     head = to_salblock + contact + enclosure
 
     box(cell, "GatPoly", 0, -head, width, length + head)
     box(cell, "PolyRes", 0, 0, width, length)
-    salblock = tech.r("Sal.c")
+    salblock = tech.rule_nm("Sal.c")
     box(cell, "SalBlock", -salblock, 0, width + salblock, length)
-    implant = max(tech.r("Rppd.b"), tech.r("Rppd.d"))
+    implant = max(tech.rule_nm("Rppd.b"), tech.rule_nm("Rppd.d"))
     box(cell, "pSD", -implant, -head - implant, width + implant, length + head + implant)
     box(cell, "EXTBlock", -implant, -head - implant, width + implant, length + head + implant)
 

@@ -28,7 +28,7 @@ def cut_count(span, size, space):
 
 
 def cuts(cell, layer_name, rect, size, space, space_large=None, large_after=None):
-    """Fills rect with a centred array of square cuts; a wider space applies to large arrays."""
+    """Fills rect with a centred array of square cuts; space_large applies when both rows and columns exceed large_after."""
     nx = cut_count(rect.width(), size, space)
     ny = cut_count(rect.height(), size, space)
     if space_large is not None and nx > large_after and ny > large_after:
@@ -38,8 +38,8 @@ def cuts(cell, layer_name, rect, size, space, space_large=None, large_after=None
     pitch = size + space
     x0 = rect.left + (rect.width() - (nx * pitch - space)) // 2
     y0 = rect.bottom + (rect.height() - (ny * pitch - space)) // 2
-    x0 -= x0 % 5
-    y0 -= y0 % 5
+    x0 -= x0 % tech.GRID_NM
+    y0 -= y0 % tech.GRID_NM
     for i in range(nx):
         for j in range(ny):
             box(cell, layer_name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)

@@ -8,8 +8,8 @@ from layout.prims.via import contacts
 
 
 def _tie(cell, x1, y1, x2, y2):
-    enclosure = tech.r("Cnt.c")
-    width = tech.r("Cnt.a") + 2 * enclosure
+    enclosure = tech.rule_nm("Cnt.c")
+    width = tech.rule_nm("Cnt.a") + 2 * enclosure
     if x2 - x1 < width or y2 - y1 < width:
         raise tech.RuleError(f"a tie must be at least {width} nm on each side to hold a contact")
     activ = box(cell, "Activ", x1, y1, x2, y2)
@@ -17,11 +17,16 @@ def _tie(cell, x1, y1, x2, y2):
     return activ, metal
 
 
+def implant_grow(width, height):
+    """How far the pSD of a substrate tie reaches past its Activ: pSD.c1, or more to make the pSD pSD.a wide."""
+    grow = max(tech.rule_nm("pSD.c1"), (tech.rule_nm("pSD.a") - min(width, height) + 1) // 2)
+    return grow + (-grow) % tech.GRID_NM
+
+
 def substrate_tie(cell, x1, y1, x2, y2):
     """P+ Activ with contacts, and pSD that encloses it by pSD.c1 and is at least pSD.a wide."""
     activ, metal = _tie(cell, x1, y1, x2, y2)
-    grow = max(tech.r("pSD.c1"), (tech.r("pSD.a") - min(activ.width(), activ.height()) + 1) // 2)
-    grow += grow % 5
+    grow = implant_grow(activ.width(), activ.height())
     implant = box(cell, "pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
     return activ, metal, implant
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from layout import tech
 from layout.prims.shapes import box, cuts
 
-# cut size, space, large-array space, array size above which it applies, enclosure below, enclosure above
+# rules for the cut size, the space and the space in an array of more than N rows and more than N columns, then N
 CUT = {
     "Cont": ("Cnt.a", "Cnt.b", "Cnt.b1", 4),
     "Via1": ("V1.a", "V1.b", "V1.b1", 3),
@@ -35,14 +35,14 @@ MIN_AREA = {"Metal1": "M1.d", "Metal2": "Mn.d", "Metal3": "Mn.d", "Metal4": "Mn.
 
 def cut_array(cell, cut, rect):
     size_rule, space_rule, large_rule, large_after = CUT[cut]
-    return cuts(cell, cut, rect, tech.r(size_rule), tech.r(space_rule),
-                tech.r(large_rule) if large_rule else None, large_after)
+    return cuts(cell, cut, rect, tech.rule_nm(size_rule), tech.rule_nm(space_rule),
+                tech.rule_nm(large_rule) if large_rule else None, large_after)
 
 
 def contacts(cell, rect):
     """Cont array over rect and Metal1 over it with the endcap enclosure on every side."""
     cut_array(cell, "Cont", rect)
-    return box(cell, "Metal1", *_grown(rect, tech.r("M1.c1")))
+    return box(cell, "Metal1", *_grown(rect, tech.rule_nm("M1.c1")))
 
 
 def _grown(rect, by):
@@ -62,11 +62,11 @@ def via_stack(cell, rect, bottom, top):
         above = tech.METALS[tech.METALS.index(metal) + 1]
         cut_array(cell, via, rect)
         for name in (metal, above):
-            grow = tech.r(ENCLOSURE[(name, via)])
+            grow = tech.rule_nm(ENCLOSURE[(name, via)])
             extent = db.Box(*_grown(rect, grow))
             drawn[name] = extent if name not in drawn else drawn[name] + extent
     for name, extent in drawn.items():
-        if extent.width() < tech.r(MIN_WIDTH[name]) or extent.height() < tech.r(MIN_WIDTH[name]):
+        if extent.width() < tech.rule_nm(MIN_WIDTH[name]) or extent.height() < tech.rule_nm(MIN_WIDTH[name]):
             raise tech.RuleError(f"{name} of a via stack is under its minimum width")
         drawn[name] = extent = _with_area(extent, name)
         box(cell, name, extent.left, extent.bottom, extent.right, extent.top)
@@ -80,7 +80,7 @@ def _with_area(extent, metal):
     least = tech.rule(MIN_AREA[metal]) * 1e6
     if extent.width() * extent.height() >= least:
         return extent
-    width = -(-least // extent.height())
-    width += (-width) % 10
-    grow = (int(width) - extent.width()) // 2
+    width = int(-(-least // extent.height()))
+    grow = -(-(width - extent.width()) // 2)
+    grow += (-grow) % tech.GRID_NM
     return db.Box(extent.left - grow, extent.bottom, extent.right + grow, extent.top)

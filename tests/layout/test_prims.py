@@ -40,7 +40,7 @@ def test_nmos_has_its_fingers_gate_length_and_oxide():
     assert widths == [450, 450]
     assert heights == {1000}
     oxide = shapes(cell, "ThickGateOx").bbox()
-    assert oxide.left <= device.left - tech.r("TGO.a")
+    assert oxide.left <= device.left - tech.rule_nm("TGO.a")
     assert shapes(cell, "NWell").is_empty()
 
 
@@ -49,7 +49,7 @@ def test_pmos_sits_in_nwell_under_psd():
     ports = mos.draw(cell, "sg13_hv_pmos", 4.0, 0.45, 4)
     assert ports["D"][0] == "Metal2"
     channel = (shapes(cell, "GatPoly") & shapes(cell, "Activ")).bbox()
-    assert shapes(cell, "pSD").bbox().enlarged(-tech.r("pSD.i1"), -tech.r("pSD.i1")).contains(channel.p1)
+    assert shapes(cell, "pSD").bbox().enlarged(-tech.rule_nm("pSD.i1"), -tech.rule_nm("pSD.i1")).contains(channel.p1)
     assert shapes(cell, "NWell").bbox().contains(shapes(cell, "Activ").bbox().p1)
 
 
@@ -92,7 +92,7 @@ def test_rppd_body_and_markers():
     assert (body.width(), body.height()) == (1000, 7400)
     assert shapes(cell, "SalBlock").bbox().height() == 7400
     poly = shapes(cell, "GatPoly").bbox()
-    assert shapes(cell, "EXTBlock").bbox().enlarged(-tech.r("Rppd.d"), -tech.r("Rppd.d")) == poly
+    assert shapes(cell, "EXTBlock").bbox().enlarged(-tech.rule_nm("Rppd.d"), -tech.rule_nm("Rppd.d")) == poly
     assert shapes(cell, "Cont").count() == 6
 
 
@@ -112,8 +112,8 @@ def test_cmim_plates_and_cuts():
     cell = new_cell()
     ports = cmim.draw(cell, 8.2, 8.2)
     mim = shapes(cell, "MIM").bbox()
-    assert shapes(cell, "Metal5").bbox() == mim.enlarged(tech.r("MIM.c"), tech.r("MIM.c"))
-    assert mim.enlarged(-tech.r("MIM.d"), -tech.r("MIM.d")).contains(shapes(cell, "Vmim").bbox().p1)
+    assert shapes(cell, "Metal5").bbox() == mim.enlarged(tech.rule_nm("MIM.c"), tech.rule_nm("MIM.c"))
+    assert mim.enlarged(-tech.rule_nm("MIM.d"), -tech.rule_nm("MIM.d")).contains(shapes(cell, "Vmim").bbox().p1)
     assert ports["PLUS"][0] == "TopMetal1"
 
 
@@ -196,6 +196,16 @@ def test_every_port_is_labelled_in_the_top_cell():
         assert labels == expected
 
 
+def test_rppd_tie_clears_the_resistor():
+    layout, cell = cells.build("prim_rppd")
+    resistor, tie = sorted(shapes(cell, "pSD").merged().each(), key=lambda polygon: polygon.bbox().left)
+    activ = shapes(cell, "Activ").bbox()
+    assert tie.bbox().left - shapes(cell, "EXTBlock").bbox().right >= tech.rule_nm("EXTB.c")
+    assert tie.bbox().left - resistor.bbox().right >= tech.rule_nm("pSD.b")
+    assert activ.left - shapes(cell, "SalBlock").bbox().right >= tech.rule_nm("Sal.d")
+    assert tie.area() >= tech.rule("pSD.k") * 1e6
+
+
 def test_unknown_cell_and_kit_fail():
     with pytest.raises(tech.RuleError, match="unknown test cell"):
         cells.build("prim_bjt")
@@ -220,8 +230,8 @@ def test_ties_at_and_just_under_one_contact():
     from layout.prims.tap import substrate_tie, well_tie
     cell = new_cell()
     activ, metal, implant = substrate_tie(cell, 0, 0, 300, 300)
-    assert implant.width() >= tech.r("pSD.a")
-    assert implant.enlarged(-tech.r("pSD.c1"), -tech.r("pSD.c1")).contains(activ.p2)
+    assert implant.width() >= tech.rule_nm("pSD.a")
+    assert implant.enlarged(-tech.rule_nm("pSD.c1"), -tech.rule_nm("pSD.c1")).contains(activ.p2)
     well_tie(cell, 1000, 0, 1300, 300)
     with pytest.raises(tech.RuleError, match="contact"):
         substrate_tie(new_cell(), 0, 0, 295, 300)

@@ -38,6 +38,7 @@ def test_other_kit_is_refused():
 
 
 def test_rule_values_round_up_to_the_grid():
-    assert tech.r("Cnt.a") == 160
-    assert tech.r("Vn.c") == 5
-    assert tech.r("TV1.d") == 420
+    assert tech.GRID_NM == 5
+    assert tech.rule_nm("Cnt.a") == 160
+    assert tech.rule_nm("Vn.c") == 5
+    assert tech.rule_nm("TV1.d") == 420
