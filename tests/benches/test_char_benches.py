@@ -1,8 +1,9 @@
 """The characterisation benches measure the right thing: a cell drawn just past each limit fails its row.
 
-Each bench deck (make netlists) is run at tt with the cell's schematic standing
-in for the extracted netlist, once as drawn and once with the cell's device
-changed by a little more than the row allows.
+Each bench deck (make netlists) is run on its own model block (tt, 27 C,
+2.5 V) with the cell's schematic standing in for the extracted netlist, once as
+drawn and once with the cell's device changed by a little more than the row
+allows.
 """
 
 import re
@@ -14,12 +15,7 @@ import pytest
 from stagesizer import spice
 
 ROOT = Path(__file__).resolve().parents[2]
-MODELS = """.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
-.param vdd = 2.5
-"""
+MODEL_LINE = re.compile(r"^\.(lib|param|temp|option)", re.I)
 
 
 def limits(row):
@@ -40,9 +36,7 @@ def deck(bench, cell, change=None):
         old, new = change
         assert re.search(old, body), f"{old} is not in the cell {cell}"
         body = re.sub(old, new, body)
-    lines = text[:start] + body + text[end:]
-    title, rest = lines.split("\n", 1)
-    return f"{title}\n{MODELS}{rest}"
+    return text[:start] + body + text[end:]
 
 
 def measure(text, folder, figure):
@@ -77,3 +71,19 @@ def test_bench_with_its_cell_missing_fails(tmp_path):
     text = deck("char_rppd", "prim_rppd").replace(".subckt prim_rppd ", ".subckt prim_other ")
     with pytest.raises(spice.SpiceError, match="char_rppd"):
         spice.run(spice.Deck("char_rppd", text), tmp_path)
+
+
+def blocks(text):
+    return [block.splitlines() for block in re.split(r"\n\s*\n", text) if block.strip()]
+
+
+def test_every_bench_has_one_model_block_ahead_of_its_control_block():
+    paths = sorted((ROOT / "build" / "benches").glob("*.spice"))
+    assert paths, "build/benches holds no netlist: run make netlists"
+    for path in paths:
+        found = blocks(path.read_text())
+        models = [i for i, block in enumerate(found) if any(MODEL_LINE.match(line) for line in block)]
+        controls = [i for i, block in enumerate(found) if block[0].lower() == ".control"]
+        assert len(models) == 1, f"{path.name}: {len(models)} model blocks"
+        assert len(controls) == 1, f"{path.name}: {len(controls)} control blocks"
+        assert models[0] < controls[0], f"{path.name}: the model block follows .control"

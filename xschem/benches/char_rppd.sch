@@ -18,6 +18,16 @@ C {lab_pin.sym} 400 30 0 0 {name=l7 lab=0}
 C {vsource.sym} 300 0 0 0 {name=Vmodel value=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l8 lab=pm}
 C {lab_pin.sym} 300 30 0 0 {name=l9 lab=0}
+C {code_shown.sym} -520 120 0 0 {name=MODELS only_toplevel=true value="
+.param vdd=2.5
+* a .temp line (signoff writes one
+* per corner) overrides this option
+.options temp=27
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+"}
 C {code_shown.sym} -100 120 0 0 {name=control only_toplevel=true value="
 .control
 op

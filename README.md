@@ -39,9 +39,12 @@ contain (`signoff help`). `make signoff` runs `signoff run signoff/prims.toml`
 on the primitives' test cells: the kit's KLayout DRC deck, Magic and Netgen
 LVS, extraction, and one characterisation row for each primitive, where an
 xschem testbench simulates the extracted cell beside the kit's model device
-of the same size at tt, slow and fast. Only the last line decides: a cell is
-signed off only when that line is `SIGNOFF PASS`. Everything not yet met or
-not yet built is a row of `signoff/pending`.
+of the same size at tt, slow and fast. Each testbench carries a model block
+with the corner, temperature and supply (tt, 27 C, 2.5 V), drawn apart from
+its control block, so it also simulates as drawn in xschem or plain ngspice.
+`signoff` replaces those lines with its own at each corner. Only the last
+line decides: a cell is signed off only when that line is `SIGNOFF PASS`.
+Everything not yet met or not yet built is a row of `signoff/pending`.
 
 | test cell | device | size | characterisation figure |
 |---|---|---|---|
