@@ -68,11 +68,12 @@ for the primitives' sign-off and 9 s for tia_pair's (its log,
 ## Device tables
 
 The sizing loop reads device tables instead of sweeping the whole circuit.
-`make tables` writes the fifteen tables of `tables/ihp-sg13g2/` (npn13G2,
-sg13_hv_nmos and sg13_hv_pmos at tt, slow, fast, lowr and highr), each with
-`stagesizer tables --device DEVICE --corner CORNER`. A row is one bias point
-of one unit device (an npn13G2 with Nx = 1, or W = 1 um at L = 0.45, 0.9 and
-1.8 um) at one of three output voltages:
+`make tables` writes the 21 tables of `tables/ihp-sg13g2/` (npn13G2,
+sg13_hv_nmos and sg13_hv_pmos at the five corners of the specification and
+the project's hot_hv and cold_lv), each with `stagesizer tables --device
+DEVICE --corner CORNER`. A row is one bias point of one unit device (an
+npn13G2 with Nx = 1, or W = 1 um at L = 0.45, 0.9 and 1.8 um) at one of three
+output voltages:
 
 | column | npn13G2 | hv MOS |
 |---|---|---|
@@ -83,20 +84,34 @@ of one unit device (an npn13G2 with Nx = 1, or W = 1 um at L = 0.45, 0.9 and
 | current gain, transit frequency | beta, ft_hz | ft_hz |
 | noise factor | gamma | gamma |
 
-Conductances and capacitances are measured at the terminals by two AC runs at
-100 MHz, one driving the input and one the output. gamma is the collector
-shot noise (npn13G2) or channel noise (MOS) generator as it reaches the
-shorted output in a `.noise` run at 500 MHz, over 4kT g_m; base shot noise
-and the base resistance's noise are separate terms of the method. Lookup
-interpolates in log current along each output voltage and refuses every point
-outside a table.
+The DC columns (current, voltages, beta) come from an `.op` with the models'
+self-heating on, as the block runs. Conductances and capacitances are measured
+at the terminals by two AC runs at 1 GHz, one driving the input and one the
+output. The npn13G2 model has a thermal network whose pole lies near 14 MHz.
+At 100 MHz, where the tables were first taken, it still raised C_pi at
+0.91 mA (tt, 0.9 V) from 6.35 to 7.51 fF and made g_o negative in 12 to 22
+rows at tt, slow and fast (the npn13G2 tables before and after commit
+c6c731d). At 1 GHz the device temperature no longer follows the signal, as in
+the block at its own frequencies, and a test holds g_o positive in every row. gamma is the collector shot noise
+(npn13G2) or channel noise (MOS) generator as it reaches the shorted output in
+a `.noise` run at 1 GHz, over 4kT g_m; base shot noise and the base
+resistance's noise are separate terms of the method.
 
-Building one table took 1.6 s for npn13G2, 4.4 s for sg13_hv_nmos and 4.0 s
-for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine
-(`stagesizer tables --device DEVICE --corner slow --workers 4`, commit
-1e66fbd), and all fifteen took 66 s (`make tables`, commit 1e66fbd). A rebuilt
-table equals the committed one to the last digit, which a test checks for
-npn13G2 at tt.
+Lookup interpolates in log current along each output voltage and refuses
+every point outside a table. Reading a table refuses, in one line that names
+the file, a row count other than the header's, a current outside the range
+the table was built for or not positive, and a missing output voltage or
+length.
+
+slow and lowr, and fast and highr, differ only in the passives, so their
+device tables hold the same rows. Both are kept, one file for each corner, so
+that the loop reads every corner the same way; a test checks that each pair
+stays equal.
+
+Building one table took 1.8 s for npn13G2, 4.1 s for sg13_hv_nmos and 4.4 s
+for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine, and
+all 21 took 87 s (`make tables`, commit c6c731d). A rebuilt table equals the
+committed one to the last digit, which a test checks for npn13G2 at tt.
 
 ## The method
 
