@@ -40,10 +40,11 @@ MOS = {
 DEVICES = {
     "npn13G2": {
         "columns": ["ic_a", "vce_v", "vbe_v", "gm_s", "go_s", "cpi_f", "cmu_f", "ccs_f", "rb_ohm", "beta", "ft_hz", "gamma"],
-        "currents_a": (10e-6, 3e-3),
+        "currents_a": (1e-6, 3e-3),
         "outputs_v": (0.4, 0.9, 1.4),
+        "points": 33,
         "lengths_um": (None,),
-        "sweep_v": (0.55, 1.10, 0.002),
+        "sweep_v": (0.35, 1.10, 0.002),
     },
     "sg13_hv_nmos": MOS,
     "sg13_hv_pmos": MOS,
@@ -62,8 +63,9 @@ def device(name):
 
 
 def targets(name):
-    low, high = device(name)["currents_a"]
-    return np.geomspace(low, high, POINTS)
+    spec = device(name)
+    low, high = spec["currents_a"]
+    return np.geomspace(low, high, spec.get("points", POINTS))
 
 
 def _header(title, corner_name):

@@ -241,9 +241,10 @@ def cut_at_a_row_boundary(lines):
 
 def one_current_a_thousand_times(lines):
     start = data_start(lines)
-    cells = lines[start + 5].split(",")
+    row = start + 20
+    cells = lines[row].split(",")
     cells[0] = f"{float(cells[0]) * 1000:.6g}"
-    return lines[:start + 5] + [",".join(cells)] + lines[start + 6:]
+    return lines[:row] + [",".join(cells)] + lines[row + 1:]
 
 
 def one_current_negative(lines):
@@ -262,7 +263,7 @@ def corner_typical(lines):
 
 @pytest.mark.parametrize("change, says", [
     (cut_at_a_row_boundary, "header says"),
-    (one_current_a_thousand_times, "outside the built range 10 uA to 3 mA"),
+    (one_current_a_thousand_times, "outside the built range 1 uA to 3 mA"),
     (one_current_negative, "outside the built range"),
     (no_rows_at_0v9, "output voltages 400 mV, 1.4 V, not the built 400 mV, 900 mV, 1.4 V"),
     (corner_typical, "unknown corner 'typical'"),
