@@ -1,12 +1,13 @@
-"""The operating point of tia_pair's core at any corner, from the device tables.
+"""The operating point of tia_pair at any corner, from the device tables.
 
-The output level follows from the current balance at X. For a trial V_X,
-Q2's current comes from its degeneration (V_X = V_BE2 + I_E2 R_E2), the
-cascode and R_L2 set V_Y, the follower sets V_OUT = V_Y - V_BE4, and R_F
-carries (V_OUT - V_X) / R_F into X. V_X is found where R_L1 and R_F bring
-exactly Q1's collector current and Q2's base current. Q1's current is set by
-its base bias over R_S. The biases (V_B1, V_B3 and the follower's tail) come
-from the bias block and are inputs here.
+Each TIA core is solved for its level at X, where R_L1 and R_F must bring
+exactly Q1's collector current and Q2's base current. Q1's current follows
+from V_B1 over R_S (less any DC input current), Q2's from V_X over its
+degeneration, the cascode and R_L2 set V_Y, and the follower, fed through R_C4,
+sets V_OUT. Every transistor is read from the table at its own current and
+V_CE, so the solution is repeated until the V_CEs settle. The block is the
+signal TIA, the replica (dark, with its own Q1 unit count) and the bias block,
+whose supply current is given.
 """
 
 import math
@@ -19,6 +20,11 @@ from stagesizer import kit, lookup, tables
 VCE_MAX_V = 1.4
 VCE_MIN_V = 0.4
 POWER_MAX_W = 0.020
+RESISTORS = ("r_s", "r_l1", "r_f", "r_l2", "r_e2", "r_c4")
+TRANSISTORS = ("q1", "q2", "q3", "q4")
+PASSES = 12
+# V_BE moves about 1 mV for a volt of V_CE, so the V_CEs of the reads need settle only to a millivolt
+SETTLED_V = 1e-3
 
 
 class OperatingPointError(ValueError):
@@ -27,7 +33,7 @@ class OperatingPointError(ValueError):
 
 @dataclass
 class Core:
-    """One TIA's sizes: unit counts (separate npn13G2 instances, Nx = 1) and resistors at tt."""
+    """One TIA's sizes: unit counts (separate npn13G2 instances, Nx = 1) and rppd resistors at tt."""
     n1: int
     n2: int
     n3: int
@@ -37,41 +43,92 @@ class Core:
     r_f_ohm: float
     r_l2_ohm: float
     r_e2_ohm: float
-    resistor_width_um: float = 1.0
+    r_c4_ohm: float
+    widths_um: dict = field(default_factory=lambda: {"r_s": 10.0, "r_l1": 0.5, "r_f": 3.0, "r_l2": 10.0,
+                                                      "r_e2": 10.0, "r_c4": 10.0})
+
+    def width_um(self, name):
+        return self.widths_um.get(name, 1.0)
+
+    def __post_init__(self):
+        for name in ("n1", "n2", "n3", "n4"):
+            units = getattr(self, name)
+            if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+                raise OperatingPointError(f"{name} must be a whole number of units, not {units!r}")
+        for name in RESISTORS:
+            value = getattr(self, f"{name}_ohm")
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise OperatingPointError(f"{name} must be a positive resistance, not {value!r}")
 
 
 @dataclass
-class Bias:
-    """What the bias block gives one TIA at a corner."""
-    v_b1_v: float
+class BiasPoint:
+    """What the bias block gives both TIAs at one corner.
+
+    V_B1 comes from a diode-connected npn13G2 unit carrying i_ref1_a over an
+    rppd of r_b1_ohm, so each Q1 unit runs at about i_ref1_a. V_B3 is given as
+    a voltage, and the follower's tail as a current.
+    """
+    i_ref1_a: float
+    r_b1_ohm: float
     v_b3_v: float
     i_tail_a: float
-    i_block_a: float = 0.0  # the bias block's own supply current, shared by both TIAs
+    i_block_a: float
 
 
 @dataclass
-class OperatingPoint:
+class TiaPoint:
     corner: str
     vdd_v: float
+    i_in_a: float = 0.0
     nodes_v: dict = field(default_factory=dict)
     currents_a: dict = field(default_factory=dict)
     vce_v: dict = field(default_factory=dict)
     vbc_v: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
     resistors_ohm: dict = field(default_factory=dict)
-    power_w: float = 0.0
+    supply_a: float = 0.0
+    cut_off: list = field(default_factory=list)
     outside: list = field(default_factory=list)
+
+
+@dataclass
+class OperatingPoint:
+    """The block: signal TIA (with its input current), replica (dark) and bias."""
+    corner: str
+    vdd_v: float
+    signal: TiaPoint
+    replica: TiaPoint
+    bias: BiasPoint
+    power_w: float
+
+    @property
+    def vce_v(self):
+        """Every V_CE of both TIAs, named q1 to q4 and q1_ref to q4_ref."""
+        found = dict(self.signal.vce_v)
+        found.update({f"{name}_ref": value for name, value in self.replica.vce_v.items()})
+        return found
+
+    @property
+    def offset_v(self):
+        return self.signal.nodes_v["out"] - self.replica.nodes_v["out"]
 
 
 def resistor_at(r_tt_ohm, corner_name, w_um=1.0):
     """An rppd of value r_tt_ohm at tt, at another corner: same drawn w and l, the corner's sheet and temperature."""
-    if not r_tt_ohm > 0:
-        raise OperatingPointError(f"a resistor of {r_tt_ohm} ohm cannot be drawn")
+    if not (isinstance(r_tt_ohm, (int, float)) and r_tt_ohm > 0):
+        raise OperatingPointError(f"a resistor of {r_tt_ohm!r} ohm cannot be drawn")
+    return kit.rppd_resistance_ohm(w_um, rppd_length_um(r_tt_ohm, w_um), corner_name)
+
+
+def rppd_length_um(r_tt_ohm, w_um):
+    """The drawn length of an rppd of w_um that gives r_tt_ohm at tt."""
     heads = kit.rppd_resistance_ohm(w_um, 0.0, "tt")
     per_um = kit.rppd_resistance_ohm(w_um, 1.0, "tt") - heads
     length_um = (r_tt_ohm - heads) / per_um
     if length_um <= 0:
         raise OperatingPointError(f"{r_tt_ohm} ohm is less than the heads of a {w_um} um wide rppd")
-    return kit.rppd_resistance_ohm(w_um, length_um, corner_name)
+    return length_um
 
 
 class Devices:
@@ -84,6 +141,7 @@ class Devices:
         except tables.TableError as problem:
             raise OperatingPointError(str(problem)) from None
         self.low_v, self.high_v = self.table.outputs()[0], self.table.outputs()[-1]
+        self.low_a, self.high_a = self.table.current_range()
         self.edge_reads = []
 
     def vbe(self, i_c_a, units, vce_v):
@@ -102,127 +160,255 @@ class Devices:
         except lookup.OutsideTable as problem:
             raise OperatingPointError(f"at {self.corner}: {problem}") from None
 
+    def emitter_current(self, drive_v, units, r_e_ohm, vce_v, extra_a=0.0, guess=None):
+        """I_C with V_BE(I_C) + R_E (I_E + extra) equal to drive_v; None when that lies under the table (cut off)."""
+        low, high = self.low_a * units * (1 + 1e-9), self.high_a * units * (1 - 1e-9)
 
-def _collector_current(v_be_plus_drop, units, r_e_ohm, devices, vce_v):
-    """I_C with V_BE(I_C) + I_E R_E equal to the given voltage, by a bracketed search in the table's range."""
-    low, high = (value * units for value in devices.table.current_range())
+        def excess(i_c):
+            beta = self.beta(i_c, units, vce_v)
+            return self.vbe(i_c, units, vce_v) + r_e_ohm * (i_c * (1 + 1 / beta) + extra_a) - drive_v
 
-    def excess(i_c):
-        beta = devices.beta(i_c, units, vce_v)
-        return devices.vbe(i_c, units, vce_v) + i_c * (1 + 1 / beta) * r_e_ohm - v_be_plus_drop
+        # a guess from the last pass narrows the search to a few per cent around it
+        if guess is not None and low < guess * 0.97 and guess * 1.03 < high:
+            if excess(guess * 0.97) < 0 < excess(guess * 1.03):
+                return brentq(excess, guess * 0.97, guess * 1.03, xtol=1e-15, rtol=1e-10)
+        if excess(low) > 0:
+            return None
+        if excess(high) < 0:
+            raise OperatingPointError(f"at {self.corner}: {drive_v:.3f} V over {r_e_ohm:.0f} ohm with {units} units"
+                                      f" drives more than the table's {self.high_a * 1e3:.1f} mA a unit")
+        return brentq(excess, low, high, xtol=1e-15, rtol=1e-10)
 
-    if excess(low) > 0 or excess(high) < 0:
-        raise OperatingPointError(f"at {devices.corner}: {v_be_plus_drop:.3f} V over {r_e_ohm:.0f} ohm with {units} units"
-                                  f" gives a current outside the table")
-    return brentq(excess, low, high, xtol=1e-12, rtol=1e-10)
+
+def bias_b1_v(bias, devices, n1, signal_base_a):
+    """V_B1: the diode unit carries the reference less the Q1 base currents of both TIAs."""
+    diode_a = bias.i_ref1_a - signal_base_a
+    if diode_a <= 0:
+        raise OperatingPointError(f"at {devices.corner}: the Q1 bases take all of the V_B1 branch's current")
+    # a diode-connected unit has V_CE = V_BE, near 0.8 V
+    vbe = devices.vbe(diode_a, 1, 0.8)
+    return vbe + bias.r_b1_ohm * (diode_a * (1 + 1 / devices.beta(diode_a, 1, 0.8))), diode_a
 
 
-def solve(core, bias, corner_name, root="."):
-    """The core's operating point at a corner with the given biases."""
+def _tia(core, units_q1, bias, v_b1, devices, resistors, vdd, i_in_a, vce, shifts, last=None):
+    """One pass of one TIA at fixed V_CEs for the table reads; returns its nodes and currents.
+
+    shifts adds a V_BE error to a transistor (q1 to q4), as an area mismatch would. last is the
+    previous pass, whose currents and levels start the searches.
+    """
+    r = resistors
+    near = (last or {}).get("currents", {})
+    i_c1 = devices.emitter_current(v_b1 - shifts.get("q1", 0.0), units_q1, r["r_s"], vce["q1"], extra_a=i_in_a,
+                                   guess=near.get("q1") or None)
+    if i_c1 is None:
+        i_c1, beta1, v_in = 0.0, math.inf, i_in_a * r["r_s"]
+    else:
+        beta1 = devices.beta(i_c1, units_q1, vce["q1"])
+        v_in = r["r_s"] * (i_c1 * (1 + 1 / beta1) + i_in_a)
+
+    def follower(v_x, i_c3):
+        """V_OUT where the follower carries its tail and R_F's current, with Y loaded by its base."""
+        def excess(v_out):
+            i_e4 = bias.i_tail_a + (v_out - v_x) / r["r_f"]
+            if i_e4 < least:
+                return -1.0
+            beta4 = devices.beta(i_e4, core.n4, vce["q4"])
+            v_y = vdd - r["r_l2"] * (i_c3 + i_e4 / (1 + beta4))
+            return v_out - (v_y - devices.vbe(i_e4 * beta4 / (1 + beta4), core.n4, vce["q4"]) - shifts.get("q4", 0.0))
+
+        # the follower's least emitter current keeps its collector current inside the table
+        least = devices.low_a * core.n4 * 1.01
+        low = v_x + (least * 1.001 - bias.i_tail_a) * r["r_f"]
+        if "r_f" in near:
+            around = v_x + near["r_f"] * r["r_f"]
+            if low < around - 0.01 and excess(around - 0.01) < 0 < excess(around + 0.01):
+                return brentq(excess, around - 0.01, around + 0.01, xtol=1e-9)
+        if excess(low) > 0 or excess(vdd) < 0:
+            raise OperatingPointError(f"at {devices.corner}: the follower finds no level between"
+                                      f" {low:.3f} V and {vdd:.3f} V")
+        return brentq(excess, low, vdd, xtol=1e-9)
+
+    def state(v_x):
+        i_c2 = devices.emitter_current(v_x - shifts.get("q2", 0.0), core.n2, r["r_e2"], vce["q2"],
+                                       guess=near.get("q2"))
+        if i_c2 is None:
+            raise OperatingPointError(f"at {devices.corner}: Q2 is cut off at V_X = {v_x:.3f} V")
+        beta2 = devices.beta(i_c2, core.n2, vce["q2"])
+        beta3 = devices.beta(i_c2, core.n3, vce["q3"])
+        i_c3 = i_c2 * beta3 / (1 + beta3)
+        v_out = follower(v_x, i_c3)
+        i_rf = (v_out - v_x) / r["r_f"]
+        i_e4 = bias.i_tail_a + i_rf
+        beta4 = devices.beta(i_e4, core.n4, vce["q4"])
+        i_c4 = i_e4 * beta4 / (1 + beta4)
+        i_rl2 = i_c3 + i_e4 / (1 + beta4)
+        i_rl1 = (vdd - v_x) / r["r_l1"]
+        return {
+            "residual": i_rl1 + i_rf - i_c1 - i_c2 / beta2,
+            "nodes": {"in": v_in, "b1": v_b1, "x": v_x, "e2": r["r_e2"] * i_c2 * (1 + 1 / beta2),
+                      "c2": bias.v_b3_v - devices.vbe(i_c3, core.n3, vce["q3"]) - shifts.get("q3", 0.0),
+                      "b3": bias.v_b3_v,
+                      "y": vdd - r["r_l2"] * i_rl2, "c4": vdd - r["r_c4"] * i_c4, "out": v_out},
+            "currents": {"q1": i_c1, "q2": i_c2, "q3": i_c3, "q4": i_c4, "tail": bias.i_tail_a, "r_f": i_rf,
+                         "r_l1": i_rl1, "r_l2": i_rl2, "r_c4": i_c4, "base_q1": i_c1 / beta1 if i_c1 else 0.0,
+                         "base_q3": i_c3 / beta3},
+        }
+
+    def residual(v_x):
+        return state(v_x)["residual"]
+
+    guess = last["nodes"]["x"] if last else None
+    low, high = _bracket(residual, 0.3, min(vdd, 1.6), devices.corner, guess=guess, step=0.005 if last else 0.02)
+    return state(brentq(residual, low, high, xtol=1e-10))
+
+
+def _bracket(function, low, high, corner_name, guess=None, step=0.02):
+    """Two levels between which the function changes sign, searched outward from a guess.
+
+    Levels where the function cannot be evaluated are stepped over, so the
+    search also finds a sign change at the edge of the region it can read.
+    """
+    guess = 0.5 * (low + high) if guess is None else min(max(guess, low), high)
+    known = []
+
+    def value(level):
+        try:
+            return function(level)
+        except OperatingPointError:
+            return None
+
+    levels = sorted({guess, *[guess + sign * step * 2 ** k for k in range(8) for sign in (-1, 1)]})
+    levels = [level for level in levels if low <= level <= high] + [low, high]
+    for level in sorted(set(levels), key=lambda level: abs(level - guess)):
+        found = value(level)
+        if found is None:
+            continue
+        known.append((level, found))
+        known.sort()
+        for (left, left_value), (right, right_value) in zip(known, known[1:]):
+            if (left_value > 0) != (right_value > 0):
+                # no unreadable level may lie between the two
+                return _narrow(value, left, left_value, right, right_value)
+    raise OperatingPointError(f"at {corner_name}: no level at X balances the currents")
+
+
+def _narrow(value, left, left_value, right, right_value):
+    """Halves an interval with a sign change until both ends are readable neighbours of the change."""
+    while right - left > 1e-3:
+        middle = 0.5 * (left + right)
+        found = value(middle)
+        if found is None:
+            break
+        if (found > 0) == (left_value > 0):
+            left, left_value = middle, found
+        else:
+            right, right_value = middle, found
+    return left, right
+
+
+def _vce_of(nodes):
+    return {"q1": nodes["x"] - nodes["in"], "q2": nodes["c2"] - nodes["e2"], "q3": nodes["y"] - nodes["c2"],
+            "q4": nodes["c4"] - nodes["out"]}
+
+
+def solve_tia(core, bias, corner_name, v_b1, devices, i_in_a=0.0, units_q1=None, errors=None, warm=None):
+    """One TIA at a corner with the block's V_B1, repeated until every V_CE read from the table settles.
+
+    errors holds mismatch for a sensitivity: a V_BE error in volts for q1 to q4,
+    a relative error for a resistor by its name, and for "tail" a relative error
+    of the follower's tail current. warm is a nearby solution to start from.
+    """
     settings = kit.corner(corner_name)
     vdd = settings["vdd"]
-    devices = Devices(corner_name, root)
-    resistors = {name: resistor_at(getattr(core, f"{name}_ohm"), corner_name, core.resistor_width_um)
-                 for name in ("r_s", "r_l1", "r_f", "r_l2", "r_e2")}
+    units_q1 = core.n1 if units_q1 is None else units_q1
+    errors = errors or {}
+    unknown = set(errors) - set(TRANSISTORS) - set(RESISTORS) - {"tail"}
+    if unknown:
+        raise OperatingPointError(f"no mismatch source named {', '.join(sorted(unknown))}")
+    resistors = {name: resistor_at(getattr(core, f"{name}_ohm"), corner_name, core.width_um(name))
+                 * (1 + errors.get(name, 0.0)) for name in RESISTORS}
+    shifts = {name: errors[name] for name in TRANSISTORS if name in errors}
+    if "tail" in errors:
+        bias = BiasPoint(**{**bias.__dict__, "i_tail_a": bias.i_tail_a * (1 + errors["tail"])})
+    vce = {name: 0.9 for name in TRANSISTORS}
+    found = None
+    if warm is not None:
+        vce = {name: (warm.vce_v[name] if name not in warm.cut_off else 0.9) for name in TRANSISTORS}
+        found = {"nodes": warm.nodes_v, "currents": warm.currents_a}
+    for _ in range(PASSES):
+        devices.edge_reads = []
+        found = _tia(core, units_q1, bias, v_b1, devices, resistors, vdd, i_in_a, vce, shifts, found)
+        # a cut-off Q1 reads nothing from the table, so its V_CE is kept at the last read
+        new = _vce_of(found["nodes"])
+        if found["currents"]["q1"] == 0:
+            new["q1"] = vce["q1"]
+        if max(abs(new[name] - vce[name]) for name in TRANSISTORS) < SETTLED_V:
+            break
+        vce = new
+    else:
+        raise OperatingPointError(f"at {corner_name}: the V_CEs did not settle in {PASSES} passes")
 
-    # Q1 from its base bias over R_S; V_CE1 is refined once V_X is known
-    vce1 = 0.6
-    for _ in range(4):
-        i_c1 = _collector_current(bias.v_b1_v, core.n1, resistors["r_s"], devices, vce1)
-        beta1 = devices.beta(i_c1, core.n1, vce1)
-        v_in = i_c1 * (1 + 1 / beta1) * resistors["r_s"]
-
-        def balance(v_x):
-            return _x_balance(v_x, core, bias, resistors, devices, vdd, i_c1, beta1)[0]
-
-        v_x = brentq(balance, *_bracket(balance, 0.4, vdd, corner_name), xtol=1e-9)
-        vce1 = v_x - v_in
-
-    # the last pass, whose table reads are the ones the point stands on
-    devices.edge_reads = []
-    devices.beta(i_c1, core.n1, vce1)
-    _, state = _x_balance(v_x, core, bias, resistors, devices, vdd, i_c1, beta1)
-    point = OperatingPoint(corner_name, vdd, resistors_ohm=resistors)
-    point.nodes_v = {"in": v_in, "x": v_x, "e2": state["v_e2"], "c2": state["v_c2"], "y": state["v_y"],
-                     "out": state["v_out"], "b1": bias.v_b1_v, "b3": bias.v_b3_v}
-    point.currents_a = {"q1": i_c1, "q2": state["i_c2"], "q3": state["i_c3"], "q4": state["i_e4"],
-                        "r_l1": state["i_rl1"], "r_f": state["i_rf"], "r_l2": state["i_rl2"], "tail": bias.i_tail_a}
-    point.vce_v = {"q1": v_x - v_in, "q2": state["v_c2"] - state["v_e2"], "q3": state["v_y"] - state["v_c2"],
-                   "q4": vdd - state["v_out"]}
-    point.vbc_v = {"q1": bias.v_b1_v - v_x, "q2": v_x - state["v_c2"], "q3": bias.v_b3_v - state["v_y"],
-                   "q4": state["v_y"] - vdd}
-    # the supply feeds R_L1, R_L2 and Q4's collector of both TIAs, and the bias block
-    per_tia = state["i_rl1"] + state["i_rl2"] + state["i_c4"]
-    point.power_w = vdd * (2 * per_tia + bias.i_block_a)
+    nodes, currents = found["nodes"], found["currents"]
+    point = TiaPoint(corner_name, vdd, i_in_a, nodes_v=nodes, currents_a=currents, vce_v=_vce_of(nodes),
+                     units={"q1": units_q1, "q2": core.n2, "q3": core.n3, "q4": core.n4}, resistors_ohm=resistors)
+    point.vbc_v = {"q1": nodes["b1"] - nodes["x"], "q2": nodes["x"] - nodes["c2"], "q3": nodes["b3"] - nodes["y"],
+                   "q4": nodes["y"] - nodes["c4"]}
+    point.supply_a = currents["r_l1"] + currents["r_l2"] + currents["r_c4"]
+    if currents["q1"] == 0:
+        point.cut_off = ["q1"]
     point.outside = [f"{corner_name}: a V_CE of {value:.3f} V lies outside the table's {devices.low_v} to"
                      f" {devices.high_v} V and was read at its edge" for value in sorted(set(devices.edge_reads))]
     return point
 
 
-def _bracket(function, low, high, corner_name, steps=200):
-    """The first pair of grid levels between which the function changes sign, where it can be evaluated."""
-    previous = None
-    for index in range(steps + 1):
-        level = low + (high - low) * index / steps
-        try:
-            value = function(level)
-        except OperatingPointError:
-            previous = None
-            continue
-        if previous is not None and (previous[1] > 0) != (value > 0):
-            return previous[0], level
-        previous = (level, value)
-    raise OperatingPointError(f"at {corner_name}: no level at X balances the currents")
+def solve(core, bias, corner_name, i_in_a=0.0, replica_units_q1=None, root=".", warm=None):
+    """The block at a corner: the signal TIA with a DC input current, the dark replica and the bias block.
 
+    warm is a nearby solution of the same block to start from.
+    """
+    if not (isinstance(i_in_a, (int, float)) and math.isfinite(i_in_a) and i_in_a >= 0):
+        raise OperatingPointError(f"the input current must be zero or positive, not {i_in_a!r}")
+    devices = Devices(corner_name, root)
+    replica_units = core.n1 if replica_units_q1 is None else replica_units_q1
 
-def _x_balance(v_x, core, bias, resistors, devices, vdd, i_c1, beta1):
-    vce2_guess = 0.6
-    i_c2 = _collector_current(v_x, core.n2, resistors["r_e2"], devices, vce2_guess)
-    beta2 = devices.beta(i_c2, core.n2, vce2_guess)
-    v_e2 = i_c2 * (1 + 1 / beta2) * resistors["r_e2"]
-    v_c2 = bias.v_b3_v - devices.vbe(i_c2, core.n3, 0.9)
-    i_c3 = i_c2 * devices.beta(i_c2, core.n3, 0.9) / (1 + devices.beta(i_c2, core.n3, 0.9))
-
-    # the follower carries its tail and R_F's current; its base current loads Y
-    v_out = v_y = 0.0
-    i_rf = 0.0
-    for _ in range(30):
-        # only the reads of the settled pass are kept
-        mark = len(devices.edge_reads)
-        i_e4 = bias.i_tail_a + i_rf
-        if i_e4 <= 0:
-            raise OperatingPointError(f"at {devices.corner}: R_F takes more than the follower's tail")
-        beta4 = devices.beta(i_e4, core.n4, 1.0)
-        i_b4 = i_e4 / (1 + beta4)
-        v_y = vdd - resistors["r_l2"] * (i_c3 + i_b4)
-        v_out = v_y - devices.vbe(i_e4 * beta4 / (1 + beta4), core.n4, vdd - v_out)
-        new_rf = (v_out - v_x) / resistors["r_f"]
-        if abs(new_rf - i_rf) < 1e-12:
+    # V_B1 depends on the Q1 base currents it feeds, so it is settled with the TIAs
+    base_a = 0.0
+    signal = replica = None
+    if warm is not None:
+        signal, replica = warm.signal, warm.replica
+    for _ in range(PASSES):
+        v_b1, _ = bias_b1_v(bias, devices, core.n1, base_a)
+        signal = solve_tia(core, bias, corner_name, v_b1, devices, i_in_a, warm=signal)
+        replica = solve_tia(core, bias, corner_name, v_b1, devices, 0.0, replica_units, warm=replica)
+        new = signal.currents_a["base_q1"] + replica.currents_a["base_q1"]
+        if abs(new - base_a) < 1e-10:
             break
-        i_rf = new_rf
-        del devices.edge_reads[mark:]
-    else:
-        raise OperatingPointError(f"at {devices.corner}: the follower's current did not settle in 30 passes")
-    i_rl1 = (vdd - v_x) / resistors["r_l1"]
-    residual = i_rl1 + i_rf - i_c1 - i_c2 / beta2
-    state = {"i_c2": i_c2, "v_e2": v_e2, "v_c2": v_c2, "i_c3": i_c3, "v_y": v_y, "v_out": v_out, "i_rf": i_rf,
-             "i_rl1": i_rl1, "i_rl2": i_c3 + i_b4, "i_e4": i_e4, "i_c4": i_e4 * beta4 / (1 + beta4)}
-    return residual, state
+        base_a = new
+    vdd = kit.corner(corner_name)["vdd"]
+    power = vdd * (signal.supply_a + replica.supply_a + bias.i_block_a)
+    return OperatingPoint(corner_name, vdd, signal, replica, bias, power)
 
 
-def violations(point):
-    """What the operating point breaks, a line each: V_CE over BVCEO, V_CE1 under the model's range, power."""
+def violations(point, dark=True):
+    """What the block breaks, a line each: V_CE over BVCEO, a V_CE under the model's range, power, table edges.
+
+    The 0.4 V floor holds in the dark only: with light, Q1 may cut off and the
+    lit TIA's V_CEs are held to BVCEO alone.
+    """
     found = []
-    for name, value in sorted(point.vce_v.items()):
-        if value > VCE_MAX_V:
-            found.append(f"{point.corner}: V_CE of {name} is {value:.3f} V, over {VCE_MAX_V} V")
-    for name, value in sorted(point.vce_v.items()):
-        if value < VCE_MIN_V:
-            found.append(f"{point.corner}: V_CE of {name} is {value:.3f} V, under {VCE_MIN_V} V")
+    vce = point.vce_v
+    for name in sorted(vce):
+        if vce[name] > VCE_MAX_V:
+            found.append(f"{point.corner}: V_CE of {name} is {vce[name]:.3f} V, over {VCE_MAX_V} V")
+    for name in sorted(vce):
+        lit = not dark and not name.endswith("_ref")
+        if vce[name] < VCE_MIN_V and not lit:
+            found.append(f"{point.corner}: V_CE of {name} is {vce[name]:.3f} V, under {VCE_MIN_V} V")
     if point.power_w > POWER_MAX_W:
         found.append(f"{point.corner}: power is {point.power_w * 1e3:.2f} mW, over {POWER_MAX_W * 1e3:.0f} mW")
-    for name, value in point.currents_a.items():
-        if not math.isfinite(value):
-            found.append(f"{point.corner}: the current of {name} is {value}")
-    found.extend(point.outside)
+    for tia in (point.signal, point.replica):
+        for name, value in tia.currents_a.items():
+            if not math.isfinite(value):
+                found.append(f"{point.corner}: the current of {name} is {value}")
+        found.extend(tia.outside)
     return found

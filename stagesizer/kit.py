@@ -5,6 +5,7 @@ from the kit's own model files, so a change of kit release shows up here and
 not as a silent difference between the tool and the simulator.
 """
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -56,10 +57,15 @@ def spiceinit(kit=KIT):
     return path
 
 
+@functools.lru_cache(maxsize=64)
+def _text_of(path):
+    return path.read_text(errors="replace")
+
+
 def _text(name, kit=KIT):
     path = models(kit) / name
     try:
-        return path.read_text(errors="replace")
+        return _text_of(path)
     except OSError as problem:
         raise KitError(f"cannot read {path}: {problem}") from None
 
@@ -75,6 +81,7 @@ def _number(expression, where):
     return value
 
 
+@functools.lru_cache(maxsize=256)
 def _section(text, section, where):
     found = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL\s+{re.escape(section)}\s*$", text, re.M | re.S | re.I)
     if not found:
@@ -82,6 +89,7 @@ def _section(text, section, where):
     return found.group(1)
 
 
+@functools.lru_cache(maxsize=1024)
 def _param(text, name, where):
     found = re.search(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([^\s;]+)", text, re.M)
     if not found:
@@ -173,6 +181,19 @@ def rppd_resistance_ohm(w_um, l_um, corner_name="tt", kit=KIT):
     body = rppd_sheet_ohm(settings["res"], kit) * l_um * 1e-6 / (width + geometry["width_offset_m"] + geometry["model_width_offset_m"])
     heads = 2 * geometry["head_ohm_m"] / width
     return body * (1 + tc1 * rise + tc2 * rise ** 2) + heads * (1 + tc1_head * rise)
+
+
+def rppd_terminal_capacitance_f(w_um, l_um, kit=KIT):
+    """Capacitance from each terminal of a straight rppd to its body (substrate), as the kit's r3_cmc model gives it.
+
+    The model puts half of the body's area and perimeter, head included, at each
+    terminal: a = (l + lhead) w / 2 and p = l + lhead + w, times ca and cp.
+    """
+    body = _subcircuit("resistors_mod.lib", "rppd", kit)
+    where = "rppd of resistors_mod.lib"
+    head_um = _param(body, "lhead", where) * 1e6
+    length_um = l_um + head_um
+    return _param(body, "cax", where) * 0.5 * length_um * w_um + _param(body, "cpx", where) * (length_um + w_um)
 
 
 def cmim_capacitance_f(w_um, l_um, corner_name="tt", kit=KIT):

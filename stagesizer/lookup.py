@@ -6,10 +6,10 @@ output voltages that bracket the point. MOS tables are read at one of their
 listed lengths only.
 """
 
+import bisect
 import math
 
 import numpy as np
-from scipy.interpolate import interp1d
 
 from stagesizer import kit, tables, units
 
@@ -25,6 +25,7 @@ class Table:
         self.length_column = "l_m" if "l_m" in self.columns else None
         # the first two columns are the current and the output voltage (ic_a, vce_v or id_a, vds_v)
         self.current_column, self.output_column = self.columns[0], self.columns[1]
+        self._curves = {}
 
     def column(self, name, rows=None):
         """One column of the table (or of the given rows) by its name."""
@@ -55,21 +56,38 @@ class Table:
             raise OutsideTable(f"{self.path}: length {_si(length_m, 'm')} is not one of {_listed(self.lengths(), 'm')}")
         return chosen
 
-    def _along(self, rows, output_v, column, current_a):
-        curve = rows[np.isclose(self.column(self.output_column, rows), output_v)]
-        currents = self.column(self.current_column, curve)
-        order = np.argsort(currents)
-        currents, values = currents[order], self.column(column, curve)[order]
-        low, high = currents[0], currents[-1]
-        if not low <= current_a <= high:
-            raise OutsideTable(f"{self.path}: {_si(current_a, 'A')} is outside {_si(low, 'A')} to {_si(high, 'A')}"
-                               f" at {_si(output_v, 'V')}")
-        if len(currents) == 1:
-            return values[0]
-        # a positive column is interpolated log on log, so that a power of the current is kept exactly
-        if np.all(values > 0):
-            return float(np.exp(interp1d(np.log(currents), np.log(values))(math.log(current_a))))
-        return float(interp1d(np.log(currents), values)(math.log(current_a)))
+    def _curve(self, length_m, column):
+        """Per output voltage: log currents, the column's values (log where all are positive), and whether log."""
+        key = (length_m, column)
+        if key not in self._curves:
+            rows = self._rows(length_m)
+            outputs = self.column(self.output_column, rows)
+            curves = {}
+            for output in sorted(set(outputs)):
+                curve = rows[np.isclose(outputs, output)]
+                currents = self.column(self.current_column, curve)
+                order = np.argsort(currents)
+                values = self.column(column, curve)[order]
+                # a positive column is interpolated log on log, so that a power of the current is kept exactly
+                logged = bool(np.all(values > 0))
+                curves[float(output)] = ([math.log(value) for value in currents[order]], currents[order],
+                                         [math.log(value) if logged else float(value) for value in values], logged)
+            self._curves[key] = (sorted(curves), curves)
+        return self._curves[key]
+
+    def _along(self, curves, output_v, current_a):
+        log_currents, currents, values, logged = curves[output_v]
+        if not currents[0] <= current_a <= currents[-1]:
+            raise OutsideTable(f"{self.path}: {_si(current_a, 'A')} is outside {_si(currents[0], 'A')} to"
+                               f" {_si(currents[-1], 'A')} at {_si(output_v, 'V')}")
+        if len(values) == 1:
+            value = values[0]
+        else:
+            position = min(max(bisect.bisect_right(log_currents, math.log(current_a)), 1), len(values) - 1)
+            left, right = log_currents[position - 1], log_currents[position]
+            share = (math.log(current_a) - left) / (right - left)
+            value = values[position - 1] + share * (values[position] - values[position - 1])
+        return math.exp(value) if logged else value
 
     def current_range(self, length_m=None):
         """The currents that every listed output voltage covers."""
@@ -82,16 +100,16 @@ class Table:
         """The column's value at a current and output voltage (and length, for a MOS)."""
         if not (current_a > 0 and math.isfinite(current_a) and math.isfinite(output_v)):
             raise OutsideTable(f"{self.path}: cannot look up {float(current_a)!r} A at {float(output_v)!r} V")
-        rows = self._rows(length_m)
-        outputs = sorted(set(self.column(self.output_column, rows)))
+        self._column(column)
+        outputs, curves = self._curve(length_m, column)
         if not outputs[0] <= output_v <= outputs[-1]:
             raise OutsideTable(f"{self.path}: {_si(output_v, 'V')} is outside {_si(outputs[0], 'V')} to {_si(outputs[-1], 'V')}")
         below = max(value for value in outputs if value <= output_v)
         above = min(value for value in outputs if value >= output_v)
-        at_below = self._along(rows, below, column, current_a)
+        at_below = self._along(curves, below, current_a)
         if above == below:
             return at_below
-        at_above = self._along(rows, above, column, current_a)
+        at_above = self._along(curves, above, current_a)
         return at_below + (at_above - at_below) * (output_v - below) / (above - below)
 
 

@@ -102,3 +102,25 @@ def test_corner_scaling_has_the_right_sense():
     assert kit.rppd_resistance_ohm(1.0, 20.0, "slow") > 1.1 * typical
     assert kit.rppd_resistance_ohm(1.0, 20.0, "fast") < 0.9 * typical
     assert kit.cmim_capacitance_f(20.0, 20.0, "slow") > kit.cmim_capacitance_f(20.0, 20.0, "fast")
+
+
+BODY_DECK = """capacitance of an rppd's terminal to its body at 1 GHz
+.lib cornerRES.lib res_typ
+V1 a 0 dc 0 ac 1
+V2 b 0 dc 0
+X1 a b 0 rppd w={w}u l={l}u
+.control
+ac lin 1 1e9 1e9
+let c = imag(-i(V1)) / (2 * pi * 1e9) - imag(i(V2)) / (2 * pi * 1e9)
+echo "c = $&c"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("w, l", [(10.0, 55.5), (0.5, 194.0)])
+def test_rppd_terminal_capacitance_against_ngspice(tmp_path, w, l):
+    # the current into the driven end less what reaches the far end through the body's resistance
+    from stagesizer import spice
+    figures = spice.run(spice.Deck("rppd_body", BODY_DECK.format(w=w, l=l)), tmp_path).figures
+    assert kit.rppd_terminal_capacitance_f(w, l) == pytest.approx(figures["c"], rel=0.02)
