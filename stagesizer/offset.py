@@ -1,18 +1,22 @@
 """Offset of v(OUT) - v(OUTREF) predicted from the kit's mismatch parameters and the unit counts.
 
 Every npn13G2 instance draws its own area, so a transistor of n separate units
-shows (I_C / g_m) sigma_area / sqrt(n) of V_BE mismatch. Each source reaches OUT
-through the closed loop at X: an input-referred voltage at Q2 by A_t / (1 + T),
-a current at X by A_t (R_L1 || R_F) / (1 + T), and a voltage at the follower by
-1 / (1 + T), where A_t is the gain from X to OUT and T = A_t R_L1 / (R_L1 + R_F).
-Signal and replica are drawn alike, so their difference has sqrt(2) times the
-sigma of one.
+shows (I_C / g_m) sigma_area / sqrt(n) of V_BE mismatch, and every rppd its
+sheet, width and length errors. Each source reaches OUT through the closed
+loop. budget() finds that gain for every source by solving the operating point
+with the source moved a little each way, so the loop gain at DC (where the
+100 nF block leaves OUT unloaded) is the one used. loop_gains() gives the same
+paths in closed form. Signal and replica are drawn alike, so their difference
+has sqrt(2) times the sigma of one; the bias block is shared and cancels.
 """
 
 import math
 
-from stagesizer import kit
+from stagesizer import dc, kit
 from stagesizer.units import thermal_voltage
+
+STEP_V = 1e-3
+STEP_RELATIVE = 1e-3
 
 
 class OffsetError(ValueError):
@@ -61,13 +65,46 @@ def output_sigma_v(contributions):
     return math.sqrt(2) * math.sqrt(sum(value ** 2 for value in contributions.values()))
 
 
-def fault_shift_v(z_t_ohm, r_s_ohm, units, temp_c):
-    """Shift at OUT when the replica's Q1 loses one of its units: (Z_T / R_S) V_T ln(n / (n - 1))."""
-    if not isinstance(units, int) or units < 2:
+def fault_shift_v(r_f_ohm, r_s_ohm, units, temp_c):
+    """Shift at OUT when the replica's Q1 loses one of its units: (R_F / R_S) V_T ln(n / (n - 1)).
+
+    At DC the 100 nF block leaves OUT unloaded and the loop gain is high, so Q1's
+    error current reaches OUT through R_F. The formula holds V_IN fixed; the
+    faulted replica's V_IN falls a little, so the operating point (dc.solve with
+    replica_units_q1) gives about 0.8 of it.
+    """
+    if not isinstance(units, int) or isinstance(units, bool) or units < 2:
         raise OffsetError(f"a transistor of {units!r} units cannot lose one and keep working")
-    return z_t_ohm / r_s_ohm * thermal_voltage(temp_c) * math.log(units / (units - 1))
+    if not (r_f_ohm > 0 and r_s_ohm > 0):
+        raise OffsetError("R_F and R_S must be positive")
+    return r_f_ohm / r_s_ohm * thermal_voltage(temp_c) * math.log(units / (units - 1))
 
 
 def three_sigma_margin_v(sigma_v, mean_v=0.0, limit_v=0.010):
     """What the clean design leaves of the offset row: limit - (|mean| + 3 sigma)."""
     return limit_v - (abs(mean_v) + 3 * sigma_v)
+
+
+def budget(core, bias, corner_name, devices, v_b1=None, area_sigma=None):
+    """sigma at OUT of one TIA from each mismatch source, in V, by name (q1 to q4 and the resistors)."""
+    if v_b1 is None:
+        v_b1, _ = dc.bias_b1_v(bias, devices, core.n1, 0.0)
+    point = dc.solve_tia(core, bias, corner_name, v_b1, devices)
+
+    def moved(errors):
+        return dc.solve_tia(core, bias, corner_name, v_b1, devices, errors=errors, warm=point).nodes_v["out"]
+
+    found = {}
+    for name in dc.TRANSISTORS:
+        units = point.units[name]
+        current = point.currents_a[name] / units
+        vce = min(max(point.vce_v[name], devices.low_v), devices.high_v)
+        i_over_gm = current / devices.table("gm_s", current, vce)
+        gain = (moved({name: STEP_V}) - moved({name: -STEP_V})) / (2 * STEP_V)
+        found[name] = abs(gain) * vbe_sigma_v(i_over_gm, units, area_sigma)
+    for name in dc.RESISTORS:
+        width = core.width_um(name)
+        length = dc.rppd_length_um(getattr(core, f"{name}_ohm"), width)
+        gain = (moved({name: STEP_RELATIVE}) - moved({name: -STEP_RELATIVE})) / (2 * STEP_RELATIVE)
+        found[name] = abs(gain) * rppd_sigma(width, length)
+    return found

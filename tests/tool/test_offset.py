@@ -9,12 +9,16 @@ from stagesizer import kit, offset, spice
 ROOT = Path(__file__).resolve().parents[2]
 
 
-def test_fault_shift_at_4_and_12_units():
-    # V_T = 25.86 mV at 27 C; ln(4/3) = 0.2877 and ln(12/11) = 0.0870, times Z_T / R_S = 1.3
+def test_fault_shift_at_4_5_and_12_units():
+    # V_T = 25.86 mV at 27 C; ln(4/3) = 0.2877, ln(5/4) = 0.2231 and ln(12/11) = 0.0870, times R_F / R_S
     assert offset.fault_shift_v(1.3, 1.0, 4, 27) == pytest.approx(9.67e-3, rel=2e-3)
     assert offset.fault_shift_v(1.3, 1.0, 12, 27) == pytest.approx(2.93e-3, rel=2e-3)
-    with pytest.raises(offset.OffsetError):
-        offset.fault_shift_v(1.3, 1.0, 1, 27)
+    # the study's NU4 (1860 ohm over 1450 ohm, 5 units) predicts 7.40 mV at tt and 9.82 mV at slow
+    assert offset.fault_shift_v(1860, 1450, 5, 27) == pytest.approx(7.40e-3, rel=2e-3)
+    assert offset.fault_shift_v(1860, 1450, 5, 125) == pytest.approx(9.82e-3, rel=2e-3)
+    for units in (1, 2.5, True):
+        with pytest.raises(offset.OffsetError):
+            offset.fault_shift_v(1.3, 1.0, units, 27)
 
 
 def test_vbe_sigma_of_one_instance_and_of_four():
