@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from stagesizer import kit, method, spice, tables
+from stagesizer import dc, kit, method, spice, tables, units
 
 
 class Refused(Exception):
@@ -56,6 +56,62 @@ def command_tables(arguments):
     print(f"wrote {path}: {len(rows)} rows in {time.monotonic() - start:.1f} s with {arguments.workers} workers")
 
 
+TOPOLOGIES = ("cb-tia",)
+
+
+def _value(text, unit, what):
+    try:
+        value = units.parse(text, unit)
+    except units.UnitError as problem:
+        raise Refused(f"{what}: {problem}") from None
+    if not value > 0:
+        raise Refused(f"{what} must be positive, not {text}")
+    return value
+
+
+def command_size(arguments):
+    from stagesizer import loop
+    from stagesizer.topologies import cb_tia
+    if arguments.topology not in TOPOLOGIES:
+        raise Refused(f"unknown topology {arguments.topology!r}; known: {', '.join(TOPOLOGIES)}")
+    c_pd = _value(arguments.cpd, "F", "--cpd")
+    rate = _value(arguments.rate, "b/s", "--rate")
+    root = Path(arguments.root)
+    for corner in kit.CORNERS:
+        try:
+            tables.read(tables.table_path(root, "npn13G2", corner))
+        except (tables.TableError, kit.KitError) as problem:
+            raise Refused(str(problem)) from None
+    if not spice.Ngspice.is_available():
+        raise Refused("ngspice is not installed")
+    try:
+        sized = cb_tia.size(c_pd, rate, root=root, progress=print)
+    except (cb_tia.DesignError, loop.LoopError, dc.OperatingPointError, tables.TableError) as problem:
+        raise Refused(f"no sizes: {problem}") from None
+    print(report_table(sized))
+
+
+def report_table(sized):
+    """The sizes and every row's worst corner, as printed by size."""
+    from stagesizer.topologies import cb_tia
+    lines = ["", "sizes at tt:"]
+    for name, value in cb_tia.variables(sized.design, sized.voltages).items():
+        lines.append(f"  {name:10s} {cb_tia.show(name, value)}")
+    lines += ["", f"{'row':32s} {'worst corner':12s} {'predicted':>12s} {'limit':>12s}"]
+    for row in sized.check.rows:
+        mark = "" if row.met else "  not met"
+        lines.append(f"{row.name:32s} {row.corner:12s} {row.value:12.4g} {('>= ' if row.sense == 'min' else '<= ')}"
+                     f"{row.limit:<9.4g}{mark}")
+    for corner, found in sized.check.offsets.items():
+        margin = sized.targets_offset_v - found["three_sigma_v"]
+        verdict = "caught" if found["fault_shift_v"] > margin else "hidden"
+        lines.append(f"offset at {corner}: |mean| + 3 sigma {found['three_sigma_v'] * 1e3:.2f} mV, margin"
+                     f" {margin * 1e3:.2f} mV; one replica Q1 unit short shifts it by {found['fault_shift_v'] * 1e3:.2f} mV"
+                     f" ({found['fault_formula_v'] * 1e3:.2f} mV by (R_F / R_S) V_T ln(n1 / (n1 - 1))): {verdict}")
+    lines.append(f"{sized.iterations} iterations in {sized.seconds:.1f} s")
+    return "\n".join(lines)
+
+
 def command_paper(arguments):
     product, gain_db = method.table1_figures(2340.0, 1.57e9)
     print("The paper's Table 1: Z_T = 2.34 kohm, f_3dB = 1.57 GHz")
@@ -85,6 +141,12 @@ def parser():
     table.add_argument("--workers", type=_count, default=workers,
                        help=f"ngspice runs at once, one thread each (default: {workers} here, at most 4)")
     table.set_defaults(run=command_tables)
+    sizing = commands.add_parser("size", help="size a topology for a photodiode and a bit rate")
+    sizing.add_argument("topology", help=f"one of {', '.join(TOPOLOGIES)}")
+    sizing.add_argument("--cpd", required=True, help="photodiode capacitance, such as 0.3p")
+    sizing.add_argument("--rate", required=True, help="bit rate, such as 5G")
+    sizing.add_argument("--root", default=".", help="project folder that holds tables/ (default: .)")
+    sizing.set_defaults(run=command_size)
     paper = commands.add_parser("paper", help="the paper's figure of merit from its Table 1")
     paper.set_defaults(run=command_paper)
     return top
@@ -95,7 +157,7 @@ def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command is None:
-            raise Refused("give a command: tables or paper")
+            raise Refused("give a command: tables, size or paper")
         arguments.run(arguments)
     except Refused as problem:
         print(f"stagesizer: {problem}", file=sys.stderr)

@@ -1,0 +1,79 @@
+"""The sizing loop: a topology's steps repeated until every variable moves by less than 1 %.
+
+Each pass runs the topology's steps on the device tables (and, when one is
+given, on what a re-extraction reads back from a simulation of the trial
+sizes), moves every continuous variable part of the way to its new value so
+that the integer unit counts and the window's voltages do not chase each other,
+and records the variables and the reason for each. After the last pass the
+topology's final steps choose what the loop leaves to the end (C_peak for the
+common-base TIA) and every corner is checked.
+"""
+
+import math
+import time
+from dataclasses import dataclass, field, replace
+
+ITERATIONS = 20
+SETTLED = 0.01
+RELAX = 0.5
+# from this pass on a unit count may only rise, so that two counts cannot take turns for ever
+RATCHET_FROM = 4
+
+
+class LoopError(RuntimeError):
+    """The loop stopped without sizes: no convergence, a point outside a table, or a row no size meets."""
+
+
+@dataclass
+class Outcome:
+    design: object
+    voltages: object
+    reasons: dict
+    history: list = field(default_factory=list)
+    iterations: int = 0
+    seconds: float = 0.0
+    notes: list = field(default_factory=list)
+
+
+def moved(old, new):
+    """The largest relative move between two sets of variables, and the names that moved by 1 % or more."""
+    names, largest = [], 0.0
+    for name, value in new.items():
+        before = old.get(name)
+        if before is None:
+            continue
+        scale = max(abs(before), abs(value), 1e-30)
+        change = abs(value - before) / scale
+        largest = max(largest, change)
+        if change >= SETTLED:
+            names.append(name)
+    return largest, names
+
+
+def relax(old, new, fraction=RELAX):
+    """Each continuous value moved part of the way from old to new; whole numbers are taken as they are."""
+    if isinstance(new, int) or isinstance(old, int):
+        return new
+    return old + fraction * (new - old)
+
+
+def run(topology, design, voltages, targets, root=".", progress=print, iterations=ITERATIONS, extract=None):
+    """Repeats topology.iterate until every variable moves by less than 1 %; raises LoopError otherwise."""
+    start = time.monotonic()
+    history = [topology.variables(design, voltages)]
+    reasons = {}
+    for count in range(1, iterations + 1):
+        proposed, proposed_voltages, reasons = topology.iterate(design, voltages, targets, root)
+        design, voltages = topology.blend(design, voltages, proposed, proposed_voltages, relax,
+                                          only_up=count >= RATCHET_FROM)
+        if extract is not None:
+            design = extract(design)
+        now = topology.variables(design, voltages)
+        largest, names = moved(history[-1], now)
+        history.append(now)
+        progress(f"iteration {count}: " + (", ".join(f"{name} {topology.show(name, now[name])}" for name in names)
+                                            if names else "nothing moved by 1 % or more"))
+        if not names:
+            return Outcome(design, voltages, reasons, history, count, time.monotonic() - start)
+    raise LoopError(f"no convergence in {iterations} iterations; still moving: {', '.join(names)}"
+                    f" (largest move {largest * 100:.1f} %)")

@@ -1,0 +1,1 @@
+"""Topologies the loop can size, one module each."""

@@ -1,0 +1,100 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from stagesizer import dc, kit, offset, predict
+from stagesizer.topologies import cb_tia
+from tests.topology.test_dc import STUDY, study_bias, study_core
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ["tt", "slow", "fast", "lowr", "highr", "hot_hv"]
+
+
+def study_design():
+    p = STUDY["params"]
+    return cb_tia.Design(c_pd_f=0.3e-12, rate_bps=5e9, core=study_core(), c_peak_f=kit.cmim_capacitance_f(26, 26, "tt"),
+                         c_c4_f=kit.cmim_capacitance_f(60, 60, "tt"), i_ref1_a=p["ic1"] / p["n1"], i_tail_a=p["itail"],
+                         v_b3_v=p["vb3"])
+
+
+# the prediction against a second simulation: the study's ngspice runs of sizing NU4
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cascade_against_the_studys_ac_and_noise_runs(corner):
+    design = study_design()
+    point = dc.solve(design.core, study_bias(corner), corner)
+    figures = predict.figures(cb_tia.cascade_at(design, point.signal), 3.5e9)
+    ac, noise = STUDY[f"ac_{corner}"], STUDY[f"noise_{corner}"]
+    assert figures.tz_ohm == pytest.approx(ac["z10"], rel=0.03)
+    assert figures.bw_hz == pytest.approx(ac["bw"], rel=0.05)
+    assert figures.in_rms_a == pytest.approx(noise["inoise"], rel=0.05)
+    # the prediction reads the peaking at fast about 0.15 dB higher than ngspice, never lower by more than 0.1 dB
+    assert -0.1 < figures.peaking_db - 20 * math.log10(ac["pk"]) < 0.25
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_offset_budget_against_the_studys_40_samples(corner):
+    # 40 samples leave about 11 % uncertainty on sigma
+    design = study_design()
+    parts = offset.budget(design.core, study_bias(corner), corner, dc.Devices(corner))
+    assert offset.output_sigma_v(parts) == pytest.approx(STUDY[f"mc_{corner}"]["sigma"], rel=0.12)
+    # Q1 and Q2 carry most of it, as the study's breakdown found
+    assert parts["q1"] > parts["q2"] > max(value for name, value in parts.items() if name not in ("q1", "q2"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_fault_shift_against_the_studys_paired_samples(corner):
+    design = study_design()
+    shift = dc.solve(design.core, study_bias(corner), corner, replica_units_q1=design.core.n1 - 1).offset_v
+    measured = STUDY[f"mcfault_{corner}"]["mean"] - STUDY[f"mc_{corner}"]["mean"]
+    assert shift == pytest.approx(measured, rel=0.05)
+
+
+# the loop's own rules
+
+def test_allocation_by_hand_and_in_either_order():
+    # a = (3, 2) mV, w = (1, 4) fF, room 1 mV^2: n_i = a_i (sum a_j sqrt w_j) / (room sqrt w_i) = 3 x 7 and 2 x 7 / 2
+    counts = cb_tia.allocate({"q1": 3.0, "q2": 2.0}, {"q1": 1.0, "q2": 4.0}, 1.0, {"q1": 100, "q2": 100})
+    assert counts == pytest.approx({"q1": 21.0, "q2": 7.0})
+    again = cb_tia.allocate({"q2": 2.0, "q1": 3.0}, {"q2": 4.0, "q1": 1.0}, 1.0, {"q2": 100, "q1": 100})
+    assert again == pytest.approx(counts)
+    assert sum(a ** 2 / counts[name] for name, a in {"q1": 3.0, "q2": 2.0}.items()) == pytest.approx(1.0)
+
+
+def test_a_count_held_at_its_most_leaves_the_rest_to_the_others():
+    # q1 held at 10 takes 0.9 of the room; q2 then needs 4 / 0.1 = 40
+    counts = cb_tia.allocate({"q1": 3.0, "q2": 2.0}, {"q1": 1.0, "q2": 4.0}, 1.0, {"q1": 10, "q2": 100})
+    assert counts == pytest.approx({"q1": 10, "q2": 40.0})
+    with pytest.raises(cb_tia.DesignError, match="offset budget"):
+        cb_tia.allocate({"q1": 3.0, "q2": 2.0}, {"q1": 1.0, "q2": 4.0}, 1.0, {"q1": 9, "q2": 100})
+
+
+def test_most_units_keeps_every_unit_above_its_ft_floor():
+    table = dc.Devices("slow").table
+    most = cb_tia.most_units(0.2e-3, 28e9, table, 0.9)
+    assert table("ft_hz", 0.2e-3 / most, 0.9) >= 28e9 > table("ft_hz", 0.2e-3 / (most + 1), 0.9)
+    assert cb_tia.most_units(20e-6, 200e9, table, 0.9) == 1
+
+
+def test_rows_judge_each_sense():
+    assert cb_tia.Row("gain", 1000.0, "min", "lowr", 1000.0).met
+    assert not cb_tia.Row("gain", 1000.0, "min", "lowr", 999.9).met
+    assert cb_tia.Row("noise", 800e-9, "max", "slow", 800e-9).met
+    assert not cb_tia.Row("noise", 800e-9, "max", "slow", 800.1e-9).met
+
+
+def test_cmim_sides_give_the_capacitance_asked_for():
+    side, other = cb_tia.cmim_sides_um(1.0e-12)
+    assert side == other
+    assert kit.cmim_capacitance_f(side, side, "tt") == pytest.approx(1.0e-12, rel=2e-3)
+    with pytest.raises(cb_tia.DesignError):
+        cb_tia.cmim_sides_um(-1e-12)
+
+
+def test_bias_currents_follow_the_sheet_alone():
+    # wcs sheet is 286 ohm against 260 at typical, whatever the temperature
+    assert cb_tia.bias_scale("slow") == pytest.approx(260 / 286, rel=1e-3)
+    assert cb_tia.bias_scale("cold_lv") == pytest.approx(cb_tia.bias_scale("slow"))
+    assert cb_tia.bias_scale("hot_hv") == pytest.approx(260 / 234, rel=1e-3)

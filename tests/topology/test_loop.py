@@ -1,0 +1,126 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from stagesizer import cli, loop
+from stagesizer.topologies import cb_tia
+
+ROOT = Path(__file__).resolve().parents[2]
+STUDY_SIZES = json.loads((ROOT / "tests" / "fixtures" / "study" / "candNU4.json").read_text())["NU4"]
+
+
+def test_moves_just_under_and_just_over_one_per_cent():
+    # a move is taken relative to the larger of the two values
+    largest, names = loop.moved({"a": 100.0, "b": 1.0}, {"a": 100.99, "b": 1.0})
+    assert names == [] and largest == pytest.approx(0.99 / 100.99)
+    assert loop.moved({"a": 100.0, "b": 1.0}, {"a": 101.02, "b": 1.0})[1] == ["a"]
+    assert loop.moved({"a": 101.02}, {"a": 100.0})[1] == ["a"]
+    assert loop.moved({"a": 100.99}, {"a": 100.0})[1] == []
+    assert loop.moved({"n": 4}, {"n": 5})[1] == ["n"]
+
+
+def test_relax_moves_reals_part_way_and_keeps_whole_numbers():
+    assert loop.relax(1.0, 2.0, 0.5) == 1.5
+    assert loop.relax(4, 5, 0.5) == 5
+
+
+class Counting:
+    """A topology of one variable that halves its distance to 1 each pass, or never settles."""
+
+    def __init__(self, settles=True):
+        self.settles = settles
+
+    def iterate(self, design, voltages, targets, root):
+        return (1.0 if self.settles else design * -1.5), voltages, {}
+
+    def blend(self, design, voltages, proposed, proposed_voltages, relax, only_up=False):
+        return relax(design, proposed), voltages
+
+    def variables(self, design, voltages):
+        return {"x": design}
+
+    def show(self, name, value):
+        return f"{value:.4f}"
+
+
+def test_a_loop_that_settles_stops_with_its_history():
+    lines = []
+    outcome = loop.run(Counting(), 2.0, None, None, progress=lines.append)
+    assert outcome.design == pytest.approx(1.0, rel=0.02)
+    assert outcome.iterations == len(lines) == len(outcome.history) - 1
+    assert lines[-1].endswith("nothing moved by 1 % or more")
+
+
+def test_a_loop_that_does_not_settle_stops_after_20_iterations_and_says_so():
+    lines = []
+    with pytest.raises(loop.LoopError, match="no convergence in 20 iterations; still moving: x"):
+        loop.run(Counting(settles=False), 2.0, None, None, progress=lines.append)
+    assert len(lines) == 20
+
+
+# the whole loop on the tables
+
+@pytest.fixture(scope="module")
+def sized():
+    return cb_tia.size(0.3e-12, 5e9, progress=lambda line: None)
+
+
+def test_the_loop_sizes_0_3_pf_at_5_gbs_and_meets_every_row(sized):
+    assert [row.name for row in sized.check.unmet("row")] == []
+    assert sized.iterations <= 3 * loop.ITERATIONS
+    # the planted fault moves the offset past its limit at every offset corner
+    for corner, found in sized.check.offsets.items():
+        assert found["three_sigma_v"] + found["fault_shift_v"] > 0.010, corner
+
+
+def test_how_far_the_loop_lands_from_the_studys_nu4(sized):
+    core = sized.design.core
+    ours = {"n1": core.n1, "n2": core.n2, "n4": core.n4, "rs": core.r_s_ohm, "rf": core.r_f_ohm, "re2": core.r_e2_ohm,
+            "rl2": core.r_l2_ohm, "rc4": core.r_c4_ohm, "itail": sized.design.i_tail_a,
+            "cpk": sized.design.c_peak_f, "ic1": sized.design.i_ref1_a * core.n1}
+    study_cpk = 1.02e-12
+    for name in ("rs", "rf", "re2", "rl2", "rc4", "itail", "ic1"):
+        assert ours[name] == pytest.approx(STUDY_SIZES[name], rel=0.30), name
+    assert ours["cpk"] == pytest.approx(study_cpk, rel=0.30)
+    for name in ("n1", "n2", "n4"):
+        assert abs(ours[name] - STUDY_SIZES[name]) <= 2, name
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as stagesizer:bandwidth-margin: the loop keeps"
+                                       " less margin than NU4 on bandwidth at slow and on gain at lowr")
+def test_the_loop_keeps_at_least_the_margins_of_nu4(sized):
+    rows = {row.name: row for row in sized.check.rows}
+    # NU4 in the study: 3.85 GHz at slow, 1037 ohm at lowr
+    assert rows["bandwidth"].value >= 3.85e9
+    assert rows["gain"].value >= 1037
+
+
+def test_a_10_gbs_variant_says_which_row_no_size_meets():
+    with pytest.raises(cb_tia.DesignError, match="bandwidth within the power budget"):
+        cb_tia.size(0.15e-12, 10e9, progress=lambda line: None)
+
+
+def test_a_2_5_gbs_variant_for_0_5_pf_meets_every_row():
+    found = cb_tia.size(0.5e-12, 2.5e9, progress=lambda line: None)
+    assert found.check.unmet() == []
+    assert found.design.f_tia_hz == pytest.approx(1.75e9)
+
+
+@pytest.mark.parametrize("arguments, says", [
+    (["size", "cb-tia", "--cpd", "0.3x", "--rate", "5G"], "--cpd"),
+    (["size", "cb-tia", "--cpd=-0.3p", "--rate", "5G"], "must be positive"),
+    (["size", "cb-tia", "--cpd", "0.3p", "--rate", "0"], "must be positive"),
+    (["size", "cs-tia", "--cpd", "0.3p", "--rate", "5G"], "unknown topology"),
+    (["size", "cb-tia", "--rate", "5G"], "--cpd"),
+])
+def test_size_refuses_bad_input_in_one_line(capsys, arguments, says):
+    assert cli.main(arguments) == 2
+    error = capsys.readouterr().err
+    assert says in error and error.count("\n") == 1
+
+
+def test_size_refuses_a_missing_table(tmp_path, capsys):
+    assert cli.main(["size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "--root", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "no table at" in error and error.count("\n") == 1
