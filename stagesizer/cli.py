@@ -97,11 +97,12 @@ def report_table(sized):
     lines = ["", "sizes at tt:"]
     for name, value in cb_tia.variables(sized.design, sized.voltages).items():
         lines.append(f"  {name:10s} {cb_tia.show(name, value)}")
-    lines += ["", f"{'row':32s} {'worst corner':12s} {'predicted':>12s} {'limit':>12s}"]
+    lines += ["", f"{'row or budget':32s} {'worst corner':12s} {'predicted':>12s}   limit"]
     for row in sized.check.rows:
-        mark = "" if row.met else "  not met"
-        lines.append(f"{row.name:32s} {row.corner:12s} {row.value:12.4g} {('>= ' if row.sense == 'min' else '<= ')}"
-                     f"{row.limit:<9.4g}{mark}")
+        mark = "" if row.met else "   not met"
+        shown = [f"{value:.3f} dB" if row.unit == "dB" else units.format(value, row.unit) for value in (row.value, row.limit)]
+        lines.append(f"{row.name:32s} {row.corner:12s} {shown[0]:>12s}   {'>=' if row.sense == 'min' else '<='} {shown[1]}"
+                     f"{mark}")
     for corner, found in sized.check.offsets.items():
         margin = sized.targets_offset_v - found["three_sigma_v"]
         verdict = "caught" if found["fault_shift_v"] > margin else "hidden"

@@ -222,6 +222,7 @@ class Targets:
     gain_margin: float = 0.02
     bandwidth_margin: float = 0.10
     noise_max_a: float = 800e-9
+    noise_budget_a: float = 600e-9
     peaking_max_db: float = 1.0
     peaking_target_db: float = 0.8
     power_max_w: float = 0.020
@@ -699,6 +700,10 @@ CHECK_CORNERS = WINDOW_CORNERS
 OFFSET_CORNERS = ("tt", "slow", "fast")
 
 
+ROW_UNITS = {"gain": "ohm", "bandwidth": "Hz", "noise": "A", "peaking": "dB", "power": "W", "offset": "V",
+             "vce": "V", "supply": "A"}
+
+
 @dataclass
 class Row:
     """One row of the specification or one budget of the plan, with its worst corner."""
@@ -708,6 +713,10 @@ class Row:
     corner: str
     value: float
     kind: str = "row"
+
+    @property
+    def unit(self):
+        return next(unit for word, unit in ROW_UNITS.items() if word in self.name)
 
     @property
     def met(self):
@@ -762,6 +771,8 @@ def check(design, targets, root=".", wiring_f=None):
     row("bandwidth at slow with margin", design.f_tia_hz * (1 + targets.bandwidth_margin), "min",
         {"slow": corners["slow"].bw_hz}, "budget")
     row("offset at 125 C", targets.offset_budget_v, "max", {"slow": offsets["slow"]["three_sigma_v"]}, "budget")
+    row("noise at 125 C", targets.noise_budget_a, "max", {name: corners[name].in_rms_a for name in HOT_CORNERS},
+        "budget")
     row("vce with 1 mA", targets.vce_ceiling_v, "max", {name: c.vce_lit_v[OVERLOAD_A] for name, c in corners.items()},
         "budget")
     row("peaking at fast and highr", targets.peaking_target_db, "max",
