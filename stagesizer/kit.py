@@ -31,6 +31,17 @@ class KitError(RuntimeError):
     """The kit is missing, unknown, or its model files do not say what we expect."""
 
 
+def _per_kit(function):
+    """Caches a reading of the model files for the kit that $PDK_ROOT names now."""
+    remembered = functools.lru_cache(maxsize=256)(lambda pdk_root, *arguments: function(*arguments))
+
+    @functools.wraps(function)
+    def wrapper(*arguments):
+        return remembered(os.environ.get("PDK_ROOT"), *arguments)
+    wrapper.cache_clear = remembered.cache_clear
+    return wrapper
+
+
 def root(kit=KIT):
     if kit != KIT:
         raise KitError(f"kit {kit!r} is not supported; stagesizer knows {KIT}")
@@ -103,6 +114,7 @@ def _corner(res):
     return CORNER_SECTIONS[res]
 
 
+@_per_kit
 def rppd_sheet_ohm(res="typ", kit=KIT):
     """Sheet resistance of rppd's body at a resistor corner."""
     text = _text("cornerRES.lib", kit)
@@ -117,6 +129,7 @@ def _subcircuit(library, name, kit=KIT):
     return found.group(1)
 
 
+@_per_kit
 def rppd_geometry(kit=KIT):
     """Head resistance times width (ohm m), and the width offsets of the subcircuit and of the r3_cmc model (m)."""
     body = _subcircuit("resistors_mod.lib", "rppd", kit)
@@ -130,6 +143,7 @@ def rppd_geometry(kit=KIT):
     }
 
 
+@_per_kit
 def cmim_capacitance(cap="typ", kit=KIT):
     """Area (F/um2) and perimeter (F/um) capacitance of cap_cmim at a capacitor corner."""
     corners = _text("cornerCAP.lib", kit)
@@ -158,6 +172,7 @@ def corner_libraries(name):
     ]
 
 
+@_per_kit
 def rppd_tempco(kit=KIT):
     """Temperature coefficients of rppd: body first and second order (1/K, 1/K2) and heads (1/K)."""
     text = _text("resistors_mod.lib", kit)
@@ -206,6 +221,7 @@ def cmim_capacitance_f(w_um, l_um, corner_name="tt", kit=KIT):
     return plates * (1 + tc1 * rise + tc2 * rise ** 2)
 
 
+@_per_kit
 def cmim_tempco(kit=KIT):
     """First and second order temperature coefficients of cap_cmim (1/K, 1/K2) and their reference temperature."""
     model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", _text("capacitors_mod.lib", kit), re.M | re.I)
@@ -215,6 +231,7 @@ def cmim_tempco(kit=KIT):
     return _param(model.group(1), "TC1", where), _param(model.group(1), "TC2", where), _param(model.group(1), "TNOM", where)
 
 
+@_per_kit
 def hbt_area_sigma(kit=KIT):
     """Relative standard deviation of each npn13G2 instance's area in the mismatch models, whatever its Nx."""
     text = _text("sg13g2_hbt_mod_mismatch.lib", kit)
@@ -224,6 +241,7 @@ def hbt_area_sigma(kit=KIT):
     return _number(found.group(1), "sg13g2_hbt_mod_mismatch.lib")
 
 
+@_per_kit
 def rppd_mismatch(kit=KIT):
     """rppd's mismatch parameters: sheet (relative), width and length (um), from its mismatch model."""
     body = _subcircuit("resistors_mod_mismatch.lib", "rppd", kit)

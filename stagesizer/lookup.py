@@ -100,12 +100,14 @@ class Table:
         """The column's value at a current and output voltage (and length, for a MOS)."""
         if not (current_a > 0 and math.isfinite(current_a) and math.isfinite(output_v)):
             raise OutsideTable(f"{self.path}: cannot look up {float(current_a)!r} A at {float(output_v)!r} V")
-        self._column(column)
+        if (length_m, column) not in self._curves:
+            self._column(column)
         outputs, curves = self._curve(length_m, column)
         if not outputs[0] <= output_v <= outputs[-1]:
             raise OutsideTable(f"{self.path}: {_si(output_v, 'V')} is outside {_si(outputs[0], 'V')} to {_si(outputs[-1], 'V')}")
-        below = max(value for value in outputs if value <= output_v)
-        above = min(value for value in outputs if value >= output_v)
+        position = bisect.bisect_left(outputs, output_v)
+        above = outputs[position]
+        below = above if above == output_v else outputs[position - 1]
         at_below = self._along(curves, below, current_a)
         if above == below:
             return at_below
