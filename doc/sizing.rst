@@ -1,0 +1,202 @@
+The sizing loop
+===============
+
+``stagesizer size cb-tia --cpd C --rate R`` sizes tia_pair's core for a
+photodiode capacitance and a bit rate. It works on the device tables alone:
+``stagesizer/dc.py`` solves the operating point of the whole block (signal TIA,
+replica and bias) at any corner, ``stagesizer/predict.py`` solves the
+small-signal cascade and its noise, and ``stagesizer/offset.py`` finds each
+mismatch source's gain to OUT from the operating point. The steps live in
+``stagesizer/topologies/cb_tia.py`` and the iteration in ``stagesizer/loop.py``.
+A pass that reads the devices back from an ngspice run of the schematic is not
+built yet (``stagesizer:re-extraction`` in ``signoff/pending``).
+
+How each value is set
+---------------------
+
+The loop follows the plan's order. Every value below is recorded with the
+rule that set it and that rule's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - value
+     - rule
+   * - V_IN = R_S I_C1
+     - Q1's V_CE reaches 0.45 V (the model's 0.4 V and 50 mV) at the least
+       dark corner, one of the 125 C corners.
+   * - R_C4
+     - Q4's V_CE with 1 mA into IN, where Q1 is cut off and only the tail
+       flows through R_C4, is aimed 10 mV under the 1.3 V ceiling.
+   * - V_B3
+     - V_C2 sits in the middle of the range that keeps Q2 and Q3 between the
+       floor and the ceiling, dark and with 1 mA, at every corner.
+   * - I_C2
+     - The second stage's share of the supply budget at tt (5.1 mA for the
+       block, 1 mA for each follower, the bias block's own current).
+   * - A and V_RE2
+     - A is the smaller of the window's V_RL2 / (V_RE2 + V_T) and what eq. 2
+       allows for GBW_A = I_C2 / (C_Y (V_T + V_RE2)) at the target phase
+       margin; V_RE2 starts at V_T and rises until the two meet.
+   * - R_F
+     - The least R_F that meets the gain row at lowr with 2 % margin,
+       R_F >= Z_T,min (1 + T) / T / s, with T and s read from the cascade at
+       lowr. Eq. 11 at slow gives the largest and is recorded beside it.
+   * - I_C1, R_S
+     - I_C1 = (R_F I_C1) / R_F and R_S = V_IN / I_C1.
+   * - R_L2, R_E2
+     - V_RL2 / I_C2 and V_RE2 / I_C2.
+   * - I_tail
+     - What the supply budget at tt leaves for the follower.
+   * - n1, n2, n4
+     - The offset budget at slow (|mean| + 3 sigma within 9 mV) after the
+       resistors' and Q3's share, shared among Q1, Q2 and Q4 so that the
+       capacitance they put on X and Y is least, with every unit's f_T at
+       slow at least eight times 0.7 times the bit rate. Eq. 12 gives Q2's
+       noise optimum and the larger count is taken.
+   * - C_C4
+     - The R_C4 C_C4 pole at a fiftieth of the band.
+   * - C_peak
+     - The widest bandwidth at slow whose peaking stays within 0.8 dB at fast
+       and highr, dark and with 100 uA into IN. Where no C_peak does, V_RE2
+       gets a floor 30 % higher and the loop runs again.
+   * - R_F I_C1
+     - Tried from 0.37 V in steps of 0.03 V: down while the bandwidth at slow
+       keeps its 10 % margin, so that Q1 carries the least current that does,
+       and otherwise towards the wider bandwidth.
+
+A pass moves every continuous value half way to its new value, and from the
+fourth pass a unit count may only rise. Without these the integer counts and
+the window's voltages chased each other for twenty passes. The loop stops when
+nothing moves by 1 % or more, or after 20 passes with the names of what still
+moves.
+
+Where the loop leaves the paper
+-------------------------------
+
+Eq. 13 holds Q1's current density fixed, so its optimum C_pi1 comes with a
+current in proportion to the units. Here I_C1 is set by the window, and an
+HBT's g_m = I_C / V_T does not grow with its area, so more units only add
+C_pi and C_mu. Eq. 13 asks for about 13 units for 0.3 pF, which would put Q1
+near 15 uA a unit; the count is set by the offset budget and f_T instead, and
+eq. 13's figure is printed beside it.
+
+Q2's collector goes into the cascode's emitter, so its C_mu is multiplied by
+1 + g_m2 / g_m3 (about 2) rather than 1 + A where eq. 11 is used for the
+largest R_F.
+
+Eq. 2 sees only the second stage's pole. The input pole and the follower into
+1 pF take the rest of the loop's phase, so the loop asks eq. 2 for 80 degrees;
+that leaves about 45 degrees on the whole loop at fast, as the study's NU4 had.
+
+The bias block the loop assumes
+-------------------------------
+
+The loop models the bias block by what it must deliver. The reference
+currents follow the rppd sheet's corner as 1/R but not the temperature,
+because the reference voltage is tilted to rise with the rppd body's tc1
+(170 ppm/K, 2.8 % from -40 C to 125 C, inside the plan's 3 %). With the
+voltage flat instead, the currents fall 1.7 % at 125 C, which cost NU4 2 % of
+its bandwidth at slow in the prediction. V_B1 comes from a diode-connected
+unit over n1 R_S, V_B3 is a buffered voltage flat in temperature and supply,
+and the block's own supply current is taken as 0.5 mA at tt. The transistor
+level is ``stagesizer:bias-block`` in ``signoff/pending``.
+
+How the model was checked
+-------------------------
+
+The operating point, the cascade and the offset budget were compared with the
+feasibility study's ngspice runs of its sizing NU4 (copied into
+``tests/fixtures/study``), with the study's ideal bias sources:
+
+- node voltages within 4 mV and the core's supply current within 1 % at all
+  seven corners, dark and with 100 uA and 1 mA into IN;
+- gain within 3 %, bandwidth within 5 % and integrated noise within 5 % at six
+  corners; the prediction reads the peaking at fast 0.15 dB above ngspice;
+- the offset sigma at tt, slow and fast within 12 % of the 40-sample runs, and
+  the planted fault's shift within 5 % of the paired shift.
+
+These are the tests in ``tests/topology/test_dc.py`` and
+``tests/topology/test_cb_tia.py``.
+
+Predicted figures
+-----------------
+
+Each run below is ``stagesizer size cb-tia`` at commit ba3571e on the 8-core
+machine, each pinned to a core of its own with ``taskset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * -
+     - 0.3 pF, 5 Gb/s
+     - 0.15 pF, 10 Gb/s
+     - 0.5 pF, 2.5 Gb/s
+   * - command
+     - ``--cpd 0.3p --rate 5G``
+     - ``--cpd 0.15p --rate 10G``
+     - ``--cpd 0.5p --rate 2.5G``
+   * - outcome
+     - sizes, every row met
+     - no sizes
+     - sizes, every row met
+   * - units of Q1, Q2, Q3, Q4
+     - 4, 8, 4, 5
+     -
+     - 11, 6, 3, 3
+   * - R_S, R_F, R_L2, R_E2, R_C4 (ohm)
+     - 1656, 1812, 439, 63.7, 462
+     -
+     - 1401, 1636, 465, 24.4, 544
+   * - R_F I_C1, C_peak
+     - 0.37 V, 0.863 pF
+     -
+     - 0.37 V, none
+   * - gain, worst (lowr)
+     - 1.02 kohm
+     -
+     - 1.03 kohm
+   * - bandwidth, worst (slow)
+     - 3.72 GHz
+     -
+     - 2.13 GHz
+   * - noise, worst
+     - 600 nA (slow)
+     -
+     - 358 nA (lowr)
+   * - peaking, worst (fast)
+     - 0.773 dB
+     -
+     - 0.456 dB
+   * - power with light, worst (hot_hv)
+     - 19.4 mW
+     -
+     - 19.3 mW
+   * - offset, worst (slow)
+     - 8.75 mV
+     -
+     - 8.64 mV
+   * - largest V_CE with light (hot_hv)
+     - 1.29 V
+     -
+     - 1.29 V
+   * - planted fault
+     - caught at tt, slow and fast
+     -
+     - caught at slow only
+   * - passes, time
+     - 25 in 14.6 s
+     - stops after each candidate's first pass
+     - 15 in 11.0 s
+
+For 0.3 pF at 5 Gb/s the sizes land near the study's NU4 (5, 8, 4, 6 units,
+R_S 1450 ohm, R_F 1860 ohm, C_peak about 1 pF). The bandwidth at slow keeps
+6 % over the row but not the plan's 10 % for layout, and the gain at lowr keeps
+2 % where NU4 kept 3.7 %; both are on ``signoff/pending``
+(``stagesizer:bandwidth-margin``). At 10 Gb/s the second stage would need A
+under one at 7 GHz with the current the supply budget leaves it, so the loop
+stops and says so. At 2.5 Gb/s the loop keeps R_F I_C1 at 0.37 V because
+0.34 V loses the bandwidth margin, and with 11 Q1 units the planted fault
+hides in the offset margin at tt and fast.

@@ -108,10 +108,13 @@ device tables hold the same rows. Both are kept, one file for each corner, so
 that the loop reads every corner the same way; a test checks that each pair
 stays equal.
 
-Building one table took 1.8 s for npn13G2, 4.1 s for sg13_hv_nmos and 4.4 s
-for sg13_hv_pmos at the slow corner with 4 workers on the 8-core machine, and
-all 21 took 87 s (`make tables`, commit c6c731d). A rebuilt table equals the
-committed one to the last digit, which a test checks for npn13G2 at tt.
+The npn13G2 tables run from 1 uA to 3 mA a unit in 33 steps, so that Q1 with
+light and the bias diodes stay inside them; the MOS tables from 0.1 to 100 uA
+per um in 25. Building one table took 4.1 s for npn13G2 at slow with 2
+workers (commit 3b7f1b2), and 4.1 s for sg13_hv_nmos and 4.4 s for
+sg13_hv_pmos at slow with 4 workers (commit c6c731d), on the 8-core machine. A
+rebuilt table equals the committed one to the last digit, which a test checks
+for npn13G2 at tt.
 
 ## The method
 
@@ -125,13 +128,24 @@ numerical minima of the integrals they come from, and check one point of eqs.
 paper's figure of merit from its Table 1 (3.67 THz ohm and 67.4 dBohm, commit
 1e66fbd).
 
-Three parts of the loop are built on the tables: `stagesizer/predict.py`
-solves the whole cascade's transimpedance (bandwidth and peaking as the
-specification reads them) and integrates eq. 10 to exactly the stop
-frequency, `stagesizer/dc.py` solves the core's operating point at any corner
-and names every V_CE and power limit it breaks, and `stagesizer/offset.py`
-gives each mismatch source's share of v(OUT) - v(OUTREF). The loop that ties
-them together is not built yet.
+The loop runs on the tables. `stagesizer/dc.py` solves the operating point of
+the whole block (signal TIA, replica and bias) at any corner, dark or with DC
+input current, `stagesizer/predict.py` solves the whole cascade's
+transimpedance and its noise by nodal analysis, with eq. 10 kept beside it,
+and `stagesizer/offset.py` finds each mismatch source's share of
+v(OUT) - v(OUTREF) from the operating point. `stagesizer/topologies/cb_tia.py`
+holds the steps and `stagesizer/loop.py` the iteration:
+
+    stagesizer size cb-tia --cpd 0.3p --rate 5G
+
+prints a line for each pass with the variables that moved, then the sizes and
+every row's predicted worst corner, and the planted fault's shift against the
+offset margin. For 0.3 pF at 5 Gb/s it meets every row in the prediction,
+keeps 6 % of bandwidth margin at slow where the plan asks for 10 %, and took
+14.6 s on one core (commit ba3571e). How each value is set, how the model was
+checked against the feasibility study's ngspice runs, and the figures for 0.15
+pF at 10 Gb/s and 0.5 pF at 2.5 Gb/s are in `doc/sizing.rst`. The sizes are
+not yet written to files or to the schematics (`signoff/pending`).
 
 `signoff run signoff/tia_pair.toml` ends SIGNOFF OPEN while tia_pair is not
 drawn, with every row of its specification on `signoff/pending`; its planted
