@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -59,36 +60,136 @@ def command_tables(arguments):
 TOPOLOGIES = ("cb-tia",)
 
 
-def _value(text, unit, what):
+def _value(text, unit, what, least, most):
     try:
         value = units.parse(text, unit)
     except units.UnitError as problem:
         raise Refused(f"{what}: {problem}") from None
     if not value > 0:
         raise Refused(f"{what} must be positive, not {text}")
+    if not least <= value <= most:
+        raise Refused(f"{what} {text} is {units.format(value, unit)}; give one between {units.format(least, unit)}"
+                      f" and {units.format(most, unit)}")
     return value
 
 
+def _tables_present(root):
+    for device in tables.DEVICES:
+        for corner in kit.CORNERS:
+            try:
+                tables.read(tables.table_path(root, device, corner))
+            except (tables.TableError, kit.KitError) as problem:
+                raise Refused(str(problem)) from None
+
+
+def _ngspice_present():
+    if not spice.Ngspice.is_available() or shutil.which("ngspice") is None:
+        raise Refused("ngspice is not installed")
+
+
 def command_size(arguments):
-    from stagesizer import loop
+    from stagesizer import loop, report, verify
     from stagesizer.topologies import cb_tia
     if arguments.topology not in TOPOLOGIES:
         raise Refused(f"unknown topology {arguments.topology!r}; known: {', '.join(TOPOLOGIES)}")
-    c_pd = _value(arguments.cpd, "F", "--cpd")
-    rate = _value(arguments.rate, "b/s", "--rate")
+    c_pd = _value(arguments.cpd, "F", "--cpd", 10e-15, 10e-12)
+    rate = _value(arguments.rate, "b/s", "--rate", 100e6, 50e9)
     root = Path(arguments.root)
-    for corner in kit.CORNERS:
-        try:
-            tables.read(tables.table_path(root, "npn13G2", corner))
-        except (tables.TableError, kit.KitError) as problem:
-            raise Refused(str(problem)) from None
-    if not spice.Ngspice.is_available():
-        raise Refused("ngspice is not installed")
+    _tables_present(root)
+    _ngspice_present()
+    output = Path(arguments.output) if arguments.output else None
+    if output is not None and output.exists() and not output.is_dir():
+        raise Refused(f"{output} is not a folder")
+    extract = None
+    if not arguments.tables_only:
+        extract = verify.Extraction(root, Path(root) / "build" / "size", progress=print)
     try:
-        sized = cb_tia.size(c_pd, rate, root=root, progress=print)
-    except (cb_tia.DesignError, loop.LoopError, dc.OperatingPointError, tables.TableError) as problem:
+        sized = cb_tia.size(c_pd, rate, root=root, progress=print, extract=extract)
+    except (cb_tia.DesignError, loop.LoopError, dc.OperatingPointError, tables.TableError,
+            verify.VerifyError, spice.SpiceError) as problem:
         raise Refused(f"no sizes: {problem}") from None
     print(report_table(sized))
+    if extract is not None:
+        print(f"{extract.runs} ngspice runs of the schematic")
+    if output is not None:
+        command = " ".join(["stagesizer size", arguments.topology, "--cpd", arguments.cpd, "--rate", arguments.rate,
+                            "-o", str(arguments.output)] + (["--tables-only"] if arguments.tables_only else []))
+        try:
+            written = report.write(sized, output, command)
+        except report.ReportError as problem:
+            raise Refused(str(problem)) from None
+        print("wrote " + ", ".join(str(path) for path in written))
+
+
+def _sizes(path):
+    from stagesizer import report
+    try:
+        return report.read(path)
+    except report.ReportError as problem:
+        raise Refused(str(problem)) from None
+
+
+def command_predict(arguments):
+    from stagesizer.topologies import cb_tia
+    design, _ = _sizes(arguments.sizes)
+    _tables_present(Path(arguments.root))
+    found = cb_tia.check(design, cb_tia.Targets(), root=arguments.root)
+    print(rows_table(found.rows))
+
+
+def command_apply(arguments):
+    from stagesizer import apply
+    design, _ = _sizes(arguments.sizes)
+    try:
+        written = apply.apply(design, arguments.root, f"stagesizer apply {arguments.sizes}")
+    except apply.ApplyError as problem:
+        raise Refused(str(problem)) from None
+    print("wrote " + ", ".join(str(path) for path in written))
+
+
+def command_verify(arguments):
+    from stagesizer import apply, verify
+    design, _ = _sizes(arguments.sizes)
+    root = Path(arguments.root)
+    _tables_present(root)
+    _ngspice_present()
+    corners = arguments.corner or ["tt", "slow"]
+    for corner in corners:
+        try:
+            kit.corner(corner)
+        except kit.KitError as problem:
+            raise Refused(str(problem)) from None
+    stale = apply.stale(design, root)
+    if stale:
+        raise Refused(f"{', '.join(stale)} not written from {arguments.sizes}: run stagesizer apply first")
+    try:
+        path = verify.netlist(root, folder=root / "build" / "verify")
+        comparison = verify.compare(design, path, corners, root / "build" / "verify", root=root)
+    except (verify.VerifyError, spice.SpiceError) as problem:
+        raise Refused(str(problem)) from None
+    print(f"{'corner':8s} {'figure':10s} {'ngspice':>12s} {'predicted':>12s} {'ratio':>7s}")
+    for corner, figures in comparison.items():
+        for key, (simulated, expected, ratio) in figures.items():
+            unit = {"tz_ohm": "ohm", "bw_hz": "Hz", "in_rms_a": "A"}[key]
+            print(f"{corner:8s} {key:10s} {units.format(simulated, unit):>12s} {units.format(expected, unit):>12s}"
+                  f" {ratio:7.3f}")
+    missed = verify.misses(comparison)
+    if missed:
+        print("outside 15 %: " + "; ".join(missed))
+        return 1
+    print("every figure within 15 % of the prediction")
+    return 0
+
+
+def rows_table(rows):
+    """Every row's worst corner and predicted figure against its limit."""
+    lines = [f"{'row or budget':32s} {'worst corner':12s} {'predicted':>12s}   limit"]
+    for row in rows:
+        mark = "" if row.met else "   not met"
+        shown = [f"{value:.3f} dB" if row.unit == "dB" else units.format(value, row.unit) for value in (row.value, row.limit)]
+        lines.append(f"{row.name:32s} {row.corner:12s} {shown[0]:>12s}   {'>=' if row.sense == 'min' else '<='} {shown[1]}"
+                     f"{mark}")
+    return "\n".join(lines)
 
 
 def report_table(sized):
@@ -97,12 +198,7 @@ def report_table(sized):
     lines = ["", "sizes at tt:"]
     for name, value in cb_tia.variables(sized.design, sized.voltages).items():
         lines.append(f"  {name:10s} {cb_tia.show(name, value)}")
-    lines += ["", f"{'row or budget':32s} {'worst corner':12s} {'predicted':>12s}   limit"]
-    for row in sized.check.rows:
-        mark = "" if row.met else "   not met"
-        shown = [f"{value:.3f} dB" if row.unit == "dB" else units.format(value, row.unit) for value in (row.value, row.limit)]
-        lines.append(f"{row.name:32s} {row.corner:12s} {shown[0]:>12s}   {'>=' if row.sense == 'min' else '<='} {shown[1]}"
-                     f"{mark}")
+    lines += ["", rows_table(sized.check.rows)]
     for corner, found in sized.check.offsets.items():
         margin = sized.targets_offset_v - found["three_sigma_v"]
         verdict = "caught" if found["fault_shift_v"] > margin else "hidden"
@@ -146,8 +242,20 @@ def parser():
     sizing.add_argument("topology", help=f"one of {', '.join(TOPOLOGIES)}")
     sizing.add_argument("--cpd", required=True, help="photodiode capacitance, such as 0.3p")
     sizing.add_argument("--rate", required=True, help="bit rate, such as 5G")
-    sizing.add_argument("--root", default=".", help="project folder that holds tables/ (default: .)")
+    sizing.add_argument("--root", default=".", help="project folder that holds tables/ and xschem/ (default: .)")
+    sizing.add_argument("-o", "--output", help="folder for sizes.toml and sizes.md, written only when sizing succeeds")
+    sizing.add_argument("--tables-only", action="store_true",
+                        help="size on the device tables alone, without reading the schematic back from ngspice")
     sizing.set_defaults(run=command_size)
+    for name, helping, run in (("predict", "every row's predicted figure for a sizes.toml", command_predict),
+                               ("verify", "the sized schematic in ngspice against the prediction", command_verify),
+                               ("apply", "a sizes.toml into the xschem schematics", command_apply)):
+        command = commands.add_parser(name, help=helping)
+        command.add_argument("sizes", help="a sizes.toml written by stagesizer size")
+        command.add_argument("--root", default=".", help="project folder (default: .)")
+        if name == "verify":
+            command.add_argument("--corner", action="append", help="a corner to simulate (default: tt and slow)")
+        command.set_defaults(run=run)
     paper = commands.add_parser("paper", help="the paper's figure of merit from its Table 1")
     paper.set_defaults(run=command_paper)
     return top
@@ -158,12 +266,12 @@ def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command is None:
-            raise Refused("give a command: tables, size or paper")
-        arguments.run(arguments)
+            raise Refused("give a command: tables, size, predict, verify, apply or paper")
+        status = arguments.run(arguments)
     except Refused as problem:
         print(f"stagesizer: {problem}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

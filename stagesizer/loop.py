@@ -57,16 +57,23 @@ def relax(old, new, fraction=RELAX):
     return old + fraction * (new - old)
 
 
-def run(topology, design, voltages, targets, root=".", progress=print, iterations=ITERATIONS, extract=None):
-    """Repeats topology.iterate until every variable moves by less than 1 %; raises LoopError otherwise."""
+def run(topology, design, voltages, targets, root=".", progress=print, iterations=None, extract=None):
+    """Repeats topology.iterate until every variable moves by less than 1 %; raises LoopError otherwise.
+
+    With an extract (a re-extraction from a simulation of the trial), the loop
+    first settles on the tables alone and then runs every further pass with
+    the read-back until it settles again.
+    """
+    iterations = ITERATIONS if iterations is None else iterations
     start = time.monotonic()
     history = [topology.variables(design, voltages)]
     reasons = {}
+    reading = False
     for count in range(1, iterations + 1):
         proposed, proposed_voltages, reasons = topology.iterate(design, voltages, targets, root)
         design, voltages = topology.blend(design, voltages, proposed, proposed_voltages, relax,
                                           only_up=count >= RATCHET_FROM)
-        if extract is not None:
+        if reading:
             design = extract(design)
         now = topology.variables(design, voltages)
         largest, names = moved(history[-1], now)
@@ -74,6 +81,9 @@ def run(topology, design, voltages, targets, root=".", progress=print, iteration
         progress(f"iteration {count}: " + (", ".join(f"{name} {topology.show(name, now[name])}" for name in names)
                                             if names else "nothing moved by 1 % or more"))
         if not names:
-            return Outcome(design, voltages, reasons, history, count, time.monotonic() - start)
+            if extract is None or reading:
+                return Outcome(design, voltages, reasons, history, count, time.monotonic() - start)
+            reading = True
+            design = extract(design)
     raise LoopError(f"no convergence in {iterations} iterations; still moving: {', '.join(names)}"
                     f" (largest move {largest * 100:.1f} %)")

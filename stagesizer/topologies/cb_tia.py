@@ -36,6 +36,9 @@ class Design:
     i_block_a: float = 0.5e-3
     tail_w_um: float = 50.0
     tail_l_um: float = 0.9
+    # what a simulation of the schematic showed the bias block to give, by corner, against the model:
+    # factors on I_REF1, the tail and the block's own current, and V_B3 itself
+    corrections: dict = field(default_factory=dict)
 
     @property
     def f_tia_hz(self):
@@ -75,11 +78,15 @@ def bias_scale(corner):
 
 
 def bias_at(design, corner, root="."):
-    """What the bias block gives at a corner; V_B3 is a buffered fixed voltage."""
+    """What the bias block gives at a corner; V_B3 is a buffered fixed voltage. Corrections read back from a
+    simulation of the schematic, where there are any for the corner, move the model onto it."""
     scale = bias_scale(corner)
-    return dc.BiasPoint(i_ref1_a=design.i_ref1_a * scale,
+    found = design.corrections.get(corner, {})
+    return dc.BiasPoint(i_ref1_a=design.i_ref1_a * scale * found.get("i_ref1", 1.0),
                         r_b1_ohm=dc.resistor_at(design.core.n1 * design.core.r_s_ohm, corner, V_B1_WIDTH_UM),
-                        v_b3_v=design.v_b3_v, i_tail_a=design.i_tail_a * scale, i_block_a=design.i_block_a * scale)
+                        v_b3_v=found.get("v_b3", design.v_b3_v),
+                        i_tail_a=design.i_tail_a * scale * found.get("i_tail", 1.0),
+                        i_block_a=design.i_block_a * scale * found.get("i_block", 1.0))
 
 
 _last_points = {}
@@ -801,7 +808,7 @@ class Sized:
     targets_offset_v: float = 0.010
 
 
-def size(c_pd_f, rate_bps, targets=None, root=".", progress=print):
+def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None):
     """The whole loop for a photodiode and a bit rate: each candidate R_F I_C1 converged, C_peak chosen, the
     widest slow-corner bandwidth kept, then every corner checked."""
     import time
@@ -809,18 +816,20 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print):
     targets = targets or Targets()
     start_time = time.monotonic()
     design, voltages = start(c_pd_f, rate_bps)
-    candidates, iterations, history = [], 0, []
+    candidates, iterations, runs = [], 0, []
     tried = {}
 
     def attempt(v_f, design, voltages):
         """One candidate R_F I_C1: the loop to convergence, then C_peak; None where it stops."""
-        nonlocal iterations, history
+        nonlocal iterations
         progress(f"R_F I_C1 = {v_f:.2f} V")
         trial_voltages = replace(voltages, v_f_v=v_f)
         trial = design
+        history = []
         for _ in range(PEAKING_RETRIES + 1):
             try:
-                outcome = loop.run(sys_modules_cb_tia(), trial, trial_voltages, targets, root, progress=progress)
+                outcome = loop.run(sys_modules_cb_tia(), trial, trial_voltages, targets, root, progress=progress,
+                                   extract=extract)
             except (DesignError, loop.LoopError, dc.OperatingPointError) as problem:
                 candidates.append({"v_f_v": v_f, "stopped": str(problem)})
                 progress(f"  stopped: {problem}")
@@ -847,7 +856,7 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print):
         candidates.append({"v_f_v": v_f, "bandwidth_slow_hz": bandwidth, "c_peak_f": chosen.value})
         progress(f"  C_peak {chosen.value * 1e12:.3f} pF: {bandwidth / 1e9:.3f} GHz at slow")
         return (replace(outcome.design, c_peak_f=chosen.value), outcome.voltages, dict(outcome.reasons, c_peak_f=chosen),
-                bandwidth)
+                bandwidth, history)
 
     # R_F I_C1 from its start a step at a time: down while the bandwidth at slow keeps its margin, so that
     # Q1 carries the least current that does; otherwise towards the wider bandwidth
@@ -886,7 +895,7 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print):
     if kept is None:
         raise DesignError("no R_F I_C1 gave sizes: " + "; ".join(f"{c['v_f_v']:.2f} V: {c['stopped']}"
                                                                  for c in candidates))
-    sized, voltages, reasons, bandwidth = kept
+    sized, voltages, reasons, bandwidth, history = kept
     reasons["v_f_v"] = Reason(voltages.v_f_v, f"{rule}, in steps of {V_F_STEP_V} V from {V_F_START_V} V",
                               {"candidates": candidates, "target_hz": target})
     progress("checking every corner")
