@@ -11,9 +11,10 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(1)'
 
 PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
-BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2
+BLOCKS := tia_bias
+BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup
 
-NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
+NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
 .PHONY: all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
@@ -28,6 +29,14 @@ build/spice/%.spice: xschem/prims/%.sch xschem/prims/%.sym xschem/xschemrc
 	$(call XSCHEM,set top_is_subckt 1) -o $(@D) -N $(@F) $< </dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* to $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@
+
+build/spice/tia_bias.spice: xschem/tia_bias.sch xschem/tia_bias.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(call XSCHEM,set top_is_subckt 1) -o $(@D) -N $(@F) $< </dev/null
+	@grep -q '^\.subckt tia_bias\b' $@ || { echo "xschem wrote no subcircuit tia_bias to $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@
+
+build/benches/bias_char.spice build/benches/bias_startup.spice: xschem/tia_bias.sch xschem/tia_bias.sym
 
 build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/prims/*.sch xschem/prims/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
