@@ -11,7 +11,8 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(1)'
 
 PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
-BLOCKS := tia_bias
+BLOCKS := tia_bias tia_core tia_replica tia_pair
+SIZES := designs/tia_pair/sizes.toml
 BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup
 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
@@ -30,10 +31,11 @@ build/spice/%.spice: xschem/prims/%.sch xschem/prims/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* to $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@
 
-build/spice/tia_bias.spice: xschem/tia_bias.sch xschem/tia_bias.sym xschem/xschemrc
+# tia_pair and its parts, netlisted hierarchically as subcircuits
+build/spice/tia_%.spice: xschem/tia_%.sch $(wildcard xschem/tia_*.sch xschem/tia_*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(call XSCHEM,set top_is_subckt 1) -o $(@D) -N $(@F) $< </dev/null
-	@grep -q '^\.subckt tia_bias\b' $@ || { echo "xschem wrote no subcircuit tia_bias to $@"; exit 1; }
+	@grep -q '^\.subckt tia_$*\b' $@ || { echo "xschem wrote no subcircuit tia_$* to $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@
 
 build/benches/bias_char.spice build/benches/bias_startup.spice: xschem/tia_bias.sch xschem/tia_bias.sym
@@ -81,5 +83,12 @@ tables:
 	for device in $(DEVICES); do for corner in $(CORNERS); do \
 	    $(PYTHON) -m stagesizer.cli tables --device $$device --corner $$corner --workers 4 || exit 1; done; done
 
-size lef osdi datasheet crossings mc:
+# the main job: tia_pair sized on the installed kit, then drawn into the schematics
+size:
+	@start=$$(date +%s); \
+	$(PYTHON) -m stagesizer.cli size cb-tia --cpd 0.3p --rate 5G -o designs/tia_pair; \
+	$(PYTHON) -m stagesizer.cli apply $(SIZES); \
+	echo "=== make size took $$(( $$(date +%s) - start )) s"
+
+lef osdi datasheet crossings mc:
 	@echo "make $@: not built yet; its row is in signoff/pending"; exit 1

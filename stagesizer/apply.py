@@ -3,7 +3,8 @@
 The core's circuit exists once, in this generator, and its values once, in
 sizes.toml. apply() writes the signal core (tia_core), the replica (tia_replica,
 the same core with its input left open and its own Q1 unit count), their
-symbols, the top level (tia_pair) and its symbol. Every unit of a matched
+symbols, the top level (tia_pair) and its symbol, and sets the few instances
+of the drawn bias block (tia_bias) that follow the sizes. Every unit of a matched
 transistor is an instance of its own, and no subcircuit of ours carries m=.
 Every written file says that it is generated.
 """
@@ -30,6 +31,11 @@ REPLICA_PORTS = ("VDD", "VSS", "OUT", "VB1", "VB3", "VTG")
 PAIR_PORTS = ("VDD", "VSS", "IN", "OUT", "OUTREF")
 BIAS_PORTS = ("VDD", "VSS", "VB1", "VB3", "VTG")
 TAIL_FINGERS = 10
+# the bias block's mirror: 3.0 uA at tt in each 4 um finger; V_B3 is 1.818 V with RB3 of 592.43 um at 1 um
+MIRROR_A_PER_UM = 3.0e-6 / 4.0
+MIRROR_FINGER_UM = 4.0
+V_B3_CURRENT_A = 1.818 / 152275.336
+V_B3_WIDTH_UM = 1.0
 
 
 class ApplyError(ValueError):
@@ -67,11 +73,11 @@ class Sheet:
             dx, dy = PINS[symbol][pin]
             self.label(x + dx, y + dy, net, right=dx > 0)
 
-    def block(self, symbol, x, y, name, ports, nets):
-        """One of our own subcircuits by its symbol, with a label on every port (pins down its left side)."""
+    def block(self, symbol, x, y, name, pins, nets):
+        """One of our own subcircuits by its symbol, with a label on every pin where the symbol draws it."""
         self.lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name={name}}}")
-        for index, port in enumerate(ports):
-            self.label(x - 60, y + 20 * (index + 1), nets[port])
+        for port, (dx, dy) in pins.items():
+            self.label(x + dx, y + dy, nets[port], right=dx > 0)
 
     def port(self, index, net):
         self.lines.append(f"C {{iopin.sym}} -300 {-300 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
@@ -138,27 +144,79 @@ def core_sheet(design, name, units_q1, with_input):
     return sheet
 
 
-def pair_sheet():
+def symbol_pins(text):
+    """{pin: (x, y)} of a symbol's pins, the centres of its pin boxes."""
+    import re
+    found = {}
+    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", text, re.M):
+        x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+        found[match.group(5)] = (round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+    return found
+
+
+def pair_sheet(bias_symbol):
     sheet = Sheet("tia_pair: the signal TIA, its replica with the input open, and the bias block")
-    sheet.block("tia_core", 0, 0, "xsig", CORE_PORTS, {port: port for port in CORE_PORTS})
-    sheet.block("tia_replica", 300, 0, "xref", REPLICA_PORTS, {**{port: port for port in REPLICA_PORTS}, "OUT": "OUTREF"})
-    sheet.block("tia_bias", 600, 0, "xbias", BIAS_PORTS, {port: port for port in BIAS_PORTS})
+    core_pins = symbol_pins(symbol_text(CORE_PORTS, ""))
+    replica_pins = symbol_pins(symbol_text(REPLICA_PORTS, ""))
+    bias_pins = symbol_pins(bias_symbol)
+    if set(bias_pins) != set(BIAS_PORTS):
+        raise ApplyError(f"tia_bias.sym has the pins {', '.join(sorted(bias_pins))}, not {', '.join(BIAS_PORTS)}")
+    sheet.block("tia_core", 0, 0, "xsig", core_pins, {port: port for port in CORE_PORTS})
+    sheet.block("tia_replica", 300, 0, "xref", replica_pins, {**{port: port for port in REPLICA_PORTS}, "OUT": "OUTREF"})
+    sheet.block("tia_bias", 600, 0, "xbias", bias_pins, {port: port for port in BIAS_PORTS})
     for index, port in enumerate(PAIR_PORTS):
         sheet.port(index, port)
     return sheet
 
 
-def files(design, command, replica_units_q1=None):
+def _attributes(text, name, values):
+    """The schematic with the named instance's attributes set to the given values."""
+    import re
+    pattern = re.compile(r"^(C \{[^}]*\} [^{]*\{name=" + re.escape(name) + r" )([^}]*)\}", re.M)
+    found = pattern.search(text)
+    if not found:
+        raise ApplyError(f"tia_bias.sch has no instance {name}")
+    fields = dict(part.split("=", 1) for part in found.group(2).split())
+    fields.update(values)
+    return text[:found.start(2)] + " ".join(f"{key}={value}" for key, value in fields.items()) + text[found.end(2):]
+
+
+def mirror_fingers(current_a):
+    """Width and fingers of a mirror device carrying a current, in the bias block's 4 um fingers."""
+    width = current_a / MIRROR_A_PER_UM
+    return {"w": f"{drawn_um(width):g}u", "ng": max(1, round(width / MIRROR_FINGER_UM))}
+
+
+def bias_text(design, text):
+    """tia_bias.sch with the outputs set for these sizes: I_B1, R_B1 = n1 R_S, V_B3 and the tail's reference."""
+    core = design.core
+    text = _attributes(text, "MPB1", mirror_fingers(design.i_ref1_a))
+    length = drawn_um(dc.rppd_length_um(core.n1 * core.r_s_ohm, cb_tia.V_B1_WIDTH_UM))
+    text = _attributes(text, "RB1", {"w": _meters(cb_tia.V_B1_WIDTH_UM), "l": _meters(length)})
+    length = drawn_um(dc.rppd_length_um(design.v_b3_v / V_B3_CURRENT_A, V_B3_WIDTH_UM))
+    text = _attributes(text, "RB3", {"w": _meters(V_B3_WIDTH_UM), "l": _meters(length)})
+    text = _attributes(text, "MPTG", mirror_fingers(design.i_tail_a / TAIL_FINGERS))
+    return _attributes(text, "MNTG", {"l": f"{design.tail_l_um:g}u", "w": f"{design.tail_w_um / TAIL_FINGERS:g}u"})
+
+
+def files(design, command, replica_units_q1=None, root="."):
     """{relative path: text} of every file apply writes."""
     if design.core.n1 < 1:
         raise ApplyError("Q1 needs at least one unit")
+    bias_path = Path(root) / "xschem" / "tia_bias.sym"
+    try:
+        bias_symbol = bias_path.read_text()
+        bias_schematic = bias_path.with_suffix(".sch").read_text()
+    except OSError as problem:
+        raise ApplyError(f"cannot read {bias_path.with_suffix('')}: {problem.strerror or problem}") from None
     replica = design.core.n1 if replica_units_q1 is None else replica_units_q1
     return {
         "xschem/tia_core.sch": core_sheet(design, "tia_core", design.core.n1, True).render(command),
         "xschem/tia_core.sym": symbol_text(CORE_PORTS, command),
         "xschem/tia_replica.sch": core_sheet(design, "tia_replica", replica, False).render(command),
         "xschem/tia_replica.sym": symbol_text(REPLICA_PORTS, command),
-        "xschem/tia_pair.sch": pair_sheet().render(command),
+        "xschem/tia_pair.sch": pair_sheet(bias_symbol).render(command),
+        "xschem/tia_bias.sch": bias_text(design, bias_schematic),
         "views/tia_pair.sym": symbol_text(PAIR_PORTS, command),
     }
 
@@ -166,7 +224,7 @@ def files(design, command, replica_units_q1=None):
 def apply(design, root, command, replica_units_q1=None):
     """Writes the schematics and symbols under root through temporary files; returns the paths written."""
     root = Path(root)
-    texts = files(design, command, replica_units_q1)
+    texts = files(design, command, replica_units_q1, root)
     written = []
     try:
         parts = []
@@ -188,7 +246,7 @@ def stale(design, root, replica_units_q1=None):
     """The generated files under root whose text differs from what these sizes give (the command line aside)."""
     root = Path(root)
     found = []
-    for relative, text in files(design, "", replica_units_q1).items():
+    for relative, text in files(design, "", replica_units_q1, root).items():
         path = root / relative
         if not path.is_file() or _without_command(path.read_text()) != _without_command(text):
             found.append(relative)

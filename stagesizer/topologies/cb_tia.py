@@ -233,6 +233,7 @@ class Targets:
     peaking_max_db: float = 1.0
     peaking_target_db: float = 0.8
     power_max_w: float = 0.020
+    power_margin: float = 0.02
     supply_budget_a: float = 5.1e-3
     offset_max_v: float = 0.010
     offset_budget_v: float = 9e-3
@@ -320,7 +321,16 @@ def c_y_f(cascade):
     return (q3.c_mu_f + q3.c_cs_f + q4.c_mu_f + q4.c_pi_f * 0.2 + cascade.parasitics_f.get("y", 0.0))
 
 
-def step2_second_stage(design, voltages, targets, dark_tt, root="."):
+def supply_budget(targets, dark_tt, lit_points):
+    """The supply current at tt the block may draw: the plan's budget, less where the power with light at the
+    worst corner would pass the power row (with 2 % to spare) at the present ratio of the two."""
+    worst = max(lit_points, key=lambda point: point.power_w)
+    typical = dark_tt.power_w / dark_tt.vdd_v
+    allowed = typical * targets.power_max_w * (1 - targets.power_margin) / worst.power_w
+    return min(targets.supply_budget_a, allowed), worst
+
+
+def step2_second_stage(design, voltages, targets, dark_tt, root=".", budget_a=None):
     """Step 2: I_C2 takes the second stage's share of the supply budget, and A is the smaller of the window's
     V_RL2 / (V_RE2 + V_T) and what eq. 2 allows for that current's gain-bandwidth; V_RE2 is raised until the
     window's A is no more than eq. 2's."""
@@ -334,11 +344,12 @@ def step2_second_stage(design, voltages, targets, dark_tt, root="."):
     w_tia = 2 * math.pi * design.f_tia_hz
 
     # the second stage has what the supply budget leaves after the follower's share
+    budget_a = targets.supply_budget_a if budget_a is None else budget_a
     i_c1 = voltages.v_f_v / design.core.r_f_ohm
-    i_c2 = (targets.supply_budget_a - dark_tt.bias.i_block_a
+    i_c2 = (budget_a - dark_tt.bias.i_block_a
             - 2 * (tia.currents_a["r_l1"] + i_c1 + targets.tail_share_a)) / 2
     if i_c2 <= 0:
-        raise DesignError(f"the supply budget of {targets.supply_budget_a * 1e3:.2f} mA leaves nothing for the"
+        raise DesignError(f"the supply budget of {budget_a * 1e3:.2f} mA leaves nothing for the"
                           " second stage")
 
     def gbw(v_re2):
@@ -369,7 +380,7 @@ def step2_second_stage(design, voltages, targets, dark_tt, root="."):
     gain = window(v_re2)
     reasons = {
         "i_c2_a": Reason(i_c2, "the second stage's share of the supply budget at tt",
-                         {"budget_a": targets.supply_budget_a, "tail_share_a": targets.tail_share_a}),
+                         {"budget_a": budget_a, "tail_share_a": targets.tail_share_a}),
         "v_re2_v": Reason(v_re2, rule, {"v_t_v": v_t, "eq2_gain_a": allowed(v_re2)}),
         "gain_a": Reason(gain, "A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase"
                                " margin", {"v_rl2_v": v_rl2, "v_re2_v": v_re2, "gbw_rad_s": gbw(v_re2),
@@ -537,7 +548,12 @@ def iterate(design, voltages, targets, root="."):
     voltages = replace(voltages, v_in_v=reasons["v_in_v"].value)
     design = replace(with_core(design, r_c4_ohm=reasons["r_c4_ohm"].value), v_b3_v=reasons["v_b3_v"].value)
 
-    second, v_rl2 = step2_second_stage(design, voltages, targets, dark["tt"], root)
+    lit_hot = operating_point(design, "hot_hv", i_in_a=LIGHT_A[0], root=root)
+    budget, worst = supply_budget(targets, dark["tt"], [*lit.values(), lit_hot])
+    reasons["supply_budget_a"] = Reason(budget, "the plan's supply budget at tt, less where the power with light"
+                                                " would pass the power row", {"worst_corner": worst.corner,
+                                                                              "worst_power_w": worst.power_w})
+    second, v_rl2 = step2_second_stage(design, voltages, targets, dark["tt"], root, budget)
     reasons.update(second)
     voltages = replace(voltages, v_re2_v=second["v_re2_v"].value)
     feedback = step3_feedback(design, targets, dark["lowr"], dark["slow"], root)
@@ -560,12 +576,12 @@ def iterate(design, voltages, targets, root="."):
     # step 7: the follower takes what the supply budget leaves at tt
     typical = dark["tt"]
     others = typical.bias.i_block_a + 2 * (typical.signal.currents_a["r_l1"] + i_c2 + i_c1)
-    i_tail = (targets.supply_budget_a - others) / 2
+    i_tail = (budget - others) / 2
     if i_tail < targets.tail_least_a:
         raise DesignError(f"the supply budget leaves {i_tail * 1e3:.2f} mA for each follower's tail, under"
                           f" {targets.tail_least_a * 1e3:.2f} mA: raise V_RE2 or lower the second stage's current")
     reasons["i_tail_a"] = Reason(i_tail, "what the supply budget at tt leaves for the follower's tail",
-                                 {"budget_a": targets.supply_budget_a, "others_a": others})
+                                 {"budget_a": budget, "others_a": others})
     c_c4 = c_c4_for(reasons["r_c4_ohm"].value, design.f_tia_hz)
     reasons["c_c4_f"] = Reason(c_c4, "R_C4 C_C4 pole at a fiftieth of the band", {"r_c4_ohm": reasons["r_c4_ohm"].value})
 
@@ -818,6 +834,8 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
     design, voltages = start(c_pd_f, rate_bps)
     candidates, iterations, runs = [], 0, []
     tried = {}
+    # the candidates are tried on the tables; the one kept is settled again with the schematic read back
+    reading = None
 
     def attempt(v_f, design, voltages):
         """One candidate R_F I_C1: the loop to convergence, then C_peak; None where it stops."""
@@ -829,7 +847,7 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
         for _ in range(PEAKING_RETRIES + 1):
             try:
                 outcome = loop.run(sys_modules_cb_tia(), trial, trial_voltages, targets, root, progress=progress,
-                                   extract=extract)
+                                   extract=reading)
             except (DesignError, loop.LoopError, dc.OperatingPointError) as problem:
                 candidates.append({"v_f_v": v_f, "stopped": str(problem)})
                 progress(f"  stopped: {problem}")
@@ -895,6 +913,14 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
     if kept is None:
         raise DesignError("no R_F I_C1 gave sizes: " + "; ".join(f"{c['v_f_v']:.2f} V: {c['stopped']}"
                                                                  for c in candidates))
+    if extract is not None:
+        progress(f"R_F I_C1 = {kept[1].v_f_v:.2f} V again, reading the schematic back from ngspice")
+        reading = extract
+        again = attempt(kept[1].v_f_v, kept[0], kept[1])
+        if again is None:
+            raise DesignError(f"with the schematic read back: {candidates[-1]['stopped']}")
+        candidates.pop()
+        kept = again
     sized, voltages, reasons, bandwidth, history = kept
     reasons["v_f_v"] = Reason(voltages.v_f_v, f"{rule}, in steps of {V_F_STEP_V} V from {V_F_START_V} V",
                               {"candidates": candidates, "target_hz": target})
