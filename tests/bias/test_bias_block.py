@@ -92,13 +92,30 @@ def test_slow_scales_as_one_over_r_and_holds_v_b3(tmp_path, typical):
     assert abs(v_b3_error(slow)) <= V_B3_TOLERANCE_V
 
 
+def drawn(text, instance, key):
+    """An instance's drawn value in tia_bias, as (number, unit suffix)."""
+    start = text.index(".subckt tia_bias ")
+    found = re.search(rf"^X{instance} .* {key}=([0-9.]+)(\S*)", text[start:text.index(".ends", start)], re.M)
+    assert found, f"no {key} on X{instance} in tia_bias"
+    return float(found.group(1)), found.group(2)
+
+
+def scaled(text, instance, key, factor):
+    """The deck with one instance's value in tia_bias scaled by a factor."""
+    value, unit = drawn(text, instance, key)
+    return in_block(text, rf"^(X{instance} .* {key}=)[0-9.]+{re.escape(unit)}( |$)",
+                    rf"\g<1>{value * factor:.6g}{unit}\2")
+
+
 def test_tail_reference_six_percent_wide_fails(tmp_path):
-    wide = in_block(bench("bias_char"), r"^(XMPTG .*) w=133\.33u", r"\1 w=141.33u")
+    wide = scaled(bench("bias_char"), "MPTG", "w", 1.06)
     assert tail_error(figures(wide, tmp_path)) > TAIL_TOLERANCE
 
 
-def test_v_b3_resistor_one_and_a_half_percent_long_fails(tmp_path):
-    long = in_block(bench("bias_char"), r"^(XRB3 .*) l=592\.43e-6", r"\1 l=601.32e-6")
+def test_v_b3_resistor_drawn_5_mv_past_the_limit_fails(tmp_path, typical):
+    # V_B3 scales with RB3's length, so the length that lands 5 mV past the upper limit follows from tt
+    factor = (V_B3_V + V_B3_TOLERANCE_V + 0.005) / typical["v_b3"]
+    long = scaled(bench("bias_char"), "RB3", "l", factor)
     assert v_b3_error(figures(long, tmp_path)) > V_B3_TOLERANCE_V
 
 
