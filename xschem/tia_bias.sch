@@ -75,27 +75,27 @@ C {lab_pin.sym} 1240 360 0 0 {name=l52 lab=BQ}
 C {lab_pin.sym} 1280 390 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1280 360 0 1 {name=l54 lab=VSS}
 T {error amplifier} -60 460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MPET l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MPET l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 590 0 1 {name=l55 lab=ET}
 C {lab_pin.sym} -20 560 0 0 {name=l56 lab=PG}
 C {lab_pin.sym} 20 530 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 20 560 0 1 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 560 0 0 {name=MPEA l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 560 0 0 {name=MPEA l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 590 0 1 {name=l59 lab=ED}
 C {lab_pin.sym} 160 560 0 0 {name=l60 lab=A}
 C {lab_pin.sym} 200 530 0 1 {name=l61 lab=ET}
 C {lab_pin.sym} 200 560 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 560 0 0 {name=MPEB l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 560 0 0 {name=MPEB l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 590 0 1 {name=l63 lab=EO}
 C {lab_pin.sym} 340 560 0 0 {name=l64 lab=B}
 C {lab_pin.sym} 380 530 0 1 {name=l65 lab=ET}
 C {lab_pin.sym} 380 560 0 1 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 740 0 0 {name=MNEA l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 740 0 0 {name=MNEA l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 710 0 1 {name=l67 lab=ED}
 C {lab_pin.sym} 160 740 0 0 {name=l68 lab=ED}
 C {lab_pin.sym} 200 770 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 200 740 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 740 0 0 {name=MNEB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 740 0 0 {name=MNEB l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 710 0 1 {name=l71 lab=EO}
 C {lab_pin.sym} 340 740 0 0 {name=l72 lab=ED}
 C {lab_pin.sym} 380 770 0 1 {name=l73 lab=VSS}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 560 940 0 1 {name=l96 lab=VSS}
 T {V_B1} 1640 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MPB1 l=2u w=69.015u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l97 lab=VB1}
-C {lab_pin.sym} 1680 0 0 0 {name=l98 lab=PG}
+C {lab_pin.sym} 1680 0 0 0 {name=l98 lab=PGF}
 C {lab_pin.sym} 1720 -30 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/npn13G2.sym} 1700 180 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 1720 180 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1720 360 0 0 {name=RB1 w=2e-6 l=50.345e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 330 0 1 {name=l105 lab=EB1}
 C {lab_pin.sym} 1720 390 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1880 180 0 0 {name=CB1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 180 0 0 {name=CB1 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 150 0 1 {name=l107 lab=VB1}
 C {lab_pin.sym} 1880 210 0 1 {name=l108 lab=VSS}
 T {V_TG} 2040 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPTG l=2u w=133.47u ng=33 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l109 lab=VTG}
-C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=PG}
+C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=PGF}
 C {lab_pin.sym} 2120 -30 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 2120 0 0 1 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 180 0 0 {name=MNTG l=0.9u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -223,6 +223,13 @@ C {lab_pin.sym} 2600 770 0 1 {name=l164 lab=VB3}
 C {sg13g2_pr/cap_cmim.sym} 2760 740 0 0 {name=CB3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 710 0 1 {name=l165 lab=VB3}
 C {lab_pin.sym} 2760 770 0 1 {name=l166 lab=VSS}
+T {PG filter} 1040 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RPF w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -30 0 1 {name=l167 lab=PG}
+C {lab_pin.sym} 1100 30 0 1 {name=l168 lab=PGF}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CPF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l169 lab=PGF}
+C {lab_pin.sym} 1280 30 0 1 {name=l170 lab=VDD}
 C {iopin.sym} -300 -140 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VB1}

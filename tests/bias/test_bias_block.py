@@ -126,12 +126,14 @@ def test_missing_figure_fails(tmp_path):
 
 
 def started(text, folder, corner):
-    """start_ns if the tail reaches its bias_char current and settles within the limit; otherwise None."""
-    found = figures(text, folder, ("start_ns", "i_tail_final"))
+    """The later of the tail's and the Q1 units' settling, in ns, if the tail reaches its bias_char current and
+    both settle within the limit; otherwise None."""
+    found = figures(text, folder, ("start_ns", "start_q1_ns", "i_tail_final"))
     scale = kit.rppd_sheet_ohm("typ") / kit.rppd_sheet_ohm(kit.CORNERS[corner]["res"])
     if abs(found["i_tail_final"] / (TAIL_A * scale) - 1) > TAIL_TOLERANCE:
         return None
-    return found["start_ns"] if found["start_ns"] < START_LIMIT_NS else None
+    start_ns = max(found["start_ns"], found["start_q1_ns"])
+    return start_ns if start_ns < START_LIMIT_NS else None
 
 
 @pytest.mark.parametrize("corner", ["cold_lv", "hot_hv"])

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tia_bias from a VDD ramp of 1 us: time until the tail current is within 2 % of its final value} -500 -260 0 0 0.3 0.3 {}
+T {tia_bias from a VDD ramp of 1 us: time until the tail current, and the current of the eight Q1 units on VB1, is within 2 % of its final value} -500 -260 0 0 0.3 0.3 {}
 C {tia_bias.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -60 20 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -60 40 0 0 {name=l2 lab=0}
@@ -115,5 +115,12 @@ meas tran settled when off=0.02 fall=LAST
 let start_ns = settled * 1e9
 echo \\"start_ns = $&start_ns\\"
 echo \\"i_tail_final = $&i_final\\"
+let i_q1 = -i(Vq1c)
+let i_q1_final = i_q1[length(i_q1) - 1]
+let off_q1 = abs(i_q1 / i_q1_final - 1)
+meas tran settled_q1 when off_q1=0.02 fall=LAST
+let start_q1_ns = settled_q1 * 1e9
+echo \\"start_q1_ns = $&start_q1_ns\\"
+echo \\"i_q1_final = $&i_q1_final\\"
 .endc
 "}
