@@ -17,14 +17,14 @@ V_B3 = I R rises with the body too. Its tc1 and tc2 give 3.0 % (55 mV) from
 -40 C to 125 C, more than V_B3 may move. The ratio is therefore set so that
 V_B3 stays nearly flat and the currents fall about 2.3 % from 27 C to 125 C,
 inside their 3 %. These currents and drifts are the bias_char runs described
-below (commit 8cc23ff).
+below (commit 753858d).
 
 The outputs are built as follows.
 
-* V_B1: MPB1 (17 fingers, 51 uA) feeds the diode-connected unit QB1, whose
-  emitter goes through RB1 (w = 2 um, l = 50.96 um) to VSS.
-* V_TG: MPTG (100 uA) feeds the diode-connected MNTG, W = 5 um, L = 0.9 um,
-  a tenth of the TIA's 50 um tail at the same length.
+* V_B1: MPB1 (17 fingers, 51.7 uA at tt) feeds the diode-connected unit QB1,
+  whose emitter goes through RB1 (w = 2 um, l = 50.345 um) to VSS.
+* V_TG: MPTG (33 fingers, 100 uA) feeds the diode-connected MNTG, W = 5 um,
+  L = 0.9 um, a tenth of the TIA's 50 um tail at the same length.
 * V_B3: MPR3 (four fingers, 12 uA) drives RB3, and REF3 = 12 uA R_B3 is
   buffered by a two-stage Miller amplifier in unity gain (NMOS pair MNBA and
   MNBB, PMOS mirror MPBB and MPBA, PMOS output MPBO, sink MNBS, CBC with RBZ).
@@ -35,10 +35,22 @@ The outputs are built as follows.
   pulls SK down to where MNSC, its gate on VTG, holds it, so that QSU never
   saturates and MNSK is off.
 
-CB1, CB3 and CTG decouple the outputs, each a 40 um by 40 um cap_cmim of
-2.41 pF at tt and 2.17 pF at fast, its least. RB1 is 6.62 kohm at tt (both
-from ``.venv/bin/python -c "from stagesizer import kit; print([kit.cmim_capacitance_f(40, 40, c) for c in kit.CORNERS], kit.rppd_resistance_ohm(2, 50.96))"``,
-commit 8cc23ff).
+MPB1 and MPTG do not take their gates from PG itself but from PGF, behind the
+low-pass RPF and CPF (rppd, w = 1 um, l = 120 um, and an 80 um by 80 um
+cap_cmim to VDD). The filter sits outside the reference's loop, so the loop
+sees it only as a load on PG. The error amplifier runs at 12 uA from MPET
+(four fingers). Its PMOS pair MPEA and MPEB is 32 um by 2 um, and its NMOS
+mirror MNEA and MNEB is 8 um by 4 um, which carries 6 uA at the current
+density of MNEX (6 uA in 4 um by 2 um). Matching that density keeps the
+amplifier free of systematic offset. Why these parts are needed is explained
+under Noise below.
+
+CB3 and CTG decouple VB3 and VTG, each a 40 um by 40 um cap_cmim of 2.41 pF at
+tt and 2.17 pF at fast, its least. CB1 on VB1 and CPF are 80 um by 80 um, 9.61
+pF at tt and 8.65 pF at fast. RB1 is 6.54 kohm and RPF 30.9 kohm at tt, so the
+filter's time constant is 0.30 us at tt (536 kHz) and 0.37 us at slow, its
+longest (from ``.venv/bin/python -c "from stagesizer import kit; print([kit.cmim_capacitance_f(w, w, c) for w in (40, 80) for c in kit.CORNERS], [kit.rppd_resistance_ohm(1, 120, c) for c in kit.CORNERS], kit.rppd_resistance_ohm(2, 50.345))"``,
+commit 753858d).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -83,11 +95,11 @@ Sizes a generator rewrites
 How the figures were run
 ------------------------
 
-Every figure below was run at commit 8cc23ff in plain ngspice from
-``build/benches`` after ``make netlists``, with the kit's ``.spiceinit``
-copied beside the deck and ``set num_threads=1`` added. A corner runs on a
-copy of the deck whose model block is changed to the corner's libraries,
-supply and temperature::
+Every figure below was run at commit 753858d, and every figure said to be from
+before the change at commit dd905cd, in plain ngspice from ``build/benches``
+after ``make netlists``, with the kit's ``.spiceinit`` copied beside the deck
+and ``set num_threads=1`` added. A corner runs on a copy of the deck whose
+model block is changed to the corner's libraries, supply and temperature::
 
     run() {  # mos res cap hbt vdd temp bench
       sed -e "s/mos_tt/mos_$1/; s/res_typ/res_$2/; s/cap_typ/cap_$3/; s/hbt_typ/hbt_$4/" \
@@ -104,7 +116,7 @@ the block draws from VDD, the 20 uA into VB3 included.
 Figures at the corners
 ----------------------
 
-.. list-table:: bias_char at each corner (commit 8cc23ff)
+.. list-table:: bias_char at each corner (commit 753858d)
    :header-rows: 1
 
    * - corner
@@ -115,69 +127,78 @@ Figures at the corners
      - i_vdd (uA)
      - i_tail / 1/R
    * - tt
-     - 51.00
-     - 1.105
-     - 1.818
+     - 51.72
+     - 1.106
+     - 1.807
      - 1.000
-     - 241.3
+     - 248.0
      -
    * - slow
-     - 45.70
-     - 0.999
-     - 1.825
-     - 0.892
-     - 219.3
-     - -1.83 %
+     - 46.35
+     - 1.001
+     - 1.814
+     - 0.893
+     - 225.4
+     - -1.85 %
    * - fast
-     - 56.97
-     - 1.171
-     - 1.812
+     - 57.78
+     - 1.172
+     - 1.802
      - 1.121
-     - 266.4
-     - +0.89 %
+     - 273.9
+     - +0.90 %
    * - lowr
-     - 56.22
-     - 1.010
-     - 1.837
-     - 1.093
-     - 265.1
-     - -1.59 %
+     - 57.02
+     - 1.011
+     - 1.826
+     - 1.094
+     - 272.5
+     - -1.61 %
    * - highr
-     - 46.45
-     - 1.165
-     - 1.806
-     - 0.916
-     - 220.9
+     - 47.10
+     - 1.166
+     - 1.795
+     - 0.917
+     - 227.1
      - +0.84 %
    * - hot_hv
-     - 55.68
-     - 1.000
-     - 1.823
+     - 56.46
+     - 1.001
+     - 1.812
      - 1.087
-     - 263.0
-     - -2.16 %
+     - 270.3
+     - -2.19 %
    * - cold_lv
-     - 46.92
-     - 1.178
-     - 1.821
-     - 0.919
-     - 222.8
-     - +1.13 %
+     - 47.60
+     - 1.179
+     - 1.811
+     - 0.920
+     - 229.0
+     - +1.16 %
 
 The last column is how far i_tail over its tt value misses the ratio of the
 sheet resistances (260 ohm over 286 or 234). The misses are the temperature
-drift of each corner, described next. V_B3 stays between 1.806 V and 1.837 V.
-Its spread comes mostly from the HBT corner. The saturation current of 0.74
-and 1.26 times typical moves V_BE by V_T ln(1/0.74) = 7.8 mV and
+drift of each corner, described next. Over the 54 points of the next
+section, the change of 753858d moves i_b1 and i_tail by 0.074 % at most from
+dd905cd, V_B1 by 0.3 mV and V_B3 by 1.3 mV. Only i_vdd moves further. It rises
+by 5.9 uA at tt (242.1 uA before), because the error amplifier's tail current
+is doubled, and the most the block draws at any corner is 273.9 uA (fast).
+
+V_B3 is set by RB3 from v_b3_v in ``designs/tia_pair/sizes.toml`` and is
+1.807 V at tt. Over the corners it stays between 1.795 V (highr) and 1.826 V
+(lowr), as it did at dd905cd (1.795 V and 1.826 V). Note that highr is 25 mV
+below 1.82 V, outside the 20 mV that ``tests/bias`` allows around 1.82 V at tt
+and slow. Its spread comes mostly from the HBT corner. The saturation current
+of 0.74 and 1.26 times typical moves V_BE by V_T ln(1/0.74) = 7.8 mV and
 -V_T ln 1.26 = -6.0 mV at 27 C, and by a third more at 125 C. Every untrimmed
-V_BE-based reference carries that shift. Going from
-no load to the 20 uA load lowers V_B3 by 1.70 mV at tt and by 2.37 mV at most
-(slow), from the deck's own ``dv_b3_load``.
+V_BE-based reference carries that shift. Going from no load to the 20 uA load
+lowers V_B3 by 1.69 mV at tt and by 2.34 mV at most (slow), from the deck's
+own ``dv_b3_load``.
 
 Temperature and supply
 ----------------------
 
-.. list-table:: Change from 27 C (bias_char, commit 8cc23ff)
+.. list-table:: Change from 27 C (bias_char, commit 753858d)
    :header-rows: 1
 
    * - libraries, supply
@@ -187,40 +208,177 @@ Temperature and supply
      - i_b1 at 125 C
      - v_b3 at -40, 27, 125 C
    * - tt, 2.5 V
-     - +0.94 %
-     - -2.31 %
+     - +0.96 %
+     - -2.34 %
      - +0.80 %
-     - -2.08 %
-     - 1.816, 1.818, 1.815 V
+     - -2.10 %
+     - 1.805, 1.807, 1.804 V
    * - slow, 2.375 V
-     - +0.82 %
-     - -2.14 %
+     - +0.83 %
+     - -2.16 %
      - +0.69 %
-     - -1.93 %
-     - 1.821, 1.825, 1.825 V
+     - -1.94 %
+     - 1.811, 1.815, 1.814 V
 
-From 2.375 V to 2.625 V at tt and 27 C, i_tail changes by -0.020 % and
-+0.017 %, i_b1 by -0.017 % and +0.015 %, and V_B3 by -1.81 mV and +1.29 mV.
-With the slow libraries at 125 C the figures are -0.026 % and +0.022 % for
-i_tail and -2.23 mV and +1.48 mV for V_B3.
+From 2.375 V to 2.625 V at tt and 27 C, i_tail changes by -0.018 % and
++0.014 %, i_b1 by -0.013 % and +0.011 %, and V_B3 by -1.68 mV and +1.20 mV.
+With the slow libraries at 125 C the figures are -0.023 % and +0.019 % for
+i_tail and -2.07 mV and +1.37 mV for V_B3.
 
 The same ``run`` over the six library sets (slow and cold_lv share theirs),
 each at -40, 27 and 125 C and at 2.375, 2.5 and 2.625 V, gives 54 points.
-The largest temperature drift of an output current is -2.53 % (i_tail, highr
+The largest temperature drift of an output current is -2.56 % (i_tail, highr
 libraries, 2.375 V, 125 C against 27 C), and the largest supply drift is
-0.032 %. V_B3 spans 1.794 V to 1.841 V over these points. Four of them are
-outside 1.82 V +/- 20 mV, the highr libraries at 125 C (1.794 V to 1.797 V)
-and the lowr libraries at 125 C and 2.625 V (1.841 V). None of the seven
-corners as specified is among them.
+0.028 % (i_tail, lowr libraries, 125 C, 2.375 V against 2.5 V). At dd905cd
+the same figures were -2.53 % and 0.031 %. V_B3 spans 1.783 V to 1.830 V over
+these points (1.784 V to 1.831 V at dd905cd). Fourteen points are below
+1.80 V, every one of them with the highr libraries or with the fast libraries
+at 125 C or at 2.375 V, and none is above 1.84 V.
+
+Noise
+-----
+
+The block's noise reaches the TIA's input mostly through VB1. A noise current
+in MPB1's drain moves VB1 through QB1 and RB1, about 7 kohm, and the Q1 units,
+which copy n1 = 4 times I_B1 through R_S, pass it into IN four times larger.
+This holds up to the pole of VB1 with CB1, near 9 MHz with the 2.41 pF that
+CB1 had at dd905cd, and above it the input sees about C_PD / C_B1 of it. VTG
+noise is a tail current at OUT, where the follower's low output impedance
+keeps it small. In the verify deck at dd905cd, a 1 F capacitor added inside
+tia_bias from VB1 to VSS lowers the noise at tt from 505 nA to 465 nA, and one
+from VTG to VSS leaves it at 507 nA.
+
+Every current of the PG mirror carries the reference's noise. Inside the
+core's loop bandwidth (1.3 MHz at tt before the change) the loop makes V_A - V_B
+follow the error amplifier's input noise, and the branch currents follow
+V_A - V_B. MPB1 carries 17/4 of a branch current, so the small error
+amplifier (4 um by 1 um PMOS, 2 um by 2 um NMOS, 3 uA a side) set most of the
+noise, with its flicker noise at low frequencies. Above the loop's bandwidth
+the current noise of MNEX and MPCM moves PG through MPCM's 1/g_m and reaches
+MPB1 17/2 times larger.
+
+Three changes address these paths. RPF and CPF feed MPB1 and MPTG from PG
+through a 536 kHz low-pass, which removes the noise of MNEX and MPCM and the
+error amplifier's noise above that frequency. Its time constant is bounded by
+start-up, and its own noise is about kT/CPF at PGF, which is why CPF is
+9.6 pF. The error amplifier's PMOS pair has sixteen times the gate area and
+twice the current, which lowers its flicker and its white noise. CB1, four
+times larger, moves the pole of VB1 to about 2.3 MHz, so the noise of MPB1,
+QB1 and RB1 themselves reaches the input over a quarter of the band.
+
+The input noise below is from
+``.venv/bin/python -m stagesizer.cli verify designs/tia_pair/sizes.toml --corner tt --corner slow --corner fast``,
+and the breakdown from the deck it leaves in ``build/verify``, run again with
+``noise ... 1`` and ``print all`` in the noise2 plot. That gives the
+integrated noise at OUT of each device in V rms, summed in power here over
+each instance of tia_bias::
+
+    cd build/verify/verify_tt
+    sed -e 's/^noise .*$/& 1/' -e 's/^echo "in_rms_a = .*$/&\nprint all/' verify_tt.spice > breakdown.spice
+    ngspice -b breakdown.spice 2>/dev/null | awk '
+      $1 ~ /^onoise_total_.\.xdut\.xbias\..*\.(nsg13_hv_[np]mos|qnpn13g2|rsub|rt|nr1|r1)$/ {
+        split($1, name, "."); power[name[4]] += $3 ^ 2; block += $3 ^ 2 }
+      $1 == "onoise_total" { out = $3 }
+      END { for (device in power) print device, sqrt(power[device])
+            print "xbias", sqrt(block); print "OUT", out }' | sort -k2 -g -r
+
+.. list-table:: Input noise against the prediction of 454, 602 and 368 nA, and the block's share of the noise at OUT
+   :header-rows: 1
+
+   * - corner
+     - ngspice (ratio), dd905cd
+     - ngspice (ratio), 753858d
+     - block at OUT, dd905cd
+     - block at OUT, 753858d
+   * - tt
+     - 505 nA (1.112)
+     - 471 nA (1.036)
+     - 238 of 560 uV (18.0 %)
+     - 85.0 of 516 uV (2.7 %)
+   * - slow
+     - 648 nA (1.075)
+     - 624 nA (1.035)
+     - 227 of 647 uV (12.3 %)
+     - 85.4 of 613 uV (1.9 %)
+   * - fast
+     - 427 nA (1.161)
+     - 381 nA (1.034)
+     - 239 of 474 uV (25.5 %)
+     - 83.0 of 418 uV (4.0 %)
+
+.. list-table:: The largest contributions of tia_bias at OUT at tt (uV rms)
+   :header-rows: 1
+
+   * - device
+     - dd905cd
+     - 753858d
+   * - MNEA, MNEB
+     - 97.4, 98.3
+     - 26.4, 26.5
+   * - MPEA, MPEB
+     - 93.6, 93.6
+     - 27.9, 27.9
+   * - MNEX
+     - 66.5
+     - 6.0
+   * - MPCM
+     - 62.4
+     - 5.4
+   * - MPCB
+     - 61.4
+     - 37.6
+   * - MPB1
+     - 53.3
+     - 25.2
+   * - RCP
+     - 39.0
+     - 20.8
+   * - RB1
+     - 31.6
+     - 15.0
+   * - RPF
+     -
+     - 27.9
+   * - the block
+     - 237.6
+     - 85.0
+
+What is left is spread over the core mirror (MPCB), the error amplifier, the
+filter's resistor and MPB1. Between the two commits gain moves by 0.5 % of
+the prediction at most and bandwidth by 0.7 %. Note that a device's share of
+the noise at OUT is not exactly its share of the input noise, because the gain
+to OUT is not flat over the band.
 
 Start-up
 --------
 
 ``bias_startup`` ramps VDD from 0 V in 1 us (the VB3 load ramps with it) and
 prints start_ns, the time from the start of the ramp after which i_tail stays
-within 2 % of its value at 10 us. It is 1765 ns at cold_lv and 1542 ns at
-hot_hv, where the tail settles at 0.919 mA and 1.087 mA, the currents
-bias_char gives (commit 8cc23ff). With MNSK removed the block stays at zero
+within 2 % of its value at 10 us, and start_q1_ns, the same for the collector
+current of the eight Q1 units on VB1.
+
+.. list-table:: Start-up (bias_startup)
+   :header-rows: 1
+
+   * - corner
+     - start_ns, dd905cd
+     - start_ns, 753858d
+     - start_q1_ns, 753858d
+     - i_tail at 10 us
+   * - cold_lv
+     - 1767
+     - 3625
+     - 3712
+     - 0.920 mA
+   * - hot_hv
+     - 1703
+     - 2533
+     - 2602
+     - 1.087 mA
+
+The filter adds the most at cold_lv, where its time constant is 0.36 us and
+the outputs follow PG only after the core has started. The tail settles at
+the current bias_char gives. With MNSK removed the block stays at zero
 current, which ``tests/bias`` checks.
 
 Loop stability
@@ -231,7 +389,7 @@ from a low impedance, MNEX's gate for the core and MNBB's gate for the V_B3
 buffer, on bias_char with VB3 unloaded, which is the buffer's worst case. The
 loop gain is the return over the injection from 1 kHz to 10 GHz
 (``.venv/bin/python -m pytest -q -s tests/bias -k phase_margin``,
-commit 8cc23ff).
+commit 753858d).
 
 .. list-table:: Unity-gain frequency and phase margin
    :header-rows: 1
@@ -240,36 +398,40 @@ commit 8cc23ff).
      - core (MHz, deg)
      - V_B3 buffer (MHz, deg)
    * - tt
-     - 1.32, 65.7
+     - 1.95, 71.4
      - 1.61, 77.8
    * - slow
-     - 0.80, 71.3
+     - 1.07, 72.1
      - 1.08, 75.7
    * - fast
-     - 1.93, 60.9
-     - 2.27, 79.6
+     - 3.12, 68.1
+     - 2.27, 79.5
    * - lowr
-     - 0.84, 72.5
+     - 1.09, 70.9
      - 1.24, 74.3
    * - highr
-     - 1.83, 59.4
+     - 3.08, 66.7
      - 2.00, 81.4
    * - hot_hv
-     - 0.94, 70.1
+     - 1.25, 70.4
      - 1.40, 74.2
    * - cold_lv
-     - 1.46, 65.4
+     - 2.33, 71.3
      - 1.55, 81.2
 
-The buffer sees only its own 2.41 pF here. Capacitance that the TIA adds on
-VB3 lowers its margin, so any decoupling there must be checked with it.
+The core's crossing moves up with the error amplifier's larger g_m, and the
+filter on PG raises its margin. At dd905cd the core crossed at 1.32 MHz with 65.6 degrees at tt, and its least
+margin was 59.3 degrees (highr). The buffer sees only its own 2.41 pF here.
+Capacitance that the TIA adds on VB3 lowers its margin, so any decoupling there
+must be checked with it.
 
 Tests
 -----
 
 ``tests/bias/test_bias_block.py`` runs bias_char at tt and slow and checks
 i_tail within 5 % of 1.0 mA at tt, the 1/R scaling at slow within 3 % and
-V_B3 within 20 mV of 1.82 V. MPTG drawn 6 % wide and RB3 drawn 1.5 % long
-must fail those checks, and a figure the deck does not print fails the test.
-It also checks start-up within 5 us at cold_lv and hot_hv, and a phase margin
-of at least 45 degrees for both loops at every corner.
+V_B3 within 20 mV of 1.82 V. MPTG drawn 6 % wider than it is, and RB3 drawn
+long enough to put V_B3 5 mV past the upper limit, must fail those checks,
+and a figure the deck does not print fails the test. It also checks that the
+tail and the Q1 units settle within 5 us at cold_lv and hot_hv, and a phase
+margin of at least 45 degrees for both loops at every corner.
