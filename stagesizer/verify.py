@@ -155,7 +155,7 @@ def misses(comparison, tolerance=TOLERANCE):
     """Lines naming every figure that differs from its prediction by more than the tolerance."""
     return [f"{corner}: {key} simulated {simulated:.4g}, predicted {expected:.4g} (ratio {ratio:.3f})"
             for corner, figures in comparison.items() for key, (simulated, expected, ratio) in figures.items()
-            if not abs(ratio - 1) <= tolerance]
+            if not abs(ratio - 1) <= tolerance + 1e-12]
 
 
 EXTRACTION_CORNERS = ("tt", "slow", "fast", "lowr", "highr", "hot_hv", "cold_lv")

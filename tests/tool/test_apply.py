@@ -82,6 +82,68 @@ def test_lengths_keep_to_the_grid():
 
 
 def test_a_folder_that_cannot_be_written_is_refused(tmp_path):
-    (tmp_path / "xschem").write_text("a file where the folder should be\n")
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    (tmp_path / "views").write_text("a file where the folder should be\n")
     with pytest.raises(apply.ApplyError, match="cannot write"):
         apply.apply(study_design(), tmp_path, "a test")
+    assert apply.stale(study_design(), tmp_path)
+
+
+def test_without_the_bias_block_nothing_is_drawn(tmp_path):
+    with pytest.raises(apply.ApplyError, match="cannot read .*tia_bias"):
+        apply.apply(study_design(), tmp_path, "a test")
+    assert not (tmp_path / "xschem").exists()
+
+
+def test_the_bias_block_follows_the_sizes():
+    design = study_design()
+    text = apply.bias_text(design, (ROOT / "xschem" / "tia_bias.sch").read_text())
+    found = {match.group(1): dict(part.split("=", 1) for part in match.group(2).split())
+             for match in re.finditer(r"\{name=(\S+) ([^}]*)\}", text)}
+    # 3 uA in each 4 um finger: 44 uA a Q1 unit is 58.665 um, the tail's tenth 133.335 um
+    assert found["MPB1"]["w"] == "58.665u" and found["MPB1"]["ng"] == "15"
+    assert found["MPTG"]["w"] == "133.335u"
+    r_b1 = kit.rppd_resistance_ohm(2.0, float(found["RB1"]["l"]) * 1e6)
+    assert r_b1 == pytest.approx(design.core.n1 * design.core.r_s_ohm, rel=1e-3)
+    r_b3 = kit.rppd_resistance_ohm(1.0, float(found["RB3"]["l"]) * 1e6)
+    assert r_b3 * apply.V_B3_CURRENT_A == pytest.approx(design.v_b3_v, rel=1e-3)
+    assert found["MNTG"]["w"] == "5u" and found["MNTG"]["l"] == "0.9u"
+    with pytest.raises(apply.ApplyError, match="no instance MPB1"):
+        apply.bias_text(design, text.replace("name=MPB1", "name=MPBX"))
+
+
+# the committed design: its schematics are drawn from its sizes, and their netlists hold what the sizes say
+
+SIZES = ROOT / "designs" / "tia_pair" / "sizes.toml"
+
+
+def test_the_committed_schematics_are_drawn_from_the_committed_sizes():
+    from stagesizer import report
+    design, _ = report.read(SIZES)
+    assert apply.stale(design, ROOT) == []
+
+
+def test_every_device_of_the_netlisted_pair_matches_the_committed_sizes():
+    from stagesizer import report
+    design, data = report.read(SIZES)
+    core = design.core
+    texts = {}
+    for cell in ("tia_core", "tia_replica", "tia_bias", "tia_pair"):
+        path = ROOT / "build" / "spice" / f"{cell}.spice"
+        assert path.is_file(), f"{path} is missing: run make netlists"
+        texts[cell] = path.read_text()
+    for cell in ("tia_core", "tia_replica"):
+        found = devices(texts[cell])
+        for prefix, units in (("XQ1_", core.n1), ("XQ2_", core.n2), ("XQ3_", core.n3), ("XQ4_", core.n4)):
+            assert len([name for name in found if name.startswith(prefix)]) == units, (cell, prefix)
+        for resistor in dc.RESISTORS:
+            parameters = found[f"XR_{resistor.split('_')[1].upper()}"][2]
+            length = float(parameters["l"]) * 1e6
+            assert length == pytest.approx(data["core"]["lengths_um"][resistor], abs=0.005)
+            assert kit.rppd_resistance_ohm(float(parameters["w"]) * 1e6, length) == pytest.approx(
+                getattr(core, f"{resistor}_ohm"), rel=1e-3)
+        side = float(found["XCPEAK"][2]["w"]) * 1e6
+        assert side == pytest.approx(data["capacitors"]["c_peak_side_um"], abs=0.005)
+    assert "xsig VDD VSS IN OUT VB1 VB3 VTG tia_core" in texts["tia_pair"]
+    assert "xref VDD VSS OUTREF VB1 VB3 VTG tia_replica" in texts["tia_pair"]
+    assert "xbias VDD VSS VB1 VB3 VTG tia_bias" in texts["tia_pair"]

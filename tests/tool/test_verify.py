@@ -1,0 +1,91 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stagesizer import report, spice, verify
+from stagesizer.units import BOLTZMANN
+
+ROOT = Path(__file__).resolve().parents[2]
+SIZES = ROOT / "designs" / "tia_pair" / "sizes.toml"
+
+# a stand-in for tia_pair whose answers are known: 1 kohm at IN, and OUT a noiseless copy of IN
+KNOWN = """* a test stand-in for tia_pair
+.subckt tia_pair VDD VSS IN OUT OUTREF
+R1 IN VSS 1k
+E1 OUT VSS IN VSS 1
+E2 OUTREF VSS IN VSS 1
+.ends
+"""
+
+
+def test_the_small_signal_deck_on_a_known_circuit(tmp_path):
+    # 1 kohm with 0.3 pF: |Z_T| = 1 kohm, -3 dB at 1 / (2 pi 1 kohm 0.3 pF) = 530.5 MHz, and 4kT / 1 kohm
+    # integrated to 3.5 GHz is 240.9 nA at 27 C; ngspice's own integration of the input noise reads it 0.9 %
+    # high here, where the output noise falls as 1/f^2 above the pole (without C_PD it reads 240.9 nA)
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN)
+    deck = spice.Deck("known", verify.small_signal_deck(path, "tt", 0.3e-12, 3.5e9))
+    result = spice.run(deck, tmp_path)
+    sweep = result.traces["ac"]
+    tz, bandwidth, peaking = verify.response_figures(sweep["frequency"], sweep["v(out)"])
+    assert tz == pytest.approx(1000.0, rel=1e-3)
+    assert bandwidth == pytest.approx(1 / (2 * math.pi * 1e3 * 0.3e-12), rel=2e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-3)
+    assert result.figures["last_hz"] == pytest.approx(3.5e9, rel=1e-6)
+    assert result.figures["in_rms_a"] == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 / 1e3 * 3.5e9), rel=0.012)
+
+
+def test_response_figures_of_a_two_pole_response_with_known_q():
+    f0, quality = 3e9, 1.0
+    frequencies = np.geomspace(1e6, 1e11, 2001)
+    values = 1 / (1 + 1j * frequencies / (quality * f0) - (frequencies / f0) ** 2)
+    _, bandwidth, peaking = verify.response_figures(frequencies, values)
+    assert peaking == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=0.01)
+    # |H| = 1 / sqrt(2) where u^4 - u^2 - 1 = 0 in u = f / f0, so f = f0 sqrt((1 + sqrt 5) / 2)
+    assert bandwidth == pytest.approx(f0 * math.sqrt((1 + math.sqrt(5)) / 2), rel=2e-3)
+
+
+@pytest.mark.parametrize("frequencies, values, says", [
+    ([1e6, 1e8, 1e7], [1, 1, 0.1], "cannot be read"),
+    ([1e6, 1e8, 1e10], [1, 1, 1], "within 3 dB"),
+    ([1e8, 1e9, 1e10], [1, 1, 0.1], "10 MHz"),
+    ([1e6, 1e8, 1e10], [1, float("nan"), 0.1], "cannot be read"),
+])
+def test_a_sweep_that_cannot_be_read_fails(frequencies, values, says):
+    with pytest.raises(verify.VerifyError, match=says):
+        verify.response_figures(frequencies, values)
+
+
+def test_misses_just_inside_and_just_past_15_per_cent():
+    found = {"tt": {"tz_ohm": (1150.0, 1000.0, 1.15), "bw_hz": (0.849, 1.0, 0.849), "in_rms_a": (1.1501, 1.0, 1.1501)}}
+    assert [line.split(":")[1].split()[0] for line in verify.misses(found)] == ["bw_hz", "in_rms_a"]
+    assert verify.misses({"tt": {"tz_ohm": (0.85, 1.0, 0.85)}}) == []
+
+
+def test_the_sized_schematic_lands_within_15_per_cent_of_the_prediction(tmp_path):
+    # the design review's 15 % check: the committed schematic in ngspice against the tool at tt and slow
+    design, _ = report.read(SIZES)
+    path = verify.netlist(ROOT, folder=tmp_path / "spice")
+    comparison = verify.compare(design, path, ["tt", "slow"], tmp_path / "runs", root=ROOT)
+    assert verify.misses(comparison) == []
+
+
+def test_an_identical_input_gives_identical_files(tmp_path):
+    # the committed sizes were written by make size; a new run in its own process writes the same bytes
+    command = [sys.executable, "-m", "stagesizer.cli", "size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "-o",
+               "designs/tia_pair"]
+    copy = tmp_path / "project"
+    copy.mkdir()
+    for part in ("tables", "xschem"):
+        shutil.copytree(ROOT / part, copy / part)
+    done = subprocess.run(command + ["--root", str(copy)], cwd=copy, capture_output=True, text=True, timeout=600,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert done.returncode == 0, done.stderr
+    for name in ("sizes.toml", "sizes.md"):
+        assert (copy / "designs" / "tia_pair" / name).read_text() == (ROOT / "designs" / "tia_pair" / name).read_text()
