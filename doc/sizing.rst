@@ -93,15 +93,29 @@ that leaves about 45 degrees on the whole loop at fast, as the study's NU4 had.
 The bias block the loop assumes
 -------------------------------
 
-The loop models the bias block by what it must deliver. The reference
-currents follow the rppd sheet's corner as 1/R but not the temperature,
-because the reference voltage is tilted to rise with the rppd body's tc1
-(170 ppm/K, 2.8 % from -40 C to 125 C, inside the plan's 3 %). With the
-voltage flat instead, the currents fall 1.7 % at 125 C, which cost NU4 2 % of
-its bandwidth at slow in the prediction. V_B1 comes from a diode-connected
-unit over n1 R_S, V_B3 is a buffered voltage flat in temperature and supply,
-and the block's own supply current is taken as 0.5 mA at tt. The transistor
-level is ``stagesizer:bias-block`` in ``signoff/pending``.
+The loop models the bias block by what it must deliver: reference currents
+that follow the rppd sheet's corner as 1/R, V_B1 from a diode-connected unit
+over n1 R_S, V_B3 as a buffered fixed voltage, and a supply current of its own
+(0.5 mA at tt). The drawn block (``xschem/tia_bias.sch``,
+``doc/bias_block.rst``) comes close but not exactly: its currents fall about
+2.5 % from 27 C to 125 C, its V_B3 moves by up to 25 mV, and it draws about
+0.25 mA. With a flat reference voltage the prediction had lost 2 % of NU4's
+bandwidth at slow, so the difference matters.
+
+The schematic read back
+-----------------------
+
+``stagesizer size`` therefore settles the R_F I_C1 it keeps a second time
+with the schematic in the loop (``stagesizer/verify.py``, ``Extraction``).
+Each pass draws the trial sizes into a copy of the schematics, netlists
+``tia_pair`` with xschem, runs an ``.op`` of the whole block at all seven
+corners and reads Q1's current, the tail's current, V_B3 and the supply
+current back. The model's I_REF1, tail and own current are scaled, and V_B3
+set, corner by corner so that the operating point the tables give is the one
+ngspice gives. Every transistor's capacitances, conductances and noise then
+come from the tables at that simulated operating point. For tia_pair the pass
+is run after the candidates were tried on the tables alone, because it costs
+seven ngspice runs.
 
 How the model was checked
 -------------------------
@@ -200,3 +214,14 @@ under one at 7 GHz with the current the supply budget leaves it, so the loop
 stops and says so. At 2.5 Gb/s the loop keeps R_F I_C1 at 0.37 V because
 0.34 V loses the bandwidth margin, and with 11 Q1 units the planted fault
 hides in the offset margin at tt and fast.
+
+The committed design
+--------------------
+
+``make size`` at commit 1c05f7d wrote ``designs/tia_pair``: 4, 9, 5 and 5
+units of Q1 to Q4, R_S 1.64 kohm, R_F 1.79 kohm, R_L2 408 ohm, R_E2 57.4 ohm,
+R_C4 486 ohm and C_peak 0.969 pF. With the schematic read back it predicts
+1.01 kohm at lowr, 3.62 GHz at slow, 602 nA at slow, 0.766 dB at fast,
+19.4 mW at hot_hv with light and 8.58 mV of offset at slow; ``sizes.md`` holds
+every row. ngspice on the drawn schematic agrees within 3.6 % on gain,
+bandwidth and noise at tt, slow and fast (README, *Sizing tia_pair*).

@@ -21,9 +21,10 @@ scipy, sympy, spicelib, and pytest and klayout for the tests) go into a venv:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
 
-The main job, once it is built, sizes tia_pair on the installed kit:
+The main job sizes tia_pair on the installed kit and draws the sizes into its
+schematics:
 
-    make size          # not built yet: see signoff/pending
+    make size
 
 The tests, and the sign-off of the primitives:
 
@@ -134,18 +135,54 @@ input current, `stagesizer/predict.py` solves the whole cascade's
 transimpedance and its noise by nodal analysis, with eq. 10 kept beside it,
 and `stagesizer/offset.py` finds each mismatch source's share of
 v(OUT) - v(OUTREF) from the operating point. `stagesizer/topologies/cb_tia.py`
-holds the steps and `stagesizer/loop.py` the iteration:
+holds the steps and `stagesizer/loop.py` the iteration. How each value is set,
+how the model was checked against the feasibility study's ngspice runs, and
+the figures for other photodiodes and rates are in `doc/sizing.rst`.
 
-    stagesizer size cb-tia --cpd 0.3p --rate 5G
+## Sizing tia_pair
 
-prints a line for each pass with the variables that moved, then the sizes and
-every row's predicted worst corner, and the planted fault's shift against the
-offset margin. For 0.3 pF at 5 Gb/s it meets every row in the prediction,
-keeps 6 % of bandwidth margin at slow where the plan asks for 10 %, and took
-14.6 s on one core (commit ba3571e). How each value is set, how the model was
-checked against the feasibility study's ngspice runs, and the figures for 0.15
-pF at 10 Gb/s and 0.5 pF at 2.5 Gb/s are in `doc/sizing.rst`. The sizes are
-not yet written to files or to the schematics (`signoff/pending`).
+`make size` runs
+
+    stagesizer size cb-tia --cpd 0.3p --rate 5G -o designs/tia_pair
+    stagesizer apply designs/tia_pair/sizes.toml
+
+The first prints a line for each pass with the variables that moved, then the
+sizes, every row's predicted worst corner and the planted fault's shift against
+the offset margin. It tries the candidates for R_F I_C1 on the tables, then
+settles the one it keeps again with the schematic read back: each pass draws
+the trial sizes into a copy of the schematics, netlists them with xschem, runs
+an `.op` of the whole block at all seven corners and moves the bias the loop
+assumes onto what the drawn bias block gives. `sizes.toml` and `sizes.md` are
+written only when sizing succeeds, through temporary files. `sizes.md` gives
+every value with the rule that set it, its inputs and its history.
+`stagesizer apply` writes the core (`xschem/tia_core.sch`), the replica
+(`xschem/tia_replica.sch`, the same core with its input open), the top level
+(`xschem/tia_pair.sch`), their symbols and `views/tia_pair.sym`, and sets the
+five instances of the drawn bias block (`xschem/tia_bias.sch`,
+`doc/bias_block.rst`) that follow the sizes. Every unit of a matched
+transistor is an instance of its own.
+
+`make size` took 47 s on the 8-core machine, 49 of them ngspice runs of the
+schematic, with two workers (commit 1c05f7d and its run of `make size`); the
+plan's budget is 30 s on one core (`signoff/pending`). A second run in its own
+process writes the same bytes, which a test checks against the committed
+files.
+
+    stagesizer predict designs/tia_pair/sizes.toml
+    stagesizer verify designs/tia_pair/sizes.toml [--corner tt --corner slow]
+
+`predict` prints every row's predicted worst corner. `verify` netlists
+`xschem/tia_pair.sch`, runs an ac and a noise analysis in the specification's
+environment (0.3 pF at IN, 1 pF and an AC-coupled 50 ohm on each output) and
+compares gain, bandwidth and noise with the prediction; it exits with status 1
+when any differs by more than 15 %. At tt, slow and fast every figure lands
+within 3.6 % (gain 0.996 to 0.997, bandwidth 0.987 to 1.030, noise 1.034 to
+1.036 of the prediction; `stagesizer verify designs/tia_pair/sizes.toml
+--corner tt --corner slow --corner fast`, commit 1c05f7d), and a test holds tt
+and slow to 15 % in CI. Bad input (an unreadable or out-of-range value, an
+unknown topology or device, a missing or garbled table or sizes file, no
+ngspice, no convergence) stops every command with one line and status 2, and
+nothing already written is touched.
 
 `signoff run signoff/tia_pair.toml` ends SIGNOFF OPEN while tia_pair is not
 drawn, with every row of its specification on `signoff/pending`; its planted
