@@ -205,6 +205,12 @@ def report_table(sized):
         lines.append(f"offset at {corner}: |mean| + 3 sigma {found['three_sigma_v'] * 1e3:.2f} mV, margin"
                      f" {margin * 1e3:.2f} mV; one replica Q1 unit short shifts it by {found['fault_shift_v'] * 1e3:.2f} mV"
                      f" ({found['fault_formula_v'] * 1e3:.2f} mV by (R_F / R_S) V_T ln(n1 / (n1 - 1))): {verdict}")
+    rows = [row.name for row in sized.check.unmet("row")]
+    budgets = [row.name for row in sized.check.unmet("budget")]
+    lines.append(("rows not met: " + ", ".join(rows)) if rows else "every row met in the prediction")
+    if budgets:
+        lines.append("budgets of the plan not met, so less margin than it keeps for layout and models: "
+                     + ", ".join(budgets))
     lines.append(f"{sized.iterations} iterations in {sized.seconds:.1f} s")
     return "\n".join(lines)
 

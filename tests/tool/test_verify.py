@@ -69,10 +69,11 @@ def test_misses_just_inside_and_just_past_15_per_cent():
 
 
 def test_the_sized_schematic_lands_within_15_per_cent_of_the_prediction(tmp_path):
-    # the design review's 15 % check: the committed schematic in ngspice against the tool at tt and slow
+    # the design review's 15 % check: the committed schematic in ngspice against the tool at tt and slow, and
+    # at lowr, where the gain row is closest
     design, _ = report.read(SIZES)
     path = verify.netlist(ROOT, folder=tmp_path / "spice")
-    comparison = verify.compare(design, path, ["tt", "slow"], tmp_path / "runs", root=ROOT)
+    comparison = verify.compare(design, path, ["tt", "slow", "lowr"], tmp_path / "runs", root=ROOT)
     assert verify.misses(comparison) == []
 
 
