@@ -13,12 +13,13 @@ XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory
 PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
 BLOCKS := tia_bias tia_core tia_replica tia_pair
 SIZES := designs/tia_pair/sizes.toml
-BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup
+BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup \
+	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step
 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
-.PHONY: all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
+.PHONY: apply all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
 
 all: netlists gds
 
@@ -39,6 +40,7 @@ build/spice/tia_%.spice: xschem/tia_%.sch $(wildcard xschem/tia_*.sch xschem/tia
 	@! grep -n 'IS MISSING' $@
 
 build/benches/bias_char.spice build/benches/bias_startup.spice: xschem/tia_bias.sch xschem/tia_bias.sym
+build/benches/tia_pair_%.spice: $(wildcard xschem/tia_*.sch xschem/tia_*.sym) views/tia_pair.sym
 
 build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/prims/*.sch xschem/prims/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -89,6 +91,11 @@ size:
 	$(PYTHON) -m stagesizer.cli size cb-tia --cpd 0.3p --rate 5G -o designs/tia_pair; \
 	$(PYTHON) -m stagesizer.cli apply $(SIZES); \
 	echo "=== make size took $$(( $$(date +%s) - start )) s"
+
+# the schematics drawn again from the committed sizes, then netlisted (the halved R_F fault's build)
+apply:
+	$(PYTHON) -m stagesizer.cli apply $(SIZES)
+	$(MAKE) --no-print-directory netlists
 
 lef osdi datasheet crossings mc:
 	@echo "make $@: not built yet; its row is in signoff/pending"; exit 1

@@ -87,10 +87,13 @@ class Sheet:
             "\n".join(self.lines) + "\n"
 
 
-def symbol_text(ports, command):
-    """A box symbol with its ports down the left side, in the order given."""
+def symbol_text(ports, command, schematic=None):
+    """A box symbol with its ports down the left side, in the order given; schematic names the cell's schematic
+    where the symbol lies in another folder."""
     height = 20 * (len(ports) + 1)
-    lines = [HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}'),
+    where = f"\nschematic={schematic}" if schematic else ""
+    lines = [HEADER.replace("K {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"'
+                            + where + "\n}"),
              f"L 4 -40 0 40 0 {{}}", f"L 4 -40 {height} 40 {height} {{}}", f"L 4 -40 0 -40 {height} {{}}",
              f"L 4 40 0 40 {height} {{}}"]
     for index, port in enumerate(ports):
@@ -217,7 +220,7 @@ def files(design, command, replica_units_q1=None, root="."):
         "xschem/tia_replica.sym": symbol_text(REPLICA_PORTS, command),
         "xschem/tia_pair.sch": pair_sheet(bias_symbol).render(command),
         "xschem/tia_bias.sch": bias_text(design, bias_schematic),
-        "views/tia_pair.sym": symbol_text(PAIR_PORTS, command),
+        "views/tia_pair.sym": symbol_text(PAIR_PORTS, command, "tia_pair.sch"),
     }
 
 

@@ -83,7 +83,8 @@ def test_every_bench_has_one_model_block_ahead_of_its_control_block():
     for path in paths:
         found = blocks(path.read_text())
         models = [i for i, block in enumerate(found) if any(MODEL_LINE.match(line) for line in block)]
-        controls = [i for i, block in enumerate(found) if block[0].lower() == ".control"]
+        controls = [i for i, block in enumerate(found)
+                    if [line for line in block if not line.startswith("*")][:1] == [".control"]]
         assert len(models) == 1, f"{path.name}: {len(models)} model blocks"
         assert len(controls) == 1, f"{path.name}: {len(controls)} control blocks"
         assert models[0] < controls[0], f"{path.name}: the model block follows .control"

@@ -90,3 +90,17 @@ def test_an_identical_input_gives_identical_files(tmp_path):
     assert done.returncode == 0, done.stderr
     for name in ("sizes.toml", "sizes.md"):
         assert (copy / "designs" / "tia_pair" / name).read_text() == (ROOT / "designs" / "tia_pair" / name).read_text()
+
+
+def test_verify_and_the_ac_and_noise_benches_read_the_same_schematic_alike(tmp_path):
+    # the same tia_pair at tt, netlisted once for verify's decks and once inside the xschem benches
+    design, _ = report.read(SIZES)
+    path = verify.netlist(ROOT, folder=tmp_path / "spice")
+    ours = verify.compare(design, path, ["tt"], tmp_path / "verify", root=ROOT)["tt"]
+    benches = {}
+    for bench in ("ac", "noise"):
+        deck = ROOT / "build" / "benches" / f"tia_pair_{bench}.spice"
+        assert deck.is_file(), f"{deck} is missing: run make netlists"
+        benches.update(spice.run(spice.Deck(f"bench_{bench}", deck.read_text()), tmp_path / "benches").figures)
+    for key in ("tz_ohm", "bw_hz", "in_rms_a"):
+        assert benches[key] == pytest.approx(ours[key][0], rel=0.005), key
