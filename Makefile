@@ -65,7 +65,7 @@ signoff: netlists gds
 	signoff run signoff/prims.toml | tee build/signoff-prims.txt
 	@tail -n 1 build/signoff-prims.txt | grep -q '^SIGNOFF PASS' || { echo "prims: not signed off"; exit 1; }
 
-# tia_pair is not drawn yet: its run must end OPEN, with every open item on signoff/pending
+# tia_pair has no layout yet: its run must end OPEN, with every open item on signoff/pending
 signoff-tia_pair:
 	@mkdir -p build
 	signoff run signoff/tia_pair.toml | tee build/signoff-tia_pair.txt

@@ -184,9 +184,39 @@ unknown topology or device, a missing or garbled table or sizes file, no
 ngspice, no convergence) stops every command with one line and status 2, and
 nothing already written is touched.
 
-`signoff run signoff/tia_pair.toml` ends SIGNOFF OPEN while tia_pair is not
-drawn, with every row of its specification on `signoff/pending`; its planted
-fault (eq. 3 without its (1 + A) factor) must fail `make test-method`.
+## tia_pair's rows on the schematic
+
+`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the four
+xschem testbenches of `xschem/benches/` (`tia_pair_op`, `_ac`, `_noise` and
+`_step`, each drawn around `views/tia_pair.sym` with its model block and the
+specification's environment) at the five corners of the specification and the
+project's hot_hv (125 C, 2.625 V, rppd at bcs) and cold_lv (-40 C, 2.375 V,
+slow devices). The op bench also gives the largest V_CE and the power with
+100 uA and with 1 mA into IN, and the ac and step benches run again with 100 uA
+of DC input (`at = {iin = ["100u"]}`). Until tia_pair has a layout, signoff
+holds every row to the schematic, and the run ends SIGNOFF OPEN with the rows
+on `signoff/pending`. Every row is met on the schematic at every corner:
+
+| row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
+|---|---:|---:|---:|---:|---:|---:|---:|---|
+| gain (kohm) | 1.211 | 1.218 | 1.157 | 1.009 | 1.407 | 1.062 | 1.315 | >= 1 kohm |
+| bandwidth (GHz) | 7.20 | 3.58 | 11.06 | 4.96 | 9.27 | 5.98 | 6.27 | >= 3.5 GHz |
+| noise (nA) | 471 | 624 | 380 | 614 | 375 | 595 | 403 | <= 800 nA |
+| peaking (dB) | 0.01 | 0.01 | 0.59 | 0.02 | 0.01 | 0.02 | 0.00 | <= 1 dB |
+| power (mW) | 12.5 | 11.0 | 14.8 | 13.2 | 12.3 | 17.8 | 8.6 | <= 20 mW |
+| largest V_CE (V) | 1.029 | 1.009 | 1.204 | 1.014 | 1.195 | 0.963 | 1.162 | <= 1.4 V |
+| settling (ps) | 256 | 355 | 217 | 295 | 225 | 262 | 294 | <= 1000 ps |
+| largest V_CE with light (V) | 1.128 | 1.078 | 1.204 | 1.069 | 1.203 | 1.296 | 1.163 | <= 1.4 V |
+| power with light (mW) | 13.8 | 12.1 | 16.4 | 14.6 | 13.6 | 19.4 | 9.8 | <= 20 mW |
+| peaking with 100 uA (dB) | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.03 | 0.01 | <= 1 dB |
+| settling with 100 uA (ps) | 369 | 551 | 270 | 388 | 347 | 390 | 322 | <= 1000 ps |
+
+The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
+signoff/tia_pair.toml` at commit 0a1f520, which took 48 s on the 8-core
+machine. The offset row waits for its bench (`signoff/pending`). The planted
+faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
+R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
+`make apply`) fails the gain row.
 
 ## Layout
 
