@@ -14,12 +14,12 @@ PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
 BLOCKS := tia_bias tia_core tia_replica tia_pair
 SIZES := designs/tia_pair/sizes.toml
 BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup \
-	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step
+	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step tia_pair_offset
 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
-.PHONY: apply all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
+.PHONY: apply mc crossings all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
 
 all: netlists gds
 
@@ -97,5 +97,16 @@ apply:
 	$(PYTHON) -m stagesizer.cli apply $(SIZES)
 	$(MAKE) --no-print-directory netlists
 
-lef osdi datasheet crossings mc:
+# the offset bench under mismatch outside CI: make mc N=1000 SEED=1 CORNER=slow
+N ?= 1000
+SEED ?= 1
+CORNER ?= tt
+mc: build/benches/tia_pair_offset.spice
+	$(PYTHON) -m stagesizer.cli mc --samples $(N) --seed $(SEED) --corner $(CORNER) --workers $$(nproc)
+
+# op and ac at every crossing of the ranges, outside CI
+crossings: build/benches/tia_pair_op.spice build/benches/tia_pair_ac.spice
+	$(PYTHON) -m stagesizer.cli crossings --workers $$(nproc)
+
+lef osdi datasheet:
 	@echo "make $@: not built yet; its row is in signoff/pending"; exit 1

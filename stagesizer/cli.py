@@ -215,6 +215,84 @@ def report_table(sized):
     return "\n".join(lines)
 
 
+def _whole(text, what, least):
+    try:
+        value = int(text)
+    except ValueError:
+        raise Refused(f"{what} must be a whole number, not {text!r}") from None
+    if value < least:
+        raise Refused(f"{what} must be at least {least}, not {value}")
+    return value
+
+
+def command_mc(arguments):
+    from stagesizer import montecarlo
+    count = _whole(arguments.samples, "--samples", 2)
+    seed = _whole(arguments.seed, "--seed", 1)
+    workers = _whole(arguments.workers, "--workers", 1)
+    try:
+        kit.corner(arguments.corner)
+        text = montecarlo.read_deck(arguments.deck)
+        montecarlo.corner_deck(text, arguments.corner)
+    except (kit.KitError, montecarlo.MonteCarloError) as problem:
+        raise Refused(str(problem)) from None
+    _ngspice_present()
+    seeds = list(range(seed, seed + count))
+    start = time.monotonic()
+    try:
+        values = montecarlo.samples(text, arguments.corner, seeds, Path(arguments.root) / "build" / "mc", workers=workers)
+    except (montecarlo.MonteCarloError, spice.SpiceError) as problem:
+        raise Refused(str(problem)) from None
+    mean, sigma, worst = montecarlo.statistics(values.values())
+    print(f"{count} samples at {arguments.corner}, seeds {seeds[0]} to {seeds[-1]}, in {time.monotonic() - start:.0f} s")
+    print(f"mean {mean * 1e3:.3f} mV, sigma {sigma * 1e3:.3f} mV, |mean| + 3 sigma {worst * 1e3:.3f} mV")
+
+
+CROSSING_ROWS = (("gain", "ac", "tz_ohm", "min", 1000.0, "ohm"), ("bandwidth", "ac", "bw_hz", "min", 3.5e9, "Hz"),
+                 ("peaking", "ac", "peaking_db", "max", 1.0, "dB"), ("power", "op", "power_w", "max", 0.020, "W"),
+                 ("vce", "op", "vce_max_v", "max", 1.4, "V"), ("vce with light", "op", "vce_lit_v", "max", 1.4, "V"),
+                 ("power with light", "op", "power_lit_w", "max", 0.020, "W"),
+                 ("least V_CE, dark", "op", "vce_min_v", "min", None, "V"))
+
+
+def command_crossings(arguments):
+    from stagesizer import crossings
+    workers = _whole(arguments.workers, "--workers", 1)
+    root = Path(arguments.root)
+    benches = {}
+    for bench in ("op", "ac"):
+        path = root / "build" / "benches" / f"tia_pair_{bench}.spice"
+        try:
+            benches[bench] = path.read_text()
+        except OSError as problem:
+            raise Refused(f"cannot read {path}: {problem.strerror or problem}") from None
+    _ngspice_present()
+    start = time.monotonic()
+    try:
+        found = crossings.run(benches, root / "build" / "crossings", workers=workers)
+    except (crossings.CrossingError, spice.SpiceError) as problem:
+        raise Refused(str(problem)) from None
+    names = [row[0] for row in CROSSING_ROWS]
+    print("| crossing | " + " | ".join(names) + " |")
+    print("|---|" + "---:|" * len(names))
+    failing = []
+    for crossing, figures in found.items():
+        cells = []
+        for name, bench, figure, sense, limit, unit in CROSSING_ROWS:
+            if figure not in figures:
+                raise Refused(f"{crossing}: the {bench} bench printed no {figure}")
+            value = figures[figure]
+            shown = f"{value:.3f}" if unit == "dB" else units.format(value, unit)
+            met = limit is None or (value >= limit if sense == "min" else value <= limit)
+            if not met:
+                failing.append(f"{crossing}: {name} {shown}")
+            cells.append(shown if met else f"**{shown}**")
+        print(f"| {crossing} | " + " | ".join(cells) + " |")
+    print(f"{len(found)} crossings in {time.monotonic() - start:.0f} s; "
+          + (("rows not met: " + "; ".join(failing)) if failing else "every row met at every crossing"))
+    return 1 if failing else 0
+
+
 def command_paper(arguments):
     product, gain_db = method.table1_figures(2340.0, 1.57e9)
     print("The paper's Table 1: Z_T = 2.34 kohm, f_3dB = 1.57 GHz")
@@ -262,6 +340,19 @@ def parser():
         if name == "verify":
             command.add_argument("--corner", action="append", help="a corner to simulate (default: tt and slow)")
         command.set_defaults(run=run)
+    sampling = commands.add_parser("mc", help="the offset bench under mismatch, a sample for each seed")
+    sampling.add_argument("--samples", default="40", help="how many samples (default: 40)")
+    sampling.add_argument("--seed", default="1", help="the first sample's seed (default: 1)")
+    sampling.add_argument("--corner", default="tt", help=f"one of {', '.join(kit.CORNERS)} (default: tt)")
+    sampling.add_argument("--deck", default="build/benches/tia_pair_offset.spice",
+                          help="the offset bench's netlist (default: build/benches/tia_pair_offset.spice)")
+    sampling.add_argument("--workers", default="2", help="ngspice runs at once (default: 2)")
+    sampling.add_argument("--root", default=".", help="project folder (default: .)")
+    sampling.set_defaults(run=command_mc)
+    crossing = commands.add_parser("crossings", help="the op and ac benches at every crossing of the ranges")
+    crossing.add_argument("--workers", default="2", help="ngspice runs at once (default: 2)")
+    crossing.add_argument("--root", default=".", help="project folder (default: .)")
+    crossing.set_defaults(run=command_crossings)
     paper = commands.add_parser("paper", help="the paper's figure of merit from its Table 1")
     paper.set_defaults(run=command_paper)
     return top
@@ -272,7 +363,7 @@ def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command is None:
-            raise Refused("give a command: tables, size, predict, verify, apply or paper")
+            raise Refused("give a command: tables, size, predict, verify, apply, mc or paper")
         status = arguments.run(arguments)
     except Refused as problem:
         print(f"stagesizer: {problem}", file=sys.stderr)

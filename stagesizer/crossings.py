@@ -1,0 +1,68 @@
+"""The shortest testbenches (op and ac) at the crossings the ranges allow beyond the corners.
+
+A crossing takes the devices (MOS and HBT together), the resistors, the
+capacitors, the temperature and the supply each at one end of its range, so
+that passives meet transistors of the other sense and heat meets either
+supply. Each bench deck as netlisted is run with its model block moved to the
+crossing.
+"""
+
+import itertools
+import re
+
+from stagesizer import kit, spice
+
+LIBRARY = re.compile(r"^\.lib\s+(corner\w+\.lib)\s+(\w+)\s*$", re.I | re.M)
+DEVICES = {"slow": ("ss", "wcs"), "typical": ("tt", "typ"), "fast": ("ff", "bcs")}
+ENDS = {"res": ("bcs", "wcs"), "cap": ("bcs", "wcs"), "temp": (-40, 125), "vdd": (2.375, 2.625)}
+
+
+class CrossingError(ValueError):
+    """A deck that cannot be moved to a crossing."""
+
+
+def crossings():
+    """Every crossing as (name, settings) with the settings of kit.CORNERS."""
+    found = []
+    for devices, res, cap, temp, vdd in itertools.product(DEVICES, *ENDS.values()):
+        mos, hbt = DEVICES[devices]
+        name = f"{devices}_r{res}_c{cap}_{'cold' if temp < 0 else 'hot'}_{'lv' if vdd < 2.5 else 'hv'}"
+        found.append((name, {"mos": mos, "res": res, "cap": cap, "hbt": hbt, "vdd": vdd, "temp": temp}))
+    return found
+
+
+def deck_at(text, settings, mismatch=False):
+    """The deck with its model block at the given libraries, supply and temperature."""
+    sections = {"cornerMOShv.lib": f"mos_{settings['mos']}", "cornerHBT.lib": f"hbt_{settings['hbt']}",
+                "cornerRES.lib": f"res_{settings['res']}", "cornerCAP.lib": f"cap_{settings['cap']}"}
+    found = LIBRARY.findall(text)
+    if sorted(name for name, _ in found) != sorted(sections):
+        raise CrossingError(f"the deck's model block names {', '.join(n for n, _ in found) or 'no library'},"
+                            f" not {', '.join(sorted(sections))}")
+    ending = "_mismatch" if mismatch else ""
+    text = LIBRARY.sub(lambda match: f".lib {match.group(1)} {sections[match.group(1)]}{ending}", text)
+    if not re.search(r"^\.param\s+vdd\s*=", text, re.M):
+        raise CrossingError("the deck sets no .param vdd")
+    text = re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={settings['vdd']}", text, flags=re.M)
+    text = re.sub(r"^\.options\s+temp\s*=.*$", "", text, flags=re.M)
+    title, _, rest = text.partition("\n")
+    return f"{title}\n.temp {settings['temp']}\n{rest}"
+
+
+def run(benches, folder, workers=2, points=None):
+    """{crossing: {figure: value}} of every bench deck at every crossing."""
+    points = points if points is not None else crossings()
+    decks, owners = [], []
+    for name, settings in points:
+        for bench, text in benches.items():
+            decks.append(spice.Deck(f"{name}_{bench}", deck_at(text, settings)))
+            owners.append(name)
+    results = spice.run_all(decks, folder, workers=workers)
+    found = {}
+    for deck, name in zip(decks, owners):
+        found.setdefault(name, {}).update(results[deck.name].figures)
+    return found
+
+
+def corner_settings(name):
+    return kit.corner(name)
