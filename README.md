@@ -218,6 +218,29 @@ faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
 
+### Offset, the planted fault and the crossings
+
+The offset row runs the `tia_pair_offset` bench (an `.op`, printing
+v(OUT) - v(OUTREF)) through signoff's 40 fixed-seed samples at tt, slow and
+fast. On the schematic |mean| + 3 sigma is 7.28 mV at tt, 9.10 mV at slow and
+6.09 mV at fast (`signoff run signoff/tia_pair.toml`, commit d0125b9). The
+same seeds run outside signoff with `make mc N=40 CORNER=slow` (`stagesizer
+mc`), which swaps the bench's libraries for the kit's mismatch sections and
+gives every sample its own `.option seed`; `make mc N=1000 SEED=1` runs more.
+The measured sigma is 1.04 to 1.06 times the loop's prediction at the three
+corners, and the replica with one Q1 unit fewer shifts the offset by 0.96 to
+0.97 of the predicted shift over the same 40 paired seeds, taking |mean| +
+3 sigma to 13.2, 16.7 and 10.7 mV. signoff's fault check plants that replica
+through a patch to the generator and the offset row catches it.
+
+`make crossings` runs the op and ac benches at the 48 crossings of the ranges
+(devices, rppd, MIM, temperature and supply each at either end) and prints
+them as a table (`doc/crossings.md`, commit d0125b9). Power, V_CE and gain hold
+at every crossing. Bandwidth falls to 3.18 GHz where rppd is at wcs and MIM at
+bcs at 125 C, and peaking reaches 1.89 dB where rppd is at bcs and MIM at wcs
+at -40 C and 2.625 V, crossings that no corner covers because the corners tie
+the MIM to the devices; both are on `signoff/pending`.
+
 ## Layout
 
 `make gds` writes the test cells to `build/gds/` with
