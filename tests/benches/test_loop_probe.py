@@ -1,0 +1,177 @@
+"""The loop bench reads loops of known gain, finds R_F in a flat netlist as in the schematic, and refuses bad input."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stagesizer import probe
+
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATIC = ROOT / "build" / "spice" / "tia_pair.spice"
+FLAT = ROOT / "tests" / "cases" / "loop" / "tia_pair_flat.spice"
+
+# The stand-in's loop, broken at R_F's OUT side: Q2 (20 mS) into R1 = 1 kohm and C1 = 1.6 pF, then GOUT (0.2 S)
+# into OUT, where the bench's 50 ohm and 1 pF sit beside RF + RX = 50 ohm (the 100 nF is a short from 1 MHz up):
+#   T(f) = T0 / ((1 + jf/f1) (1 + jf/f2))
+#   T0 = GOUT * gm2 R1 * RX / (RF + RX) * (50 || 50) = 0.2 * 20 * 0.5 * 25 = 50, 33.98 dB
+#   f1 = 1 / (2 pi 1k 1.6p) = 99.47 MHz, f2 = 1 / (2 pi 25 ohm 1 pF) = 6.366 GHz
+#   |T| = 1: (1 + fc^2/f1^2) (1 + fc^2/f2^2) = 2500, a quadratic in fc^2, gives fc = 4.162 GHz
+#   pm = 180 - atan(4.162 / 0.09947) - atan(4.162 / 6.366) = 180 - 88.63 - 33.17 = 58.20 degrees
+#   t0 = 33.98 - 10 log(1 + (10 / 99.47)^2) = 33.94 dB
+# Both halves of the probe count here: Tv and Ti are each about 2 T, so either run alone reads 6 dB high.
+# Q1 has its collector on x, as in tia_core, and carries no signal.
+PM_DEG, T0_DB, FC_HZ = 58.20, 33.94, 4.162e9
+
+
+def stand_in(g_out="0.2", feedback="RF OUT x 25"):
+    return f"""* a test stand-in for tia_pair: an ideal two-pole loop around R_F
+.subckt npn_ideal C B E S gm=1m
+G1 C E B E {{gm}}
+.ends
+.subckt tia_pair VDD VSS IN OUT OUTREF
+XQ1 x VB1 IN VSS npn_ideal gm=1m
+VBIAS VB1 VSS 0.9
+RS IN VSS 1k
+XQ2 a x VSS VSS npn_ideal gm=20m
+R1 a VSS 1k
+C1 a VSS 1.6p
+GOUT VSS OUT a VSS {g_out}
+{feedback}
+RX x VSS 25
+RREF OUTREF VSS 1k
+RSUPPLY VDD VSS 1k
+.ends
+"""
+
+
+def files(folder, text):
+    netlist, header = folder / "stand_in.spice", folder / "header.spice"
+    netlist.write_text(text)
+    header.write_text(".temp 27\n.param vdd=2.5\n")
+    return netlist, header
+
+
+def figures(printed):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in printed.splitlines() if "=" in line)}
+
+
+# known loops
+
+def test_a_two_pole_loop_of_known_margin_as_signoff_runs_it(tmp_path, monkeypatch, capsys):
+    netlist, header = files(tmp_path, stand_in())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert probe.main([]) == 0
+    read = figures(capsys.readouterr().out)
+    assert read["pm_deg"] == pytest.approx(PM_DEG, abs=2)
+    assert read["t0_db"] == pytest.approx(T0_DB, abs=0.2)
+    assert read["fc_hz"] == pytest.approx(FC_HZ, rel=0.01)
+
+
+def test_the_probe_placed_the_wrong_way_round_fails(tmp_path):
+    text = (ROOT / "stagesizer" / "probe.py").read_text()
+    right = "probe_cards(forward, back), forward, back"
+    assert text.count(right) == 1
+    path = tmp_path / "probe_swapped.py"
+    path.write_text(text.replace(right, "probe_cards(back, forward), forward, back"))
+    spec = importlib.util.spec_from_file_location("probe_swapped", path)
+    swapped = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(swapped)
+    with pytest.raises(swapped.LoopError, match="never falls through 1"):
+        swapped.measure(*files(tmp_path, stand_in()), tmp_path)
+
+
+def test_a_loop_just_under_and_just_over_one(tmp_path):
+    # T0 = 0.98 (GOUT 3.92 mS) never reaches 1. T0 = 1.02 (4.08 mS) falls through 1 at
+    # f1 sqrt(1.02^2 - 1) = 20.0 MHz, where pm = 180 - atan(0.201) - atan(20 / 6366) = 168.45 degrees
+    (tmp_path / "under").mkdir()
+    with pytest.raises(probe.LoopError, match="never falls through 1"):
+        probe.measure(*files(tmp_path / "under", stand_in("3.92m")), tmp_path / "under")
+    (tmp_path / "over").mkdir()
+    read, _, _ = probe.measure(*files(tmp_path / "over", stand_in("4.08m")), tmp_path / "over")
+    assert read["fc_hz"] == pytest.approx(20.0e6, rel=0.02)
+    assert read["pm_deg"] == pytest.approx(168.45, abs=1)
+
+
+def test_a_loop_that_never_reaches_one_prints_no_figure(tmp_path, capsys):
+    netlist, header = files(tmp_path, stand_in("3.92m"))
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "pm_deg" not in printed.out and len(printed.err.strip().splitlines()) == 1
+
+
+def test_a_simulation_that_fails_exits_non_zero(tmp_path, capsys):
+    netlist, _ = files(tmp_path, stand_in(feedback="RF OUT x 25\nXLOST a VSS no_such_cell"))
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "pm_deg" not in printed.out and "loop" in printed.err
+
+
+def test_tians_formula_on_a_two_port_of_known_return_ratio():
+    # forward side i = yl v, return side i = ys v_back + g v_forward: T = g / (ys + yl)
+    yl, ys, g = 0.004 + 0.001j, 0.03 + 0.02j, 1.7 - 0.4j
+    forward = ys / (yl + ys + g)
+    into_back = (ys + g) / (yl + ys + g)
+    assert probe.tian_loop_gain(forward, forward - 1, into_back) == pytest.approx(g / (ys + yl))
+
+
+def test_a_loop_that_rises_through_one_again_is_refused():
+    frequency = np.logspace(6, 11, 501)
+    loop_gain = 10 / (1 + 1j * frequency / 1e8) + 2 * (frequency / 1e11) ** 2
+    with pytest.raises(probe.LoopError, match="rises through 1 again"):
+        probe.loop_figures(frequency, loop_gain)
+
+
+# finding R_F
+
+def test_r_f_of_the_signal_tia_in_the_schematic():
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: run make netlists"
+    devices = probe.flatten(probe.read(SCHEMATIC.read_text(), "tia_pair.spice"))
+    resistor, side = probe.feedback_resistor(devices)
+    assert (resistor.name, resistor.nodes[:2], side) == ("Xxsig_R_F", ["OUT", "xsig_x"], 0)
+
+
+def test_r_f_in_the_flat_case_by_its_nets():
+    devices = probe.flatten(probe.read(FLAT.read_text(), FLAT.name))
+    resistor, side = probe.feedback_resistor(devices)
+    assert (resistor.name, resistor.nodes[:2], side) == ("X68", ["OUT__1", "xsig_x"], 0)
+    cards, forward, back, alongside = probe.probed(devices, resistor, side)
+    assert (forward, back, alongside) == ("tian_f", "OUT__1", ["Cw6"])
+    assert "X69 OUTREF xref_x VSS rppd l=20.44u w=3u" in cards
+
+
+def test_the_flat_case_reads_as_the_schematic_at_tt(tmp_path):
+    # the case's made-up wiring moves the crossover, not the loop gain at 10 MHz
+    schematic, _, _ = probe.measure(SCHEMATIC, write_header(tmp_path / "schematic"), tmp_path / "schematic")
+    flat, _, _ = probe.measure(FLAT, write_header(tmp_path / "flat"), tmp_path / "flat")
+    assert flat["t0_db"] == pytest.approx(schematic["t0_db"], abs=0.1)
+    assert flat["pm_deg"] == pytest.approx(schematic["pm_deg"], abs=6)
+    assert 20 < flat["pm_deg"] < 90
+
+
+def write_header(folder):
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text(probe.corner_header("tt"))
+    return header
+
+
+# bad input
+
+@pytest.mark.parametrize("case, text, says", [
+    ("none", stand_in(feedback="RF OUT y 25\nRY y VSS 25"), "no R_F in tia_pair: looked for a resistor from OUT"),
+    ("two", stand_in(feedback="RF OUT x 25\nRF2 OUT x 1meg"), "2 resistors in tia_pair could be R_F"),
+    ("garbled", stand_in()[:stand_in().rindex(".ends")], ".subckt tia_pair has no .ends"),
+])
+def test_bad_netlists_fail_in_one_line(tmp_path, capsys, case, text, says):
+    netlist, _ = files(tmp_path, text)
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and len(printed.err.strip().splitlines()) == 1
+    assert says in printed.err
+    assert not (tmp_path / "loop").exists()
