@@ -218,6 +218,33 @@ faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
 
+The loop bench (`stagesizer/probe.py`, a signoff command bench) measures the
+loop gain T of the signal TIA around R_F with Tian's probe. It flattens the
+netlist it is given and finds R_F by its nets, as the resistor from OUT to the
+net of Q1's collectors and Q2's bases, and will read the extracted layout the
+same way. The probe goes between R_F and OUT, in the environment of the ac
+bench with no input current. Wiring capacitance from OUT to that net moves
+with R_F, because it would otherwise bypass the probe. The bench prints |T| at
+10 MHz, the frequency where |T| falls through 1 and the phase margin there.
+These have no limit yet. Stretch rows run them at every corner, and goals
+record them. The bench also runs on its own:
+
+    .venv/bin/python -m stagesizer.probe --netlist build/spice/tia_pair.spice --corner tt
+
+| loop figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| phase margin (deg) | 56.1 | 77.2 | 40.8 | 72.4 | 43.9 | 59.6 | 64.9 |
+| \|T\| at 10 MHz (dB) | 9.05 | 6.73 | 10.76 | 7.07 | 10.61 | 8.46 | 8.41 |
+| crossover (GHz) | 5.08 | 2.98 | 8.00 | 3.64 | 6.74 | 4.96 | 3.88 |
+
+The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
+signoff/tia_pair.toml` at commit d3f43a5. The least margin, 40.8 degrees at
+fast, is close to the 41 degrees of review L3 (`doc/design_review.rst`,
+"Review of the loop's and the bias block's departures from the plan"). The
+feasibility study read 60 degrees at tt and 44 at fast for NU4
+(`tests/fixtures/study/NU4_tables.md`), with ideal bias sources in place of the
+bias block, where we read 56.1 and 40.8.
+
 ## Layout
 
 `make gds` writes the test cells to `build/gds/` with
