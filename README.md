@@ -213,8 +213,7 @@ on `signoff/pending`. Every row is met on the schematic at every corner:
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
 signoff/tia_pair.toml` at commit 0a1f520, which took 48 s on the 8-core
-machine. The offset row waits for its bench (`signoff/pending`). The planted
-faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
+machine, before the offset bench was added. The planted faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
 
