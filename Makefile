@@ -14,7 +14,7 @@ PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
 BLOCKS := tia_bias tia_core tia_replica tia_pair
 SIZES := designs/tia_pair/sizes.toml
 BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup \
-	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step
+	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step tia_pair_psrr tia_pair_startup
 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)

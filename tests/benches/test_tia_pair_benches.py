@@ -1,10 +1,11 @@
-"""tia_pair's op, ac, noise and step benches read what they should, on stand-ins whose answers are known.
+"""tia_pair's op, ac, noise, step, psrr and startup benches read what they should, on stand-ins whose answers are known.
 
 Each bench deck (make netlists) runs on its own model block (tt, 27 C, 2.5 V)
 with a test stand-in in place of tia_pair: a 1 kohm input and a noiseless copy
 of it, a current-controlled source into a two-pole filter of known Q, a single
-pole of known time constant, or fixed voltages on the nets the op bench reads.
-Each has a case just past its row's limit, and a broken stand-in whose figure
+pole of known time constant, fixed voltages on the nets the op bench reads,
+dividers of VDD, or poles behind VDD with tia_pair's own bias block beside them.
+Each row with a limit has a case just past it, and each bench a broken stand-in whose figure
 must go missing.
 """
 
@@ -15,8 +16,9 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from scipy import optimize
 
-from stagesizer import spice
+from stagesizer import kit, spice
 from stagesizer.units import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -233,3 +235,213 @@ def test_the_halved_rf_patch_applies_to_the_committed_sizes():
     assert text.startswith("Deliberate test bug")
     old, new = (float(value) for value in re.findall(r"^[-+]r_f_ohm = (\S+)$", text, re.M))
     assert new == pytest.approx(old / 2, rel=1e-5)
+
+
+# psrr
+
+PSRR_GRID_HZ = [10 ** (6 + step / 100) for step in range(401)]
+
+
+def divider_stand_in(top_ohm, bottom_ohm, top_f, ref_top_ohm, ref_bottom_ohm):
+    """OUT follows VDD through a divider with a capacitor across its upper resistor, OUTREF through a plain one."""
+    return f"""
+.subckt tia_pair VDD VSS IN OUT OUTREF
+Rin IN VSS 1k
+R1 VDD mid {top_ohm}
+C1 VDD mid {top_f}
+R2 mid VSS {bottom_ohm}
+E1 OUT VSS mid VSS 1
+R3 VDD midref {ref_top_ohm}
+R4 midref VSS {ref_bottom_ohm}
+E2 OUTREF VSS midref VSS 1
+.ends"""
+
+
+def divider_ratio(top_ohm, bottom_ohm, top_f, frequency_hz):
+    top = top_ohm / (1 + 2j * math.pi * frequency_hz * top_ohm * top_f)
+    return bottom_ohm / (top + bottom_ohm)
+
+
+def decibels(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def test_psrr_of_dividers_of_known_ratio(tmp_path):
+    # OUT at 1/4 of VDD is -12.041 dB, OUT - OUTREF at 1/4 - 1/10 is -16.478 dB, at every frequency
+    figures = run("psrr", divider_stand_in(3e3, 1e3, 1e-18, 9e3, 1e3), tmp_path)
+    for name in ("psrr_out_db", "psrr_out_worst_db"):
+        assert figures[name] == pytest.approx(20 * math.log10(0.25), abs=0.05)
+    for name in ("psrr_diff_db", "psrr_diff_worst_db"):
+        assert figures[name] == pytest.approx(20 * math.log10(0.15), abs=0.05)
+
+
+def test_psrr_of_a_divider_that_rises_towards_vdd(tmp_path):
+    # 0.5 pF across the upper 3 kohm lifts OUT towards VDD above 106 MHz, so its largest ratio is at 10 GHz,
+    # the sweep's last point
+    figures = run("psrr", divider_stand_in(3e3, 1e3, 0.5e-12, 9e3, 1e3), tmp_path)
+    out = [divider_ratio(3e3, 1e3, 0.5e-12, frequency) for frequency in PSRR_GRID_HZ]
+    diff = [ratio - 0.1 for ratio in out]
+    at_10_mhz = PSRR_GRID_HZ.index(min(PSRR_GRID_HZ, key=lambda frequency: abs(frequency - 1e7)))
+    assert figures["psrr_out_db"] == pytest.approx(decibels(out[at_10_mhz]), abs=0.05)
+    assert figures["psrr_diff_db"] == pytest.approx(decibels(diff[at_10_mhz]), abs=0.05)
+    assert figures["psrr_out_worst_db"] == pytest.approx(max(map(decibels, out)), abs=0.05)
+    assert figures["psrr_diff_worst_db"] == pytest.approx(max(map(decibels, diff)), abs=0.05)
+    assert figures["psrr_out_worst_db"] > figures["psrr_out_db"] + 10
+
+
+def test_psrr_with_the_output_dead_voids_the_run(tmp_path):
+    broken = divider_stand_in(3e3, 1e3, 1e-18, 9e3, 1e3).replace("E1 OUT VSS mid VSS 1", "E1 OUT VSS mid VSS 0")
+    with pytest.raises(spice.SpiceError, match="bench_psrr"):
+        run("psrr", broken, tmp_path)
+
+
+# startup
+
+PROJECT = tomllib.loads((ROOT / "signoff" / "tia_pair.toml").read_text())
+START_LIMIT_NS = next(spec for spec in PROJECT["spec"] if spec["name"] == "startup")["max"]
+RAMP_S = 1e-6
+START_FIGURES = ("start_ns", "start_out_ns", "vce_start_max_v")
+
+
+def at_corner(text, corner):
+    """The deck with its model block set to a corner's libraries, supply and temperature."""
+    settings = kit.corner(corner)
+    swaps = [(rf"^\.lib {re.escape(line.split()[1])} \w+$", line) for line in kit.corner_libraries(corner)]
+    swaps += [(r"^\.param vdd=2\.5$", f".param vdd={settings['vdd']}"),
+              (r"^\.options temp=27$", f".options temp={settings['temp']}")]
+    for old, new in swaps:
+        text, count = re.subn(old, new, text, flags=re.M)
+        assert count == 1, f"no line {old} in the model block"
+    return text
+
+
+def start_figures(stand_in, folder, corner="tt", change=None):
+    text = with_stand_in("startup", stand_in, change)
+    found = spice.run(spice.Deck("bench_startup", at_corner(text, corner)), folder).figures
+    missing = [key for key in START_FIGURES if key not in found]
+    assert not missing, f"the startup bench printed no {', '.join(missing)}"
+    return found
+
+
+def settled_after_ramp_ns(tau_s):
+    """A single pole driven by a ramp of RAMP_S lags it by tau (1 - exp(-RAMP_S / tau)) exp(-(t - RAMP_S) / tau)
+    over RAMP_S of the final value; the time from the ramp's start until that is 2 %."""
+    lag = tau_s / RAMP_S * (math.exp(RAMP_S / tau_s) - 1)
+    return 1e9 * tau_s * math.log(50 * lag)
+
+
+CORE_NETS = """
+.subckt core_nets VDD VSS OUT x_ratio=0.3 c2_ratio=0.6 y_ratio=0.9 c4_ratio=0.2
+Ex x VSS VDD VSS {x_ratio}
+Ec2 c2 VSS VDD VSS {c2_ratio}
+Ve2 e2 VSS 0
+Ey y VSS VDD VSS {y_ratio}
+Ec4 c4 OUT VDD VSS {c4_ratio}
+Rin in VSS 1k
+.ends"""
+
+# the core's nets as shares of VDD: V_CE1 0.3 VDD, V_CE2 0.6, V_CE3 0.3 and V_CE4 c4_ratio in the signal TIA,
+# 0.3, 0.25, 0.7 and 0.2 in the replica
+CORES = """
+xsig VDD VSS OUT core_nets c4_ratio={c4_ratio}
+xref VDD VSS OUTREF core_nets c2_ratio=0.25 y_ratio=0.95"""
+
+
+def pole(name, net, share, tau_s):
+    """A net at a share of VDD behind one pole of time constant tau_s."""
+    return (f"E{name} d{name} VSS VDD VSS {share}\nR{name} d{name} p{name} 1k\nC{name} p{name} VSS {tau_s / 1e3}\n"
+            f"B{name} {net} VSS V=v(p{name})\n")
+
+
+TAUS_S = {"vb1": 1e-6, "vb3": 0.5e-6, "vtg": 0.2e-6, "supply": 0.3e-6, "out": 2e-6}
+
+
+def single_poles(c4_ratio=0.2, **taus_s):
+    """The bias nets, the supply current and both outputs behind poles of known time constant (TAUS_S, or as
+    given); OUTREF's is three quarters of OUT's."""
+    tau = {**TAUS_S, **taus_s}
+    return f"""
+.subckt tia_pair VDD VSS IN OUT OUTREF
+Rin IN VSS 1k
+{pole("vb1", "VB1", 0.44, tau["vb1"])}{pole("vb3", "VB3", 0.72, tau["vb3"])}{pole("vtg", "VTG", 0.48, tau["vtg"])}
+{pole("out", "OUT", 0.48, tau["out"])}{pole("ref", "OUTREF", 0.48, 0.75 * tau["out"])}
+{pole("supply", "share", 1, tau["supply"])}Gsupply VDD VSS share VSS 1m
+{CORES.format(c4_ratio=c4_ratio)}
+.ends
+{CORE_NETS}"""
+
+
+def test_startup_of_single_poles_of_known_time_constant(tmp_path):
+    # VB1 at 1 us is the slowest bias quantity (4453 ns), OUT at 2 us the slower output (8344 ns); the bench takes
+    # the last 10 ns step outside 2 %, so it may read up to one step early
+    figures = start_figures(single_poles(), tmp_path)
+    assert figures["start_ns"] == pytest.approx(settled_after_ramp_ns(1e-6), abs=15)
+    assert figures["start_out_ns"] == pytest.approx(settled_after_ramp_ns(2e-6), abs=15)
+    assert figures["vce_start_max_v"] == pytest.approx(0.7 * 2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("quantity", ["vb1", "vb3", "vtg", "supply"])
+def test_startup_waits_for_each_bias_quantity(tmp_path, quantity):
+    # the one at 1.5 us settles at 6396 ns, every other at 0.2 us by 1459 ns
+    taus_s = {name: 0.2e-6 for name in ("vb1", "vb3", "vtg", "supply")} | {quantity: 1.5e-6}
+    figures = start_figures(single_poles(**taus_s), tmp_path)
+    assert figures["start_ns"] == pytest.approx(settled_after_ramp_ns(1.5e-6), abs=15)
+
+
+def test_startup_reads_the_signal_tia_v_ce(tmp_path):
+    # Q4 of the signal TIA at 0.8 VDD is the largest
+    figures = start_figures(single_poles(c4_ratio=0.8), tmp_path)
+    assert figures["vce_start_max_v"] == pytest.approx(0.8 * 2.5, abs=1e-3)
+
+
+def tau_settling_at(start_ns):
+    return optimize.brentq(lambda tau_s: settled_after_ramp_ns(tau_s) - start_ns, 0.1e-6, 10e-6)
+
+
+def test_startup_just_past_its_limit(tmp_path):
+    under = start_figures(single_poles(vb1=tau_settling_at(START_LIMIT_NS - 50)), tmp_path / "under")
+    assert under["start_ns"] < START_LIMIT_NS
+    over = start_figures(single_poles(vb1=tau_settling_at(START_LIMIT_NS + 50)), tmp_path / "over")
+    assert over["start_ns"] > START_LIMIT_NS
+
+
+def bias_block_stand_in():
+    """tia_pair with its own tia_bias from the deck, and the TIAs' nets as fixed shares of VDD."""
+    text = (ROOT / "build" / "benches" / "tia_pair_startup.spice").read_text()
+    start = text.index(".subckt tia_bias ")
+    block = text[start:text.index(".ends", start) + len(".ends")]
+    return f"""
+.subckt tia_pair VDD VSS IN OUT OUTREF
+Rin IN VSS 1k
+Eout OUT VSS VDD VSS 0.48
+Eoutref OUTREF VSS VDD VSS 0.48
+xbias VDD VSS VB1 VB3 VTG tia_bias
+{CORES.format(c4_ratio=0.2)}
+.ends
+{CORE_NETS}
+{block}"""
+
+
+@pytest.mark.parametrize("corner", ["cold_lv", "hot_hv"])
+def test_startup_of_the_bias_block(tmp_path, corner):
+    figures = start_figures(bias_block_stand_in(), tmp_path, corner)
+    print(f"{corner}: " + ", ".join(f"{name} {figures[name]:.0f}" for name in
+                                    ("start_vb1_ns", "start_vb3_ns", "start_vtg_ns", "start_supply_ns", "start_ns")))
+    assert figures["start_ns"] < START_LIMIT_NS
+
+
+def test_startup_of_the_bias_block_without_its_kick_fails(tmp_path):
+    stand_in, count = re.subn(r"^XMNSK .*\n", "", bias_block_stand_in(), flags=re.M)
+    assert count == 1
+    figures = start_figures(stand_in, tmp_path, "cold_lv")
+    assert figures["start_ns"] > START_LIMIT_NS
+
+
+def test_startup_with_a_bias_net_missing_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="bench_startup"):
+        start_figures(bias_block_stand_in().replace("xbias VDD VSS VB1 VB3 VTG", "xbias VDD VSS VB1 VB3 VTG2"), tmp_path)
+
+
+def test_startup_without_its_figure_fails(tmp_path):
+    with pytest.raises(AssertionError, match="start_ns"):
+        start_figures(single_poles(), tmp_path, change=('echo "start_ns = $&start_ns"\n', ""))
