@@ -186,16 +186,17 @@ nothing already written is touched.
 
 ## tia_pair's rows on the schematic
 
-`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the four
-xschem testbenches of `xschem/benches/` (`tia_pair_op`, `_ac`, `_noise` and
-`_step`, each drawn around `views/tia_pair.sym` with its model block and the
-specification's environment) at the five corners of the specification and the
+`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the six
+xschem testbenches of `xschem/benches/` (`tia_pair_op`, `_ac`, `_noise`,
+`_step`, `_psrr` and `_startup`, each drawn around `views/tia_pair.sym` with its
+model block and the specification's environment) at the five corners of the specification and the
 project's hot_hv (125 C, 2.625 V, rppd at bcs) and cold_lv (-40 C, 2.375 V,
 slow devices). The op bench also gives the largest V_CE and the power with
 100 uA and with 1 mA into IN, and the ac and step benches run again with 100 uA
 of DC input (`at = {iin = ["100u"]}`). Until tia_pair has a layout, signoff
 holds every row to the schematic, and the run ends SIGNOFF OPEN with the rows
-on `signoff/pending`. Every row is met on the schematic at every corner:
+on `signoff/pending`. Every row of this table is met on the schematic at every
+corner:
 
 | row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
@@ -217,6 +218,36 @@ machine. The offset row waits for its bench (`signoff/pending`). The planted
 faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
+
+The psrr bench puts 1 V AC on VDD, with C_PD at IN and no AC input, and reads
+v(OUT) and v(OUT) - v(OUTREF) over v(VDD). The specification sets no limit on
+them, so they are stretch rows without a bound, and goals. The startup bench
+ramps VDD from 0 V in 1 us and runs 100 us. Its project row holds the time
+until V(VB1), V(VB3), V(VTG) and the supply current stay within 2 % of their
+`.op` values to 5000 ns at cold_lv and hot_hv, and that row is not met:
+
+| figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| v(OUT) / v(VDD) at 10 MHz (dB) | -16.5 | -16.3 | -16.8 | -15.8 | -17.1 | -16.7 | -15.8 |
+| largest from 1 MHz to 10 GHz (dB) | -3.1 | -5.6 | -1.0 | -4.7 | -1.9 | -4.5 | -2.7 |
+| (v(OUT) - v(OUTREF)) / v(VDD) at 10 MHz (dB) | -82.1 | -84.7 | -79.2 | -85.7 | -78.3 | -84.4 | -81.9 |
+| largest from 1 MHz to 10 GHz (dB) | -31.9 | -38.0 | -26.3 | -37.1 | -27.0 | -34.9 | -32.4 |
+| start-up of the bias and supply (ns) | | | | | | 44511 | 63956 |
+| start-up of OUT and OUTREF (ns) | | | | | | 25761 | 43606 |
+| largest V_CE during start-up (V) | | | | | | 1.489 | 1.383 |
+
+These are `build/signoff/tia_pair/spec/values.csv` of `signoff run
+signoff/tia_pair.toml` at commit 31b9316 (40 s on the 8-core machine); the
+times of single nets below are from the same run's `spec/startup/*/run.log`.
+The slow part is the output, not the bias block. V_B3 and V_TG settle in 2271
+to 3016 ns, and with the TIAs replaced by fixed nets the block starts in
+3496 ns at cold_lv and 2511 ns at hot_hv (`.venv/bin/python -m pytest -q -s
+tests/benches/test_tia_pair_benches.py -k bias_block`, commit 31b9316). While
+OUT is low, Q4 saturates and R_C4 limits the current that charges the 100 nF
+coupling capacitor of each output's 50 ohm load, so the supply current settles
+last. The low OUT also holds node x down through R_F, so Q1 saturates and its
+base current pulls V_B1 down until 8656 ns at cold_lv and 5851 ns at hot_hv.
+Q2 is off meanwhile, and its V_CE is the largest of the start-up.
 
 ## Layout
 
