@@ -138,7 +138,10 @@ Predicted figures
 -----------------
 
 Each run below is ``stagesizer size cb-tia`` at commit ba3571e on the 8-core
-machine, each pinned to a core of its own with ``taskset``.
+machine, each pinned to a core of its own with ``taskset``. That commit sized
+on the tables alone, before the read-back from ngspice and the power with light
+guarding the supply budget were added; the committed design further down is
+the present loop's.
 
 .. list-table::
    :header-rows: 1
