@@ -248,13 +248,6 @@ def command_mc(arguments):
     print(f"mean {mean * 1e3:.3f} mV, sigma {sigma * 1e3:.3f} mV, |mean| + 3 sigma {worst * 1e3:.3f} mV")
 
 
-CROSSING_ROWS = (("gain", "ac", "tz_ohm", "min", 1000.0, "ohm"), ("bandwidth", "ac", "bw_hz", "min", 3.5e9, "Hz"),
-                 ("peaking", "ac", "peaking_db", "max", 1.0, "dB"), ("power", "op", "power_w", "max", 0.020, "W"),
-                 ("vce", "op", "vce_max_v", "max", 1.4, "V"), ("vce with light", "op", "vce_lit_v", "max", 1.4, "V"),
-                 ("power with light", "op", "power_lit_w", "max", 0.020, "W"),
-                 ("least V_CE, dark", "op", "vce_min_v", "min", None, "V"))
-
-
 def command_crossings(arguments):
     from stagesizer import crossings
     workers = _whole(arguments.workers, "--workers", 1)
@@ -272,21 +265,29 @@ def command_crossings(arguments):
         found = crossings.run(benches, root / "build" / "crossings", workers=workers)
     except (crossings.CrossingError, spice.SpiceError) as problem:
         raise Refused(str(problem)) from None
-    names = [row[0] for row in CROSSING_ROWS]
-    print("| crossing | " + " | ".join(names) + " |")
-    print("|---|" + "---:|" * len(names))
+    try:
+        rows = crossings.limits(root)
+    except crossings.CrossingError as problem:
+        raise Refused(str(problem)) from None
+    title, shown_figure, shown_unit = crossings.SHOWN
+    print("| crossing | " + " | ".join([*rows, title]) + " |")
+    print("|---|" + "---:|" * (len(rows) + 1))
     failing = []
     for crossing, figures in found.items():
+        try:
+            judged = crossings.judge(figures, rows)
+        except crossings.CrossingError as problem:
+            raise Refused(f"{crossing}: {problem}") from None
+        if shown_figure not in figures:
+            raise Refused(f"{crossing}: no figure {shown_figure}")
         cells = []
-        for name, bench, figure, sense, limit, unit in CROSSING_ROWS:
-            if figure not in figures:
-                raise Refused(f"{crossing}: the {bench} bench printed no {figure}")
-            value = figures[figure]
+        for name, value, met in judged:
+            unit = rows[name][3]
             shown = f"{value:.3f}" if unit == "dB" else units.format(value, unit)
-            met = limit is None or (value >= limit if sense == "min" else value <= limit)
             if not met:
                 failing.append(f"{crossing}: {name} {shown}")
             cells.append(shown if met else f"**{shown}**")
+        cells.append(units.format(figures[shown_figure], shown_unit))
         print(f"| {crossing} | " + " | ".join(cells) + " |")
     print(f"{len(found)} crossings in {time.monotonic() - start:.0f} s; "
           + (("rows not met: " + "; ".join(failing)) if failing else "every row met at every crossing"))
@@ -363,7 +364,7 @@ def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command is None:
-            raise Refused("give a command: tables, size, predict, verify, apply, mc or paper")
+            raise Refused("give a command: tables, size, predict, verify, apply, mc, crossings or paper")
         status = arguments.run(arguments)
     except Refused as problem:
         print(f"stagesizer: {problem}", file=sys.stderr)

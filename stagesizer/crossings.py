@@ -10,7 +10,7 @@ crossing.
 import itertools
 import re
 
-from stagesizer import kit, spice
+from stagesizer import spice
 
 LIBRARY = re.compile(r"^\.lib\s+(corner\w+\.lib)\s+(\w+)\s*$", re.I | re.M)
 DEVICES = {"slow": ("ss", "wcs"), "typical": ("tt", "typ"), "fast": ("ff", "bcs")}
@@ -50,7 +50,7 @@ def deck_at(text, settings, mismatch=False):
 
 
 def run(benches, folder, workers=2, points=None):
-    """{crossing: {figure: value}} of every bench deck at every crossing."""
+    """{crossing: {bench.figure: value}} of every bench deck at every crossing."""
     points = points if points is not None else crossings()
     decks, owners = [], []
     for name, settings in points:
@@ -60,9 +60,43 @@ def run(benches, folder, workers=2, points=None):
     results = spice.run_all(decks, folder, workers=workers)
     found = {}
     for deck, name in zip(decks, owners):
-        found.setdefault(name, {}).update(results[deck.name].figures)
+        bench = deck.name[len(name) + 1:]
+        found.setdefault(name, {}).update({f"{bench}.{key}": value for key, value in results[deck.name].figures.items()})
     return found
 
 
-def corner_settings(name):
-    return kit.corner(name)
+# the rows judged at the crossings, by their names in the signoff configuration, and one figure shown without a limit
+ROWS = ("gain", "bandwidth", "peaking", "power", "vce", "vce_lit", "power_lit")
+SHOWN = ("least V_CE, dark", "op.vce_min_v", "V")
+
+
+def limits(root):
+    """{row: (figure, least, most, unit)} of ROWS, from the locked table and the project's configuration."""
+    import tomllib
+    from pathlib import Path
+    found = {}
+    for name in ("tia_pair.limits.toml", "tia_pair.toml"):
+        path = Path(root) / "signoff" / name
+        try:
+            rows = tomllib.loads(path.read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as problem:
+            raise CrossingError(f"cannot read {path}: {problem}") from None
+        for row in rows:
+            if row["name"] in ROWS and "at" not in row:
+                found[row["name"]] = (row["figure"], row.get("min"), row.get("max"), row.get("unit", ""))
+    missing = [name for name in ROWS if name not in found]
+    if missing:
+        raise CrossingError(f"no row {', '.join(missing)} in the signoff configuration")
+    return found
+
+
+def judge(figures, rows):
+    """[(row, value, met)] of one crossing's figures ({bench.figure: value}); a figure missing fails."""
+    judged = []
+    for name, (figure, least, most, _) in rows.items():
+        if figure not in figures:
+            raise CrossingError(f"no figure {figure} for the row {name}")
+        value = figures[figure]
+        met = (least is None or value >= least) and (most is None or value <= most)
+        judged.append((name, value, met))
+    return judged

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stagesizer import kit, spice
+from stagesizer import kit, spice, verify
 
 CELL = "tia_pair"
 SWEEP = "dec 100 1meg 100g"
@@ -28,17 +28,7 @@ GROUNDS = ("0", "gnd")
 PASSED_THROUGH = (".include", ".inc", ".lib", ".model", ".param", ".global", ".func")
 # the cell's ports and the bench's nets they are tied to
 BENCH_NETS = {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "outref": "outref"}
-ENVIRONMENT = [
-    "Vdd vdd 0 {vdd}",
-    "Iin 0 in dc 0 ac 0",
-    "Cpd in 0 0.3p",
-    "Cout out 0 1p",
-    "Cblock out outl 100n",
-    "Rload outl 0 50",
-    "Coutref outref 0 1p",
-    "Cblockref outref outrefl 100n",
-    "Rloadref outrefl 0 50",
-]
+ENVIRONMENT = ["Iin 0 in dc 0 ac 0", "Cpd in 0 0.3p", *verify.SUPPLY_AND_LOADS]
 
 
 class ProbeError(RuntimeError):
@@ -304,8 +294,7 @@ def deck(netlist, header, cell=CELL):
 
 
 def corner_header(corner):
-    settings = kit.corner(corner)
-    return "\n".join([*kit.corner_libraries(corner), f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]) + "\n"
+    return "\n".join(verify.corner_lines(corner)) + "\n"
 
 
 # the loop gain

@@ -10,6 +10,7 @@ prediction).
 """
 
 import math
+import os
 import shutil
 import subprocess
 import tempfile
@@ -42,7 +43,7 @@ def netlist(root, cell="tia_pair", folder=None):
                f"xschem/{cell}.sch"]
     try:
         done = subprocess.run(command, cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=60 * XSCHEM_MINUTES, env={**_environment(), "HOME": str(home)})
+                              timeout=60 * XSCHEM_MINUTES, env={**os.environ, "HOME": str(home)})
     except subprocess.TimeoutExpired:
         raise VerifyError(f"xschem ran past {XSCHEM_MINUTES} minutes on {cell}") from None
     finally:
@@ -56,17 +57,19 @@ def netlist(root, cell="tia_pair", folder=None):
     return path
 
 
-def _environment():
-    import os
-    return {key: value for key, value in os.environ.items()}
+# the supply and both outputs' loads of every deck: 1 pF, and 50 ohm through 100 nF
+SUPPLY_AND_LOADS = ["Vdd vdd 0 {vdd}", "Cout out 0 1p", "Cblock out outl 100n", "Rload outl 0 50",
+                    "Coutref outref 0 1p", "Cblockref outref outrefl 100n", "Rloadref outrefl 0 50"]
+
+
+def corner_lines(corner):
+    """A corner's libraries, temperature and supply as deck lines."""
+    settings = kit.corner(corner)
+    return [*kit.corner_libraries(corner), f".temp {settings['temp']}", f".param vdd = {settings['vdd']}"]
 
 
 def _header(title, corner, block):
-    settings = kit.corner(corner)
-    return [title, *kit.corner_libraries(corner), f".temp {settings['temp']}", f".param vdd = {settings['vdd']}",
-            block.rstrip(), "Vdd vdd 0 {vdd}", "Xdut vdd 0 in out outref tia_pair",
-            "Cout out 0 1p", "Cblock out outl 100n", "Rload outl 0 50",
-            "Coutref outref 0 1p", "Cblockref outref outrefl 100n", "Rloadref outrefl 0 50"]
+    return [title, *corner_lines(corner), block.rstrip(), "Xdut vdd 0 in out outref tia_pair", *SUPPLY_AND_LOADS]
 
 
 def _block_text(netlist_path):

@@ -832,7 +832,7 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
     targets = targets or Targets()
     start_time = time.monotonic()
     design, voltages = start(c_pd_f, rate_bps)
-    candidates, iterations, runs = [], 0, []
+    candidates, iterations = [], 0
     tried = {}
     # the candidates are tried on the tables; the one kept is settled again with the schematic read back
     reading = None
