@@ -19,7 +19,7 @@ BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
-.PHONY: apply mc crossings all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
+.PHONY: apply mc mc-draws crossings all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
 
 all: netlists gds
 
@@ -56,8 +56,9 @@ build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py $(wildcard layou
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+# the method's equations, and the sizing that takes R_F's bound from eq. 3 (the eq. 3 fault's command)
 test-method:
-	$(PYTHON) -m pytest -q tests/method
+	$(PYTHON) -m pytest -q tests/method tests/topology/test_loop.py::test_stagesizer_size_on_the_tables_holds_r_f_to_the_committed_sizes
 
 # only the last line decides: SIGNOFF PASS is signed off
 signoff: netlists gds
@@ -97,12 +98,16 @@ apply:
 	$(PYTHON) -m stagesizer.cli apply $(SIZES)
 	$(MAKE) --no-print-directory netlists
 
-# the offset bench under mismatch outside CI: make mc N=1000 SEED=1 CORNER=slow
+# the offset bench under mismatch outside CI, every run in its own folder: make mc N=1000 SEED=1 CORNER=slow
 N ?= 1000
 SEED ?= 1
 CORNER ?= tt
-mc: build/benches/tia_pair_offset.spice
+mc: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
 	$(PYTHON) -m stagesizer.cli mc --samples $(N) --seed $(SEED) --corner $(CORNER) --workers $$(nproc)
+
+# the draws found beyond the offset limit, a sample each (signoff/pending, stagesizer:offset-draws)
+mc-draws: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
+	$(PYTHON) -m stagesizer.cli mc --samples 1 --seed 104950 --corner tt
 
 # op and ac at every crossing of the ranges, outside CI
 crossings: build/benches/tia_pair_op.spice build/benches/tia_pair_ac.spice

@@ -2,7 +2,7 @@
 
 The core's circuit exists once, in this generator, and its values once, in
 sizes.toml. apply() writes the signal core (tia_core), the replica (tia_replica,
-the same core with its input left open and its own Q1 unit count), their
+the same core with its input left open), their
 symbols, the top level (tia_pair) and its symbol, and sets the few instances
 of the drawn bias block (tia_bias) that follow the sizes. Every unit of a matched
 transistor is an instance of its own, and no subcircuit of ours carries m=.
@@ -112,12 +112,12 @@ def resistor_attributes(name, core):
             "spiceprefix": "X", "b": 0, "m": 1}
 
 
-def core_sheet(design, name, units_q1, with_input):
+def core_sheet(design, name, with_input):
     """The core of one TIA: Q1 to Q4 as separate units, its six resistors, C_peak, C_C4 and the tail."""
     core = design.core
     sheet = Sheet(f"{name}: one TIA of tia_pair")
     input_net = "IN" if with_input else "in"
-    rows = (("Q1", units_q1, {"C": "x", "B": "VB1", "E": input_net, "S": "VSS"}),
+    rows = (("Q1", core.n1, {"C": "x", "B": "VB1", "E": input_net, "S": "VSS"}),
             ("Q2", core.n2, {"C": "c2", "B": "x", "E": "e2", "S": "VSS"}),
             ("Q3", core.n3, {"C": "y", "B": "VB3", "E": "c2", "S": "VSS"}),
             ("Q4", core.n4, {"C": "c4", "B": "y", "E": "OUT", "S": "VSS"}))
@@ -202,7 +202,7 @@ def bias_text(design, text):
     return _attributes(text, "MNTG", {"l": f"{design.tail_l_um:g}u", "w": f"{design.tail_w_um / TAIL_FINGERS:g}u"})
 
 
-def files(design, command, replica_units_q1=None, root="."):
+def files(design, command, root="."):
     """{relative path: text} of every file apply writes."""
     if design.core.n1 < 1:
         raise ApplyError("Q1 needs at least one unit")
@@ -212,11 +212,10 @@ def files(design, command, replica_units_q1=None, root="."):
         bias_schematic = bias_path.with_suffix(".sch").read_text()
     except OSError as problem:
         raise ApplyError(f"cannot read {bias_path.with_suffix('')}: {problem.strerror or problem}") from None
-    replica = design.core.n1 if replica_units_q1 is None else replica_units_q1
     return {
-        "xschem/tia_core.sch": core_sheet(design, "tia_core", design.core.n1, True).render(command),
+        "xschem/tia_core.sch": core_sheet(design, "tia_core", True).render(command),
         "xschem/tia_core.sym": symbol_text(CORE_PORTS, command),
-        "xschem/tia_replica.sch": core_sheet(design, "tia_replica", replica, False).render(command),
+        "xschem/tia_replica.sch": core_sheet(design, "tia_replica", False).render(command),
         "xschem/tia_replica.sym": symbol_text(REPLICA_PORTS, command),
         "xschem/tia_pair.sch": pair_sheet(bias_symbol).render(command),
         "xschem/tia_bias.sch": bias_text(design, bias_schematic),
@@ -224,10 +223,10 @@ def files(design, command, replica_units_q1=None, root="."):
     }
 
 
-def apply(design, root, command, replica_units_q1=None):
+def apply(design, root, command):
     """Writes the schematics and symbols under root through temporary files; returns the paths written."""
     root = Path(root)
-    texts = files(design, command, replica_units_q1, root)
+    texts = files(design, command, root)
     written = []
     try:
         parts = []
@@ -245,11 +244,11 @@ def apply(design, root, command, replica_units_q1=None):
     return written
 
 
-def stale(design, root, replica_units_q1=None):
+def stale(design, root):
     """The generated files under root whose text differs from what these sizes give (the command line aside)."""
     root = Path(root)
     found = []
-    for relative, text in files(design, "", replica_units_q1, root).items():
+    for relative, text in files(design, "", root).items():
         path = root / relative
         if not path.is_file() or _without_command(path.read_text()) != _without_command(text):
             found.append(relative)

@@ -111,14 +111,20 @@ def command_size(arguments):
     print(report_table(sized))
     if extract is not None:
         print(f"{extract.runs} ngspice runs of the schematic")
+    unmet = [row.name for row in sized.check.unmet("row")]
+    if unmet and not arguments.write_unmet:
+        print(f"no sizes written: the prediction misses {', '.join(unmet)}")
+        return 1
     if output is not None:
         command = " ".join(["stagesizer size", arguments.topology, "--cpd", arguments.cpd, "--rate", arguments.rate,
-                            "-o", str(arguments.output)] + (["--tables-only"] if arguments.tables_only else []))
+                            "-o", str(arguments.output)] + (["--tables-only"] if arguments.tables_only else [])
+                           + (["--write-unmet"] if arguments.write_unmet else []))
         try:
-            written = report.write(sized, output, command)
+            written = report.write(sized, output, command, unmet)
         except report.ReportError as problem:
             raise Refused(str(problem)) from None
         print("wrote " + ", ".join(str(path) for path in written))
+    return 1 if unmet else 0
 
 
 def _sizes(path):
@@ -138,8 +144,11 @@ def command_predict(arguments):
 
 
 def command_apply(arguments):
-    from stagesizer import apply
+    from stagesizer import apply, report
     design, _ = _sizes(arguments.sizes)
+    missed = report.attempt_misses(arguments.sizes)
+    if missed:
+        raise Refused(f"{arguments.sizes} is an attempt that misses {', '.join(missed)}; it is not drawn")
     try:
         written = apply.apply(design, arguments.root, f"stagesizer apply {arguments.sizes}")
     except apply.ApplyError as problem:
@@ -226,26 +235,42 @@ def _whole(text, what, least):
 
 
 def command_mc(arguments):
+    import tempfile
     from stagesizer import montecarlo
-    count = _whole(arguments.samples, "--samples", 2)
+    count = _whole(arguments.samples, "--samples", 1)
     seed = _whole(arguments.seed, "--seed", 1)
     workers = _whole(arguments.workers, "--workers", 1)
     try:
         kit.corner(arguments.corner)
         text = montecarlo.read_deck(arguments.deck)
+        op_text = montecarlo.read_deck(arguments.op_deck)
         montecarlo.corner_deck(text, arguments.corner)
+        montecarlo.corner_deck(op_text, arguments.corner, mismatch=False)
     except (kit.KitError, montecarlo.MonteCarloError) as problem:
         raise Refused(str(problem)) from None
     _ngspice_present()
     seeds = list(range(seed, seed + count))
     start = time.monotonic()
+    # every run its own folder, so that two runs under one root never share or remove a sample's folder
+    runs = Path(arguments.root) / "build" / "mc"
     try:
-        values = montecarlo.samples(text, arguments.corner, seeds, Path(arguments.root) / "build" / "mc", workers=workers)
+        runs.mkdir(parents=True, exist_ok=True)
+        folder = Path(tempfile.mkdtemp(prefix=f"{arguments.corner}_{seeds[0]}_{count}_", dir=runs))
+    except OSError as problem:
+        raise Refused(f"cannot make a run folder under {runs}: {problem.strerror or problem}") from None
+    try:
+        bounds = montecarlo.window(op_text, arguments.corner, folder / "op")
+        values = montecarlo.samples(text, arguments.corner, seeds, folder, workers=workers, bounds=bounds)
     except (montecarlo.MonteCarloError, spice.SpiceError) as problem:
         raise Refused(str(problem)) from None
+    print(f"{count} sample{'s' if count > 1 else ''} at {arguments.corner}, seeds {seeds[0]} to {seeds[-1]}, in"
+          f" {time.monotonic() - start:.0f} s, in {folder}")
+    if count == 1:
+        print(f"vos_v = {values[seeds[0]] * 1e3:.3f} mV (one sample, so no sigma)")
+        return 0
     mean, sigma, worst = montecarlo.statistics(values.values())
-    print(f"{count} samples at {arguments.corner}, seeds {seeds[0]} to {seeds[-1]}, in {time.monotonic() - start:.0f} s")
     print(f"mean {mean * 1e3:.3f} mV, sigma {sigma * 1e3:.3f} mV, |mean| + 3 sigma {worst * 1e3:.3f} mV")
+    return 0
 
 
 def command_crossings(arguments):
@@ -331,6 +356,9 @@ def parser():
     sizing.add_argument("-o", "--output", help="folder for sizes.toml and sizes.md, written only when sizing succeeds")
     sizing.add_argument("--tables-only", action="store_true",
                         help="size on the device tables alone, without reading the schematic back from ngspice")
+    sizing.add_argument("--write-unmet", action="store_true",
+                        help="write the sizes even where the prediction misses a row, marked so in their first line,"
+                             " and still exit with status 1")
     sizing.set_defaults(run=command_size)
     for name, helping, run in (("predict", "every row's predicted figure for a sizes.toml", command_predict),
                                ("verify", "the sized schematic in ngspice against the prediction", command_verify),
@@ -347,6 +375,9 @@ def parser():
     sampling.add_argument("--corner", default="tt", help=f"one of {', '.join(kit.CORNERS)} (default: tt)")
     sampling.add_argument("--deck", default="build/benches/tia_pair_offset.spice",
                           help="the offset bench's netlist (default: build/benches/tia_pair_offset.spice)")
+    sampling.add_argument("--op-deck", default="build/benches/tia_pair_op.spice",
+                          help="the op bench's netlist, whose OUT and OUTREF set each sample's window"
+                               " (default: build/benches/tia_pair_op.spice)")
     sampling.add_argument("--workers", default="2", help="ngspice runs at once (default: 2)")
     sampling.add_argument("--root", default=".", help="project folder (default: .)")
     sampling.set_defaults(run=command_mc)

@@ -23,6 +23,7 @@ from stagesizer import kit, spice, verify
 CELL = "tia_pair"
 SWEEP = "dec 100 1meg 100g"
 REFERENCE_HZ = 10e6
+FEEDBACK_SENSE_DEG = 45
 RESISTOR_CELLS = ("rppd", "rsil", "rhigh")
 GROUNDS = ("0", "gnd")
 PASSED_THROUGH = (".include", ".inc", ".lib", ".model", ".param", ".global", ".func")
@@ -321,6 +322,11 @@ def loop_figures(frequency_hz, loop_gain):
     logs = np.log(frequency)
     decibels = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # negative feedback: the loop's own transmission -T lies near 180 degrees at 10 MHz, so T near 0
+    reference = (float(np.interp(math.log(REFERENCE_HZ), logs, phase)) + 180) % 360 - 180
+    if abs(reference) > FEEDBACK_SENSE_DEG:
+        raise LoopError(f"the phase of T at 10 MHz is {reference:.1f} degrees, more than {FEEDBACK_SENSE_DEG} from 0,"
+                        " so the loop around R_F is no negative feedback")
     falls = np.nonzero((decibels[:-1] >= 0) & (decibels[1:] < 0))[0]
     if len(falls) == 0:
         raise LoopError(f"|T| never falls through 1 from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz "

@@ -76,19 +76,25 @@ def run(deck, folder, seed=SEED, minutes=MINUTES):
     netlist = folder / f"{deck.name}.spice"
     netlist.write_text(seeded(deck.name, deck.text, seed))
 
+    # spicelib would write its console log beside the caller's working folder, so the run's own is opened here
+    console = folder / f"{deck.name}.exe.log"
     try:
-        status = Ngspice.run(netlist.name, timeout=60 * minutes, cwd=folder, exe_log=True)
+        with console.open("w") as output:
+            status = Ngspice.run(netlist.name, timeout=60 * minutes, cwd=folder, stdout=output,
+                                 stderr=subprocess.STDOUT)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
 
     log = folder / f"{deck.name}.log"
-    console = folder / f"{deck.name}.exe.log"
-    text = (log.read_text(errors="replace") if log.exists() else "") + (console.read_text(errors="replace") if console.exists() else "")
+    if not log.is_file():
+        raise SpiceError(f"{deck.name}: ngspice wrote no log {log}")
+    text = log.read_text(errors="replace") + console.read_text(errors="replace")
     if status != 0:
         raise SpiceError(f"{deck.name}: ngspice exited with status {status}; see {log}")
-    problem = PROBLEM.search(text)
-    if problem:
-        raise SpiceError(f"{deck.name}: {problem.group(0).strip()}; see {log}")
+    for path in (log, console):
+        for line in path.read_text(errors="replace").splitlines():
+            if PROBLEM.match(line):
+                raise SpiceError(f"{deck.name}: {line.strip()}; see {path}")
     return Result(deck.name, _figures(deck.name, text), _traces(deck.name, folder))
 
 

@@ -399,7 +399,7 @@ def loop_gain_and_split(cascade):
 
 
 def step3_feedback(design, targets, dark_lowr, dark_slow, root="."):
-    """Step 3: the least R_F from the gain row at lowr, and the greatest from eq. 11 at slow."""
+    """Step 3: the least R_F from the gain row at lowr, and the greatest from eq. 3 at X at slow."""
     from stagesizer import method
     cascade = cascade_at(design, dark_lowr.signal, root)
     loop, split = loop_gain_and_split(cascade)
@@ -415,15 +415,24 @@ def step3_feedback(design, targets, dark_lowr, dark_slow, root="."):
     c_pi2 = slow.q2.c_pi_f / (1 + dark_slow.signal.nodes_v["e2"] / v_t) + slow.parasitics_f.get("x", 0.0)
     c_x = slow.q1.c_mu_f + slow.q1.c_cs_f + c_pi2 + miller * slow.q2.c_mu_f
     w_target = 2 * math.pi * design.f_tia_hz * (1 + targets.bandwidth_margin)
-    # eq. 11 with R_L1 >> R_F: w_X = (1 + A) / (R_F C_X)
-    r_f_slow = (1 + gain) / (w_target * c_x)
+    # eq. 3 at X, the input of the inner shunt-feedback amplifier Q2 to Q4 with R_F: Q1's collector side stands
+    # for C_PD, the bootstrapped C_pi2 for C_g and C_mu2 for C_gd. Eq. 3 multiplies C_gd by 1 + A, but the
+    # cascode holds Q2's collector, so C_mu2 is handed over as miller C_mu2 / (1 + A).
+    r_f_slow = method.eq3_feedback_resistance(gain, w_target, c_pi2, miller * slow.q2.c_mu_f / (1 + gain),
+                                              slow.q1.c_cs_f + slow.q1.c_mu_f)
+    # eq. 11 with R_L1 >> R_F, w_X = (1 + A) / (R_F C_X), must put the X pole of that R_F on the target
     check = method.eq11_x_pole(1e15, r_f_slow, gain, slow.q1.c_cs_f, slow.q1.c_mu_f, c_pi2 + miller * slow.q2.c_mu_f, 0.0)
-    assert abs(check / w_target - 1) < 1e-3
+    if abs(check / w_target - 1) > 1e-3:
+        raise DesignError(f"eq. 3 and eq. 11 disagree at X at slow: R_F = {r_f_slow:.1f} ohm from eq. 3 puts the X"
+                          f" pole at {check / (2 * math.pi) / 1e9:.3f} GHz, not {w_target / (2 * math.pi) / 1e9:.3f} GHz")
     greatest = r_f_slow * design.core.r_f_ohm / dark_slow.signal.resistors_ohm["r_f"]
+    if least > greatest:
+        raise DesignError(f"R_F: the gain row at lowr needs at least {least:.0f} ohm and eq. 3 at X allows at most"
+                          f" {greatest:.0f} ohm for the bandwidth at slow, so no size meets both")
     return {"r_f_ohm": Reason(least, "gain at lowr: R_F >= Z_T,min (1 + T) / T / s",
                               {"z_min_ohm": z_min, "loop_gain": loop, "split": split}),
-            "r_f_max_ohm": Reason(greatest, "eq. 11 at slow: the X pole at the bandwidth target, C_mu2 with the"
-                                            " cascode's Miller factor",
+            "r_f_max_ohm": Reason(greatest, "eq. 3 at X at slow: the X pole at the bandwidth target, C_mu2 with the"
+                                            " cascode's Miller factor; eq. 11 agrees",
                                   {"gain_a": gain, "c_x_f": c_x, "miller": miller, "target_hz": w_target / (2 * math.pi)})}
 
 

@@ -78,12 +78,34 @@ def test_the_probe_placed_the_wrong_way_round_fails(tmp_path):
     right = "probe_cards(forward, back), forward, back"
     assert text.count(right) == 1
     path = tmp_path / "probe_swapped.py"
-    path.write_text(text.replace(right, "probe_cards(back, forward), forward, back"))
+    path.write_text("# Deliberate test bug: a copy of stagesizer/probe.py whose probe has its forward and back sides\n"
+                    "# swapped, which the loop bench must refuse.\n" + text.replace(right, "probe_cards(back, forward), forward, back"))
     spec = importlib.util.spec_from_file_location("probe_swapped", path)
     swapped = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(swapped)
-    with pytest.raises(swapped.LoopError, match="never falls through 1"):
+    # the swapped probe reads T far from 0 degrees at 10 MHz, before any crossover is looked for
+    with pytest.raises(swapped.LoopError, match="no negative feedback"):
         swapped.measure(*files(tmp_path, stand_in()), tmp_path)
+
+
+def test_a_loop_of_the_wrong_sign_is_refused(tmp_path):
+    # GOUT turned round: T = -T0 / ((1 + jf/f1) (1 + jf/f2)) is positive feedback, whose phase at 10 MHz is 180
+    with pytest.raises(probe.LoopError, match="phase of T at 10 MHz is .* no negative feedback"):
+        probe.measure(*files(tmp_path, stand_in("-0.2")), tmp_path)
+
+
+def test_the_feedback_sense_just_inside_and_just_past_its_bound():
+    # T0 = 10 turned by a fixed phase, with a pole at 1 GHz that adds 0.57 degrees of lag at 10 MHz: a turn of
+    # 44 degrees either way is still read, 46 is refused
+    frequency = np.logspace(6, 11, 501)
+    for turn, refused in ((44, False), (-44, False), (46, True), (-46, True)):
+        loop_gain = 10 * np.exp(1j * np.radians(turn)) / (1 + 1j * frequency / 1e9)
+        if refused:
+            with pytest.raises(probe.LoopError, match="no negative feedback"):
+                probe.loop_figures(frequency, loop_gain)
+        else:
+            assert probe.loop_figures(frequency, loop_gain)["pm_deg"] == pytest.approx(
+                180 - math.degrees(math.atan(math.sqrt(99))) + turn, abs=0.5)
 
 
 def test_a_loop_just_under_and_just_over_one(tmp_path):

@@ -443,5 +443,7 @@ def test_startup_with_a_bias_net_missing_fails(tmp_path):
 
 
 def test_startup_without_its_figure_fails(tmp_path):
-    with pytest.raises(AssertionError, match="start_ns"):
-        start_figures(single_poles(), tmp_path, change=('echo "start_ns = $&start_ns"\n', ""))
+    line = 'echo "start_ns = $&start_ns"\n'
+    assert with_stand_in("startup", single_poles()).count(line) == 1
+    with pytest.raises(AssertionError, match="the startup bench printed no start_ns"):
+        start_figures(single_poles(), tmp_path, change=(line, ""))

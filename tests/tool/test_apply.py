@@ -6,15 +6,16 @@ from pathlib import Path
 import pytest
 
 from stagesizer import apply, dc, kit, verify
+from tests import patched
 from tests.topology.test_cb_tia import study_design
 
 ROOT = Path(__file__).resolve().parents[2]
 INSTANCE = re.compile(r"^(X\S+) (.*?) (npn13G2|rppd|cap_cmim|sg13_hv_nmos)\s*(.*)$")
 
 
-def drawn(tmp_path, design, replica_units_q1=None):
+def drawn(tmp_path, design):
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    apply.apply(design, tmp_path, "a test", replica_units_q1)
+    apply.apply(design, tmp_path, "a test")
     return {cell: verify.netlist(tmp_path, cell, tmp_path / "spice").read_text() for cell in ("tia_core", "tia_replica")}
 
 
@@ -60,11 +61,14 @@ def test_the_replica_is_the_core_with_its_input_open(tmp_path):
     assert replica["XQ1_0"][0][2] == "in" and core["XQ1_0"][0][2] == "IN"
 
 
-def test_the_replica_may_have_a_q1_unit_fewer(tmp_path):
+def test_the_replica_fault_leaves_one_q1_unit_in_place_with_every_terminal_on_vss(tmp_path):
     design = study_design()
-    netlists = drawn(tmp_path, design, replica_units_q1=design.core.n1 - 1)
-    assert len([name for name in devices(netlists["tia_replica"]) if name.startswith("XQ1_")]) == design.core.n1 - 1
-    assert len([name for name in devices(netlists["tia_core"]) if name.startswith("XQ1_")]) == design.core.n1
+    replica = devices(patched.faulted_replica(design, tmp_path / "faulted"))
+    clean = devices(drawn(tmp_path / "clean", design)["tia_replica"])
+    last = f"XQ1_{design.core.n1 - 1}"
+    assert set(replica) == set(clean)
+    assert replica[last][0] == ["VSS"] * 4 and clean[last][0] == ["x", "VB1", "in", "VSS"]
+    assert all(replica[name] == clean[name] for name in clean if name != last)
 
 
 def test_stale_names_the_files_that_other_sizes_would_change(tmp_path):

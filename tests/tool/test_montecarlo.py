@@ -2,10 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from stagesizer import cli, montecarlo, report
+from stagesizer import cli, montecarlo, report, spice
+from tests import patched
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "build" / "benches" / "tia_pair_offset.spice"
+OP_DECK = ROOT / "build" / "benches" / "tia_pair_op.spice"
 SIZES = ROOT / "designs" / "tia_pair" / "sizes.toml"
 
 
@@ -39,7 +41,7 @@ def test_a_deck_without_its_model_block_is_refused():
 
 
 @pytest.mark.parametrize("arguments, says", [
-    (["mc", "--samples", "1"], "--samples must be at least 2, not 1"),
+    (["mc", "--samples", "0"], "--samples must be at least 1, not 0"),
     (["mc", "--seed", "x"], "--seed must be a whole number, not 'x'"),
     (["mc", "--corner", "typical"], "unknown corner"),
 ])
@@ -55,16 +57,71 @@ def test_mc_refuses_a_missing_netlist(tmp_path, capsys):
     assert "cannot read" in error and error.count("\n") == 1
 
 
-def test_40_samples_at_tt_against_the_prediction_and_the_planted_faults_shift(tmp_path):
-    # seeds 1 to 40 are those signoff's offset row runs; the replica with a Q1 unit fewer sees the same draws
-    # for every other device, so the two sets are paired
-    _, data = report.read(SIZES)
-    predicted = data["offset"]["tt"]
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_40_samples_against_the_prediction_and_the_planted_fault(tmp_path, corner):
+    # seeds 1 to 40 are those signoff's offset row runs. The faulted replica keeps its lost Q1 unit in place as
+    # a dummy, so every device draws as in the clean block and the two sets are paired seed by seed; the
+    # faulted set differs only by the shift and by the lost unit's own draw.
+    design, data = report.read(SIZES)
+    predicted = data["offset"][corner]
     seeds = list(range(1, 41))
-    clean = montecarlo.samples(deck_text(), "tt", seeds, tmp_path / "clean")
-    faulted = montecarlo.samples(montecarlo.without_one_unit(deck_text()), "tt", seeds, tmp_path / "faulted")
-    _, sigma, _ = montecarlo.statistics(clean.values())
+    bounds = montecarlo.window(OP_DECK.read_text(), corner, tmp_path / "op")
+    clean = montecarlo.samples(deck_text(), corner, seeds, tmp_path / "clean", bounds=bounds)
+    faulted_deck = patched.with_subcircuit(deck_text(), "tia_replica", patched.faulted_replica(design, tmp_path / "tree"))
+    faulted = montecarlo.samples(faulted_deck, corner, seeds, tmp_path / "faulted", bounds=bounds)
+    _, sigma, worst = montecarlo.statistics(clean.values())
+    shifts = [faulted[seed] - clean[seed] for seed in seeds]
+    mean_shift, shift_sigma, _ = montecarlo.statistics(shifts)
+    faulted_worst = montecarlo.statistics(faulted.values())[2]
+    print(f"{corner}: clean |mean| + 3 sigma {worst * 1e3:.2f} mV, sigma {sigma / predicted['sigma_v']:.3f} of the"
+          f" prediction; shift {mean_shift * 1e3:.3f} mV ({mean_shift / predicted['fault_shift_v']:.3f} of the"
+          f" prediction), its sigma {shift_sigma * 1e3:.3f} mV; faulted |mean| + 3 sigma {faulted_worst * 1e3:.2f} mV")
     assert sigma / predicted["sigma_v"] == pytest.approx(1.0, abs=0.25)
-    shift = sum(faulted[seed] - clean[seed] for seed in seeds) / len(seeds)
-    assert shift == pytest.approx(predicted["fault_shift_v"], rel=0.10)
-    assert shift + 3 * sigma > 0.010
+    assert mean_shift == pytest.approx(predicted["fault_shift_v"], rel=0.05)
+    assert shift_sigma < 0.4 * sigma
+    assert faulted_worst > 0.010
+
+
+def test_a_sample_outside_the_op_benchs_window_fails_the_run(tmp_path):
+    # a window that the clean block's OUT lies just above, and one it lies just below
+    bounds = montecarlo.window(OP_DECK.read_text(), "tt", tmp_path / "op")
+    least, most = bounds["vout_v"]
+    middle = (least + most) / 2
+    for name, window in (("above", (middle - 0.1, middle - 0.01)), ("below", (middle + 0.01, middle + 0.1))):
+        with pytest.raises(montecarlo.MonteCarloError, match="vout_v = .* lies outside the op bench's"):
+            montecarlo.samples(deck_text(), "tt", [1], tmp_path / name, bounds={"vout_v": window})
+    assert montecarlo.samples(deck_text(), "tt", [1], tmp_path / "inside", bounds=bounds)[1] == pytest.approx(
+        1.174e-3, abs=1e-5)
+
+
+def test_a_sample_that_prints_no_output_level_fails(tmp_path):
+    text = deck_text().replace('echo "voutref_v = $&voutref_v"', "")
+    with pytest.raises(montecarlo.MonteCarloError, match="printed no voutref_v"):
+        montecarlo.samples(text, "tt", [1], tmp_path, bounds={"voutref_v": (0.0, 2.5)})
+
+
+def test_two_runs_under_one_root_keep_their_own_folders(tmp_path, capsys):
+    (tmp_path / "build").mkdir()
+    for _ in range(2):
+        assert cli.main(["mc", "--samples", "2", "--seed", "1", "--deck", str(DECK), "--op-deck", str(OP_DECK),
+                         "--root", str(tmp_path)]) == 0
+    folders = sorted((tmp_path / "build" / "mc").iterdir())
+    assert len(folders) == 2
+    assert all((folder / "sample_1").is_dir() and (folder / "sample_2").is_dir() for folder in folders)
+    printed = capsys.readouterr().out
+    assert all(f"in {folder}" in printed for folder in folders)
+
+
+def test_the_draw_beyond_the_limit_at_tt_reads_again(tmp_path, capsys):
+    # seed 104950 at tt, found by a run of 300 samples from seed 104729 and listed in signoff/pending
+    (tmp_path / "build").mkdir()
+    assert cli.main(["mc", "--samples", "1", "--seed", "104950", "--corner", "tt", "--deck", str(DECK),
+                     "--op-deck", str(OP_DECK), "--root", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "vos_v = 10.438 mV (one sample, so no sigma)" in printed
+
+
+def test_mc_refuses_a_missing_op_bench(tmp_path, capsys):
+    assert cli.main(["mc", "--op-deck", str(tmp_path / "none.spice")]) == 2
+    error = capsys.readouterr().err
+    assert "cannot read" in error and error.count("\n") == 1

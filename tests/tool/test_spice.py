@@ -109,3 +109,50 @@ def test_decks_that_would_share_a_folder_fail(tmp_path):
         spice.run_all([deck("same", ""), deck("same", "")], tmp_path)
     with pytest.raises(spice.SpiceError, match="plain file name"):
         spice.run(deck("../up", ""), tmp_path)
+
+
+# the console log
+
+def test_a_run_writes_its_console_log_in_its_own_folder_and_nothing_where_it_was_started(tmp_path, monkeypatch):
+    started = tmp_path / "started_here"
+    started.mkdir()
+    monkeypatch.chdir(started)
+    spice.run(deck("console", 'echo "x = 1"'), tmp_path / "runs")
+    assert list(started.iterdir()) == []
+    assert (tmp_path / "runs" / "console" / "console.exe.log").is_file()
+
+
+def fake_ngspice(folder, console_line):
+    """A stand-in for ngspice that writes a clean log with one figure, and prints console_line on its console."""
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "while [ $# -gt 1 ]; do [ \"$1\" = -o ] && log=$2; shift; done\n"
+                      "echo 'x = 1' > \"$log\"\n"
+                      f"echo '{console_line}'\n")
+    script.chmod(0o755)
+    return script
+
+
+@pytest.mark.parametrize("console_line, fails", [
+    ("Note: nothing wrong here", False),
+    ("Error: on the console alone", True),
+])
+def test_an_error_on_the_console_alone_fails_the_run(tmp_path, monkeypatch, console_line, fails):
+    script = fake_ngspice(tmp_path, console_line)
+    monkeypatch.setattr(spice.Ngspice, "spice_exe", [str(script)])
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    if fails:
+        with pytest.raises(spice.SpiceError, match="on the console alone"):
+            spice.run(deck("faked", ""), tmp_path / "runs")
+    else:
+        assert spice.run(deck("faked", ""), tmp_path / "runs").figures == {"x": 1.0}
+
+
+def test_a_run_that_writes_no_log_fails(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(spice.Ngspice, "spice_exe", [str(script)])
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(spice.SpiceError, match="wrote no log"):
+        spice.run(deck("silent", ""), tmp_path / "runs")

@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from stagesizer import cli, loop
+from stagesizer import cli, loop, report
 from stagesizer.topologies import cb_tia
 
 ROOT = Path(__file__).resolve().parents[2]
+SIZES = ROOT / "designs" / "tia_pair" / "sizes.toml"
 STUDY_SIZES = json.loads((ROOT / "tests" / "fixtures" / "study" / "candNU4.json").read_text())["NU4"]
 
 
@@ -85,6 +86,59 @@ def test_how_far_the_loop_lands_from_the_studys_nu4(sized):
     assert ours["cpk"] == pytest.approx(study_cpk, rel=0.30)
     for name in ("n1", "n2", "n4"):
         assert abs(ours[name] - STUDY_SIZES[name]) <= 2, name
+
+
+def test_stagesizer_size_on_the_tables_holds_r_f_to_the_committed_sizes(tmp_path, capsys):
+    # the committed R_F is the gain floor at lowr with the schematic read back; the tables alone land within 5 %
+    # of it (1814 against 1788 ohm). The loop's bound at X is eq. 3, so a wrong eq. 3 leaves no sizes here.
+    status = cli.main(["size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "--tables-only", "-o", str(tmp_path)])
+    printed = capsys.readouterr()
+    assert status == 0, printed.err
+    committed, _ = report.read(SIZES)
+    sized, _ = report.read(tmp_path / "sizes.toml")
+    assert sized.core.r_f_ohm == pytest.approx(committed.core.r_f_ohm, rel=0.05)
+    assert "| r_f_max_ohm |" in (tmp_path / "sizes.md").read_text()
+
+
+def with_a_row_missed(sized, name="gain"):
+    """The same sizing with one row's predicted figure moved just past its limit."""
+    import copy
+    missed = copy.deepcopy(sized)
+    row = next(row for row in missed.check.rows if row.name == name)
+    row.value = row.limit * (0.999 if row.sense == "min" else 1.001)
+    return missed
+
+
+def test_size_with_a_row_missed_writes_nothing_and_exits_1(sized, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cb_tia, "size", lambda *arguments, **keywords: with_a_row_missed(sized))
+    status = cli.main(["size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "--tables-only", "-o", str(tmp_path)])
+    assert status == 1
+    assert "no sizes written: the prediction misses gain" in capsys.readouterr().out
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_size_with_a_row_missed_writes_an_attempt_only_when_asked(sized, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cb_tia, "size", lambda *arguments, **keywords: with_a_row_missed(sized))
+    status = cli.main(["size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "--tables-only", "--write-unmet",
+                       "-o", str(tmp_path)])
+    assert status == 1
+    first = (tmp_path / "sizes.toml").read_text().splitlines()[0]
+    assert first == "# an attempt, not a sizing: the prediction misses gain"
+    assert (tmp_path / "sizes.md").read_text().startswith("<!-- an attempt, not a sizing: the prediction misses gain")
+    capsys.readouterr()
+    assert cli.main(["apply", str(tmp_path / "sizes.toml"), "--root", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "is an attempt that misses gain; it is not drawn" in error and error.count("\n") == 1
+
+
+def test_a_row_met_exactly_at_its_limit_is_written(sized, tmp_path, monkeypatch):
+    import copy
+    exact = copy.deepcopy(sized)
+    row = next(row for row in exact.check.rows if row.name == "gain")
+    row.value = row.limit
+    monkeypatch.setattr(cb_tia, "size", lambda *arguments, **keywords: exact)
+    assert cli.main(["size", "cb-tia", "--cpd", "0.3p", "--rate", "5G", "--tables-only", "-o", str(tmp_path)]) == 0
+    assert not (tmp_path / "sizes.toml").read_text().startswith("# an attempt")
 
 
 @pytest.mark.xfail(strict=True, reason="listed in signoff/pending as stagesizer:bandwidth-margin: the loop keeps"

@@ -54,5 +54,9 @@ C {code_shown.sym} -100 300 0 0 {name=control only_toplevel=true value="
 .control
 op
 let vos_v = v(out) - v(outref)
+let vout_v = v(out)
+let voutref_v = v(outref)
 echo \\"vos_v = $&vos_v\\"
+echo \\"vout_v = $&vout_v\\"
+echo \\"voutref_v = $&voutref_v\\"
 .endc"}

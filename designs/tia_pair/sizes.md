@@ -2,7 +2,7 @@
 
 # tia_pair's sizes
 
-Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 30 passes of the loop.
+Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 21 passes of the loop.
 
 ## Values
 
@@ -21,7 +21,7 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 30 
 | n4 | 5 | units from the offset budget at slow, the larger of offset budget at slow (4.23) | sigma_target_v 2.12 mV; x_opt1 0.09673; c_pi1_f 52.3 fF; c_pi2_f 1.57 fF |
 | r_c4_ohm | 486 ohm | V_CE4 = V_RL2 + V_BE4 - I_C4 R_C4 reaches the ceiling with 1 mA into IN | corner hot_hv; vce4_v 1.28 V; ceiling_v 1.3 V; i_c4_a 1.07 mA |
 | r_e2_ohm | 57.4 ohm | R_E2 = V_RE2 / I_C2 | v_re2_v 67.6 mV; i_c2_a 1.18 mA |
-| r_f_max_ohm | 2.73 kohm | eq. 11 at slow: the X pole at the bandwidth target, C_mu2 with the cascode's Miller factor | gain_a 4.92 A; c_x_f 79.9 fF; miller 2.114; target_hz 3.85e+09 |
+| r_f_max_ohm | 2.73 kohm | eq. 3 at X at slow: the X pole at the bandwidth target, C_mu2 with the cascode's Miller factor; eq. 11 agrees | gain_a 4.92 A; c_x_f 79.9 fF; miller 2.114; target_hz 3.85e+09 |
 | r_f_ohm | 1.79 kohm | gain at lowr: R_F >= Z_T,min (1 + T) / T / s | z_min_ohm 1.02 kohm; loop_gain 2.221; split 0.8964 |
 | r_l2_ohm | 408 ohm | R_L2 = V_RL2 / I_C2 | v_rl2_v 479 mV; i_c2_a 1.18 mA |
 | r_s_ohm | 1.64 kohm | R_S = V_IN / I_C1 | v_in_v 340 mV; i_c1_a 206 uA |
@@ -37,7 +37,7 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 30 
 |---|---|
 | 0.37 V | 3.72 GHz at slow with C_peak 869 fF |
 | 0.34 V | 3.27 GHz at slow with C_peak 881 fF |
-| 0.40 V | 3.53 GHz at slow with C_peak 1.15 pF |
+| 0.40 V | R_F: the gain row at lowr needs at least 1997 ohm and eq. 3 at X allows at most 1657 ohm for the bandwidth at slow, so no size meets both |
 
 ## Predicted rows
 
