@@ -82,9 +82,15 @@ C_pi and C_mu. Eq. 13 asks for about 13 units for 0.3 pF, which would put Q1
 near 15 uA a unit; the count is set by the offset budget and f_T instead, and
 eq. 13's figure is printed beside it.
 
+The largest R_F is eq. 3 applied at X, the input of the inner shunt-feedback
+amplifier (Q2 to Q4 with R_F). Q1's collector capacitance C_cs1 + C_mu1 takes
+the place of C_PD, the bootstrapped C_pi2 that of C_g, and C_mu2 that of C_gd.
 Q2's collector goes into the cascode's emitter, so its C_mu is multiplied by
-1 + g_m2 / g_m3 (about 2) rather than 1 + A where eq. 11 is used for the
-largest R_F.
+1 + g_m2 / g_m3 (about 2) rather than eq. 3's 1 + A, and the loop hands eq. 3
+the capacitance that gives that product. Eq. 11 with R_L1 far above R_F must
+put the X pole of the same R_F on the target, or the loop stops. When the
+gain floor at lowr asks for more than eq. 3 allows, no R_F meets both and the
+candidate stops with both values.
 
 Eq. 2 sees only the second stage's pole. The input pole and the follower into
 1 pF take the rest of the loop's phase, so the loop asks eq. 2 for 80 degrees;

@@ -153,7 +153,14 @@ settles the one it keeps again with the schematic read back: each pass draws
 the trial sizes into a copy of the schematics, netlists them with xschem, runs
 an `.op` of the whole block at all seven corners and moves the bias the loop
 assumes onto what the drawn bias block gives. `sizes.toml` and `sizes.md` are
-written only when sizing succeeds, through temporary files. `sizes.md` gives
+written only when sizing succeeds, through temporary files. Sizing succeeds
+when the prediction meets every row of the specification at every corner; a
+budget of the plan that is not kept (the bandwidth margin at slow, say) is
+printed but does not stop it. When a row is missed, `size` prints the rows
+with their best figures, writes nothing and exits with status 1, so `make
+size` stops before it applies anything. `--write-unmet` writes such an
+attempt anyway, with a first line that names the rows it misses, and still
+exits with status 1; `stagesizer apply` refuses an attempt. `sizes.md` gives
 every value with the rule that set it, its inputs and its history.
 `stagesizer apply` writes the core (`xschem/tia_core.sch`), the replica
 (`xschem/tia_replica.sch`, the same core with its input open), the top level
@@ -214,24 +221,64 @@ corner:
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
 signoff/tia_pair.toml` at commit 0a1f520, which took 48 s on the 8-core
-machine, before the offset bench was added. The planted faults are caught: eq. 3 without its (1 + A) fails `make test-method`, and
+machine, before the offset bench was added. The planted faults are caught.
+The loop takes R_F's bandwidth bound at X from eq. 3, so eq. 3 without its
+(1 + A) leaves `stagesizer size` no sizes (R_F at most 477 ohm, under the gain
+row's floor, and eq. 11 disagrees) and fails the tables-only sizing test of
+`make test-method`, which holds R_F within 5 % of the committed 1788 ohm; and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
 
 ### Offset, the planted fault and the crossings
 
 The offset row runs the `tia_pair_offset` bench (an `.op`, printing
-v(OUT) - v(OUTREF)) through signoff's 40 fixed-seed samples at tt, slow and
-fast. On the schematic |mean| + 3 sigma is 7.28 mV at tt, 9.10 mV at slow and
-6.09 mV at fast (`signoff run signoff/tia_pair.toml`, commit d0125b9). The
-same seeds run outside signoff with `make mc N=40 CORNER=slow` (`stagesizer
-mc`), which swaps the bench's libraries for the kit's mismatch sections and
-gives every sample its own `.option seed`; `make mc N=1000 SEED=1` runs more.
-The measured sigma is 1.04 to 1.06 times the loop's prediction at the three
-corners, and the replica with one Q1 unit fewer shifts the offset by 0.96 to
-0.97 of the predicted shift over the same 40 paired seeds, taking |mean| +
-3 sigma to 13.2, 16.7 and 10.7 mV. signoff's fault check plants that replica
-through a patch to the generator and the offset row catches it.
+v(OUT) - v(OUTREF) and both output levels) through signoff's 40 fixed-seed
+samples at tt, slow and fast. On the schematic |mean| + 3 sigma is 7.28 mV at
+tt, 9.10 mV at slow and 6.09 mV at fast (`signoff run signoff/tia_pair.toml`,
+commit d0125b9). The same seeds run outside signoff with `make mc N=40
+CORNER=slow` (`stagesizer mc`), which swaps the bench's libraries for the
+kit's mismatch sections and gives every sample its own `.option seed`; `make
+mc N=1000 SEED=1` runs more. Each run of `stagesizer mc` works in a folder of
+its own under `build/mc/`, which it prints, so two runs under one root never
+touch each other's samples. It first runs the op bench at the corner without
+mismatch, and a sample whose OUT or OUTREF lies more than 100 mV from that
+reading fails the whole run instead of giving a number: mismatch moves the
+outputs by tens of millivolts, an operating point found in another state by
+hundreds.
+
+The planted fault leaves the replica's last Q1 unit in place as a dummy with
+every terminal on VSS, as the layout will draw a unit the replica lacks. Every
+device of the faulted block therefore takes the same draw from the kit's
+random stream as in the clean block, and the two sets of 40 samples are paired
+seed by seed: they differ by the fault's shift and by the lost unit's own draw.
+The shift is 6.72, 8.48 and 5.38 mV at tt, slow and fast, 0.998 to 0.999 of
+the loop's prediction, with a sigma of 0.61, 0.77 and 0.49 mV from seed to
+seed, and the faulted set's own |mean| + 3 sigma is 14.34, 17.98 and 11.70 mV
+against the 10 mV row. The clean sigma is 1.04 to 1.06 times the prediction.
+These are the printed lines of `.venv/bin/python -m pytest -q -s
+tests/tool/test_montecarlo.py -k planted_fault` at commit 01d72d7.
+signoff's fault check plants the same patch to the generator and the offset
+row catches it (17.98 mV at slow in `signoff run signoff/tia_pair.toml`).
+
+Larger runs hold the row: 300 samples at tt from seed 104729 give |mean| +
+3 sigma of 7.54 mV (sigma 2.51 mV), and 300 at slow from seed 7919 give 8.65
+mV (sigma 2.86 mV) (`stagesizer mc --samples 300 --seed 104729 --corner tt
+--workers 4`, and `--seed 7919 --corner slow`, with the bench of commit
+01d72d7). One tt sample of those 300, seed 104950, reads +10.44 mV, a
+draw of 4.2 sigma. It is kept as a fixed case that `make mc-draws` reruns
+(`stagesizer mc --samples 1 --seed 104950 --corner tt`, 10.438 mV) and is
+listed in `signoff/pending` as a draw beyond the limit.
+
+Every `.op` of the whole block, and of `tia_bias` alone, reaches its point only
+by gmin stepping, and ngspice prints "temperature limiting function received
+NaN" on the way. The direct Newton iteration from zero does not converge while
+the start-up transistor MNSK is in the circuit; without MNSK (or MPCM, or
+MNEX) it converges directly. The NaN is the self-heating node of an npn13G2 in
+a diverging iterate, and with the self-heating of every npn13G2 turned off the
+message goes but gmin stepping is still needed. The point gmin stepping finds
+equals the one that a full `.nodeset` of the bias block's nets reaches without
+it, within 5 uV at 27 C and 84 uV at 125 C. This is not mended yet
+(`stagesizer:op-convergence`); the window above holds every sample meanwhile.
 
 `make crossings` runs the op and ac benches at the 48 crossings of the ranges
 (devices, rppd, MIM, temperature and supply each at either end) and prints
