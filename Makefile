@@ -39,8 +39,9 @@ build/spice/tia_%.spice: xschem/tia_%.sch $(wildcard xschem/tia_*.sch xschem/tia
 	@grep -q '^\.subckt tia_$*\b' $@ || { echo "xschem wrote no subcircuit tia_$* to $@"; exit 1; }
 	@! grep -n 'IS MISSING' $@
 
+# extra prerequisites go on explicit targets, since GNU make reads a pattern rule without a recipe as a cancelled rule
 build/benches/bias_char.spice build/benches/bias_startup.spice: xschem/tia_bias.sch xschem/tia_bias.sym
-build/benches/tia_pair_%.spice: $(wildcard xschem/tia_*.sch xschem/tia_*.sym) views/tia_pair.sym
+$(patsubst %,build/benches/%.spice,$(filter tia_pair_%,$(BENCHES))): $(wildcard xschem/tia_*.sch xschem/tia_*.sym) views/tia_pair.sym
 
 build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/prims/*.sch xschem/prims/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -107,7 +108,7 @@ mc: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
 
 # the draws found beyond the offset limit, a sample each (signoff/pending, stagesizer:offset-draws)
 mc-draws: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
-	$(PYTHON) -m stagesizer.cli mc --samples 1 --seed 104950 --corner tt
+	$(PYTHON) -m stagesizer.cli mc --samples 1 --seed 8130 --corner slow
 
 # op and ac at every crossing of the ranges, outside CI
 crossings: build/benches/tia_pair_op.spice build/benches/tia_pair_ac.spice

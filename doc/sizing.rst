@@ -8,8 +8,12 @@ replica and bias) at any corner, ``stagesizer/predict.py`` solves the
 small-signal cascade and its noise, and ``stagesizer/offset.py`` finds each
 mismatch source's gain to OUT from the operating point. The steps live in
 ``stagesizer/topologies/cb_tia.py`` and the iteration in ``stagesizer/loop.py``.
-A pass that reads the devices back from an ngspice run of the schematic is not
-built yet (``stagesizer:re-extraction`` in ``signoff/pending``).
+The candidates it keeps are then settled again with the schematic read back:
+each pass draws the trial sizes into a copy of the schematics, runs an ``.op``
+of the whole block at all seven corners in ngspice, and moves the bias the
+loop assumes (I_REF1, the follower's tail, V_B3 and the bias block's own
+current) onto what the drawn bias block gives there. C_peak is then chosen on
+ngspice's peaking.
 
 How each value is set
 ---------------------
@@ -42,7 +46,9 @@ rule that set it and that rule's inputs.
    * - R_F
      - The least R_F that meets the gain row at lowr with 2 % margin,
        R_F >= Z_T,min (1 + T) / T / s, with T and s read from the cascade at
-       lowr. Eq. 11 at slow gives the largest and is recorded beside it.
+       lowr. Eq. 3 at X at slow gives the largest, with eq. 11 as its
+       cross-check; a candidate whose converged least exceeds its largest
+       stops with both values.
    * - I_C1, R_S
      - I_C1 = (R_F I_C1) / R_F and R_S = V_IN / I_C1.
    * - R_L2, R_E2
@@ -59,18 +65,36 @@ rule that set it and that rule's inputs.
      - The R_C4 C_C4 pole at a fiftieth of the band.
    * - C_peak
      - The widest bandwidth at slow whose peaking stays within 0.8 dB at fast
-       and highr, dark and with 100 uA into IN. Where no C_peak does, V_RE2
-       gets a floor 30 % higher and the loop runs again.
+       and highr, dark and with 100 uA into IN. On the tables the
+       prediction's peaking decides. With the schematic read back, ngspice
+       reads the peaking of the prediction's choice at those four points, the
+       prediction's target is moved by what it reads high there (0.07 dB for
+       the committed design), and the sweep proposes again, at most three
+       times; the widest of the trials that ngspice holds within 0.8 dB is
+       kept. Where no C_peak holds the target, V_RE2 gets a floor 30 % higher
+       and the loop runs again.
    * - R_F I_C1
-     - Tried from 0.37 V in steps of 0.03 V: down while the bandwidth at slow
-       keeps its 10 % margin, so that Q1 carries the least current that does,
-       and otherwise towards the wider bandwidth.
+     - Searched on the tables in steps of 10 mV from 0.37 V, up and down,
+       each candidate started from its neighbour's converged sizes. A
+       direction ends at the window's range (0.28 to 0.49 V), at a candidate
+       that stops, or after two candidates in a row that widen nothing. The
+       two widest are settled again with the schematic read back, and the
+       one with the widest bandwidth at slow that meets every row and budget
+       is kept (failing that, every row).
 
-A pass moves every continuous value half way to its new value, and from the
-fourth pass a unit count may only rise. Without these the integer counts and
-the window's voltages chased each other for twenty passes. The loop stops when
-nothing moves by 1 % or more, or after 20 passes with the names of what still
-moves.
+A pass moves every continuous value half way to its new value. Unit counts are
+taken as proposed, up or down. A count whose proposal comes back to a value it
+left (5, 6, 5, say) is held at the largest value of that cycle for the rest of
+the candidate's loop, and ``sizes.md`` gives it the rule "held at the largest
+of ..." with the pass that held it and what the last pass proposed. The loop
+stops when nothing moves by 1 % or more, or after 20 passes with the names of
+what still moves.
+
+The read-back also carries what the drawn bias block costs. At slow it gives
+I_REF1 0.982 and the tail 0.981 of what the loop's model of the bias assumes
+(``make size`` at the commit of the committed design below), and every later
+pass sizes with those factors, so the bandwidth at slow that the loop reports
+already includes the lower Q1 current.
 
 Where the loop leaves the paper
 -------------------------------

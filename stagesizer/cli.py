@@ -192,11 +192,11 @@ def command_verify(arguments):
 
 def rows_table(rows):
     """Every row's worst corner and predicted figure against its limit."""
-    lines = [f"{'row or budget':32s} {'worst corner':12s} {'predicted':>12s}   limit"]
+    lines = [f"{'row or budget':38s} {'worst corner':12s} {'predicted':>12s}   limit"]
     for row in rows:
         mark = "" if row.met else "   not met"
         shown = [f"{value:.3f} dB" if row.unit == "dB" else units.format(value, row.unit) for value in (row.value, row.limit)]
-        lines.append(f"{row.name:32s} {row.corner:12s} {shown[0]:>12s}   {'>=' if row.sense == 'min' else '<='} {shown[1]}"
+        lines.append(f"{row.name:38s} {row.corner:12s} {shown[0]:>12s}   {'>=' if row.sense == 'min' else '<='} {shown[1]}"
                      f"{mark}")
     return "\n".join(lines)
 

@@ -2,11 +2,11 @@
 
 Each pass runs the topology's steps on the device tables (and, when one is
 given, on what a re-extraction reads back from a simulation of the trial
-sizes), moves every continuous variable part of the way to its new value so
-that the integer unit counts and the window's voltages do not chase each other,
-and records the variables and the reason for each. After the last pass the
-topology's final steps choose what the loop leaves to the end (C_peak for the
-common-base TIA) and every corner is checked.
+sizes), moves every continuous variable part of the way to its new value, and
+records the variables and the reason for each. Unit counts are taken as
+proposed, up or down; a count whose proposal returns to a value it left is
+held at the largest value of that cycle for the rest of the run, so that two
+counts cannot take turns for ever, and the outcome says which pass held it.
 """
 
 import math
@@ -16,8 +16,6 @@ from dataclasses import dataclass, field, replace
 ITERATIONS = 20
 SETTLED = 0.01
 RELAX = 0.5
-# from this pass on a unit count may only rise, so that two counts cannot take turns for ever
-RATCHET_FROM = 4
 
 
 class LoopError(RuntimeError):
@@ -32,7 +30,8 @@ class Outcome:
     history: list = field(default_factory=list)
     iterations: int = 0
     seconds: float = 0.0
-    notes: list = field(default_factory=list)
+    # {count: (value held, pass that held it, the values it cycled through)}
+    held: dict = field(default_factory=dict)
 
 
 def moved(old, new):
@@ -57,6 +56,15 @@ def relax(old, new, fraction=RELAX):
     return old + fraction * (new - old)
 
 
+def cycle(proposals):
+    """The values a whole number has cycled through when its last proposal returns to one it left; else None."""
+    last = proposals[-1]
+    if len(proposals) < 3 or last == proposals[-2] or last not in proposals[:-2]:
+        return None
+    start = len(proposals) - 2 - proposals[-2::-1].index(last)
+    return tuple(proposals[start:])
+
+
 def run(topology, design, voltages, targets, root=".", progress=print, iterations=None, extract=None):
     """Repeats topology.iterate until every variable moves by less than 1 %; raises LoopError otherwise.
 
@@ -67,12 +75,22 @@ def run(topology, design, voltages, targets, root=".", progress=print, iteration
     iterations = ITERATIONS if iterations is None else iterations
     start = time.monotonic()
     history = [topology.variables(design, voltages)]
+    counts = [name for name, value in history[0].items() if isinstance(value, int) and not isinstance(value, bool)]
+    proposals = {name: [] for name in counts}
+    held = {}
     reasons = {}
     reading = False
     for count in range(1, iterations + 1):
         proposed, proposed_voltages, reasons = topology.iterate(design, voltages, targets, root)
+        wanted = topology.variables(proposed, proposed_voltages)
+        for name in counts:
+            proposals[name].append(wanted[name])
+            values = cycle(proposals[name])
+            if name not in held and values:
+                held[name] = (max(values), count, values)
+                progress(f"  {name} held at {max(values)}: its proposals went {' to '.join(map(str, values))}")
         design, voltages = topology.blend(design, voltages, proposed, proposed_voltages, relax,
-                                          only_up=count >= RATCHET_FROM)
+                                          {name: value for name, (value, _, _) in held.items()})
         if reading:
             design = extract(design)
         now = topology.variables(design, voltages)
@@ -82,7 +100,7 @@ def run(topology, design, voltages, targets, root=".", progress=print, iteration
                                             if names else "nothing moved by 1 % or more"))
         if not names:
             if extract is None or reading:
-                return Outcome(design, voltages, reasons, history, count, time.monotonic() - start)
+                return Outcome(design, voltages, reasons, history, count, time.monotonic() - start, held)
             reading = True
             design = extract(design)
     raise LoopError(f"no convergence in {iterations} iterations; still moving: {', '.join(names)}"

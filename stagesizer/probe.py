@@ -29,7 +29,27 @@ GROUNDS = ("0", "gnd")
 PASSED_THROUGH = (".include", ".inc", ".lib", ".model", ".param", ".global", ".func")
 # the cell's ports and the bench's nets they are tied to
 BENCH_NETS = {"vdd": "vdd", "vss": "0", "in": "in", "out": "out", "outref": "outref"}
-ENVIRONMENT = ["Iin 0 in dc 0 ac 0", "Cpd in 0 0.3p", *verify.SUPPLY_AND_LOADS]
+SIZES = "designs/tia_pair/sizes.toml"
+
+
+def environment(c_pd_f, c_block_f):
+    """IN with the photodiode and no drive, the supply, and both outputs' loads."""
+    return ["Iin 0 in dc 0 ac 0", f"Cpd in 0 {c_pd_f:.10g}", *verify.supply_and_loads(c_block_f)]
+
+
+# the specification's photodiode and rate, for netlists probed without sizes
+ENVIRONMENT = ["Iin 0 in dc 0 ac 0", f"Cpd in 0 {0.3e-12:.10g}", *verify.SUPPLY_AND_LOADS]
+
+
+def sized_environment(path):
+    """The environment of a sizes.toml: its photodiode and the coupling capacitor of its rate."""
+    from stagesizer import apply, report
+    try:
+        design, _ = report.read(path)
+        values = apply.bench_parameters(design)
+    except (report.ReportError, apply.ApplyError) as problem:
+        raise ProbeError(str(problem)) from None
+    return environment(values["c_pd_f"], values["c_block_f"])
 
 
 class ProbeError(RuntimeError):
@@ -269,7 +289,7 @@ def probed(devices, resistor, side):
 
 # the deck
 
-def deck(netlist, header, cell=CELL):
+def deck(netlist, header, cell=CELL, around=None):
     """The deck's text, R_F, the capacitors moved with it, and the vectors of the probe's forward side, return side
     and current."""
     top = netlist.subcircuits.get(cell.lower())
@@ -290,7 +310,7 @@ def deck(netlist, header, cell=CELL):
             "reset", f"ac {SWEEP}", f"write tian_current.raw {' '.join(vectors)}"]
     lines = [f"* {cell}: loop gain around R_F by Tian's probe", f'.include "{header}"', *netlist.passed,
              *netlist.definitions, f".subckt {loop_cell} {' '.join(top.ports)}", *cards, ".ends",
-             ".param tian_v=1 tian_i=0", f"xdut {nodes} {loop_cell}", *ENVIRONMENT, ".control", *runs, ".endc", ".end"]
+             ".param tian_v=1 tian_i=0", f"xdut {nodes} {loop_cell}", *(around or ENVIRONMENT), ".control", *runs, ".endc", ".end"]
     return "\n".join(lines) + "\n", resistor, alongside, vectors
 
 
@@ -342,14 +362,15 @@ def loop_figures(frequency_hz, loop_gain):
     return {"t0_db": float(np.interp(math.log(REFERENCE_HZ), logs, decibels)), "fc_hz": crossover, "pm_deg": float(margin)}
 
 
-def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED):
-    """Runs the probe on a netlist; returns the figures, R_F and the capacitors moved with it."""
+def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED, around=None):
+    """Runs the probe on a netlist in an environment (the 5 Gb/s one unless given); returns the figures, R_F and
+    the capacitors moved with it."""
     netlist_path = Path(netlist_path)
     try:
         text = netlist_path.read_text(errors="replace")
     except OSError as problem:
         raise ProbeError(f"cannot read {netlist_path}: {problem.strerror or problem}") from None
-    deck_text, resistor, alongside, vectors = deck(read(text, str(netlist_path)), Path(header).resolve(), cell)
+    deck_text, resistor, alongside, vectors = deck(read(text, str(netlist_path)), Path(header).resolve(), cell, around)
     try:
         result = spice.run(spice.Deck("loop", deck_text), folder, seed=seed)
     except spice.SpiceError as problem:
@@ -373,6 +394,8 @@ def parser():
     made.add_argument("--netlist", help="the cells' netlist (default: $SIGNOFF_NETLIST)")
     made.add_argument("--corner", help="a corner of stagesizer.kit, in place of $SIGNOFF_HEADER")
     made.add_argument("--cell", default=CELL)
+    made.add_argument("--sizes", default=SIZES, help=f"the sizes whose photodiode and rate set the environment"
+                                                     f" (default: {SIZES})")
     made.add_argument("--folder", help="where the runs go (default: $SIGNOFF_DIR, or build/loop/CORNER)")
     return made
 
@@ -398,7 +421,8 @@ def main(argv=None):
         else:
             raise ProbeError("give --corner, or run under signoff, which sets $SIGNOFF_HEADER")
         seed = int(os.environ.get("SIGNOFF_SEED") or spice.SEED)
-        figures, resistor, alongside = measure(netlist, header, folder, arguments.cell, seed)
+        around = sized_environment(arguments.sizes)
+        figures, resistor, alongside = measure(netlist, header, folder, arguments.cell, seed, around)
     except ProbeError as problem:
         print(f"probe: {problem}", file=sys.stderr)
         return 2

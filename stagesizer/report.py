@@ -129,13 +129,15 @@ def sizes_md(sized, command, unmet=()):
         inputs = "; ".join(f"{key} {_shown(key, part)}" for key, part in reason.inputs.items()
                            if _shown(key, part) is not None)
         lines.append(f"| {name} | {_shown(name, value) if value is not None else 'none'} | {reason.rule} | {inputs} |")
-    lines += ["", "## R_F I_C1 candidates", "", "| R_F I_C1 | outcome |", "|---|---|"]
+    lines += ["", "## R_F I_C1 candidates", "", "In the order tried; the last ones are settled again with the schematic"
+              " read back where the sizing did so.", "", "| R_F I_C1 | read back | outcome |", "|---|---|---|"]
     for candidate in sized.candidates:
         outcome = candidate.get("stopped") or (f"{units.format(candidate['bandwidth_slow_hz'], 'Hz')} at slow with"
                                                f" C_peak {units.format(candidate['c_peak_f'], 'F')}"
                                                if candidate["c_peak_f"] else
                                                f"{units.format(candidate['bandwidth_slow_hz'], 'Hz')} at slow, no C_peak")
-        lines.append(f"| {candidate['v_f_v']:.2f} V | {outcome} |")
+        read_back = "yes" if candidate.get("read_back") else "no"
+        lines.append(f"| {candidate['v_f_v']:.2f} V | {read_back} | {outcome} |")
     lines += ["", "## Predicted rows", "", "| row or budget | worst corner | predicted | limit | met |", "|---|---|---|---|---|"]
     for row in sized.check.rows:
         shown = [f"{value:.3f} dB" if row.unit == "dB" else units.format(value, row.unit) for value in (row.value, row.limit)]

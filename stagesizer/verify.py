@@ -3,10 +3,10 @@
 The schematic is netlisted by xschem exactly as it is drawn, and the decks put
 it in the environment of the specification: IN driven by a current source with
 the photodiode's capacitance, OUT and OUTREF each loaded by 1 pF and by 50 ohm
-through 100 nF. The same decks serve the loop's re-extraction (an .op at each
-corner, read back into the bias the loop assumes) and `stagesizer verify`
-(gain, bandwidth and integrated noise at a corner, within 15 % of the
-prediction).
+through the coupling capacitor of the rate (3.3 nF at 5 Gb/s). The same decks
+serve the loop's re-extraction (an .op at each corner, read back into the bias
+the loop assumes) and `stagesizer verify` (gain, bandwidth and integrated noise
+at a corner, within 15 % of the prediction).
 """
 
 import math
@@ -57,9 +57,23 @@ def netlist(root, cell="tia_pair", folder=None):
     return path
 
 
-# the supply and both outputs' loads of every deck: 1 pF, and 50 ohm through 100 nF
-SUPPLY_AND_LOADS = ["Vdd vdd 0 {vdd}", "Cout out 0 1p", "Cblock out outl 100n", "Rload outl 0 50",
-                    "Coutref outref 0 1p", "Cblockref outref outrefl 100n", "Rloadref outrefl 0 50"]
+NOISE_DECADES = 7
+SPECIFIED_RATE_BPS = 5e9
+
+
+def supply_and_loads(c_block_f):
+    """The supply and both outputs' loads of every deck: 1 pF, and 50 ohm through the coupling capacitor."""
+    return ["Vdd vdd 0 {vdd}", "Cout out 0 1p", f"Cblock out outl {c_block_f:.10g}", "Rload outl 0 50",
+            "Coutref outref 0 1p", f"Cblockref outref outrefl {c_block_f:.10g}", "Rloadref outrefl 0 50"]
+
+
+# the loop probe's environment, at the specification's rate
+SUPPLY_AND_LOADS = supply_and_loads(apply.coupling_capacitance_f(SPECIFIED_RATE_BPS))
+
+
+def noise_start_hz(noise_stop_hz):
+    """A dec sweep ends at its last grid point under the stop, so it starts a whole number of decades below it."""
+    return noise_stop_hz / 10 ** NOISE_DECADES
 
 
 def corner_lines(corner):
@@ -68,8 +82,9 @@ def corner_lines(corner):
     return [*kit.corner_libraries(corner), f".temp {settings['temp']}", f".param vdd = {settings['vdd']}"]
 
 
-def _header(title, corner, block):
-    return [title, *corner_lines(corner), block.rstrip(), "Xdut vdd 0 in out outref tia_pair", *SUPPLY_AND_LOADS]
+def _header(title, corner, block, c_block_f):
+    return [title, *corner_lines(corner), block.rstrip(), "Xdut vdd 0 in out outref tia_pair",
+            *supply_and_loads(c_block_f)]
 
 
 def _block_text(netlist_path):
@@ -77,14 +92,22 @@ def _block_text(netlist_path):
     return "\n".join(line for line in text.splitlines() if not line.startswith("**"))
 
 
-def small_signal_deck(netlist_path, corner, c_pd_f, noise_stop_hz, i_in_a=0.0):
+def small_signal_deck(netlist_path, corner, c_pd_f, c_block_f, noise_stop_hz, i_in_a=0.0):
     """An ac and a noise run at a corner: |Z_T| at 10 MHz, the -3 dB frequency and the integrated input noise."""
-    lines = _header(f"tia_pair ac and noise at {corner}", corner, _block_text(netlist_path))
+    lines = _header(f"tia_pair ac and noise at {corner}", corner, _block_text(netlist_path), c_block_f)
     lines += [f"Iin 0 in dc {i_in_a} ac 1", f"Cpd in 0 {c_pd_f}", ".control", "op", f"ac {AC_POINTS}",
               "write ac.raw v(out)",
-              f"noise v(out) Iin dec 100 {predict.NOISE_START_HZ:g} {noise_stop_hz:g}", "setplot noise1",
+              f"noise v(out) Iin dec 100 {noise_start_hz(noise_stop_hz):.10g} {noise_stop_hz:.10g}", "setplot noise1",
               "let last_hz = frequency[length(frequency) - 1]", 'echo "last_hz = $&last_hz"',
               "setplot noise2", "let in_rms_a = inoise_total", 'echo "in_rms_a = $&in_rms_a"', ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def ac_deck(netlist_path, corner, c_pd_f, c_block_f, i_in_a=0.0):
+    """An ac run at a corner with a DC input current, writing the sweep of v(out)."""
+    lines = _header(f"tia_pair ac at {corner}", corner, _block_text(netlist_path), c_block_f)
+    lines += [f"Iin 0 in dc {i_in_a} ac 1", f"Cpd in 0 {c_pd_f}", ".control", "op", f"ac {AC_POINTS}",
+              "write ac.raw v(out)", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -113,7 +136,8 @@ def response_figures(frequencies_hz, values):
 
 def op_deck(netlist_path, corner, design):
     """An .op at a corner, printing what the re-extraction reads: Q1's current, the tail's and V_B3."""
-    lines = _header(f"tia_pair operating point at {corner}", corner, _block_text(netlist_path))
+    lines = _header(f"tia_pair operating point at {corner}", corner, _block_text(netlist_path),
+                    apply.coupling_capacitance_f(design.rate_bps))
     lines += ["Iin 0 in dc 0", ".control", "op"]
     parts = [f"@q.xdut.xsig.xq1_{unit}.qnpn13g2[ic]" for unit in range(design.core.n1)]
     lines += [f"let i_c1 = {' + '.join(parts)}", 'echo "i_c1 = $&i_c1"',
@@ -129,10 +153,17 @@ def predicted(design, corner, root="."):
     return predict.figures(cb_tia.cascade_at(design, point.signal, root), design.f_tia_hz)
 
 
+def check_noise_end(name, last_hz, noise_stop_hz, tolerance=1e-3):
+    """A noise sweep whose last point lies more than the tolerance from its stop fails."""
+    if not abs(last_hz / noise_stop_hz - 1) <= tolerance:
+        raise VerifyError(f"{name}: the noise sweep ends at {last_hz:.6g} Hz, not {noise_stop_hz:.6g} Hz")
+
+
 def compare(design, netlist_path, corners, folder, root=".", workers=2):
     """{corner: {figure: (simulated, predicted, ratio)}} for gain, bandwidth and integrated noise."""
-    decks = [spice.Deck(f"verify_{corner}", small_signal_deck(netlist_path, corner, design.c_pd_f, design.f_tia_hz))
-             for corner in corners]
+    c_block_f = apply.coupling_capacitance_f(design.rate_bps)
+    decks = [spice.Deck(f"verify_{corner}", small_signal_deck(netlist_path, corner, design.c_pd_f, c_block_f,
+                                                              design.f_tia_hz)) for corner in corners]
     results = spice.run_all(decks, folder, workers=workers)
     found = {}
     for corner, deck in zip(corners, decks):
@@ -145,9 +176,7 @@ def compare(design, netlist_path, corners, folder, root=".", workers=2):
         for key in ("in_rms_a", "last_hz"):
             if key not in figures:
                 raise VerifyError(f"{deck.name}: the run printed no {key}")
-        if abs(figures["last_hz"] / design.f_tia_hz - 1) > 1e-3:
-            raise VerifyError(f"{deck.name}: the noise sweep ends at {figures['last_hz']:.6g} Hz, not"
-                              f" {design.f_tia_hz:.6g} Hz")
+        check_noise_end(deck.name, figures["last_hz"], design.f_tia_hz)
         expected = predicted(design, corner, root)
         found[corner] = {key: (figures[key], getattr(expected, key), figures[key] / getattr(expected, key))
                          for key in ("tz_ohm", "bw_hz", "in_rms_a")}
@@ -173,13 +202,34 @@ class Extraction:
         self.progress, self.corners, self.workers = progress, corners, workers
         self.runs = 0
 
-    def __call__(self, design):
+    def drawn(self, design):
+        """The trial sizes drawn into a copy of the schematics and netlisted; returns the netlist's path."""
         work = self.folder / "schematic"
         if work.exists():
             shutil.rmtree(work)
         shutil.copytree(self.root / "xschem", work / "xschem")
         apply.apply(design, work, "stagesizer size (a trial of the loop)")
-        path = netlist(work, folder=work / "spice")
+        return netlist(work, folder=work / "spice")
+
+    def responses(self, design, points):
+        """{(corner, DC input current): {tz_ohm, bw_hz, peaking_db}} of the drawn trial in ngspice."""
+        path = self.drawn(design)
+        c_block_f = apply.coupling_capacitance_f(design.rate_bps)
+        decks = [spice.Deck(f"ac_{corner}_{index}", ac_deck(path, corner, design.c_pd_f, c_block_f, current))
+                 for index, (corner, current) in enumerate(points)]
+        results = spice.run_all(decks, self.folder / "runs", workers=self.workers)
+        self.runs += len(decks)
+        found = {}
+        for point, deck in zip(points, decks):
+            sweep = results[deck.name].traces.get("ac", {})
+            if "frequency" not in sweep or "v(out)" not in sweep:
+                raise VerifyError(f"{deck.name}: the run wrote no ac sweep of v(out)")
+            tz, bandwidth, peaking = response_figures(sweep["frequency"], sweep["v(out)"])
+            found[point] = {"tz_ohm": tz, "bw_hz": bandwidth, "peaking_db": peaking}
+        return found
+
+    def __call__(self, design):
+        path = self.drawn(design)
         decks = [spice.Deck(f"op_{corner}", op_deck(path, corner, design)) for corner in self.corners]
         results = spice.run_all(decks, self.folder / "runs", workers=self.workers)
         self.runs += len(decks)

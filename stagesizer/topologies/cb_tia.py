@@ -426,9 +426,6 @@ def step3_feedback(design, targets, dark_lowr, dark_slow, root="."):
         raise DesignError(f"eq. 3 and eq. 11 disagree at X at slow: R_F = {r_f_slow:.1f} ohm from eq. 3 puts the X"
                           f" pole at {check / (2 * math.pi) / 1e9:.3f} GHz, not {w_target / (2 * math.pi) / 1e9:.3f} GHz")
     greatest = r_f_slow * design.core.r_f_ohm / dark_slow.signal.resistors_ohm["r_f"]
-    if least > greatest:
-        raise DesignError(f"R_F: the gain row at lowr needs at least {least:.0f} ohm and eq. 3 at X allows at most"
-                          f" {greatest:.0f} ohm for the bandwidth at slow, so no size meets both")
     return {"r_f_ohm": Reason(least, "gain at lowr: R_F >= Z_T,min (1 + T) / T / s",
                               {"z_min_ohm": z_min, "loop_gain": loop, "split": split}),
             "r_f_max_ohm": Reason(greatest, "eq. 3 at X at slow: the X pole at the bandwidth target, C_mu2 with the"
@@ -650,16 +647,16 @@ C_PEAK_GRID_F = (0.0, 0.1e-12, 0.2e-12, 0.3e-12, 0.4e-12, 0.5e-12, 0.6e-12, 0.8e
                  1.8e-12, 2.2e-12, 2.7e-12, 3.3e-12)
 
 
-def step10_peaking(design, targets, root=".", wiring_f=None):
-    """Step 10: C_peak with the widest bandwidth at slow whose peaking stays within the target at fast and
-    highr, dark and with 100 uA into IN. Returns (reason, table of the sweep); the reason's value is None when
-    even no C_peak keeps the peaking within the target."""
+def c_peak_prediction(design, root=".", wiring_f=None):
+    """A function of C_peak giving (C_peak, predicted bandwidth at slow, the worst peaking at fast and highr,
+    dark and with 100 uA, and where it is)."""
     slow = cascade_at(design, operating_point(design, "slow", root=root).signal, root, wiring_f)
     watched = {}
     for corner in PEAKING_CORNERS:
         watched[(corner, "dark")] = cascade_at(design, operating_point(design, corner, root=root).signal, root, wiring_f)
         watched[(corner, "100 uA")] = cascade_at(design, operating_point(design, corner, i_in_a=LIGHT_A[0],
                                                                           root=root).signal, root, wiring_f)
+
     def measure(capacitance):
         drawn = {name: kit.cmim_capacitance_f(*cmim_sides_um(capacitance), name) if capacitance else 0.0
                  for name in ("slow", *PEAKING_CORNERS)}
@@ -668,39 +665,46 @@ def step10_peaking(design, targets, root=".", wiring_f=None):
                    for key, cascade in watched.items()}
         worst = max(peaking, key=peaking.get)
         return (capacitance, bandwidth, peaking[worst], worst)
+    return measure
 
+
+def step10_peaking(design, targets, root=".", wiring_f=None, target_db=None):
+    """Step 10: C_peak with the widest bandwidth at slow whose peaking stays within the target at fast and
+    highr, dark and with 100 uA into IN. Returns (reason, table of the sweep); the reason's value is None when
+    even no C_peak keeps the peaking within the target. target_db stands in for the plan's target where the
+    prediction's peaking is known to read off the simulation's."""
+    target = targets.peaking_target_db if target_db is None else target_db
+    measure = c_peak_prediction(design, root, wiring_f)
     sweep = []
     for capacitance in C_PEAK_GRID_F:
         sweep.append(measure(capacitance))
-        if sweep[-1][2] > targets.peaking_target_db:
+        if sweep[-1][2] > target:
             break
     # the edge where the peaking passes the target, found to 1 % of C_peak
-    if len(sweep) >= 2 and sweep[-1][2] > targets.peaking_target_db >= sweep[-2][2]:
+    if len(sweep) >= 2 and sweep[-1][2] > target >= sweep[-2][2]:
         low, high = sweep[-2][0], sweep[-1][0]
         while high - low > 0.01 * high:
             middle = 0.5 * (low + high)
             row = measure(middle)
             sweep.append(row)
-            low, high = (middle, high) if row[2] <= targets.peaking_target_db else (low, middle)
+            low, high = (middle, high) if row[2] <= target else (low, middle)
     sweep.sort()
-    allowed = [row for row in sweep if row[2] <= targets.peaking_target_db]
+    allowed = [row for row in sweep if row[2] <= target]
     if not allowed:
         return Reason(None, "no C_peak keeps the peaking within the target", {"sweep": sweep}), sweep
     best = max(allowed, key=lambda row: row[1])
     return Reason(best[0], "C_peak with the widest bandwidth at slow whose peaking stays within the target at fast"
                            " and highr, dark and with 100 uA into IN",
                   {"bandwidth_slow_hz": best[1], "peaking_db": best[2], "at": best[3],
-                   "target_db": targets.peaking_target_db}), sweep
+                   "target_db": target}), sweep
 
 
-def blend(design, voltages, proposed, proposed_voltages, relax, only_up=False):
-    """The next trial: every continuous variable moved part of the way to its proposed value.
-
-    With only_up a unit count keeps its old value where the new one is smaller.
-    """
+def blend(design, voltages, proposed, proposed_voltages, relax, held=None):
+    """The next trial: every continuous variable moved part of the way to its proposed value, every unit count
+    taken as proposed unless the loop holds it."""
     core, new = design.core, proposed.core
-    counts = {name: max(getattr(core, name), getattr(new, name)) if only_up else getattr(new, name)
-              for name in ("n1", "n2", "n3", "n4")}
+    held = held or {}
+    counts = {name: held.get(name, getattr(new, name)) for name in ("n1", "n2", "n3", "n4")}
     blended_core = replace(new, **counts, **{name: relax(getattr(core, name), getattr(new, name))
                                              for name in ("r_s_ohm", "r_f_ohm", "r_l2_ohm", "r_e2_ohm", "r_c4_ohm")})
     blended = replace(proposed, core=blended_core,
@@ -777,8 +781,10 @@ def offset_at(design, corner, root="."):
             "parts_v": parts}
 
 
-def check(design, targets, root=".", wiring_f=None):
-    """Every row at every corner and both project corners, and the plan's budgets."""
+def check(design, targets, root=".", wiring_f=None, peaking_read_back=None):
+    """Every row at every corner and both project corners, and the plan's budgets. peaking_read_back
+    ({corner: dB}, the worst of dark and 100 uA) is ngspice's peaking at fast and highr, which the budget on
+    C_peak's step then judges in place of the prediction."""
     corners = {name: evaluate(design, name, root, wiring_f) for name in CHECK_CORNERS}
     offsets = {name: offset_at(design, name, root) for name in OFFSET_CORNERS}
     rows = []
@@ -807,17 +813,27 @@ def check(design, targets, root=".", wiring_f=None):
         "budget")
     row("vce with 1 mA", targets.vce_ceiling_v, "max", {name: c.vce_lit_v[OVERLOAD_A] for name, c in corners.items()},
         "budget")
-    row("peaking at fast and highr", targets.peaking_target_db, "max",
-        {name: max(corners[name].peaking_db, corners[name].peaking_lit_db) for name in PEAKING_CORNERS}, "budget")
+    if peaking_read_back is None:
+        row("peaking at fast and highr", targets.peaking_target_db, "max",
+            {name: max(corners[name].peaking_db, corners[name].peaking_lit_db) for name in PEAKING_CORNERS}, "budget")
+    else:
+        row("peaking at fast and highr in ngspice", targets.peaking_target_db, "max",
+            {name: peaking_read_back[name] for name in PEAKING_CORNERS}, "budget")
     row("supply current at tt", targets.supply_budget_a, "max",
         {"tt": corners["tt"].power_w / kit.corner("tt")["vdd"]}, "budget")
     return Check(corners, offsets, rows)
 
 
 V_F_START_V = 0.37
-V_F_STEP_V = 0.03
+V_F_STEP_V = 0.01
 V_F_RANGE_V = (0.28, 0.49)
+# a direction of the search ends after this many candidates in a row that widen nothing
+V_F_PATIENCE = 2
+# candidates settled again with the schematic read back, the widest on the tables first
+FINALISTS = 2
 PEAKING_RETRIES = 5
+# C_peak from the read-back: the prediction's target moved by what it reads high, at most this many times
+READ_BACK_PEAKING_PASSES = 3
 
 
 @dataclass
@@ -833,23 +849,75 @@ class Sized:
     targets_offset_v: float = 0.010
 
 
+@dataclass
+class Candidate:
+    """One R_F I_C1 converged and its C_peak chosen."""
+    design: Design
+    voltages: Voltages
+    reasons: dict
+    bandwidth_hz: float
+    history: list
+    held: dict
+
+
+def peaking_from_read_back(design, targets, extract, root="."):
+    """Step 10 on the schematic: C_peak with the widest bandwidth at slow whose peaking in ngspice stays within
+    the target at fast and highr, dark and with 100 uA into IN.
+
+    The prediction's sweep proposes a C_peak; ngspice reads that C_peak's
+    peaking, and the prediction's target is moved by what the prediction
+    reads high at the worst point, until the proposal stops moving.
+    """
+    points = [("slow", 0.0)] + [(corner, current) for corner in PEAKING_CORNERS for current in (0.0, LIGHT_A[0])]
+    chosen, _ = step10_peaking(design, targets, root)
+    tried, target = [], targets.peaking_target_db
+    capacitance = chosen.value
+    for _ in range(READ_BACK_PEAKING_PASSES):
+        if capacitance is None or capacitance <= 0:
+            break
+        trial = replace(design, c_peak_f=capacitance)
+        read = extract.responses(trial, points)
+        worst = max(points[1:], key=lambda point: read[point]["peaking_db"])
+        predicted_worst = c_peak_prediction(design, root)(capacitance)[2]
+        tried.append({"c_peak_f": capacitance, "bandwidth_slow_hz": read[("slow", 0.0)]["bw_hz"],
+                      "peaking_db": read[worst]["peaking_db"], "at": worst, "predicted_db": predicted_worst,
+                      "by_corner": {corner: max(read[(corner, current)]["peaking_db"] for current in (0.0, LIGHT_A[0]))
+                                    for corner in PEAKING_CORNERS}})
+        # where the prediction reads high by d dB, its sweep is held to the target plus d
+        target = targets.peaking_target_db + (predicted_worst - read[worst]["peaking_db"])
+        proposal = step10_peaking(design, targets, root, target_db=target)[0].value
+        if proposal is None or abs(proposal - capacitance) <= 0.01 * capacitance:
+            break
+        capacitance = proposal
+    allowed = [row for row in tried if row["peaking_db"] <= targets.peaking_target_db]
+    if not allowed:
+        return chosen, tried
+    best = max(allowed, key=lambda row: row["bandwidth_slow_hz"])
+    corner, current = best["at"]
+    return Reason(best["c_peak_f"], "C_peak with the widest bandwidth at slow whose peaking in ngspice stays within"
+                                    " the target at fast and highr, dark and with 100 uA into IN; the prediction's"
+                                    " sweep proposes each trial with its target moved by what it reads high",
+                  {"bandwidth_slow_hz": best["bandwidth_slow_hz"], "peaking_db": best["peaking_db"],
+                   "at": f"{corner} with {current * 1e6:.0f} uA", "predicted_db": best["predicted_db"],
+                   "target_db": targets.peaking_target_db, "by_corner": best["by_corner"], "trials": tried}), tried
+
+
 def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None):
-    """The whole loop for a photodiode and a bit rate: each candidate R_F I_C1 converged, C_peak chosen, the
-    widest slow-corner bandwidth kept, then every corner checked."""
+    """The whole loop for a photodiode and a bit rate: R_F I_C1 searched on the tables in steps of 10 mV, each
+    candidate converged and its C_peak chosen, the widest finalists settled again with the schematic read back,
+    and the widest slow-corner bandwidth that meets every row and budget kept."""
     import time
     from stagesizer import loop
     targets = targets or Targets()
     start_time = time.monotonic()
     design, voltages = start(c_pd_f, rate_bps)
     candidates, iterations = [], 0
-    tried = {}
-    # the candidates are tried on the tables; the one kept is settled again with the schematic read back
-    reading = None
+    target = design.f_tia_hz * (1 + targets.bandwidth_margin)
 
-    def attempt(v_f, design, voltages):
+    def attempt(v_f, design, voltages, reading=None):
         """One candidate R_F I_C1: the loop to convergence, then C_peak; None where it stops."""
         nonlocal iterations
-        progress(f"R_F I_C1 = {v_f:.2f} V")
+        progress(f"R_F I_C1 = {v_f:.2f} V" + (", reading the schematic back from ngspice" if reading else ""))
         trial_voltages = replace(voltages, v_f_v=v_f)
         trial = design
         history = []
@@ -857,16 +925,19 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
             try:
                 outcome = loop.run(sys_modules_cb_tia(), trial, trial_voltages, targets, root, progress=progress,
                                    extract=reading)
+                iterations += outcome.iterations
+                history += outcome.history
+                least, most = outcome.reasons["r_f_ohm"].value, outcome.reasons["r_f_max_ohm"].value
+                if least > most:
+                    raise DesignError(f"R_F: the gain row at lowr needs at least {least:.0f} ohm and eq. 3 at X"
+                                      f" allows at most {most:.0f} ohm for the bandwidth at slow, so no size meets"
+                                      " both")
+                if reading is not None:
+                    chosen, _ = peaking_from_read_back(outcome.design, targets, reading, root)
+                else:
+                    chosen, _ = step10_peaking(outcome.design, targets, root)
             except (DesignError, loop.LoopError, dc.OperatingPointError) as problem:
-                candidates.append({"v_f_v": v_f, "stopped": str(problem)})
-                progress(f"  stopped: {problem}")
-                return None
-            iterations += outcome.iterations
-            history += outcome.history
-            try:
-                chosen, _ = step10_peaking(outcome.design, targets, root)
-            except (DesignError, dc.OperatingPointError) as problem:
-                candidates.append({"v_f_v": v_f, "stopped": str(problem)})
+                candidates.append({"v_f_v": v_f, "stopped": str(problem), "read_back": reading is not None})
                 progress(f"  stopped: {problem}")
                 return None
             if chosen.value is not None:
@@ -877,66 +948,73 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
             progress(f"  no C_peak holds the peaking at fast; V_RE2 at least {trial_voltages.v_re2_least_v * 1e3:.1f} mV")
         else:
             candidates.append({"v_f_v": v_f, "stopped": f"no C_peak holds the peaking at fast after {PEAKING_RETRIES}"
-                                                         " rises of V_RE2"})
+                                                         " rises of V_RE2", "read_back": reading is not None})
             return None
         bandwidth = chosen.inputs["bandwidth_slow_hz"]
-        candidates.append({"v_f_v": v_f, "bandwidth_slow_hz": bandwidth, "c_peak_f": chosen.value})
+        candidates.append({"v_f_v": v_f, "bandwidth_slow_hz": bandwidth, "c_peak_f": chosen.value,
+                           "read_back": reading is not None})
         progress(f"  C_peak {chosen.value * 1e12:.3f} pF: {bandwidth / 1e9:.3f} GHz at slow")
-        return (replace(outcome.design, c_peak_f=chosen.value), outcome.voltages, dict(outcome.reasons, c_peak_f=chosen),
-                bandwidth, history)
+        return Candidate(replace(outcome.design, c_peak_f=chosen.value), outcome.voltages,
+                         dict(outcome.reasons, c_peak_f=chosen), bandwidth, history, outcome.held)
 
-    # R_F I_C1 from its start a step at a time: down while the bandwidth at slow keeps its margin, so that
-    # Q1 carries the least current that does; otherwise towards the wider bandwidth
-    target = design.f_tia_hz * (1 + targets.bandwidth_margin)
-
-    def widest():
-        found = [entry for entry in tried.values() if entry is not None]
-        return max(found, key=lambda entry: entry[3]) if found else None
-
-    def meets(entry):
-        return entry is not None and entry[3] >= target
-
-    level = V_F_START_V
-    tried[level] = attempt(level, design, voltages)
-    if meets(tried[level]):
-        kept = tried[level]
-        while level - V_F_STEP_V >= V_F_RANGE_V[0]:
-            level = round(level - V_F_STEP_V, 3)
-            tried[level] = attempt(level, kept[0], kept[1])
-            if not meets(tried[level]):
+    # the search on the tables: from the start a step at a time either way, each candidate started from the
+    # sizes of the last one that converged, until several in a row widen nothing or stop
+    first = attempt(V_F_START_V, design, voltages)
+    tried = {V_F_START_V: first}
+    for direction in (1, -1):
+        level, idle = V_F_START_V, 0 if first is not None else 1
+        near = (first.design, first.voltages) if first is not None else (design, voltages)
+        while idle < V_F_PATIENCE:
+            level = round(level + direction * V_F_STEP_V, 3)
+            if not V_F_RANGE_V[0] <= level <= V_F_RANGE_V[1]:
                 break
-            kept = tried[level]
-        rule = "the least R_F I_C1 whose bandwidth at slow keeps its margin"
-    else:
-        for direction in (-1, 1):
-            level = round(V_F_START_V + direction * V_F_STEP_V, 3)
-            while V_F_RANGE_V[0] <= level <= V_F_RANGE_V[1] and level not in tried:
-                near = widest() or (design, voltages)
-                tried[level] = attempt(level, near[0], near[1])
-                leader = widest()
-                if tried[level] is None or leader is None or leader[1].v_f_v != level:
-                    break
-                level = round(level + direction * V_F_STEP_V, 3)
-        kept = widest()
-        rule = "R_F I_C1 with the widest bandwidth at slow, none keeping its margin"
-    if kept is None:
+            best = max((entry.bandwidth_hz for entry in tried.values() if entry is not None), default=0.0)
+            entry = tried[level] = attempt(level, *near)
+            if entry is not None:
+                near = (entry.design, entry.voltages)
+            idle = 0 if entry is not None and entry.bandwidth_hz > best else idle + 1
+    found = sorted(((level, entry) for level, entry in tried.items() if entry is not None),
+                   key=lambda item: -item[1].bandwidth_hz)
+    if not found:
         raise DesignError("no R_F I_C1 gave sizes: " + "; ".join(f"{c['v_f_v']:.2f} V: {c['stopped']}"
                                                                  for c in candidates))
+
+    def ranked(level_and_entry):
+        """Every row and budget met first, then every row, then the widest bandwidth at slow."""
+        entry = level_and_entry[1]
+        judged = check(entry.design, targets, root, peaking_read_back=entry.reasons["c_peak_f"].inputs.get("by_corner"))
+        return (not judged.unmet(), not judged.unmet("row"), entry.bandwidth_hz), judged
+
+    finalists = found[:FINALISTS]
     if extract is not None:
-        progress(f"R_F I_C1 = {kept[1].v_f_v:.2f} V again, reading the schematic back from ngspice")
-        reading = extract
-        again = attempt(kept[1].v_f_v, kept[0], kept[1])
-        if again is None:
+        settled = []
+        for level, entry in finalists:
+            again = attempt(level, entry.design, entry.voltages, reading=extract)
+            if again is not None:
+                settled.append((level, again))
+        if not settled:
             raise DesignError(f"with the schematic read back: {candidates[-1]['stopped']}")
-        candidates.pop()
-        kept = again
-    sized, voltages, reasons, bandwidth, history = kept
-    reasons["v_f_v"] = Reason(voltages.v_f_v, f"{rule}, in steps of {V_F_STEP_V} V from {V_F_START_V} V",
-                              {"candidates": candidates, "target_hz": target})
+        finalists = settled
     progress("checking every corner")
-    found = check(sized, targets, root)
-    return Sized(sized, voltages, reasons, found, history, iterations, time.monotonic() - start_time, candidates,
-                 targets.offset_max_v)
+    scored = sorted((ranked(item) + (item,) for item in finalists), key=lambda scored_item: scored_item[0],
+                    reverse=True)
+    (met_all, met_rows, bandwidth), found_check, (level, kept) = scored[0]
+    rule = ("R_F I_C1 with the widest bandwidth at slow that meets every row and budget" if met_all else
+            "R_F I_C1 with the widest bandwidth at slow that meets every row, none keeping every budget" if met_rows
+            else "R_F I_C1 with the widest bandwidth at slow, none meeting every row")
+    reasons = dict(kept.reasons)
+    for name, (value, held_from, values) in kept.held.items():
+        proposed = reasons.get(name)
+        reasons[name] = Reason(value, f"held at the largest of {', '.join(map(str, values))}, between which its"
+                                      f" proposals cycled from pass {held_from} on (the last pass proposed"
+                                      f" {proposed.value if proposed else 'none'}: {proposed.rule if proposed else ''})",
+                               dict(proposed.inputs) if proposed else {})
+    reasons["v_f_v"] = Reason(kept.voltages.v_f_v, f"{rule}, searched in steps of {V_F_STEP_V} V from {V_F_START_V} V"
+                                                   f" on the tables, the {len(finalists)} widest settled again"
+                                                   + (" with the schematic read back" if extract is not None else ""),
+                              {"candidates": candidates, "target_hz": target})
+    return Sized(kept.design, kept.voltages, reasons, found_check, kept.history, iterations,
+                 time.monotonic() - start_time, candidates, targets.offset_max_v)
 
 
 def sys_modules_cb_tia():

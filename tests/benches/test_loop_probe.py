@@ -6,15 +6,18 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
-from stagesizer import probe
+from stagesizer import apply, probe, verify
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "build" / "spice" / "tia_pair.spice"
 FLAT = ROOT / "tests" / "cases" / "loop" / "tia_pair_flat.spice"
+FLATTENED_FROM = ROOT / "tests" / "cases" / "loop" / "tia_pair_917f398.spice"
 
 # The stand-in's loop, broken at R_F's OUT side: Q2 (20 mS) into R1 = 1 kohm and C1 = 1.6 pF, then GOUT (0.2 S)
-# into OUT, where the bench's 50 ohm and 1 pF sit beside RF + RX = 50 ohm (the 100 nF is a short from 1 MHz up):
+# into OUT, where the bench's 50 ohm and 1 pF sit beside RF + RX = 50 ohm (above 10 MHz the 3.3 nF in series with
+# the 50 ohm is nearly a short):
 #   T(f) = T0 / ((1 + jf/f1) (1 + jf/f2))
 #   T0 = GOUT * gm2 R1 * RX / (RF + RX) * (50 || 50) = 0.2 * 20 * 0.5 * 25 = 50, 33.98 dB
 #   f1 = 1 / (2 pi 1k 1.6p) = 99.47 MHz, f2 = 1 / (2 pi 25 ohm 1 pF) = 6.366 GHz
@@ -108,20 +111,36 @@ def test_the_feedback_sense_just_inside_and_just_past_its_bound():
                 180 - math.degrees(math.atan(math.sqrt(99))) + turn, abs=0.5)
 
 
+def loop_gain(g_out_s, frequency_hz):
+    """T of the stand-in with the bench's load: 10 GOUT Z_OUT / (1 + jf/f1), Z_OUT being RF + RX, 1 pF and the
+    50 ohm through its coupling capacitor in parallel."""
+    omega = 2 * np.pi * np.asarray(frequency_hz)
+    coupled = 50 + 1 / (1j * omega * apply.coupling_capacitance_f(verify.SPECIFIED_RATE_BPS))
+    z_out = 1 / (1 / 50 + 1j * omega * 1e-12 + 1 / coupled)
+    return 10 * g_out_s * z_out / (1 + 1j * np.asarray(frequency_hz) / 99.47e6)
+
+
+SWEEP_HZ = np.logspace(6, 11, 501)
+# |T| is largest at the sweep's 1 MHz, where the coupling capacitor lifts the load to 31.3 ohm: 0.98 there
+UNDER_S = 0.98 / np.max(np.abs(loop_gain(1.0, SWEEP_HZ)))
+
+
 def test_a_loop_just_under_and_just_over_one(tmp_path):
-    # T0 = 0.98 (GOUT 3.92 mS) never reaches 1. T0 = 1.02 (4.08 mS) falls through 1 at
-    # f1 sqrt(1.02^2 - 1) = 20.0 MHz, where pm = 180 - atan(0.201) - atan(20 / 6366) = 168.45 degrees
+    # GOUT 3.133 mS peaks at |T| = 0.98 at 1 MHz and never reaches 1. GOUT 4.08 mS (T = 1.02 above the coupling
+    # capacitor's corner) falls through 1 at 20.38 MHz, with pm = 180 + arg T there = 166.9 degrees
+    assert np.max(np.abs(loop_gain(UNDER_S, SWEEP_HZ))) == pytest.approx(0.98)
     (tmp_path / "under").mkdir()
     with pytest.raises(probe.LoopError, match="never falls through 1"):
-        probe.measure(*files(tmp_path / "under", stand_in("3.92m")), tmp_path / "under")
+        probe.measure(*files(tmp_path / "under", stand_in(f"{UNDER_S:.6g}")), tmp_path / "under")
+    crossing_hz = optimize.brentq(lambda frequency: abs(loop_gain(4.08e-3, frequency)) - 1, 5e6, 1e8)
     (tmp_path / "over").mkdir()
     read, _, _ = probe.measure(*files(tmp_path / "over", stand_in("4.08m")), tmp_path / "over")
-    assert read["fc_hz"] == pytest.approx(20.0e6, rel=0.02)
-    assert read["pm_deg"] == pytest.approx(168.45, abs=1)
+    assert read["fc_hz"] == pytest.approx(crossing_hz, rel=0.01)
+    assert read["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(loop_gain(4.08e-3, crossing_hz))), abs=1)
 
 
 def test_a_loop_that_never_reaches_one_prints_no_figure(tmp_path, capsys):
-    netlist, header = files(tmp_path, stand_in("3.92m"))
+    netlist, header = files(tmp_path, stand_in(f"{UNDER_S:.6g}"))
     assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 1
     printed = capsys.readouterr()
     assert "pm_deg" not in printed.out and len(printed.err.strip().splitlines()) == 1
@@ -167,9 +186,9 @@ def test_r_f_in_the_flat_case_by_its_nets():
     assert "X69 OUTREF xref_x VSS rppd l=20.44u w=3u" in cards
 
 
-def test_the_flat_case_reads_as_the_schematic_at_tt(tmp_path):
+def test_the_flat_case_reads_as_the_schematic_it_was_flattened_from_at_tt(tmp_path):
     # the case's made-up wiring moves the crossover, not the loop gain at 10 MHz
-    schematic, _, _ = probe.measure(SCHEMATIC, write_header(tmp_path / "schematic"), tmp_path / "schematic")
+    schematic, _, _ = probe.measure(FLATTENED_FROM, write_header(tmp_path / "schematic"), tmp_path / "schematic")
     flat, _, _ = probe.measure(FLAT, write_header(tmp_path / "flat"), tmp_path / "flat")
     assert flat["t0_db"] == pytest.approx(schematic["t0_db"], abs=0.1)
     assert flat["pm_deg"] == pytest.approx(schematic["pm_deg"], abs=6)
@@ -197,3 +216,23 @@ def test_bad_netlists_fail_in_one_line(tmp_path, capsys, case, text, says):
     assert printed.out == "" and len(printed.err.strip().splitlines()) == 1
     assert says in printed.err
     assert not (tmp_path / "loop").exists()
+
+
+def test_the_bench_takes_its_environment_from_the_sizes(tmp_path):
+    assert probe.sized_environment(ROOT / "designs" / "tia_pair" / "sizes.toml") == probe.ENVIRONMENT
+    variant = (ROOT / "designs" / "tia_pair" / "sizes.toml").read_text().replace("c_pd_f = 3e-13", "c_pd_f = 5e-13")
+    variant = variant.replace("rate_bps = 5e09", "rate_bps = 2.5e09")
+    assert "c_pd_f = 5e-13" in variant and "rate_bps = 2.5e09" in variant
+    (tmp_path / "sizes.toml").write_text(variant)
+    lines = probe.sized_environment(tmp_path / "sizes.toml")
+    assert "Cpd in 0 5e-13" in lines and "Cblock out outl 6.8e-09" in lines
+
+
+def test_a_missing_or_garbled_sizes_file_fails_the_bench(tmp_path, capsys):
+    netlist, _ = files(tmp_path, stand_in())
+    (tmp_path / "garbled.toml").write_text("n1 = = 4\n")
+    for sizes in (tmp_path / "none.toml", tmp_path / "garbled.toml"):
+        assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path),
+                           "--sizes", str(sizes)]) == 2
+        printed = capsys.readouterr()
+        assert "pm_deg" not in printed.out and ("cannot read" in printed.err or "not TOML" in printed.err)

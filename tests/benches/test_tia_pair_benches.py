@@ -123,8 +123,20 @@ def test_noise_just_past_its_limit(tmp_path):
 
 
 def test_a_noise_sweep_that_stops_short_of_3_5_ghz_prints_no_figure(tmp_path):
-    figures = run("noise", ONE_KOHM, tmp_path, ("dec 100 350 3.5g", "dec 20 1k 3.5g"))
+    # from 1 kHz at 20 points a decade the last point under 3.5 GHz is 3.162 GHz
+    figures = run("noise", ONE_KOHM, tmp_path, ("dec 100 $&noise_start_hz $&noise_stop_hz", "dec 20 1k 3.5g"))
     assert "in_rms_a" not in figures and "in_density_a" in figures
+    assert figures["noise_last_hz"] == pytest.approx(10 ** 9.5, rel=1e-5)
+
+
+BENCH_PARAMETERS = ".param c_pd_f=3e-13 c_block_f=3.3e-09 noise_stop_hz=3500000000"
+
+
+def test_the_noise_sweep_ends_at_a_stop_off_the_grid_of_350_hz(tmp_path):
+    # 0.7 times 4.3 Gb/s is 3.01 GHz, 350 Hz times 10^(693.45 / 100): the sweep starts at 301 Hz and ends on it
+    figures = run("noise", ONE_KOHM, tmp_path, (BENCH_PARAMETERS, BENCH_PARAMETERS.replace("3500000000", "3010000000")))
+    assert figures["noise_last_hz"] == pytest.approx(3.01e9, rel=1e-6)
+    assert figures["in_rms_a"] == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 / 1e3 * 3.01e9), rel=0.012)
 
 
 # step
@@ -154,6 +166,26 @@ def test_settling_just_past_its_limit(tmp_path):
     assert under["settle_ps"] < limit("settling", "max")
     over = run("step", single_pole(258e-12), tmp_path / "over")
     assert over["settle_ps"] > limit("settling", "max")
+
+
+def run_log(folder, name):
+    return "".join(path.read_text(errors="replace") for path in sorted((folder / name).glob(f"{name}*.log")))
+
+
+def test_a_step_run_that_stops_short_prints_no_figure(tmp_path):
+    # ngspice's stop when interrupts the transient at 2 ns, as a refused step would end it
+    change = ("tran 0.5p 5n\n", "stop when time > 2n\ntran 0.5p 5n\n")
+    with pytest.raises(spice.SpiceError, match="bench_step"):
+        run("step", single_pole(100e-12), tmp_path, change)
+    log = run_log(tmp_path, "bench_step")
+    assert re.search(r"^error: the transient ends at 2\.\d+E-09 s, short of 5 ns$", log, re.M), log[-2000:]
+    assert not re.search(r"^(settle_ps|overshoot_pct) =", log, re.M)
+
+
+def test_a_step_run_that_reaches_its_stop_prints_its_figures_and_no_error(tmp_path):
+    figures = run("step", single_pole(100e-12), tmp_path)
+    assert {"settle_ps", "overshoot_pct"} <= set(figures)
+    assert "error" not in run_log(tmp_path, "bench_step").lower()
 
 
 def test_a_ringing_step_settles_late_and_overshoots(tmp_path):
@@ -356,7 +388,7 @@ def pole(name, net, share, tau_s):
 TAUS_S = {"vb1": 1e-6, "vb3": 0.5e-6, "vtg": 0.2e-6, "supply": 0.3e-6, "out": 2e-6}
 
 
-def single_poles(c4_ratio=0.2, **taus_s):
+def single_poles(c4_ratio=0.2, cores=CORES, **taus_s):
     """The bias nets, the supply current and both outputs behind poles of known time constant (TAUS_S, or as
     given); OUTREF's is three quarters of OUT's."""
     tau = {**TAUS_S, **taus_s}
@@ -366,7 +398,7 @@ Rin IN VSS 1k
 {pole("vb1", "VB1", 0.44, tau["vb1"])}{pole("vb3", "VB3", 0.72, tau["vb3"])}{pole("vtg", "VTG", 0.48, tau["vtg"])}
 {pole("out", "OUT", 0.48, tau["out"])}{pole("ref", "OUTREF", 0.48, 0.75 * tau["out"])}
 {pole("supply", "share", 1, tau["supply"])}Gsupply VDD VSS share VSS 1m
-{CORES.format(c4_ratio=c4_ratio)}
+{cores.format(c4_ratio=c4_ratio)}
 .ends
 {CORE_NETS}"""
 
@@ -392,6 +424,21 @@ def test_startup_reads_the_signal_tia_v_ce(tmp_path):
     # Q4 of the signal TIA at 0.8 VDD is the largest
     figures = start_figures(single_poles(c4_ratio=0.8), tmp_path)
     assert figures["vce_start_max_v"] == pytest.approx(0.8 * 2.5, abs=1e-3)
+
+
+VCE_START_LIMIT_V = next(spec for spec in PROJECT["spec"] if spec["name"] == "vce_startup")["max"]
+# every other V_CE at or under 0.5 VDD (1.25 V), so that Q4 of the signal TIA is the largest
+LOW_CORES = """
+xsig VDD VSS OUT core_nets c2_ratio=0.4 c4_ratio={c4_ratio}
+xref VDD VSS OUTREF core_nets c2_ratio=0.4"""
+
+
+def test_startup_v_ce_just_past_its_limit(tmp_path):
+    under = start_figures(single_poles(c4_ratio=(VCE_START_LIMIT_V - 0.001) / 2.5, cores=LOW_CORES), tmp_path / "under")
+    assert under["vce_start_max_v"] == pytest.approx(VCE_START_LIMIT_V - 0.001, abs=1e-4)
+    over = start_figures(single_poles(c4_ratio=(VCE_START_LIMIT_V + 0.001) / 2.5, cores=LOW_CORES), tmp_path / "over")
+    assert over["vce_start_max_v"] == pytest.approx(VCE_START_LIMIT_V + 0.001, abs=1e-4)
+    assert under["vce_start_max_v"] < VCE_START_LIMIT_V < over["vce_start_max_v"]
 
 
 def tau_settling_at(start_ns):
@@ -440,6 +487,22 @@ def test_startup_of_the_bias_block_without_its_kick_fails(tmp_path):
 def test_startup_with_a_bias_net_missing_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="bench_startup"):
         start_figures(bias_block_stand_in().replace("xbias VDD VSS VB1 VB3 VTG", "xbias VDD VSS VB1 VB3 VTG2"), tmp_path)
+
+
+def test_a_startup_run_that_stops_short_prints_no_figure(tmp_path):
+    # at slow the defaults once ended the run at 1.745 us (timestep too small) and it still printed figures;
+    # here ngspice's stop when interrupts it at 5 us
+    change = ("tran 10n 100u 0 10n\n", "stop when time > 5u\ntran 10n 100u 0 10n\n")
+    with pytest.raises(spice.SpiceError, match="bench_startup"):
+        spice.run(spice.Deck("bench_startup", with_stand_in("startup", single_poles(), change)), tmp_path)
+    log = run_log(tmp_path, "bench_startup")
+    assert re.search(r"^error: the transient ends at 5\.\d+E-06 s, short of 100 us$", log, re.M), log[-2000:]
+    assert not re.search(r"^(start_\w+|vce_start_max_v) =", log, re.M)
+
+
+def test_a_startup_run_that_reaches_its_stop_prints_its_figures_and_no_error(tmp_path):
+    start_figures(single_poles(), tmp_path)
+    assert "error" not in run_log(tmp_path, "bench_startup").lower()
 
 
 def test_startup_without_its_figure_fails(tmp_path):

@@ -6,6 +6,7 @@ must fail the same check, and a figure the deck did not print fails the test.
 """
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,10 +15,12 @@ from stagesizer import kit, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ("i_b1", "v_b1", "v_b3", "i_tail", "i_vdd")
-TAIL_A = 1.0e-3
+# the targets are what the committed sizes ask of the bias block at tt
+SIZES = tomllib.loads((ROOT / "designs" / "tia_pair" / "sizes.toml").read_text())
+TAIL_A = SIZES["bias"]["i_tail_a"]
 TAIL_TOLERANCE = 0.05
 SCALING_TOLERANCE = 0.03
-V_B3_V = 1.82
+V_B3_V = SIZES["bias"]["v_b3_v"]
 V_B3_TOLERANCE_V = 0.020
 START_LIMIT_NS = 5000.0
 PHASE_MARGIN_DEG = 45.0
@@ -86,10 +89,11 @@ def test_tail_and_v_b3_at_tt(typical):
     assert abs(v_b3_error(typical)) <= V_B3_TOLERANCE_V
 
 
-def test_slow_scales_as_one_over_r_and_holds_v_b3(tmp_path, typical):
-    slow = figures(at_corner(bench("bias_char"), "slow"), tmp_path)
-    assert abs(scaling_error(slow, typical, "slow")) <= SCALING_TOLERANCE
-    assert abs(v_b3_error(slow)) <= V_B3_TOLERANCE_V
+@pytest.mark.parametrize("corner", [name for name in kit.CORNERS if name != "tt"])
+def test_every_corner_scales_as_one_over_r_and_holds_v_b3(tmp_path, typical, corner):
+    found = figures(at_corner(bench("bias_char"), corner), tmp_path)
+    assert abs(scaling_error(found, typical, corner)) <= SCALING_TOLERANCE
+    assert abs(v_b3_error(found)) <= V_B3_TOLERANCE_V
 
 
 def drawn(text, instance, key):

@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -151,3 +152,18 @@ def test_every_device_of_the_netlisted_pair_matches_the_committed_sizes():
     assert "xsig VDD VSS IN OUT VB1 VB3 VTG tia_core" in texts["tia_pair"]
     assert "xref VDD VSS OUTREF VB1 VB3 VTG tia_replica" in texts["tia_pair"]
     assert "xbias VDD VSS VB1 VB3 VTG tia_bias" in texts["tia_pair"]
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_every_planted_fault_applies_to_the_committed_files_and_says_it_is_a_test_bug(patch, tmp_path):
+    # a resize moves the lines a patch of sizes.toml or of the generator holds; signoff's fault check would then
+    # report an error instead of a catch
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug:")
+    targets = re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
+    assert targets, f"{patch.name} patches no file"
+    for target in targets:
+        (tmp_path / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / target, tmp_path / target)
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-d", str(tmp_path), "-i", str(patch)], capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

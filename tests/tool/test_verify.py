@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import pytest
 
 from stagesizer import report, spice, verify
 from stagesizer.units import BOLTZMANN
+from tests.topology.test_cb_tia import study_design
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "designs" / "tia_pair" / "sizes.toml"
@@ -30,7 +32,7 @@ def test_the_small_signal_deck_on_a_known_circuit(tmp_path):
     # high here, where the output noise falls as 1/f^2 above the pole (without C_PD it reads 240.9 nA)
     path = tmp_path / "known.spice"
     path.write_text(KNOWN)
-    deck = spice.Deck("known", verify.small_signal_deck(path, "tt", 0.3e-12, 3.5e9))
+    deck = spice.Deck("known", verify.small_signal_deck(path, "tt", 0.3e-12, 3.3e-9, 3.5e9))
     result = spice.run(deck, tmp_path)
     sweep = result.traces["ac"]
     tz, bandwidth, peaking = verify.response_figures(sweep["frequency"], sweep["v(out)"])
@@ -39,6 +41,41 @@ def test_the_small_signal_deck_on_a_known_circuit(tmp_path):
     assert peaking == pytest.approx(0.0, abs=1e-3)
     assert result.figures["last_hz"] == pytest.approx(3.5e9, rel=1e-6)
     assert result.figures["in_rms_a"] == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 / 1e3 * 3.5e9), rel=0.012)
+
+
+def test_the_noise_sweep_ends_at_a_stop_off_the_grid_of_350_hz(tmp_path):
+    # 4.3 Gb/s: 0.7 R = 3.01 GHz is 350 Hz times 10^(693.45 / 100), so a sweep from 350 Hz would end at
+    # 350 Hz 10^6.93 = 2.983 GHz, 0.9 % short; from 3.01 GHz / 1e7 its last point is the stop
+    stop_hz = 0.7 * 4.3e9
+    assert (100 * math.log10(stop_hz / 350)) % 1 == pytest.approx(0.45, abs=0.01)
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN)
+    deck = spice.Deck("known", verify.small_signal_deck(path, "tt", 0.3e-12, 3.3e-9, stop_hz))
+    assert "noise v(out) Iin dec 100 301 3010000000" in deck.text
+    result = spice.run(deck, tmp_path)
+    assert result.figures["last_hz"] == pytest.approx(stop_hz, rel=1e-9)
+    verify.check_noise_end("known", result.figures["last_hz"], stop_hz)
+
+
+@pytest.mark.parametrize("last_hz, holds", [(3.5e9 * (1 + 0.999e-3), True), (3.5e9 * (1 - 0.999e-3), True),
+                                            (3.5e9 * (1 + 1.001e-3), False), (3.5e9 * (1 - 1.001e-3), False),
+                                            (350 * 10 ** 6.99, False), (float("nan"), False)])
+def test_the_noise_sweep_must_end_within_a_tenth_of_a_per_cent_of_its_stop(last_hz, holds):
+    if holds:
+        verify.check_noise_end("a test", last_hz, 3.5e9)
+    else:
+        with pytest.raises(verify.VerifyError, match="the noise sweep ends at"):
+            verify.check_noise_end("a test", last_hz, 3.5e9)
+
+
+def test_the_decks_carry_the_coupling_capacitor_of_the_rate(tmp_path):
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN)
+    for rate_bps, expected in ((5e9, "3.3e-09"), (2.5e9, "6.8e-09")):
+        design = replace(study_design(), rate_bps=rate_bps)
+        lines = verify.op_deck(path, "tt", design).splitlines()
+        assert f"Cblock out outl {expected}" in lines and f"Cblockref outref outrefl {expected}" in lines
+    assert "Cblock out outl 3.3e-09" in verify.SUPPLY_AND_LOADS
 
 
 def test_response_figures_of_a_two_pole_response_with_known_q():

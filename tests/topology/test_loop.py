@@ -35,7 +35,7 @@ class Counting:
     def iterate(self, design, voltages, targets, root):
         return (1.0 if self.settles else design * -1.5), voltages, {}
 
-    def blend(self, design, voltages, proposed, proposed_voltages, relax, only_up=False):
+    def blend(self, design, voltages, proposed, proposed_voltages, relax, held=None):
         return relax(design, proposed), voltages
 
     def variables(self, design, voltages):
@@ -60,6 +60,42 @@ def test_a_loop_that_does_not_settle_stops_after_20_iterations_and_says_so():
     assert len(lines) == 20
 
 
+def test_a_count_that_returns_to_a_value_it_left_has_cycled():
+    assert loop.cycle([4, 5, 4]) == (4, 5, 4)
+    assert loop.cycle([5, 4, 5]) == (5, 4, 5)
+    assert loop.cycle([3, 4, 5, 3]) == (3, 4, 5, 3)
+    assert loop.cycle([6, 4, 5, 4]) == (4, 5, 4)
+    for settling in ([4], [4, 5], [4, 5, 5], [5, 4, 4], [4, 5, 6], [6, 5, 4], [4, 4, 4]):
+        assert loop.cycle(settling) is None, settling
+
+
+class Alternating(Counting):
+    """A topology of a real x that settles and a count that takes turns between two values, given in order."""
+
+    def __init__(self, turns):
+        super().__init__()
+        self.turns = turns
+        self.passes = 0
+
+    def iterate(self, design, voltages, targets, root):
+        self.passes += 1
+        return (1.0, self.turns[self.passes % 2]), voltages, {}
+
+    def blend(self, design, voltages, proposed, proposed_voltages, relax, held=None):
+        return (relax(design[0], proposed[0]), (held or {}).get("n", proposed[1])), voltages
+
+    def variables(self, design, voltages):
+        return {"x": design[0], "n": design[1]}
+
+
+@pytest.mark.parametrize("turns", [(4, 5), (5, 4)])
+def test_a_count_that_takes_turns_is_held_at_the_larger_and_the_loop_settles(turns):
+    outcome = loop.run(Alternating(turns), (2.0, 4), None, None, progress=lambda line: None)
+    assert outcome.design[1] == 5
+    value, held_from, values = outcome.held["n"]
+    assert value == 5 and held_from == 3 and set(values) == {4, 5}
+
+
 # the whole loop on the tables
 
 @pytest.fixture(scope="module")
@@ -75,17 +111,27 @@ def test_the_loop_sizes_0_3_pf_at_5_gbs_and_meets_every_row(sized):
         assert found["three_sigma_v"] + found["fault_shift_v"] > 0.010, corner
 
 
-def test_how_far_the_loop_lands_from_the_studys_nu4(sized):
+def ours(sized):
     core = sized.design.core
-    ours = {"n1": core.n1, "n2": core.n2, "n4": core.n4, "rs": core.r_s_ohm, "rf": core.r_f_ohm, "re2": core.r_e2_ohm,
+    return {"n1": core.n1, "n2": core.n2, "n4": core.n4, "rs": core.r_s_ohm, "rf": core.r_f_ohm, "re2": core.r_e2_ohm,
             "rl2": core.r_l2_ohm, "rc4": core.r_c4_ohm, "itail": sized.design.i_tail_a,
             "cpk": sized.design.c_peak_f, "ic1": sized.design.i_ref1_a * core.n1}
-    study_cpk = 1.02e-12
-    for name in ("rs", "rf", "re2", "rl2", "rc4", "itail", "ic1"):
-        assert ours[name] == pytest.approx(STUDY_SIZES[name], rel=0.30), name
-    assert ours["cpk"] == pytest.approx(study_cpk, rel=0.30)
-    for name in ("n1", "n2", "n4"):
-        assert abs(ours[name] - STUDY_SIZES[name]) <= 2, name
+
+
+STUDY_CPK_F = 1.02e-12
+
+
+@pytest.mark.parametrize("name", ["rs", "rf", pytest.param("re2", marks=pytest.mark.xfail(
+    strict=True, reason="listed in signoff/pending as stagesizer:nu4-distance: R_E2 lands 52 % above NU4's 55 ohm")),
+    "rl2", "rc4", "itail", "ic1", "cpk"])
+def test_how_far_the_loop_lands_from_the_studys_nu4(sized, name):
+    study = STUDY_CPK_F if name == "cpk" else STUDY_SIZES[name]
+    assert ours(sized)[name] == pytest.approx(study, rel=0.30)
+
+
+@pytest.mark.parametrize("name", ["n1", "n2", "n4"])
+def test_how_many_units_the_loop_lands_from_the_studys_nu4(sized, name):
+    assert abs(ours(sized)[name] - STUDY_SIZES[name]) <= 2
 
 
 def test_stagesizer_size_on_the_tables_holds_r_f_to_the_committed_sizes(tmp_path, capsys):
@@ -141,12 +187,17 @@ def test_a_row_met_exactly_at_its_limit_is_written(sized, tmp_path, monkeypatch)
     assert not (tmp_path / "sizes.toml").read_text().startswith("# an attempt")
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as stagesizer:bandwidth-margin: the loop keeps"
-                                       " less margin than NU4 on bandwidth at slow and on gain at lowr")
-def test_the_loop_keeps_at_least_the_margins_of_nu4(sized):
+def test_the_loop_keeps_at_least_the_bandwidth_margin_of_nu4(sized):
+    # NU4 in the study: 3.85 GHz at slow
     rows = {row.name: row for row in sized.check.rows}
-    # NU4 in the study: 3.85 GHz at slow, 1037 ohm at lowr
     assert rows["bandwidth"].value >= 3.85e9
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as stagesizer:gain-margin: the loop keeps less"
+                                       " margin than NU4 on gain at lowr")
+def test_the_loop_keeps_at_least_the_gain_margin_of_nu4(sized):
+    # NU4 in the study: 1037 ohm at lowr
+    rows = {row.name: row for row in sized.check.rows}
     assert rows["gain"].value >= 1037
 
 

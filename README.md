@@ -148,11 +148,16 @@ the figures for other photodiodes and rates are in `doc/sizing.rst`.
 
 The first prints a line for each pass with the variables that moved, then the
 sizes, every row's predicted worst corner and the planted fault's shift against
-the offset margin. It tries the candidates for R_F I_C1 on the tables, then
-settles the one it keeps again with the schematic read back: each pass draws
-the trial sizes into a copy of the schematics, netlists them with xschem, runs
-an `.op` of the whole block at all seven corners and moves the bias the loop
-assumes onto what the drawn bias block gives. `sizes.toml` and `sizes.md` are
+the offset margin. It searches R_F I_C1 on the tables in steps of 10 mV from
+0.37 V, each candidate started from its neighbour's sizes, and settles the two
+widest again with the schematic read back: each pass draws the trial sizes
+into a copy of the schematics, netlists them with xschem, runs an `.op` of the
+whole block at all seven corners and moves the bias the loop assumes onto what
+the drawn bias block gives. C_peak is then chosen on ngspice's peaking at fast
+and highr, and the finalist with the widest bandwidth at slow that meets every
+row and budget is kept. Unit counts may fall as well as rise; a count that
+takes turns between values is held at the larger, and `sizes.md` names the
+pass that held it (`doc/sizing.rst`). `sizes.toml` and `sizes.md` are
 written only when sizing succeeds, through temporary files. Sizing succeeds
 when the prediction meets every row of the specification at every corner; a
 budget of the plan that is not kept (the bandwidth margin at slow, say) is
@@ -169,9 +174,10 @@ five instances of the drawn bias block (`xschem/tia_bias.sch`,
 `doc/bias_block.rst`) that follow the sizes. Every unit of a matched
 transistor is an instance of its own.
 
-`make size` took 47 s on the 8-core machine, 49 of them ngspice runs of the
-schematic, with two workers (commit 1c05f7d and its run of `make size`); the
-plan's budget is 30 s on one core (`signoff/pending`). A second run in its own
+`make size` took 118 s on the 8-core machine: 16 candidates on the tables in
+63 passes and 76 ngspice runs of the schematic with two workers (the run of
+`make size` that wrote the committed sizes). The plan's budget is 30 s on one
+core (`signoff/pending`). A second run in its own
 process writes the same bytes, which a test checks against the committed
 files.
 
