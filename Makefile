@@ -19,7 +19,7 @@ BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
 GDS := $(PRIMS:%=build/gds/%.gds)
 
-.PHONY: apply mc mc-draws crossings all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
+.PHONY: apply mc mc-draws variant crossings all netlists gds test test-method signoff signoff-tia_pair check tables size lef osdi datasheet crossings mc
 
 all: netlists gds
 
@@ -109,6 +109,20 @@ mc: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
 # the draws found beyond the offset limit, a sample each (signoff/pending, stagesizer:offset-draws)
 mc-draws: build/benches/tia_pair_offset.spice build/benches/tia_pair_op.spice
 	$(PYTHON) -m stagesizer.cli mc --samples 1 --seed 8130 --corner slow
+
+# a variant sized, drawn and benched at every corner on the schematic, in a copy of the project of its own,
+# outside CI: make variant CPD=0.5p RATE=2.5G (its rows in build/variants/CPD_RATE/build/signoff/tia_pair/spec)
+CPD ?= 0.3p
+RATE ?= 5G
+VARIANT = build/variants/$(CPD)_$(RATE)
+variant:
+	rm -rf $(VARIANT) && mkdir -p $(VARIANT)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(VARIANT)
+	ln -s $(abspath .venv) $(VARIANT)/.venv
+	cd $(VARIANT) && $(abspath $(PYTHON)) -m stagesizer.cli size cb-tia --cpd $(CPD) --rate $(RATE) -o designs/tia_pair
+	cd $(VARIANT) && $(abspath $(PYTHON)) -m stagesizer.cli apply designs/tia_pair/sizes.toml
+	$(MAKE) -C $(VARIANT) --no-print-directory netlists PYTHON=$(abspath $(PYTHON))
+	cd $(VARIANT) && signoff run signoff/tia_pair.toml --only spec | tee build/signoff-spec.txt
 
 # op and ac at every crossing of the ranges, outside CI
 crossings: build/benches/tia_pair_op.spice build/benches/tia_pair_ac.spice

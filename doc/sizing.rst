@@ -238,23 +238,122 @@ the present loop's.
      - stops after each candidate's first pass
      - 15 in 11.0 s
 
-For 0.3 pF at 5 Gb/s the sizes land near the study's NU4 (5, 8, 4, 6 units,
-R_S 1450 ohm, R_F 1860 ohm, C_peak about 1 pF). The bandwidth at slow keeps
-6 % over the row but not the plan's 10 % for layout, and the gain at lowr keeps
-2 % where NU4 kept 3.7 %; both are on ``signoff/pending``
-(``stagesizer:bandwidth-margin``). At 10 Gb/s the second stage would need A
-under one at 7 GHz with the current the supply budget leaves it, so the loop
-stops and says so. At 2.5 Gb/s the loop keeps R_F I_C1 at 0.37 V because
-0.34 V loses the bandwidth margin, and with 11 Q1 units the planted fault
-hides in the offset margin at tt and fast.
+Those three columns predate the 10 mV search. The committed design and the
+variants below are the present loop's.
 
 The committed design
 --------------------
 
-``make size`` at commit 1c05f7d wrote ``designs/tia_pair``: 4, 9, 5 and 5
-units of Q1 to Q4, R_S 1.64 kohm, R_F 1.79 kohm, R_L2 408 ohm, R_E2 57.4 ohm,
-R_C4 486 ohm and C_peak 0.969 pF. With the schematic read back it predicts
-1.01 kohm at lowr, 3.62 GHz at slow, 602 nA at slow, 0.766 dB at fast,
-19.4 mW at hot_hv with light and 8.58 mV of offset at slow; ``sizes.md`` holds
-every row. ngspice on the drawn schematic agrees within 3.6 % on gain,
-bandwidth and noise at tt, slow and fast (README, *Sizing tia_pair*).
+``make size`` wrote the sizes committed at 35806ae: 4, 7, 4 and 6 units of Q1
+to Q4, R_S 1.73 kohm, R_F 1.97 kohm, R_L2 376 ohm, R_E2 78.1 ohm, R_C4 408 ohm
+and C_peak 1.09 pF, at R_F I_C1 = 0.42 V. Of the 16 candidates on the tables,
+0.42 V (3.995 GHz at slow) and 0.41 V (3.917 GHz) were settled again with the
+schematic read back, and 0.42 V kept the wider bandwidth with every row and
+budget met. With the schematic read back it predicts 1.02 kohm at lowr,
+3.91 GHz at slow, 587 nA at slow, 17.6 mW at hot_hv (19.4 mW with light) and
+8.82 mV of offset at slow, and ngspice reads 0.774 dB of peaking at fast where
+the prediction reads 0.848 dB. ``sizes.md`` holds every value with its rule.
+The rows on the schematic at every corner are in the README, *tia_pair's rows
+on the schematic*.
+
+For 0.3 pF at 5 Gb/s the sizes land near the study's NU4 (5, 8, 4, 6 units,
+R_S 1450 ohm, R_F 1860 ohm, C_peak about 1 pF), but for R_E2: the search
+settles at a higher R_F I_C1 than NU4's 0.37 V, and V_RE2 rises to 86 mV to
+hold the peaking at fast, so R_E2 lands 42 % above NU4's 55 ohm (a listed
+miss, ``stagesizer:nu4-distance``). The gain at lowr keeps 1.3 % over its row
+where NU4 kept 3.7 % (``stagesizer:gain-margin``).
+
+Variants
+--------
+
+Each variant below is ``make variant CPD=... RATE=...`` at 35806ae (with the
+Makefile target of the commit after it): the loop sizes the variant with the
+schematic read back in a copy of the project under ``build/variants/``,
+``apply`` draws it with its own bench environment (C_PD, the coupling
+capacitor of its rate and the noise stop), and ``signoff run
+signoff/tia_pair.toml --only spec`` runs every bench at every corner. The
+locked rows are the 5 Gb/s specification's, so the table judges bandwidth
+against the variant's own 0.7 times its rate; every other limit is the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * -
+     - 0.3 pF, 5 Gb/s (committed)
+     - 0.25 pF, 5.25 Gb/s
+     - 0.5 pF, 2.5 Gb/s
+   * - units of Q1, Q2, Q3, Q4
+     - 4, 7, 4, 6
+     - 4, 6, 3, 5
+     - 12, 6, 3, 4
+   * - R_S, R_F, R_L2, R_E2, R_C4 (ohm)
+     - 1730, 1966, 376, 78.1, 408
+     - 1880, 2060, 360, 86.3, 380
+     - 1300, 1630, 423, 23.4, 549
+   * - C_peak, coupling capacitor
+     - 1.09 pF, 3.3 nF
+     - 1.14 pF, 3.3 nF
+     - none, 6.8 nF
+   * - gain, least (lowr)
+     - 1014 ohm
+     - 1009 ohm
+     - 1017 ohm
+   * - bandwidth at slow, against 0.7 R
+     - 3.97 GHz, >= 3.5 GHz
+     - 4.35 GHz, >= 3.68 GHz
+     - 2.26 GHz, >= 1.75 GHz
+   * - noise, most (slow)
+     - 609 nA
+     - 583 nA
+     - 373 nA (lowr)
+   * - peaking, most (fast)
+     - 0.77 dB
+     - 0.80 dB
+     - 0.03 dB (hot_hv)
+   * - power with light, most (hot_hv)
+     - 19.4 mW
+     - 19.4 mW
+     - 19.3 mW
+   * - offset, abs(mean) + 3 sigma at slow
+     - 8.29 mV
+     - 8.00 mV
+     - 9.51 mV
+   * - largest V_CE with light (hot_hv)
+     - 1.298 V
+     - 1.295 V
+     - 1.307 V
+   * - settling, longest (slow, 100 uA)
+     - 566 ps
+     - 523 ps
+     - 667 ps
+   * - start-up, longest (cold_lv)
+     - 4109 ns
+     - 4115 ns
+     - 5731 ns, over 5000 ns
+   * - largest V_CE during start-up
+     - 1.590 V (hot_hv), over 1.4 V
+     - 1.560 V (hot_hv), over 1.4 V
+     - 1.316 V (fast)
+   * - planted fault's predicted shift at slow against the margin
+     - 8.36 mV against 1.18 mV, caught
+     - 7.79 mV against 1.15 mV, caught
+     - 3.05 mV against 1.25 mV, caught at slow
+   * - sizing time, ngspice runs of the schematic
+     - 112 s, 76
+     - 98 s, 76
+     - 93 s, 56
+
+The committed column's figures are the run of ``signoff run
+signoff/tia_pair.toml`` on the committed sizes (README); the 5 Gb/s start-up
+figures in it were read before the last ``make size`` moved C_peak by 1 %.
+Faster rates find no sizes: at 5.4 Gb/s and above, and at 5.5 and 6 Gb/s for
+0.15 to 0.3 pF, the gain row's floor on R_F at lowr (1984 ohm at 5.5 Gb/s)
+exceeds what eq. 3 at X allows for the bandwidth at slow (1780 ohm) at every
+R_F I_C1 tried (``stagesizer size cb-tia --cpd 0.3p --rate 5.5G
+--tables-only``), and at 7 to 10 Gb/s eq. 2 allows A under one within the
+supply budget. The 2.5 Gb/s variant starts up in 5731 ns at cold_lv, over the
+5000 ns of the startup row, because the 6.8 nF coupling capacitors that its
+longer bit time asks for charge more slowly. With 12 Q1 units its planted
+fault shifts the offset by under half of what the 5 Gb/s design's does.
