@@ -186,12 +186,13 @@ files.
 
 `predict` prints every row's predicted worst corner. `verify` netlists
 `xschem/tia_pair.sch`, runs an ac and a noise analysis in the specification's
-environment (0.3 pF at IN, 1 pF and an AC-coupled 50 ohm on each output) and
+environment (the sizes' C_PD at IN, 1 pF and an AC-coupled 50 ohm on each
+output) and
 compares gain, bandwidth and noise with the prediction; it exits with status 1
 when any differs by more than 15 %. At tt, slow and fast every figure lands
-within 3.6 % (gain 0.996 to 0.997, bandwidth 0.987 to 1.030, noise 1.034 to
-1.036 of the prediction; `stagesizer verify designs/tia_pair/sizes.toml
---corner tt --corner slow --corner fast`, commit 1c05f7d), and a test holds tt
+within 3.8 % (gain 0.996, bandwidth 1.013 to 1.030, noise 1.036 to 1.038 of
+the prediction; `stagesizer verify designs/tia_pair/sizes.toml --corner tt
+--corner slow --corner fast`, commit eab63b6), and a test holds tt
 and slow to 15 % in CI. Bad input (an unreadable or out-of-range value, an
 unknown topology or device, a missing or garbled table or sizes file, no
 ngspice, no convergence) stops every command with one line and status 2, and
@@ -202,36 +203,44 @@ nothing already written is touched.
 `make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the six
 xschem testbenches of `xschem/benches/` (`tia_pair_op`, `_ac`, `_noise`,
 `_step`, `_psrr` and `_startup`, each drawn around `views/tia_pair.sym` with its
-model block and the specification's environment) at the five corners of the specification and the
-project's hot_hv (125 C, 2.625 V, rppd at bcs) and cold_lv (-40 C, 2.375 V,
-slow devices). The op bench also gives the largest V_CE and the power with
-100 uA and with 1 mA into IN, and the ac and step benches run again with 100 uA
-of DC input (`at = {iin = ["100u"]}`). Until tia_pair has a layout, signoff
-holds every row to the schematic, and the run ends SIGNOFF OPEN with the rows
-on `signoff/pending`. Every row of this table is met on the schematic at every
-corner:
+model block and the specification's environment) at the five corners of the
+specification and the project's hot_hv (125 C, 2.625 V, rppd at bcs) and
+cold_lv (-40 C, 2.375 V, slow devices). Each bench's model block opens with a
+line that `stagesizer apply` writes from `sizes.toml`: C_PD, the coupling
+capacitor of both outputs' 50 ohm loads and the noise sweep's stop, so a
+variant is benched without editing a schematic, and `verify` refuses benches
+that differ from the sizes. The op bench also gives the largest V_CE and the
+power with 100 uA and with 1 mA into IN, and the ac and step benches run again
+with 100 uA of DC input (`at = {iin = ["100u"]}`). Until tia_pair has a
+layout, signoff holds every row to the schematic, and the run ends SIGNOFF
+OPEN with the rows on `signoff/pending`. Every row of this table is met on the
+schematic at every corner, and the plan's budget of 3.85 GHz at slow is kept:
 
 | row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| gain (kohm) | 1.211 | 1.218 | 1.157 | 1.009 | 1.407 | 1.062 | 1.315 | >= 1 kohm |
-| bandwidth (GHz) | 7.20 | 3.58 | 11.06 | 4.96 | 9.27 | 5.98 | 6.27 | >= 3.5 GHz |
-| noise (nA) | 471 | 624 | 380 | 614 | 375 | 595 | 403 | <= 800 nA |
-| peaking (dB) | 0.01 | 0.01 | 0.59 | 0.02 | 0.01 | 0.02 | 0.00 | <= 1 dB |
-| power (mW) | 12.5 | 11.0 | 14.8 | 13.2 | 12.3 | 17.8 | 8.6 | <= 20 mW |
-| largest V_CE (V) | 1.029 | 1.009 | 1.204 | 1.014 | 1.195 | 0.963 | 1.162 | <= 1.4 V |
-| settling (ps) | 256 | 355 | 217 | 295 | 225 | 262 | 294 | <= 1000 ps |
-| largest V_CE with light (V) | 1.128 | 1.078 | 1.204 | 1.069 | 1.203 | 1.296 | 1.163 | <= 1.4 V |
-| power with light (mW) | 13.8 | 12.1 | 16.4 | 14.6 | 13.6 | 19.4 | 9.8 | <= 20 mW |
-| peaking with 100 uA (dB) | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | 0.03 | 0.01 | <= 1 dB |
-| settling with 100 uA (ps) | 369 | 551 | 270 | 388 | 347 | 390 | 322 | <= 1000 ps |
+| gain (kohm) | 1.224 | 1.219 | 1.178 | 1.014 | 1.429 | 1.072 | 1.320 | >= 1 kohm |
+| bandwidth (GHz) | 7.43 | 3.96 | 11.37 | 5.23 | 9.57 | 6.48 | 6.30 | >= 3.5 GHz |
+| noise (nA) | 460 | 609 | 372 | 599 | 367 | 581 | 395 | <= 800 nA |
+| peaking (dB) | 0.01 | 0.01 | 0.77 | 0.01 | 0.04 | 0.02 | 0.00 | <= 1 dB |
+| power (mW) | 12.1 | 10.8 | 14.4 | 12.9 | 12.0 | 17.6 | 8.3 | <= 20 mW |
+| largest V_CE (V) | 1.036 | 1.043 | 1.211 | 1.049 | 1.202 | 0.985 | 1.152 | <= 1.4 V |
+| settling (ps) | 250 | 351 | 263 | 290 | 221 | 256 | 291 | <= 1000 ps |
+| largest V_CE with light (V) | 1.150 | 1.093 | 1.220 | 1.084 | 1.227 | 1.298 | 1.154 | <= 1.4 V |
+| power with light (mW) | 13.8 | 12.1 | 16.4 | 14.5 | 13.6 | 19.4 | 9.7 | <= 20 mW |
+| peaking with 100 uA (dB) | 0.02 | 0.01 | 0.02 | 0.02 | 0.02 | 0.03 | 0.01 | <= 1 dB |
+| settling with 100 uA (ps) | 369 | 566 | 266 | 399 | 342 | 393 | 305 | <= 1000 ps |
+| start-up (ns) | 3364 | 3871 | 2933 | 3523 | 3289 | 2993 | 4109 | <= 5000 ns |
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
-signoff/tia_pair.toml` at commit 0a1f520, which took 48 s on the 8-core
-machine, before the offset bench was added. The planted faults are caught.
+signoff/tia_pair.toml` at commit eab63b6, which took 162 s on the 8-core
+machine with its fault checks. The offset row's |mean| + 3 sigma over 40
+samples is 6.62 mV at tt, 8.29 mV at slow and 5.52 mV at fast in the same run.
+The noise at slow, 609 nA, passes the row but not the plan's budget of 600 nA
+(`stagesizer:noise-budget`). The planted faults are caught.
 The loop takes R_F's bandwidth bound at X from eq. 3, so eq. 3 without its
 (1 + A) leaves `stagesizer size` no sizes (R_F at most 477 ohm, under the gain
 row's floor, and eq. 11 disagrees) and fails the tables-only sizing test of
-`make test-method`, which holds R_F within 5 % of the committed 1788 ohm; and
+`make test-method`, which holds R_F within 5 % of the committed R_F; and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
 
@@ -239,9 +248,9 @@ R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 
 The offset row runs the `tia_pair_offset` bench (an `.op`, printing
 v(OUT) - v(OUTREF) and both output levels) through signoff's 40 fixed-seed
-samples at tt, slow and fast. On the schematic |mean| + 3 sigma is 7.28 mV at
-tt, 9.10 mV at slow and 6.09 mV at fast (`signoff run signoff/tia_pair.toml`,
-commit d0125b9). The same seeds run outside signoff with `make mc N=40
+samples at tt, slow and fast. On the schematic |mean| + 3 sigma is 6.62 mV at
+tt, 8.29 mV at slow and 5.52 mV at fast (`signoff run signoff/tia_pair.toml`,
+commit eab63b6). The same seeds run outside signoff with `make mc N=40
 CORNER=slow` (`stagesizer mc`), which swaps the bench's libraries for the
 kit's mismatch sections and gives every sample its own `.option seed`; `make
 mc N=1000 SEED=1` runs more. Each run of `stagesizer mc` works in a folder of
@@ -257,23 +266,25 @@ every terminal on VSS, as the layout will draw a unit the replica lacks. Every
 device of the faulted block therefore takes the same draw from the kit's
 random stream as in the clean block, and the two sets of 40 samples are paired
 seed by seed: they differ by the fault's shift and by the lost unit's own draw.
-The shift is 6.72, 8.48 and 5.38 mV at tt, slow and fast, 0.998 to 0.999 of
-the loop's prediction, with a sigma of 0.61, 0.77 and 0.49 mV from seed to
-seed, and the faulted set's own |mean| + 3 sigma is 14.34, 17.98 and 11.70 mV
-against the 10 mV row. The clean sigma is 1.04 to 1.06 times the prediction.
+The shift is 6.66, 8.41 and 5.34 mV at tt, slow and fast, 1.005 to 1.006 of
+the loop's prediction, with a sigma of 0.55, 0.69 and 0.44 mV from seed to
+seed, and the faulted set's own |mean| + 3 sigma is 13.29, 16.62 and 10.91 mV
+against the 10 mV row. The clean sigma is 0.91 to 0.93 times the prediction.
 These are the printed lines of `.venv/bin/python -m pytest -q -s
-tests/tool/test_montecarlo.py -k planted_fault` at commit 01d72d7.
-signoff's fault check plants the same patch to the generator and the offset
-row catches it (17.98 mV at slow in `signoff run signoff/tia_pair.toml`).
+tests/tool/test_montecarlo.py -k planted_fault` at commit eab63b6. signoff's
+fault check plants the same patch to the generator and the offset row catches
+it.
 
 Larger runs hold the row: 300 samples at tt from seed 104729 give |mean| +
-3 sigma of 7.54 mV (sigma 2.51 mV), and 300 at slow from seed 7919 give 8.65
-mV (sigma 2.86 mV) (`stagesizer mc --samples 300 --seed 104729 --corner tt
---workers 4`, and `--seed 7919 --corner slow`, with the bench of commit
-01d72d7). One tt sample of those 300, seed 104950, reads +10.44 mV, a
-draw of 4.2 sigma. It is kept as a fixed case that `make mc-draws` reruns
-(`stagesizer mc --samples 1 --seed 104950 --corner tt`, 10.438 mV) and is
-listed in `signoff/pending` as a draw beyond the limit.
+3 sigma of 7.73 mV (sigma 2.53 mV), and 300 at slow from seed 7919 give 8.89
+mV (sigma 2.95 mV) (`stagesizer mc --samples 300 --seed 104729 --corner tt
+--workers 3`, and `--seed 7919 --corner slow`, at commit eab63b6). One slow
+sample of those 300, seed 8130, reads +10.19 mV, a draw of 3.5 sigma. It is
+kept as a fixed case that `make mc-draws` reruns (`stagesizer mc --samples 1
+--seed 8130 --corner slow`, 10.185 mV) and is listed in `signoff/pending` as a
+draw beyond the limit. With the sizes before the 10 mV search the same 300 tt
+seeds held 7.54 mV and seed 104950 read +10.44 mV; with the present sizes it
+reads 6.87 mV.
 
 Every `.op` of the whole block, and of `tia_bias` alone, reaches its point only
 by gmin stepping, and ngspice prints "temperature limiting function received
@@ -309,47 +320,55 @@ record them. The bench also runs on its own:
 
 | loop figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| phase margin (deg) | 56.1 | 77.2 | 40.8 | 72.4 | 43.9 | 59.6 | 64.9 |
-| \|T\| at 10 MHz (dB) | 9.05 | 6.73 | 10.76 | 7.07 | 10.61 | 8.46 | 8.41 |
-| crossover (GHz) | 5.08 | 2.98 | 8.00 | 3.64 | 6.74 | 4.96 | 3.88 |
+| phase margin (deg) | 60.7 | 84.9 | 43.7 | 80.0 | 46.7 | 64.4 | 72.8 |
+| \|T\| at 10 MHz (dB) | 6.38 | 4.20 | 7.98 | 4.57 | 7.79 | 5.82 | 5.72 |
+| crossover (GHz) | 5.10 | 2.93 | 8.10 | 3.58 | 6.84 | 5.01 | 3.70 |
 
-The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
-signoff/tia_pair.toml` at commit d3f43a5. The least margin, 40.8 degrees at
-fast, is close to the 41 degrees of review L3 (`doc/design_review.rst`,
+The figures are the same run's at commit eab63b6. The probe reads C_PD and
+the coupling capacitor from `designs/tia_pair/sizes.toml` (`--sizes`), so a
+variant's loop is read in its own environment. The least margin, 43.7 degrees
+at fast, is close to the 41 degrees of review L3 (`doc/design_review.rst`,
 "Review of the loop's and the bias block's departures from the plan"). The
 feasibility study read 60 degrees at tt and 44 at fast for NU4
 (`tests/fixtures/study/NU4_tables.md`), with ideal bias sources in place of the
-bias block, where we read 56.1 and 40.8.
+bias block, where we read 60.7 and 43.7.
 
 The psrr bench puts 1 V AC on VDD, with C_PD at IN and no AC input, and reads
 v(OUT) and v(OUT) - v(OUTREF) over v(VDD). The specification sets no limit on
-them, so they are stretch rows without a bound, and goals. The startup bench
-ramps VDD from 0 V in 1 us and runs 100 us. Its project row holds the time
-until V(VB1), V(VB3), V(VTG) and the supply current stay within 2 % of their
-`.op` values to 5000 ns at cold_lv and hot_hv, and that row is not met:
+them, so they are stretch rows without a bound, and goals.
+
+Each output's 50 ohm load is AC-coupled by a capacitor chosen for the eye
+alone: it droops by under 1 % over PRBS7's longest run of 7 bits, so C >=
+7 / (rate x 0.01 x 50 ohm), taken at the next E6 value, 3.3 nF at 5 Gb/s and
+6.8 nF at 2.5 Gb/s. It was 100 nF before, which held OUT low for tens of
+microseconds after power-up (review X4). The noise sweep starts seven decades
+under its stop, so its last point is the stop for any rate. The startup bench
+ramps VDD from 0 V in 1 us and runs 100 us with Gear integration and a small
+charge tolerance: with the defaults one 10 ns step carried the bias block's
+start-up node through 1.5 V at slow and the run aborted. A transient of the
+startup or step bench that ends short of its stop prints no figure. The
+startup row holds the time until V(VB1), V(VB3), V(VTG) and the supply current
+stay within 2 % of their `.op` values to 5000 ns at every corner, and it is
+met. The project row `vce_startup` holds every V_CE of Q1 to Q4 of either TIA
+during the same 100 us to 1.4 V, and it is missed at six corners:
 
 | figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| v(OUT) / v(VDD) at 10 MHz (dB) | -16.5 | -16.3 | -16.8 | -15.8 | -17.1 | -16.7 | -15.8 |
-| largest from 1 MHz to 10 GHz (dB) | -3.1 | -5.6 | -1.0 | -4.7 | -1.9 | -4.5 | -2.7 |
-| (v(OUT) - v(OUTREF)) / v(VDD) at 10 MHz (dB) | -82.1 | -84.7 | -79.2 | -85.7 | -78.3 | -84.4 | -81.9 |
-| largest from 1 MHz to 10 GHz (dB) | -31.9 | -38.0 | -26.3 | -37.1 | -27.0 | -34.9 | -32.4 |
-| start-up of the bias and supply (ns) | | | | | | 44511 | 63956 |
-| start-up of OUT and OUTREF (ns) | | | | | | 25761 | 43606 |
-| largest V_CE during start-up (V) | | | | | | 1.489 | 1.383 |
+| v(OUT) / v(VDD) at 10 MHz (dB) | -14.3 | -14.3 | -14.4 | -13.9 | -14.7 | -14.6 | -13.6 |
+| largest from 1 MHz to 10 GHz (dB) | -2.9 | -5.4 | -0.7 | -4.6 | -1.6 | -4.3 | -2.5 |
+| (v(OUT) - v(OUTREF)) / v(VDD) at 10 MHz (dB) | -81.6 | -84.3 | -78.6 | -85.3 | -77.8 | -83.9 | -81.4 |
+| largest from 1 MHz to 10 GHz (dB) | -31.4 | -37.4 | -25.7 | -36.6 | -26.3 | -34.3 | -32.2 |
+| start-up of OUT and OUTREF (ns) | 2614 | 3111 | 2213 | 2843 | 2499 | 2363 | 3219 |
+| largest V_CE during start-up (V) | 1.466 | 1.428 | 1.455 | 1.426 | 1.464 | 1.590 | 1.374 |
 
-These are `build/signoff/tia_pair/spec/values.csv` of `signoff run
-signoff/tia_pair.toml` at commit 31b9316 (40 s on the 8-core machine); the
-times of single nets below are from the same run's `spec/startup/*/run.log`.
-The slow part is the output, not the bias block. V_B3 and V_TG settle in 2271
-to 3016 ns, and with the TIAs replaced by fixed nets the block starts in
-3496 ns at cold_lv and 2511 ns at hot_hv (`.venv/bin/python -m pytest -q -s
-tests/benches/test_tia_pair_benches.py -k bias_block`, commit 31b9316). While
-OUT is low, Q4 saturates and R_C4 limits the current that charges the 100 nF
-coupling capacitor of each output's 50 ohm load, so the supply current settles
-last. The low OUT also holds node x down through R_F, so Q1 saturates and its
-base current pulls V_B1 down until 8656 ns at cold_lv and 5851 ns at hot_hv.
-Q2 is off meanwhile, and its V_CE is the largest of the start-up.
+These are the same run's at commit eab63b6. The largest V_CE is Q4's, the
+follower of both TIAs, for 150 to 480 ns after the coupling capacitors have
+charged (from about 1.3 us at hot_hv and 1.5 us at tt). The tail MTAIL is still
+off then, because V_TG is near 0 V, so R_C4 pulls Q4's collector to within
+0.1 V of VDD, while OUT sits near 0.95 V: V_B1 is near 0 V, so Q1 is off, R_F
+carries no current, X follows OUT and Q2 pulls Y and OUT down. The window
+closes when the bias block's start-up kick fires and V_TG and V_B1 come up.
+The row is on `signoff/pending` with this analysis.
 
 ## Layout
 
