@@ -117,8 +117,9 @@ gain floor at lowr asks for more than eq. 3 allows, no R_F meets both and the
 candidate stops with both values.
 
 Eq. 2 sees only the second stage's pole. The input pole and the follower into
-1 pF take the rest of the loop's phase, so the loop asks eq. 2 for 80 degrees;
-that leaves about 45 degrees on the whole loop at fast, as the study's NU4 had.
+1 pF take the rest of the loop's phase, so the loop asks eq. 2 for 80 degrees.
+That leaves 43.7 degrees on the whole loop at fast in the loop bench (README,
+*tia_pair's rows on the schematic*), against the study's 44 degrees for NU4.
 
 The bias block the loop assumes
 -------------------------------

@@ -31,9 +31,12 @@ REPLICA_PORTS = ("VDD", "VSS", "OUT", "VB1", "VB3", "VTG")
 PAIR_PORTS = ("VDD", "VSS", "IN", "OUT", "OUTREF")
 BIAS_PORTS = ("VDD", "VSS", "VB1", "VB3", "VTG")
 TAIL_FINGERS = 10
-# the bias block's mirror: 3.0 uA at tt in each 4 um finger; V_B3 is 1.818 V with RB3 of 592.43 um at 1 um
+# the bias block's mirror: 3.0 uA at tt in each 4 um finger
 MIRROR_A_PER_UM = 3.0e-6 / 4.0
 MIRROR_FINGER_UM = 4.0
+# MPR3's current into RB3 at tt, as the bias_char bench read it when the block was drawn: 1.818 V over RB3 of
+# 592.43 um at 1 um, 152.275 kohm. With the committed RB3 (610.425 um) the same bench reads 1.8716 V, 11.93 uA,
+# and a test holds V_B3 within 20 mV of the sizes at every corner.
 V_B3_CURRENT_A = 1.818 / 152275.336
 V_B3_WIDTH_UM = 1.0
 

@@ -60,17 +60,18 @@ def command_tables(arguments):
 TOPOLOGIES = ("cb-tia",)
 
 
-def _value(text, unit, what, least, most):
+def _value(text, what, table, key):
+    """A value given on the command line, held to the range a sizes file may hold it in."""
+    from stagesizer import report
+    least, most, unit = report.RANGES[table][key]
     try:
         value = units.parse(text, unit)
     except units.UnitError as problem:
         raise Refused(f"{what}: {problem}") from None
-    if not value > 0:
-        raise Refused(f"{what} must be positive, not {text}")
-    if not least <= value <= most:
-        raise Refused(f"{what} {text} is {units.format(value, unit)}; give one between {units.format(least, unit)}"
-                      f" and {units.format(most, unit)}")
-    return value
+    try:
+        return report.in_range(f"{what} {text}", value, least, most, unit)
+    except report.ReportError as problem:
+        raise Refused(str(problem)) from None
 
 
 def _tables_present(root):
@@ -92,8 +93,8 @@ def command_size(arguments):
     from stagesizer.topologies import cb_tia
     if arguments.topology not in TOPOLOGIES:
         raise Refused(f"unknown topology {arguments.topology!r}; known: {', '.join(TOPOLOGIES)}")
-    c_pd = _value(arguments.cpd, "F", "--cpd", 10e-15, 10e-12)
-    rate = _value(arguments.rate, "b/s", "--rate", 100e6, 50e9)
+    c_pd = _value(arguments.cpd, "--cpd", "environment", "c_pd_f")
+    rate = _value(arguments.rate, "--rate", "environment", "rate_bps")
     root = Path(arguments.root)
     _tables_present(root)
     _ngspice_present()
@@ -139,7 +140,14 @@ def command_predict(arguments):
     from stagesizer.topologies import cb_tia
     design, _ = _sizes(arguments.sizes)
     _tables_present(Path(arguments.root))
-    found = cb_tia.check(design, cb_tia.Targets(), root=arguments.root)
+    try:
+        targets = cb_tia.targets_from_limits(arguments.root)
+    except cb_tia.DesignError as problem:
+        raise Refused(str(problem)) from None
+    try:
+        found = cb_tia.check(design, targets, root=arguments.root)
+    except (cb_tia.DesignError, dc.OperatingPointError) as problem:
+        raise Refused(f"no prediction: {problem}") from None
     print(rows_table(found.rows))
 
 
@@ -277,6 +285,10 @@ def command_crossings(arguments):
     from stagesizer import crossings
     workers = _whole(arguments.workers, "--workers", 1)
     root = Path(arguments.root)
+    try:
+        rows = crossings.limits(root)
+    except crossings.CrossingError as problem:
+        raise Refused(str(problem)) from None
     benches = {}
     for bench in ("op", "ac"):
         path = root / "build" / "benches" / f"tia_pair_{bench}.spice"
@@ -289,10 +301,6 @@ def command_crossings(arguments):
     try:
         found = crossings.run(benches, root / "build" / "crossings", workers=workers)
     except (crossings.CrossingError, spice.SpiceError) as problem:
-        raise Refused(str(problem)) from None
-    try:
-        rows = crossings.limits(root)
-    except crossings.CrossingError as problem:
         raise Refused(str(problem)) from None
     title, shown_figure, shown_unit = crossings.SHOWN
     print("| crossing | " + " | ".join([*rows, title]) + " |")
@@ -308,7 +316,8 @@ def command_crossings(arguments):
         cells = []
         for name, value, met in judged:
             unit = rows[name][3]
-            shown = f"{value:.3f}" if unit == "dB" else units.format(value, unit)
+            # four digits, so that a figure just past its limit does not print as the limit
+            shown = f"{value:.3f}" if unit == "dB" else units.format(value, unit, digits=4)
             if not met:
                 failing.append(f"{crossing}: {name} {shown}")
             cells.append(shown if met else f"**{shown}**")

@@ -8,7 +8,10 @@ crossing.
 """
 
 import itertools
+import math
 import re
+import tomllib
+from pathlib import Path
 
 from stagesizer import spice
 
@@ -68,22 +71,61 @@ def run(benches, folder, workers=2, points=None):
 # the rows judged at the crossings, by their names in the signoff configuration, and one figure shown without a limit
 ROWS = ("gain", "bandwidth", "peaking", "power", "vce", "vce_lit", "power_lit")
 SHOWN = ("least V_CE, dark", "op.vce_min_v", "V")
+LOCKED = "tia_pair.limits.toml"
+PROJECT = "tia_pair.toml"
+
+
+def _limit(row):
+    return row.get("min"), row.get("max")
+
+
+def spec_rows(path):
+    """The [[spec]] rows of one signoff file; a file that cannot be read, a row without a name or figure, a
+    limit that is not a number and two rows of one name fail, naming the file."""
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise CrossingError(f"cannot read {path}: {problem}") from None
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise CrossingError(f"{path}: spec is not a list of tables")
+    names = set()
+    for number, row in enumerate(rows, 1):
+        for key in ("name", "figure"):
+            if not isinstance(row.get(key), str):
+                raise CrossingError(f"{path}: spec row {number} ({row.get('name', 'no name')}) has no {key}")
+        for key in ("min", "max"):
+            value = row.get(key, 0)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CrossingError(f"{path}: the {key} of the row {row['name']} is {value!r}, not a number")
+        if not isinstance(row.get("unit", ""), str):
+            raise CrossingError(f"{path}: the unit of the row {row['name']} is {row['unit']!r}, not a word")
+        if row["name"] in names:
+            raise CrossingError(f"{path}: two rows are named {row['name']}")
+        names.add(row["name"])
+    return rows
 
 
 def limits(root):
-    """{row: (figure, least, most, unit)} of ROWS, from the locked table and the project's configuration."""
-    import tomllib
-    from pathlib import Path
+    """{row: (figure, least, most, unit)} of ROWS, from the locked table and the project's configuration.
+
+    A project row may add to the locked rows but never change one: a project row that takes a locked row's
+    name, or its figure under the same conditions, with another limit fails.
+    """
+    locked_path, project_path = (Path(root) / "signoff" / name for name in (LOCKED, PROJECT))
+    locked, project = spec_rows(locked_path), spec_rows(project_path)
+    for row in project:
+        for own in locked:
+            same = row["name"] == own["name"] or (row["figure"] == own["figure"] and row.get("at") == own.get("at"))
+            if same and _limit(row) != _limit(own):
+                raise CrossingError(f"{project_path}: the row {row['name']} ({row['figure']}, min {row.get('min')},"
+                                    f" max {row.get('max')}) would change the locked row {own['name']} ({own['figure']},"
+                                    f" min {own.get('min')}, max {own.get('max')}) of {locked_path}")
     found = {}
-    for name in ("tia_pair.limits.toml", "tia_pair.toml"):
-        path = Path(root) / "signoff" / name
-        try:
-            rows = tomllib.loads(path.read_text()).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as problem:
-            raise CrossingError(f"cannot read {path}: {problem}") from None
-        for row in rows:
-            if row["name"] in ROWS and "at" not in row:
-                found[row["name"]] = (row["figure"], row.get("min"), row.get("max"), row.get("unit", ""))
+    for row in locked + project:
+        if row["name"] in ROWS and "at" not in row:
+            if _limit(row) == (None, None):
+                raise CrossingError(f"the row {row['name']} has no min or max, so it cannot be judged")
+            found[row["name"]] = (row["figure"], row.get("min"), row.get("max"), row.get("unit", ""))
     missing = [name for name in ROWS if name not in found]
     if missing:
         raise CrossingError(f"no row {', '.join(missing)} in the signoff configuration")

@@ -20,7 +20,6 @@ import numpy as np
 from scipy.integrate import quad
 from scipy.optimize import brentq, minimize_scalar
 
-from stagesizer import method
 from stagesizer.units import BOLTZMANN, CHARGE
 
 REFERENCE_HZ = 10e6
@@ -299,16 +298,3 @@ def figures(cascade, noise_stop_hz):
     return Figures(tz_ohm=abs(response(REFERENCE_HZ)), bw_hz=bandwidth_hz(response), peaking_db=peaking_db(response),
                    in_rms_a=integrated_noise_vector_a(density, noise_stop_hz),
                    in_density_a=math.sqrt(density(REFERENCE_HZ)))
-
-
-def input_noise_density(cascade, gamma1, gamma2, white1_a2_hz=0.0, white2_a2_hz=0.0):
-    """Eq. 10 with the cascade's own values: a function of frequency in A2/Hz."""
-    q1, q2 = cascade.q1, cascade.q2
-
-    def density(f_hz):
-        return method.eq10_input_noise_density(
-            f_hz=f_hz, r_s_ohm=cascade.r_s_ohm, r_f_ohm=cascade.r_f_ohm, r_l1_ohm=cascade.r_l1_ohm, c_e1_f=0.0,
-            c_pi1_f=q1.c_pi_f, c_pd_f=cascade.c_pd_f, g_m1_s=q1.g_m_s, gamma1=gamma1, c_d1_f=q1.c_cs_f,
-            c_mu1_f=q1.c_mu_f, c_mu2_f=q2.c_mu_f, c_pi2_f=q2.c_pi_f, g_m2_s=q2.g_m_s, gamma2=gamma2,
-            temp_k=cascade.temp_k, white1=white1_a2_hz, white2=white2_a2_hz)
-    return density

@@ -295,7 +295,7 @@ def deck(netlist, header, cell=CELL, around=None):
     top = netlist.subcircuits.get(cell.lower())
     devices = flatten(netlist, cell)
     ports = {port.lower(): port for port in top.ports}
-    if set(ports) != set(BENCH_NETS):
+    if sorted(port.lower() for port in top.ports) != sorted(BENCH_NETS):
         raise ProbeError(f"{cell} has the ports {' '.join(top.ports)}; the loop bench ties exactly VDD VSS IN OUT OUTREF")
     resistor, side = feedback_resistor(devices, ports["out"], cell)
     cards, forward, back, alongside = probed(devices, resistor, side)
@@ -370,14 +370,21 @@ def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED, around=Non
         text = netlist_path.read_text(errors="replace")
     except OSError as problem:
         raise ProbeError(f"cannot read {netlist_path}: {problem.strerror or problem}") from None
-    deck_text, resistor, alongside, vectors = deck(read(text, str(netlist_path)), Path(header).resolve(), cell, around)
+    header = Path(header)
+    if not header.is_file():
+        raise ProbeError(f"no corner header {header}")
+    deck_text, resistor, alongside, vectors = deck(read(text, str(netlist_path)), header.resolve(), cell, around)
     try:
         result = spice.run(spice.Deck("loop", deck_text), folder, seed=seed)
     except spice.SpiceError as problem:
         raise LoopError(str(problem)) from None
+    except kit.KitError as problem:
+        raise ProbeError(str(problem)) from None
     runs = []
     for name in ("tian_voltage", "tian_current"):
-        traces = result.traces.get(name, {})
+        if name not in result.traces:
+            raise LoopError(f"the run wrote no {name}.raw")
+        traces = result.traces[name]
         missing = [vector for vector in ["frequency", *vectors] if vector not in traces]
         if missing:
             raise LoopError(f"the {name} run wrote no {', '.join(missing)}")
@@ -412,15 +419,21 @@ def main(argv=None):
             except kit.KitError as problem:
                 raise ProbeError(str(problem)) from None
             folder = Path(arguments.folder or Path("build") / "loop" / arguments.corner)
-            folder.mkdir(parents=True, exist_ok=True)
             header = folder / "header.spice"
-            header.write_text(text)
+            try:
+                folder.mkdir(parents=True, exist_ok=True)
+                header.write_text(text)
+            except OSError as problem:
+                raise ProbeError(f"cannot write {header}: {problem.strerror or problem}") from None
         elif os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"])
             folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or ".")
         else:
             raise ProbeError("give --corner, or run under signoff, which sets $SIGNOFF_HEADER")
-        seed = int(os.environ.get("SIGNOFF_SEED") or spice.SEED)
+        seed = os.environ.get("SIGNOFF_SEED") or str(spice.SEED)
+        if not seed.isdigit():
+            raise ProbeError(f"$SIGNOFF_SEED is {seed!r}, not a whole number")
+        seed = int(seed)
         around = sized_environment(arguments.sizes)
         figures, resistor, alongside = measure(netlist, header, folder, arguments.cell, seed, around)
     except ProbeError as problem:

@@ -10,6 +10,9 @@ a noiseless 1 ohm, which gives the collector or channel noise generator at the
 terminal. gamma is that noise over 4kT g_m. The small-signal runs sit far above
 the pole of the npn13G2 model's thermal network (near 14 MHz), where the
 device's temperature no longer follows the signal, as in the block at GHz.
+The noiseless 1 ohm stays in series with the output during both AC runs as
+well, and the tables carry what it moves: at 0.71 mA, 0.9 V and tt the input
+capacitance reads 0.32 % and g_o 0.06 % above a deck with the output shorted.
 """
 
 import csv

@@ -190,7 +190,7 @@ def misses(comparison, tolerance=TOLERANCE):
             if not abs(ratio - 1) <= tolerance + 1e-12]
 
 
-EXTRACTION_CORNERS = ("tt", "slow", "fast", "lowr", "highr", "hot_hv", "cold_lv")
+EXTRACTION_CORNERS = tuple(kit.CORNERS)
 
 
 class Extraction:
@@ -239,6 +239,9 @@ class Extraction:
             for key in ("i_c1", "i_tail", "v_b3", "i_vdd"):
                 if key not in measured:
                     raise VerifyError(f"{deck.name}: the run printed no {key}")
+            if not measured["i_c1"] > 0:
+                raise VerifyError(f"{deck.name}: Q1 carries {measured['i_c1']:.3g} A, so the bias block gives it no"
+                                  " reference to read back")
             model = cb_tia.operating_point(design, corner, root=self.root)
             before = design.corrections.get(corner, {})
             found = {"i_ref1": before.get("i_ref1", 1.0) * measured["i_c1"] / model.signal.currents_a["q1"],

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {MPB1, RB1, RB3, MPTG and MNTG are set from designs/tia_pair/sizes.toml by stagesizer apply; every other device is drawn here} -300 -420 0 0 0.3 0.3 {}
 T {reference core} -60 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPCM l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=PG}

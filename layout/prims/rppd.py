@@ -30,12 +30,6 @@ def draw(cell, w_um, l_um):
     return heads
 
 
-def resistance_ohm(w_um, l_um, sheet_ohm, head_ohm_m, width_offset_m):
-    """The body over its effective width plus two heads, as the kit's rppd subcircuit computes it."""
-    width = w_um * 1e-6
-    return sheet_ohm * (l_um * 1e-6) / (width + width_offset_m) + 2 * head_ohm_m / width
-
-
 def length_for(r_ohm, w_um, sheet_ohm, head_ohm_m, width_offset_m):
     """Body length in um, on the grid, for a target resistance at width w."""
     width = w_um * 1e-6

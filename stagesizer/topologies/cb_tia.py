@@ -11,6 +11,7 @@ corner from the operating point (dc.py) and the small-signal cascade
 
 import math
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from stagesizer import dc, kit, lookup, predict, tables
 from stagesizer.units import BOLTZMANN, ZERO_CELSIUS
@@ -224,30 +225,57 @@ def with_core(design, **changes):
 
 @dataclass
 class Targets:
-    """What the loop sizes for: the specification's rows and the plan's budgets and margins."""
-    z_min_ohm: float = 1000.0
+    """What the loop sizes for: the specification's rows (targets_from_limits reads them from the locked table)
+    and the plan's budgets and margins."""
+    z_min_ohm: float
+    noise_max_a: float
+    peaking_max_db: float
+    power_max_w: float
+    offset_max_v: float
+    vce_max_v: float
     gain_margin: float = 0.02
     bandwidth_margin: float = 0.10
-    noise_max_a: float = 800e-9
     noise_budget_a: float = 600e-9
-    peaking_max_db: float = 1.0
     peaking_target_db: float = 0.8
-    power_max_w: float = 0.020
     power_margin: float = 0.02
     supply_budget_a: float = 5.1e-3
-    offset_max_v: float = 0.010
     offset_budget_v: float = 9e-3
-    vce_max_v: float = 1.4
     vce_ceiling_v: float = 1.3
     vce_floor_v: float = 0.4
     floor_margin_v: float = 0.05
     # eq. 2 sees only the second stage's pole; the input pole and the follower into its load take the rest
-    # of the loop's phase, and 80 degrees here leaves about 45 degrees on the whole loop at fast
+    # of the loop's phase, and 80 degrees here left 43.7 degrees on the whole loop at fast in the loop bench
     phase_margin_deg: float = 80.0
     tail_least_a: float = 0.4e-3
     tail_share_a: float = 1.0e-3
     # every unit's f_T at slow stays this many times the bandwidth the bit rate asks for
     unit_ft_ratio: float = 8.0
+
+
+LIMITS = Path("signoff") / "tia_pair.limits.toml"
+# the rows of the locked table that the loop sizes to, by the Targets field and bound that carry them
+LIMIT_ROWS = {"gain": ("z_min_ohm", "min"), "noise": ("noise_max_a", "max"), "peaking": ("peaking_max_db", "max"),
+              "power": ("power_max_w", "max"), "offset": ("offset_max_v", "max"), "vce": ("vce_max_v", "max")}
+
+
+def targets_from_limits(root=".", **changes):
+    """Targets with the specification's rows read from the project's copy of the locked table; a missing or
+    garbled table, or a row without its bound, is refused."""
+    import tomllib
+    path = Path(root) / LIMITS
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except OSError as problem:
+        raise DesignError(f"cannot read the limits {path}: {problem.strerror or problem}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise DesignError(f"{path}: not TOML: {problem}") from None
+    found = {}
+    for name, (field_name, bound) in LIMIT_ROWS.items():
+        value = rows.get(name, {}).get(bound)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: the row {name} has no {bound} bound")
+        found[field_name] = abs(float(value)) if name == "offset" else float(value)
+    return replace(Targets(**found), **changes)
 
 
 @dataclass
@@ -268,7 +296,7 @@ class Reason:
     inputs: dict = field(default_factory=dict)
 
 
-WINDOW_CORNERS = ("tt", "slow", "fast", "lowr", "highr", "hot_hv", "cold_lv")
+WINDOW_CORNERS = tuple(kit.CORNERS)
 CEILING_AIM_V = 0.01
 HOT_CORNERS = ("slow", "lowr", "hot_hv")
 OVERLOAD_A = 1e-3
@@ -772,6 +800,9 @@ class Check:
 def offset_at(design, corner, root="."):
     """sigma of v(OUT) - v(OUTREF), |mean| + 3 sigma with a zero mean, and the planted fault's shift."""
     from stagesizer import offset
+    if design.core.n1 < 2:
+        raise DesignError(f"Q1 of {design.core.n1} unit cannot lose one for the planted fault; the loop needs two"
+                          " units or more")
     bias = bias_at(design, corner, root)
     parts = offset.budget(design.core, bias, corner, devices(corner, root))
     sigma = offset.output_sigma_v(parts)
@@ -908,7 +939,7 @@ def size(c_pd_f, rate_bps, targets=None, root=".", progress=print, extract=None)
     and the widest slow-corner bandwidth that meets every row and budget kept."""
     import time
     from stagesizer import loop
-    targets = targets or Targets()
+    targets = targets or targets_from_limits(root)
     start_time = time.monotonic()
     design, voltages = start(c_pd_f, rate_bps)
     candidates, iterations = [], 0

@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -204,18 +205,75 @@ def write_header(folder):
 
 # bad input
 
+PORTS = "has the ports VDD VSS IN OUT.*; the loop bench ties exactly VDD VSS IN OUT OUTREF"
+
+
 @pytest.mark.parametrize("case, text, says", [
     ("none", stand_in(feedback="RF OUT y 25\nRY y VSS 25"), "no R_F in tia_pair: looked for a resistor from OUT"),
     ("two", stand_in(feedback="RF OUT x 25\nRF2 OUT x 1meg"), "2 resistors in tia_pair could be R_F"),
     ("garbled", stand_in()[:stand_in().rindex(".ends")], ".subckt tia_pair has no .ends"),
-])
+    ("four ports", stand_in().replace("tia_pair VDD VSS IN OUT OUTREF", "tia_pair VDD VSS IN OUT"), PORTS),
+    ("six ports", stand_in().replace("tia_pair VDD VSS IN OUT OUTREF", "tia_pair VDD VSS IN OUT OUTREF VB1"), PORTS),
+    ("a port twice", stand_in().replace("tia_pair VDD VSS IN OUT OUTREF", "tia_pair VDD VSS IN OUT OUTREF OUT"), PORTS),
+], ids=lambda value: value if len(value) < 20 else None)
 def test_bad_netlists_fail_in_one_line(tmp_path, capsys, case, text, says):
     netlist, _ = files(tmp_path, text)
     assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 2
     printed = capsys.readouterr()
     assert printed.out == "" and len(printed.err.strip().splitlines()) == 1
-    assert says in printed.err
+    assert re.search(says, printed.err)
     assert not (tmp_path / "loop").exists()
+
+
+def one_line_refusal(printed):
+    assert "pm_deg" not in printed.out and len(printed.err.strip().splitlines()) == 1
+    assert "Traceback" not in printed.err
+    return printed.err
+
+
+@pytest.mark.parametrize("case", ["missing", "a folder"])
+def test_an_unreadable_netlist_fails_in_one_line(tmp_path, capsys, case):
+    netlist = tmp_path / "stand_in.spice"
+    if case == "a folder":
+        netlist.mkdir()
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 2
+    assert f"cannot read {netlist}" in one_line_refusal(capsys.readouterr())
+
+
+def test_a_missing_corner_header_or_a_garbled_seed_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    netlist, header = files(tmp_path, stand_in())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert probe.main([]) == 2
+    assert "no corner header" in one_line_refusal(capsys.readouterr())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_SEED", "1x")
+    assert probe.main([]) == 2
+    assert "$SIGNOFF_SEED is '1x', not a whole number" in one_line_refusal(capsys.readouterr())
+
+
+def written(kept):
+    """probe.deck with the voltage run's raw file cut to the vectors kept (none: no write at all)."""
+    whole = probe.deck
+
+    def changed(*arguments, **options):
+        text, resistor, alongside, vectors = whole(*arguments, **options)
+        line = f"write tian_voltage.raw {' '.join(vectors)}"
+        assert text.count(line) == 1
+        new = f"write tian_voltage.raw {' '.join(vectors[:kept])}" if kept else ""
+        return text.replace(line, new), resistor, alongside, vectors
+    return changed
+
+
+@pytest.mark.parametrize("kept, says", [(0, "the run wrote no tian_voltage.raw"),
+                                        (2, r"the tian_voltage run wrote no i\(v\.xdut\.vtian\)$"),
+                                        (1, r"the tian_voltage run wrote no v\(out\), i\(v\.xdut\.vtian\)$")])
+def test_a_run_that_writes_no_trace_or_lacks_a_vector_fails_in_one_line(tmp_path, capsys, monkeypatch, kept, says):
+    monkeypatch.setattr(probe, "deck", written(kept))
+    netlist, _ = files(tmp_path, stand_in())
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 1
+    assert re.search(says, one_line_refusal(capsys.readouterr()).strip())
 
 
 def test_the_bench_takes_its_environment_from_the_sizes(tmp_path):

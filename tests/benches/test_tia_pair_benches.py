@@ -1,12 +1,13 @@
-"""tia_pair's op, ac, noise, step, psrr and startup benches read what they should, on stand-ins whose answers are known.
+"""tia_pair's op, ac, noise, step, offset, psrr and startup benches read what they should, on stand-ins whose answers are known.
 
 Each bench deck (make netlists) runs on its own model block (tt, 27 C, 2.5 V)
 with a test stand-in in place of tia_pair: a 1 kohm input and a noiseless copy
 of it, a current-controlled source into a two-pole filter of known Q, a single
-pole of known time constant, fixed voltages on the nets the op bench reads,
-dividers of VDD, or poles behind VDD with tia_pair's own bias block beside them.
-Each row with a limit has a case just past it, and each bench a broken stand-in whose figure
-must go missing.
+pole of known time constant, fixed voltages on the nets the op and offset
+benches read, dividers of VDD, or poles behind VDD with tia_pair's own bias
+block beside them. Each row with a limit has a case just past it, and each
+bench but offset a broken stand-in whose figure must go missing; a floating
+OUTREF gives the offset bench a figure far past its row.
 """
 
 import math
@@ -96,6 +97,15 @@ def test_ac_just_past_the_gain_and_peaking_limits(tmp_path):
     over = run("ac", filter_stand_in(1001.0, 3e9, 0.98), tmp_path / "over")
     assert over["tz_ohm"] > limit("gain", "min")
     assert over["peaking_db"] == pytest.approx(peak_db(0.98), abs=0.01) and over["peaking_db"] > limit("peaking", "max")
+
+
+def test_ac_just_inside_and_just_past_the_bandwidth_limit(tmp_path):
+    # Q = 1 / sqrt(2) falls 3 dB at f0 itself, with no peaking
+    quality = 1 / math.sqrt(2)
+    for name, share in (("inside", 1.001), ("past", 0.999)):
+        figures = run("ac", filter_stand_in(1000.0, share * limit("bandwidth", "min"), quality), tmp_path / name)
+        assert figures["bw_hz"] == pytest.approx(share * limit("bandwidth", "min"), rel=1e-4)
+        assert (figures["bw_hz"] >= limit("bandwidth", "min")) == (name == "inside")
 
 
 def test_ac_with_the_output_dead_voids_the_run(tmp_path):
@@ -190,15 +200,16 @@ def test_a_step_run_that_reaches_its_stop_prints_its_figures_and_no_error(tmp_pa
 
 def test_a_ringing_step_settles_late_and_overshoots(tmp_path):
     # Q = 2 at 3 GHz: the envelope falls as exp(-pi f0 t / Q), under 2 % after ln(50) Q / (pi f0) = 830 ps
-    figures = run("step", filter_stand_in(-1000.0, 3e9, 2.0).replace("VDD VSS 1k", "VDD VSS 1k"), tmp_path)
+    figures = run("step", filter_stand_in(-1000.0, 3e9, 2.0), tmp_path)
     assert 600 < figures["settle_ps"] < 900
     assert figures["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi / math.sqrt(4 * 2.0 ** 2 - 1)), abs=2)
 
 
 # op
 
-def fixed_nets(vce4_v, supply_ohm=500.0):
-    """Every net the op bench reads held by a source; IN through 1 kohm, so light moves Q1's V_CE."""
+def fixed_nets(vce4_v, supply_ohm=500.0, vce4_per_v=0.0, supply_per_v=0.0):
+    """Every net the op bench reads held by a source; IN through 1 kohm, so light moves Q1's V_CE, and moves the
+    signal TIA's V_CE4 and the supply current by vce4_per_v and supply_per_v (A) for each volt at IN."""
     return f"""
 .subckt tia_pair VDD VSS IN OUT OUTREF
 Rin IN VSS 1k
@@ -209,13 +220,15 @@ xsig IN OUT VB1 VSS core_stand_in
 xref OUTREF VB1 VSS replica_stand_in
 xbias VB1 VSS bias_stand_in
 Rsupply VDD VSS {supply_ohm}
+Gsupply VDD VSS IN VSS {supply_per_v}
 .ends
 .subckt core_stand_in IN OUT VB1 VSS
 Vx x VSS 0.9
 Ve2 e2 VSS 0.05
 Vc2 c2 VSS 0.95
 Vy y VSS 2.0
-Vc4 c4 OUT {vce4_v}
+Vc4 c4 lit {vce4_v}
+Ec4 lit OUT IN VSS {vce4_per_v}
 .ends
 .subckt replica_stand_in OUT VB1 VSS
 Rin in VSS 1k
@@ -252,9 +265,67 @@ def test_op_just_past_its_limits(tmp_path):
     assert figures["power_w"] == pytest.approx(2.5 ** 2 / 312.0, rel=1e-5)
 
 
+PROJECT = tomllib.loads((ROOT / "signoff" / "tia_pair.toml").read_text())
+
+
+def project_limit(row, side):
+    return next(spec for spec in PROJECT["spec"] if spec["name"] == row)[side]
+
+
+def lit_nets(order, step):
+    """fixed_nets whose largest V_CE with light and power with light lie step from their limits, both at 1 mA
+    (rising) or both at 100 uA (falling); IN reads 0.1 V at 100 uA and 1 V at 1 mA."""
+    vce_v, power_w = project_limit("vce_lit", "max") + step, project_limit("power_lit", "max") + step / 100
+    if order == "rising":
+        # V_CE4 1 V dark, 1.04 V at 100 uA; 5 mA dark, 5.3 mA at 100 uA
+        return fixed_nets(1.0, 500.0, vce_v - 1.0, power_w / 2.5 - 5e-3)
+    # V_CE4 about 0.5 V and 6.2 mA at 1 mA
+    return fixed_nets(vce_v + 0.1, 2.5 / (power_w / 2.5 + 2e-4), -1.0, -2e-3)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_op_with_light_just_inside_and_just_past_its_limits(tmp_path, order):
+    # the bench takes the larger of the runs at 100 uA and at 1 mA, whichever it is
+    inside = run("op", lit_nets(order, -0.001), tmp_path / "inside")
+    assert inside["vce_lit_v"] == pytest.approx(project_limit("vce_lit", "max") - 0.001, abs=1e-6)
+    assert inside["power_lit_w"] == pytest.approx(project_limit("power_lit", "max") - 1e-5, rel=1e-6)
+    assert inside["vce_lit_v"] < project_limit("vce_lit", "max") and inside["power_lit_w"] < project_limit("power_lit", "max")
+    past = run("op", lit_nets(order, 0.001), tmp_path / "past")
+    assert past["vce_lit_v"] == pytest.approx(project_limit("vce_lit", "max") + 0.001, abs=1e-6)
+    assert past["power_lit_w"] == pytest.approx(project_limit("power_lit", "max") + 1e-5, rel=1e-6)
+    assert past["vce_lit_v"] > project_limit("vce_lit", "max") and past["power_lit_w"] > project_limit("power_lit", "max")
+
+
 def test_op_with_a_net_missing_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run("op", fixed_nets(1.3).replace("Vc4 c4 OUT", "Vc5 c5 OUT"), tmp_path)
+        run("op", fixed_nets(1.3).replace("Vc4 c4 lit", "Vc5 c5 lit"), tmp_path)
+
+
+# offset
+
+def held_outputs(vout_v, voutref_v):
+    return f"""
+.subckt tia_pair VDD VSS IN OUT OUTREF
+Rin IN VSS 1k
+Vout OUT VSS {vout_v}
+Voutref OUTREF VSS {voutref_v}
+Rsupply VDD VSS 1k
+.ends"""
+
+
+@pytest.mark.parametrize("offset_v, met", [(0.00999, True), (0.01001, False), (-0.00999, True), (-0.01001, False)])
+def test_offset_of_held_outputs_just_inside_and_just_past_its_limits(tmp_path, offset_v, met):
+    figures = run("offset", held_outputs(1.2 + offset_v, 1.2), tmp_path)
+    assert figures["vos_v"] == pytest.approx(offset_v, abs=1e-9)
+    assert figures["vout_v"] == pytest.approx(1.2 + offset_v) and figures["voutref_v"] == pytest.approx(1.2)
+    assert (limit("offset", "min") <= figures["vos_v"] <= limit("offset", "max")) == met
+
+
+def test_offset_with_outref_floating_reads_far_past_its_limit(tmp_path):
+    # ngspice finds a floating OUTREF at 0 V by gmin stepping and reports no error, so the row must catch it
+    figures = run("offset", held_outputs(1.21, 1.2).replace("Voutref OUTREF VSS 1.2\n", ""), tmp_path)
+    assert figures["voutref_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vos_v"] > 100 * limit("offset", "max")
 
 
 # the planted fault's patch still fits the committed sizes
@@ -329,7 +400,6 @@ def test_psrr_with_the_output_dead_voids_the_run(tmp_path):
 
 # startup
 
-PROJECT = tomllib.loads((ROOT / "signoff" / "tia_pair.toml").read_text())
 START_LIMIT_NS = next(spec for spec in PROJECT["spec"] if spec["name"] == "startup")["max"]
 RAMP_S = 1e-6
 START_FIGURES = ("start_ns", "start_out_ns", "vce_start_max_v")

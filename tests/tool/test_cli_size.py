@@ -29,7 +29,7 @@ def one_line(capsys, says):
 
 
 @pytest.mark.parametrize("arguments, says", [
-    (["size", "cb-tia", "--cpd", "0.3", "--rate", "5G"], "--cpd 0.3 is 300 mF; give one between 10 fF and 10 pF"),
+    (["size", "cb-tia", "--cpd", "0.3", "--rate", "5G"], "--cpd 0.3 is 300 mF; give one from 10 fF to 10 pF"),
     (["size", "cb-tia", "--cpd", "three", "--rate", "5G"], "cannot read 'three'"),
     (["size", "cb-tia", "--cpd=-0.3p", "--rate", "5G"], "must be positive"),
     (["size", "cb-tia", "--cpd", "0.3p", "--rate", "0"], "must be positive"),

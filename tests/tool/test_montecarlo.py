@@ -95,10 +95,22 @@ def test_a_sample_outside_the_op_benchs_window_fails_the_run(tmp_path):
     assert inside == again and abs(inside) < 0.010
 
 
-def test_a_sample_that_prints_no_output_level_fails(tmp_path):
-    text = deck_text().replace('echo "voutref_v = $&voutref_v"', "")
-    with pytest.raises(montecarlo.MonteCarloError, match="printed no voutref_v"):
-        montecarlo.samples(text, "tt", [1], tmp_path, bounds={"voutref_v": (0.0, 2.5)})
+@pytest.mark.parametrize("name", ["vos_v", "voutref_v"])
+def test_a_sample_that_prints_no_offset_or_output_level_fails(tmp_path, name):
+    line = f'echo "{name} = $&{name}"'
+    assert deck_text().count(line) == 1
+    with pytest.raises(montecarlo.MonteCarloError, match=f"sample_1: the run printed no {name}"):
+        montecarlo.samples(deck_text().replace(line, ""), "tt", [1], tmp_path, bounds={"voutref_v": (0.0, 2.5)})
+
+
+@pytest.mark.parametrize("name", ["vout_v", "voutref_v"])
+def test_an_op_bench_that_prints_no_output_level_gives_no_window(tmp_path, monkeypatch, name):
+    printed = {"vout_v": 1.2, "voutref_v": 1.2}
+    del printed[name]
+    monkeypatch.setattr(montecarlo.spice, "run_all",
+                        lambda decks, folder, **options: {deck.name: spice.Result(deck.name, dict(printed)) for deck in decks})
+    with pytest.raises(montecarlo.MonteCarloError, match=f"the op bench printed no {name} at tt"):
+        montecarlo.window(OP_DECK.read_text(), "tt", tmp_path)
 
 
 def test_two_runs_under_one_root_keep_their_own_folders(tmp_path, capsys):

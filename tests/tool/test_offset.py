@@ -1,10 +1,12 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from stagesizer import kit, offset, spice
+from stagesizer import dc, kit, offset, report, spice
+from stagesizer.topologies import cb_tia
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -105,3 +107,10 @@ def test_vbe_difference_of_two_instances_against_200_mismatch_samples(tmp_path):
     ratio = 100e-6 / npn("gm_s", 100e-6, 0.78)
     assert 0.028 < ratio < 0.034
     assert math.sqrt(2) * offset.vbe_sigma_v(ratio, 1) == pytest.approx(values.std(ddof=1), rel=0.12)
+
+
+def test_a_design_of_one_q1_unit_is_refused_for_the_planted_fault():
+    design, _ = report.read(ROOT / "designs" / "tia_pair" / "sizes.toml")
+    design = replace(design, core=replace(design.core, n1=1))
+    with pytest.raises((cb_tia.DesignError, offset.OffsetError, dc.OperatingPointError), match="unit"):
+        cb_tia.offset_at(design, "tt", root=ROOT)

@@ -277,8 +277,14 @@ def test_a_damaged_table_is_refused_in_one_line_naming_it(tmp_path, change, says
     assert "\n" not in message and "np.float64" not in message
 
 
-def test_the_undamaged_copy_reads():
-    lookup.Table(tables.table_path(ROOT, "npn13G2", "tt"))
+def test_the_undamaged_copy_reads(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines)
+    assert path.read_text() == tables.table_path(ROOT, "npn13G2", "tt").read_text()
+    committed = table("npn13G2")
+    read = lookup.Table(path)
+    assert (read.device, read.corner) == ("npn13G2", "tt")
+    assert read.values.shape == committed.values.shape and np.array_equal(read.values, committed.values)
+    assert read("gm_s", 1e-4, 0.9) == committed("gm_s", 1e-4, 0.9)
 
 
 def test_outside_messages_give_units():

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from stagesizer import report, spice, verify
 from stagesizer.units import BOLTZMANN
@@ -120,7 +122,7 @@ def test_an_identical_input_gives_identical_files(tmp_path):
                "designs/tia_pair"]
     copy = tmp_path / "project"
     copy.mkdir()
-    for part in ("tables", "xschem"):
+    for part in ("tables", "xschem", "signoff"):
         shutil.copytree(ROOT / part, copy / part)
     done = subprocess.run(command + ["--root", str(copy)], cwd=copy, capture_output=True, text=True, timeout=600,
                           env={**os.environ, "PYTHONPATH": str(ROOT)})
@@ -141,3 +143,167 @@ def test_verify_and_the_ac_and_noise_benches_read_the_same_schematic_alike(tmp_p
         benches.update(spice.run(spice.Deck(f"bench_{bench}", deck.read_text()), tmp_path / "benches").figures)
     for key in ("tz_ohm", "bw_hz", "in_rms_a"):
         assert benches[key] == pytest.approx(ours[key][0], rel=0.005), key
+
+
+# the figures of a sweep: the first crossing of -3 dB, and the peaking above 10 MHz only
+
+GRID_HZ = np.geomspace(1e6, 1e11, 2001)
+
+
+def bump(frequency, centre_hz, height):
+    """A narrow rise (height over 1) or dip (height under 1) at a centre frequency, a tenth of a decade wide."""
+    return 1 + (height - 1) * np.exp(-((np.log10(frequency) - math.log10(centre_hz)) / 0.05) ** 2)
+
+
+def rolled_off(frequency, *bumps):
+    magnitude = 1 / np.abs(1 + 1j * np.asarray(frequency) / 20e9)
+    for centre_hz, height in bumps:
+        magnitude = magnitude * bump(frequency, centre_hz, height)
+    return magnitude
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.6), (0.6, 0.5)])
+def test_the_bandwidth_is_the_first_crossing_of_a_dip_that_recovers(first, second):
+    # dips to 0.5 and 0.6 of |Z_T| at 1 and 3 GHz, both under 1 / sqrt(2), in either order: the first one sets it
+    def response(frequency):
+        return rolled_off(frequency, (1e9, first), (3e9, second))
+
+    edge = float(response(10e6)) / math.sqrt(2)
+    expected = optimize.brentq(lambda frequency: float(response(frequency)) - edge, 0.5e9, 1e9)
+    _, bandwidth, _ = verify.response_figures(GRID_HZ, response(GRID_HZ))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert bandwidth < 1e9
+
+
+def test_a_dip_under_3_db_below_10_mhz_sets_no_bandwidth():
+    # the pole at 20 GHz alone falls through 1 / sqrt(2) at 20 GHz
+    _, bandwidth, _ = verify.response_figures(GRID_HZ, rolled_off(GRID_HZ, (2e6, 0.5)))
+    assert bandwidth == pytest.approx(20e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("below, above", [(2.0, 1.06), (1.06, 2.0)])
+def test_the_peaking_is_taken_above_10_mhz_only(below, above):
+    # a rise at 2 MHz and one at 1 GHz, the higher one on either side: only the one at 1 GHz counts; the pole at
+    # 20 GHz takes 0.011 dB off it
+    _, _, peaking = verify.response_figures(GRID_HZ, rolled_off(GRID_HZ, (2e6, below), (1e9, above)))
+    assert peaking == pytest.approx(20 * math.log10(above), abs=0.02)
+
+
+# compare() on stand-in runs
+
+def stand_in_runs(monkeypatch, figures, traces):
+    monkeypatch.setattr(verify.spice, "run_all", lambda decks, folder, workers=1: {
+        deck.name: spice.Result(deck.name, dict(figures), traces) for deck in decks})
+
+
+ONE_POLE = {"ac": {"frequency": GRID_HZ, "v(out)": 1e3 / (1 + 1j * GRID_HZ / 5e9)}}
+STOP_HZ = study_design().f_tia_hz
+
+
+def compared(tmp_path, monkeypatch, figures, traces=ONE_POLE):
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN)
+    stand_in_runs(monkeypatch, figures, traces)
+    monkeypatch.setattr(verify, "predicted", lambda design, corner, root=".": verify.predict.Figures(
+        tz_ohm=1e3, bw_hz=5e9, peaking_db=0.0, in_rms_a=500e-9, in_density_a=1e-11))
+    return verify.compare(study_design(), path, ["tt"], tmp_path / "runs")
+
+
+@pytest.mark.parametrize("figures, traces, says", [
+    ({"in_rms_a": 500e-9, "last_hz": STOP_HZ}, {}, "verify_tt: the run wrote no ac sweep of v"),
+    ({"in_rms_a": 500e-9, "last_hz": STOP_HZ}, {"ac": {"frequency": GRID_HZ}}, "verify_tt: the run wrote no ac sweep"),
+    ({"last_hz": STOP_HZ}, ONE_POLE, "verify_tt: the run printed no in_rms_a"),
+    ({"in_rms_a": 500e-9}, ONE_POLE, "verify_tt: the run printed no last_hz"),
+], ids=["no ac trace", "no v(out)", "no in_rms_a", "no last_hz"])
+def test_compare_without_a_figure_or_trace_fails(tmp_path, monkeypatch, figures, traces, says):
+    with pytest.raises(verify.VerifyError, match=re.escape(says)):
+        compared(tmp_path, monkeypatch, figures, traces)
+
+
+@pytest.mark.parametrize("share", [1 + 0.999e-3, 1 - 0.999e-3])
+def test_compare_takes_a_noise_sweep_just_inside_its_stop(tmp_path, monkeypatch, share):
+    found = compared(tmp_path, monkeypatch, {"in_rms_a": 500e-9, "last_hz": share * STOP_HZ})["tt"]
+    assert found["tz_ohm"][2] == pytest.approx(1.0, rel=1e-3) and found["in_rms_a"][2] == pytest.approx(1.0)
+    assert found["bw_hz"][2] == pytest.approx(1.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("share", [1 + 1.001e-3, 1 - 1.001e-3])
+def test_compare_refuses_a_noise_sweep_just_past_its_stop(tmp_path, monkeypatch, share):
+    with pytest.raises(verify.VerifyError, match="verify_tt: the noise sweep ends at"):
+        compared(tmp_path, monkeypatch, {"in_rms_a": 500e-9, "last_hz": share * STOP_HZ})
+
+
+# the read-back of the loop on stand-in runs
+
+@pytest.fixture(scope="module")
+def committed():
+    from stagesizer.topologies import cb_tia
+    design, _ = report.read(SIZES)
+    return design, cb_tia.operating_point(design, "tt", root=ROOT)
+
+
+def extraction(tmp_path, monkeypatch, figures):
+    path = tmp_path / "known.spice"
+    path.write_text(KNOWN)
+    stand_in_runs(monkeypatch, figures, {})
+    lines = []
+    extract = verify.Extraction(ROOT, tmp_path, progress=lines.append, corners=("tt",))
+    monkeypatch.setattr(extract, "drawn", lambda design: path)
+    return extract, lines
+
+
+def printed_op(model, **changes):
+    """What the op deck prints when the schematic gives the model's own point, with changes."""
+    tias = model.signal.supply_a + model.replica.supply_a
+    found = {"i_c1": model.signal.currents_a["q1"], "i_tail": -model.bias.i_tail_a, "v_b3": 1.87,
+             "i_vdd": tias + model.bias.i_block_a, "v_out": 1.2}
+    found.update(changes)
+    return {key: value for key, value in found.items() if value is not None}
+
+
+def test_the_read_back_of_the_models_own_point_keeps_its_factors(tmp_path, monkeypatch, committed):
+    design, model = committed
+    extract, lines = extraction(tmp_path, monkeypatch, printed_op(model))
+    found = extract(design).corrections["tt"]
+    before = design.corrections["tt"]
+    for key in ("i_ref1", "i_tail", "i_block"):
+        assert found[key] == pytest.approx(before[key], rel=1e-9), key
+    assert found["v_b3"] == 1.87 and extract.runs == 1 and "read back from ngspice" in lines[0]
+
+
+@pytest.mark.parametrize("key", ["i_c1", "i_tail", "v_b3", "i_vdd"])
+def test_a_read_back_that_prints_no_figure_fails(tmp_path, monkeypatch, committed, key):
+    design, model = committed
+    extract, _ = extraction(tmp_path, monkeypatch, printed_op(model, **{key: None}))
+    with pytest.raises(verify.VerifyError, match=f"op_tt: the run printed no {key}"):
+        extract(design)
+
+
+@pytest.mark.parametrize("own_a, refused", [(-1e-9, True), (1e-9, False)])
+def test_a_block_that_draws_no_more_than_its_two_tias_fails(tmp_path, monkeypatch, committed, own_a, refused):
+    # the model's point is solved again from a warm start inside, which moves the TIAs' current by 1e-14 A
+    design, model = committed
+    tias = model.signal.supply_a + model.replica.supply_a
+    extract, _ = extraction(tmp_path, monkeypatch, printed_op(model, i_vdd=tias + own_a))
+    if refused:
+        with pytest.raises(verify.VerifyError, match=r"op_tt: the block draws .* mA, less than its two TIAs'"):
+            extract(design)
+    else:
+        found = extract(design).corrections["tt"]
+        assert found["i_block"] == pytest.approx(design.corrections["tt"]["i_block"] * own_a / model.bias.i_block_a,
+                                                 rel=1e-3)
+
+
+@pytest.mark.parametrize("i_c1_a", [0.0, -1e-6])
+def test_a_read_back_of_no_q1_current_fails(tmp_path, monkeypatch, committed, i_c1_a):
+    design, model = committed
+    extract, _ = extraction(tmp_path, monkeypatch, printed_op(model, i_c1=i_c1_a))
+    with pytest.raises(verify.VerifyError, match="no reference to read back"):
+        extract(design)
+
+
+def test_a_trial_whose_ac_run_writes_no_sweep_fails(tmp_path, monkeypatch, committed):
+    design, _ = committed
+    extract, _ = extraction(tmp_path, monkeypatch, {})
+    with pytest.raises(verify.VerifyError, match="ac_fast_0: the run wrote no ac sweep of v"):
+        extract.responses(design, [("fast", 0.0)])

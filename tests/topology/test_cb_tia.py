@@ -98,3 +98,52 @@ def test_bias_currents_follow_the_sheet_alone():
     assert cb_tia.bias_scale("slow") == pytest.approx(260 / 286, rel=1e-3)
     assert cb_tia.bias_scale("cold_lv") == pytest.approx(cb_tia.bias_scale("slow"))
     assert cb_tia.bias_scale("hot_hv") == pytest.approx(260 / 234, rel=1e-3)
+
+
+# the specification's rows from the locked table
+
+def test_the_loop_sizes_to_the_rows_of_the_locked_table():
+    targets = cb_tia.targets_from_limits(ROOT)
+    assert (targets.z_min_ohm, targets.noise_max_a, targets.peaking_max_db, targets.power_max_w,
+            targets.offset_max_v, targets.vce_max_v) == (1000.0, 800e-9, 1.0, 0.020, 0.010, 1.4)
+
+
+def limits_copy(folder, old=None, new=None):
+    (folder / "signoff").mkdir(parents=True)
+    text = (ROOT / "signoff" / "tia_pair.limits.toml").read_text()
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    (folder / "signoff" / "tia_pair.limits.toml").write_text(text)
+    return folder
+
+
+def test_a_changed_limit_reaches_the_loop(tmp_path, monkeypatch):
+    # the gain row raised to 1100 ohm in a copy: the loop's first pass sees it, and stops there on purpose
+    from stagesizer import loop
+    root = limits_copy(tmp_path, 'name = "gain"\nfigure = "ac.tz_ohm"\nmin = 1000', 'name = "gain"\nfigure = "ac.tz_ohm"\nmin = 1100')
+    (root / "tables").symlink_to(ROOT / "tables")
+    seen = []
+
+    def first_pass(topology, design, voltages, targets, *arguments, **keywords):
+        seen.append(targets)
+        raise loop.LoopError("stopped by the test after its first pass")
+    monkeypatch.setattr(loop, "run", first_pass)
+    with pytest.raises(cb_tia.DesignError, match="stopped by the test"):
+        cb_tia.size(0.3e-12, 5e9, root=root, progress=lambda line: None)
+    assert seen and all(targets.z_min_ohm == 1100.0 for targets in seen)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("max = 800e-9", "max = true", "the row noise has no max bound"),
+    ('name = "vce"\nfigure = "op.vce_max_v"\nmax = 1.4', 'name = "vce"\nfigure = "op.vce_max_v"', "the row vce has no max"),
+    ("[[spec]]\nname = \"gain\"", "[[spec]\nname = \"gain\"", "not TOML"),
+])
+def test_a_garbled_or_incomplete_limits_table_is_refused(tmp_path, old, new, says):
+    with pytest.raises(cb_tia.DesignError, match=says):
+        cb_tia.targets_from_limits(limits_copy(tmp_path, old, new))
+
+
+def test_a_missing_limits_table_is_refused(tmp_path):
+    with pytest.raises(cb_tia.DesignError, match="cannot read the limits"):
+        cb_tia.targets_from_limits(tmp_path)

@@ -61,10 +61,12 @@ printed by `signoff sim signoff/prims.toml char_rppd --corner tt` (and
 ratio at tt, slow and fast (`make signoff`, commit 9c1945c), against the rows'
 limits of 0.97 and 1.03.
 
-`.ci/run` on a clean clone with an empty HOME took 88 s on the 8-core machine
-at commit 2ca5255: 38 s to install the Python packages, 24 s of pytest, 17 s
-for the primitives' sign-off and 9 s for tia_pair's (its log,
-`build/ci-stages.txt`, times every stage).
+`.ci/run` on a clean clone with an empty HOME took 629 s on the 8-core
+machine at commit 89e24de: 35 s to install the Python packages, 408 s of
+pytest, 23 s for the primitives' sign-off and 162 s for tia_pair's with its
+fault checks (its log, `build/ci-stages.txt`, times every stage). Most of the
+pytest time is the sizing loop, run on the tables four times and once with the
+schematic read back, and the Monte Carlo tests.
 
 ## Device tables
 
@@ -96,7 +98,11 @@ c6c731d). At 1 GHz the device temperature no longer follows the signal, as in
 the block at its own frequencies, and a test holds g_o positive in every row. gamma is the collector shot noise
 (npn13G2) or channel noise (MOS) generator as it reaches the shorted output in
 a `.noise` run at 1 GHz, over 4kT g_m; base shot noise and the base
-resistance's noise are separate terms of the method.
+resistance's noise are separate terms of the method. The noise run holds the
+output through a noiseless 1 ohm, which stays in place for the AC runs too: at
+0.71 mA, 0.9 V and tt it raises the input capacitance by 0.32 % and g_o by
+0.06 % against the output shorted (`stagesizer.tables.point_deck` run both
+ways at commit 89e24de), and the tables carry that.
 
 Lookup interpolates in log current along each output voltage and refuses
 every point outside a table. Reading a table refuses, in one line that names
@@ -132,8 +138,9 @@ paper's figure of merit from its Table 1 (3.67 THz ohm and 67.4 dBohm, commit
 The loop runs on the tables. `stagesizer/dc.py` solves the operating point of
 the whole block (signal TIA, replica and bias) at any corner, dark or with DC
 input current, `stagesizer/predict.py` solves the whole cascade's
-transimpedance and its noise by nodal analysis, with eq. 10 kept beside it,
-and `stagesizer/offset.py` finds each mismatch source's share of
+transimpedance and its noise by nodal analysis (eq. 10 stays in
+`stagesizer/method.py` with its test), and `stagesizer/offset.py` finds each
+mismatch source's share of
 v(OUT) - v(OUTREF) from the operating point. `stagesizer/topologies/cb_tia.py`
 holds the steps and `stagesizer/loop.py` the iteration. How each value is set,
 how the model was checked against the feasibility study's ngspice runs, and
@@ -198,11 +205,26 @@ unknown topology or device, a missing or garbled table or sizes file, no
 ngspice, no convergence) stops every command with one line and status 2, and
 nothing already written is touched.
 
+Every sizes file is checked on read, by `predict`, `verify`, `apply` and the
+loop bench. Each table must be a table with every required key; the format
+must be 1, the kit ihp-sg13g2 and the topology cb-tia. Unit counts n1 to n4
+are whole numbers from 1 to 1000. Every other value must be a finite, positive
+number in its range: C_PD from 10 fF to 10 pF and the rate from 100 Mb/s to
+50 Gb/s, as `stagesizer size` takes them on its command line; resistors from
+1 ohm to 10 Mohm and above the two heads of an rppd of their width, at widths
+from 0.5 um (Rppd.a) to 100 um; C_peak (0 for none) and C_C4 from 1 fF to
+100 pF; I_REF1 from 1 uA to 3 mA (the npn13G2 tables' range for one unit), the
+tail and bias currents from 1 uA to 20 mA and V_B3 from 0.1 to 2.625 V; the
+tail width from 1 to 1000 um and its length one of the MOS tables' 0.45, 0.9
+and 1.8 um; read-back corrections only for known corners and keys, with
+factors from 0.1 to 10. A design of one Q1 unit is refused, because the
+planted fault could not take one away.
+
 ## tia_pair's rows on the schematic
 
-`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the six
+`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml`: the seven
 xschem testbenches of `xschem/benches/` (`tia_pair_op`, `_ac`, `_noise`,
-`_step`, `_psrr` and `_startup`, each drawn around `views/tia_pair.sym` with its
+`_step`, `_offset`, `_psrr` and `_startup`, each drawn around `views/tia_pair.sym` with its
 model block and the specification's environment) at the five corners of the
 specification and the project's hot_hv (125 C, 2.625 V, rppd at bcs) and
 cold_lv (-40 C, 2.375 V, slow devices). Each bench's model block opens with a
@@ -236,7 +258,8 @@ signoff/tia_pair.toml` at commit eab63b6, which took 162 s on the 8-core
 machine with its fault checks. The offset row's |mean| + 3 sigma over 40
 samples is 6.62 mV at tt, 8.29 mV at slow and 5.52 mV at fast in the same run.
 The noise at slow, 609 nA, passes the row but not the plan's budget of 600 nA
-(`stagesizer:noise-budget`). The planted faults are caught.
+(`stagesizer:noise-budget`). The three planted faults are caught, the
+replica with one Q1 unit short by the offset row (next section).
 The loop takes R_F's bandwidth bound at X from eq. 3, so eq. 3 without its
 (1 + A) leaves `stagesizer size` no sizes (R_F at most 477 ohm, under the gain
 row's floor, and eq. 11 disagrees) and fails the tables-only sizing test of
@@ -297,7 +320,12 @@ equals the one that a full `.nodeset` of the bias block's nets reaches without
 it, within 5 uV at 27 C and 84 uV at 125 C. This is not mended yet
 (`stagesizer:op-convergence`); the window above holds every sample meanwhile.
 
-`make crossings` runs the op and ac benches at the 48 crossings of the ranges
+`stagesizer crossings` reads `signoff/tia_pair.limits.toml` and
+`signoff/tia_pair.toml` before it runs anything, and refuses in one line a
+garbled file, a row without a name or figure, a limit that is not a number, a
+judged row without a bound, two rows of one name, and a project row that would
+change a locked row (the same name, or the same figure under the same
+conditions, with another limit). `make crossings` runs the op and ac benches at the 48 crossings of the ranges
 (devices, rppd, MIM, temperature and supply each at either end) and prints
 them as a table (`doc/crossings.md`, commit d0125b9). Power, V_CE and gain hold
 at every crossing. Bandwidth falls to 3.18 GHz where rppd is at wcs and MIM at
