@@ -33,7 +33,8 @@ The outputs are built as follows.
 * Start-up: while the core is off, the weak MPSU holds SK high and MNSK charges
   EO, which turns MNEX and the mirror on. Once QCA conducts, QSU (a copy of QCA)
   pulls SK down to where MNSC, its gate on VTG, holds it, so that QSU never
-  saturates and MNSK is off.
+  saturates and MNSK is off. While VTG is low, MPSF bypasses the filter on
+  PGF described next.
 
 MPB1 and MPTG do not take their gates from PG itself but from PGF, behind the
 low-pass RPF and CPF (rppd, w = 1 um, l = 120 um, and an 80 um by 80 um
@@ -380,6 +381,111 @@ The filter adds the most at cold_lv, where its time constant is 0.36 us and
 the outputs follow PG only after the core has started. The tail settles at
 the current bias_char gives. With MNSK removed the block stays at zero
 current, which ``tests/bias`` checks.
+
+Start-up of the tail and Q4
+---------------------------
+
+Until the tail conducts, each TIA's follower Q4 carries only the current that
+charges the 3.3 nF coupling capacitor of its output through 50 ohm. Once that
+current has died away, with a time constant of 165 ns, R_C4 lifts Q4's
+collector close to VDD. OUT stays low meanwhile, because V_B1 is still near
+0 V, so Q1 is off and R_F carries no current. At 35806ae Q4 of both TIAs
+therefore went past BVCEO after the ramp at six of the seven corners. The
+tail and V_B1 came late for two reasons. The kick through MNSK, then 0.5 um
+by 4 um, charged EO so slowly that the core started only after the end of the
+ramp, and MPTG and MPB1 then followed PG through the filter's 0.3 us.
+
+Two changes bring both outputs forward. MNSK is now 1 um by 1 um, which
+starts the core during the ramp. MPSF, an hv PMOS of 2 um by 0.5 um across
+RPF with its gate on VTG, bypasses the filter while VTG is low, so that PGF
+follows PG during the kick. When VTG has risen to within a threshold of PGF,
+MPSF turns itself off and RPF and CPF filter PG as before. Neither change is
+enough alone, as the second table shows.
+
+Both devices are off at the operating point. PG and PGF are equal at DC, so
+MPSF carries no current, and VTG holds its gate below PG at every corner.
+MNSK stays off as before, its gate SK below its source EO. Of the other rows,
+settling moves by 0.11 ps at most, supply rejection by 0.05 dB and peaking
+by less than 0.0001 dB. Gain, bandwidth, noise, power and V_CE at the
+operating point move by less than 0.001 %.
+
+.. list-table:: Largest V_CE of Q1 to Q4 during start-up, and start_ns of the startup bench
+   :header-rows: 1
+
+   * - corner
+     - V_CE, 35806ae (V)
+     - V_CE, with MPSF (V)
+     - start_ns, 35806ae
+     - start_ns, with MPSF
+   * - tt
+     - 1.466
+     - 1.074
+     - 3364
+     - 2697
+   * - slow
+     - 1.428
+     - 1.143
+     - 3871
+     - 3066
+   * - fast
+     - 1.455
+     - 1.214
+     - 2933
+     - 2356
+   * - lowr
+     - 1.426
+     - 1.250
+     - 3523
+     - 2818
+   * - highr
+     - 1.464
+     - 1.226
+     - 3289
+     - 2538
+   * - hot_hv
+     - 1.590
+     - 1.176
+     - 2993
+     - 2371
+   * - cold_lv
+     - 1.374
+     - 1.330
+     - 4109
+     - 3323
+
+The figures are ``build/signoff/tia_pair/spec/values.csv`` of ``signoff run
+signoff/tia_pair.toml --only spec``. Each change alone was run with ``signoff
+sim signoff/tia_pair.toml startup``, and at a supply the corners leave out
+with ``--corner cold_lv --at vdd=2.625`` (the slow libraries at -40 C and
+2.625 V).
+
+.. list-table:: Largest V_CE during start-up with each change alone (V)
+   :header-rows: 1
+
+   * - drawn
+     - worst corner
+     - at that corner
+     - slow libraries, -40 C, 2.625 V
+   * - 35806ae
+     - hot_hv
+     - 1.590
+     - 1.559
+   * - MPSF alone
+     - hot_hv
+     - 1.558
+     -
+   * - MNSK of 1 um by 1 um alone
+     - hot_hv
+     - 1.398
+     - 1.476
+   * - both
+     - cold_lv
+     - 1.330
+     - 1.221
+
+In ``bias_startup`` the tail settles in 2831 ns at cold_lv and 1873 ns at
+hot_hv, against 3628 ns and 2535 ns at 35806ae, and the Q1 units in 2923 ns
+and 1947 ns, against 3721 ns and 2609 ns (the ``run`` above).
 
 Loop stability
 --------------

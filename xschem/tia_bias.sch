@@ -125,7 +125,7 @@ C {lab_pin.sym} 380 910 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 340 940 0 0 {name=l90 lab=VTG}
 C {lab_pin.sym} 380 970 0 1 {name=l91 lab=SK}
 C {lab_pin.sym} 380 940 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 940 0 0 {name=MNSK l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 940 0 0 {name=MNSK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 910 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 520 940 0 0 {name=l94 lab=SK}
 C {lab_pin.sym} 560 970 0 1 {name=l95 lab=EO}
@@ -224,13 +224,18 @@ C {lab_pin.sym} 2600 770 0 1 {name=l164 lab=VB3}
 C {sg13g2_pr/cap_cmim.sym} 2760 740 0 0 {name=CB3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 710 0 1 {name=l165 lab=VB3}
 C {lab_pin.sym} 2760 770 0 1 {name=l166 lab=VSS}
-T {PG filter} 1040 -140 0 0 0.4 0.4 {}
+T {PG filter and its start-up bypass} 1040 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RPF w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l167 lab=PG}
 C {lab_pin.sym} 1100 30 0 1 {name=l168 lab=PGF}
 C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CPF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l169 lab=PGF}
 C {lab_pin.sym} 1280 30 0 1 {name=l170 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 0 0 0 {name=MPSF l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 30 0 1 {name=l171 lab=PGF}
+C {lab_pin.sym} 1440 0 0 0 {name=l172 lab=VTG}
+C {lab_pin.sym} 1480 -30 0 1 {name=l173 lab=PG}
+C {lab_pin.sym} 1480 0 0 1 {name=l174 lab=VDD}
 C {iopin.sym} -300 -140 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VB1}

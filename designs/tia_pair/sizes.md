@@ -63,7 +63,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | vce (row) | fast | 1.21 V | <= 1.4 V | yes |
 | vce with light (row) | hot_hv | 1.29 V | <= 1.4 V | yes |
 | power with light (row) | hot_hv | 19.4 mW | <= 20 mW | yes |
-| peaking with light (row) | tt | 0.000 dB | <= 1.000 dB | yes |
+| peaking with light (row) | fast | 0.000 dB | <= 1.000 dB | yes |
 | vce floor in the dark (budget) | slow | 452 mV | >= 400 mV | yes |
 | bandwidth at slow with margin (budget) | slow | 3.91 GHz | >= 3.85 GHz | yes |
 | offset at 125 C (budget) | slow | 8.82 mV | <= 9 mV | yes |
