@@ -454,7 +454,8 @@ operating point move by less than 0.001 %.
      - 3323
 
 The figures are ``build/signoff/tia_pair/spec/values.csv`` of ``signoff run
-signoff/tia_pair.toml --only spec``. Each change alone was run with ``signoff
+signoff/tia_pair.toml --only spec``, at 35806ae and at 35806ae with the change
+of commit 26f254e drawn ("with MPSF"). Each change alone was run with ``signoff
 sim signoff/tia_pair.toml startup``, and at a supply the corners leave out
 with ``--corner cold_lv --at vdd=2.625`` (the slow libraries at -40 C and
 2.625 V).

@@ -300,4 +300,11 @@ def read(path):
                                corrections={corner: dict(values) for corner, values in data.get("corrections", {}).items()})
     except (dc.OperatingPointError, kit.KitError, TypeError) as problem:
         raise ReportError(f"{path}: {problem}") from None
+    # the bandwidth and the noise stop are written for the reader and the benches; they must follow the rate
+    for key in ("f_tia_hz", "noise_stop_hz"):
+        written = environment.get(key)
+        if written is not None and not (isinstance(written, (int, float)) and not isinstance(written, bool)
+                                        and abs(written / design.f_tia_hz - 1) <= 1e-5):
+            raise ReportError(f"{path}: [environment] {key} = {_written(written)} is not 0.7 times the rate,"
+                              f" {design.f_tia_hz:.6g} Hz")
     return design, data

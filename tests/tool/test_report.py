@@ -198,3 +198,17 @@ def test_predict_verify_and_apply_refuse_a_bad_sizes_file_in_one_line(tmp_path, 
     printed = capsys.readouterr()
     assert printed.out == "" and printed.err.count("\n") == 1
     assert printed.err.startswith(f"stagesizer: {path}: ") and says in printed.err
+
+
+@pytest.mark.parametrize("key", ["f_tia_hz", "noise_stop_hz"])
+@pytest.mark.parametrize("written, refused", [("3.5e9", False), ("3.50003e9", False), ("3.5001e9", True),
+                                              ("3.4999e9", True), ("true", True)])
+def test_the_written_bandwidth_and_noise_stop_must_follow_the_rate(tmp_path, key, written, refused):
+    text = (ROOT / "designs" / "tia_pair" / "sizes.toml").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
+    (tmp_path / "sizes.toml").write_text(text.replace(line, f"{key} = {written}"))
+    if refused:
+        with pytest.raises(report.ReportError, match=f"{key} = .* is not 0.7 times the rate"):
+            report.read(tmp_path / "sizes.toml")
+    else:
+        report.read(tmp_path / "sizes.toml")

@@ -181,9 +181,9 @@ five instances of the drawn bias block (`xschem/tia_bias.sch`,
 `doc/bias_block.rst`) that follow the sizes. Every unit of a matched
 transistor is an instance of its own.
 
-`make size` took 118 s on the 8-core machine: 16 candidates on the tables in
+`make size` took 95 s on the 8-core machine: 16 candidates on the tables in
 63 passes and 76 ngspice runs of the schematic with two workers (the run of
-`make size` that wrote the committed sizes). The plan's budget is 30 s on one
+`make size` that wrote the sizes committed at 26f254e). The plan's budget is 30 s on one
 core (`signoff/pending`). A second run in its own
 process writes the same bytes, which a test checks against the committed
 files.
@@ -251,11 +251,14 @@ schematic at every corner, and the plan's budget of 3.85 GHz at slow is kept:
 | power with light (mW) | 13.8 | 12.1 | 16.4 | 14.5 | 13.6 | 19.4 | 9.7 | <= 20 mW |
 | peaking with 100 uA (dB) | 0.02 | 0.01 | 0.02 | 0.02 | 0.02 | 0.03 | 0.01 | <= 1 dB |
 | settling with 100 uA (ps) | 369 | 566 | 266 | 399 | 342 | 393 | 305 | <= 1000 ps |
-| start-up (ns) | 3364 | 3871 | 2933 | 3523 | 3289 | 2993 | 4109 | <= 5000 ns |
+| start-up (ns) | 2697 | 3066 | 2356 | 2818 | 2538 | 2371 | 3323 | <= 5000 ns |
+| largest V_CE during start-up (V) | 1.074 | 1.143 | 1.214 | 1.250 | 1.226 | 1.176 | 1.330 | <= 1.4 V |
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
 signoff/tia_pair.toml` at commit eab63b6, which took 162 s on the 8-core
-machine with its fault checks. The offset row's |mean| + 3 sigma over 40
+machine with its fault checks, but for the two start-up rows, which are the
+same run's at commit 26f254e, after the bias block's start-up was mended (the
+other rows moved by under 0.001 % there, settling by 0.1 ps). The offset row's |mean| + 3 sigma over 40
 samples is 6.62 mV at tt, 8.29 mV at slow and 5.52 mV at fast in the same run.
 The noise at slow, 609 nA, passes the row but not the plan's budget of 600 nA
 (`stagesizer:noise-budget`). The three planted faults are caught, the
@@ -325,13 +328,15 @@ it, within 5 uV at 27 C and 84 uV at 125 C. This is not mended yet
 garbled file, a row without a name or figure, a limit that is not a number, a
 judged row without a bound, two rows of one name, and a project row that would
 change a locked row (the same name, or the same figure under the same
-conditions, with another limit). `make crossings` runs the op and ac benches at the 48 crossings of the ranges
-(devices, rppd, MIM, temperature and supply each at either end) and prints
-them as a table (`doc/crossings.md`, commit d0125b9). Power, V_CE and gain hold
-at every crossing. Bandwidth falls to 3.18 GHz where rppd is at wcs and MIM at
-bcs at 125 C, and peaking reaches 1.89 dB where rppd is at bcs and MIM at wcs
-at -40 C and 2.625 V, crossings that no corner covers because the corners tie
-the MIM to the devices; both are on `signoff/pending`.
+conditions, with another limit). `make crossings` runs the op and ac benches
+at the 48 crossings of the ranges (devices, rppd, MIM, temperature and supply
+each at either end) and writes them as a table to `doc/crossings.md` (commit
+26f254e, 23 s with 6 workers). Power, V_CE and gain hold at every crossing.
+Bandwidth falls to 3.36 GHz where rppd is at wcs and MIM at bcs at 125 C with
+slow devices, and peaking reaches 2.00 dB where rppd is at bcs and MIM at wcs
+at -40 C and 2.625 V with fast devices, crossings that no corner covers
+because the corners tie the MIM to the devices; both are on
+`signoff/pending`.
 
 The loop bench (`stagesizer/probe.py`, a signoff command bench) measures the
 loop gain T of the signal TIA around R_F with Tian's probe. It flattens the
@@ -376,27 +381,29 @@ charge tolerance: with the defaults one 10 ns step carried the bias block's
 start-up node through 1.5 V at slow and the run aborted. A transient of the
 startup or step bench that ends short of its stop prints no figure. The
 startup row holds the time until V(VB1), V(VB3), V(VTG) and the supply current
-stay within 2 % of their `.op` values to 5000 ns at every corner, and it is
-met. The project row `vce_startup` holds every V_CE of Q1 to Q4 of either TIA
-during the same 100 us to 1.4 V, and it is missed at six corners:
+stay within 2 % of their `.op` values to 5000 ns at every corner, and the
+project row `vce_startup` holds every V_CE of Q1 to Q4 of either TIA during
+the same 100 us to 1.4 V. Both are met at every corner:
 
 | figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
 |---|---:|---:|---:|---:|---:|---:|---:|
 | v(OUT) / v(VDD) at 10 MHz (dB) | -14.3 | -14.3 | -14.4 | -13.9 | -14.7 | -14.6 | -13.6 |
 | largest from 1 MHz to 10 GHz (dB) | -2.9 | -5.4 | -0.7 | -4.6 | -1.6 | -4.3 | -2.5 |
-| (v(OUT) - v(OUTREF)) / v(VDD) at 10 MHz (dB) | -81.6 | -84.3 | -78.6 | -85.3 | -77.8 | -83.9 | -81.4 |
+| (v(OUT) - v(OUTREF)) / v(VDD) at 10 MHz (dB) | -81.6 | -84.2 | -78.6 | -85.3 | -77.8 | -83.9 | -81.4 |
 | largest from 1 MHz to 10 GHz (dB) | -31.4 | -37.4 | -25.7 | -36.6 | -26.3 | -34.3 | -32.2 |
-| start-up of OUT and OUTREF (ns) | 2614 | 3111 | 2213 | 2843 | 2499 | 2363 | 3219 |
-| largest V_CE during start-up (V) | 1.466 | 1.428 | 1.455 | 1.426 | 1.464 | 1.590 | 1.374 |
+| start-up of the bias and supply (ns) | 2697 | 3066 | 2356 | 2818 | 2538 | 2371 | 3323 |
+| start-up of OUT and OUTREF (ns) | 1948 | 2316 | 1616 | 2138 | 1728 | 1721 | 2423 |
+| largest V_CE during start-up (V) | 1.074 | 1.143 | 1.214 | 1.250 | 1.226 | 1.176 | 1.330 |
 
-These are the same run's at commit eab63b6. The largest V_CE is Q4's, the
-follower of both TIAs, for 150 to 480 ns after the coupling capacitors have
-charged (from about 1.3 us at hot_hv and 1.5 us at tt). The tail MTAIL is still
-off then, because V_TG is near 0 V, so R_C4 pulls Q4's collector to within
-0.1 V of VDD, while OUT sits near 0.95 V: V_B1 is near 0 V, so Q1 is off, R_F
-carries no current, X follows OUT and Q2 pulls Y and OUT down. The window
-closes when the bias block's start-up kick fires and V_TG and V_B1 come up.
-The row is on `signoff/pending` with this analysis.
+These are `build/signoff/tia_pair/spec/values.csv` of `signoff run
+signoff/tia_pair.toml` at commit 26f254e. Before that commit Q4 of both TIAs
+went past 1.4 V at six corners (1.590 V at hot_hv) for 150 to 480 ns after the
+coupling capacitors had charged: the tail was still off, so R_C4 pulled Q4's
+collector to within 0.1 V of VDD while OUT sat low, because V_B1 was near 0 V
+and Q1 was off. The bias block now starts during the ramp, with a stronger
+kick through MNSK, and MPSF bypasses the PG filter while V_TG is low, so the
+tail and V_B1 lead the end of the ramp (`doc/bias_block.rst`, "Start-up of
+the tail and Q4"). The least margin is 70 mV, Q3 at cold_lv.
 
 ## Layout
 
