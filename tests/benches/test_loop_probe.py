@@ -279,7 +279,8 @@ def test_a_run_that_writes_no_trace_or_lacks_a_vector_fails_in_one_line(tmp_path
 def test_the_bench_takes_its_environment_from_the_sizes(tmp_path):
     assert probe.sized_environment(ROOT / "designs" / "tia_pair" / "sizes.toml") == probe.ENVIRONMENT
     variant = (ROOT / "designs" / "tia_pair" / "sizes.toml").read_text().replace("c_pd_f = 3e-13", "c_pd_f = 5e-13")
-    variant = variant.replace("rate_bps = 5e09", "rate_bps = 2.5e09")
+    variant = variant.replace("rate_bps = 5e09", "rate_bps = 2.5e09").replace("f_tia_hz = 3.5e09", "f_tia_hz = 1.75e09")
+    variant = variant.replace("noise_stop_hz = 3.5e09", "noise_stop_hz = 1.75e09")
     assert "c_pd_f = 5e-13" in variant and "rate_bps = 2.5e09" in variant
     (tmp_path / "sizes.toml").write_text(variant)
     lines = probe.sized_environment(tmp_path / "sizes.toml")
