@@ -11,15 +11,16 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; $(1)'
 
 PRIMS := prim_nmos_hv prim_pmos_hv prim_rppd prim_cmim prim_npn13g2
+ARRAYS := arr_npn_q1 arr_npn_q2 arr_npn_q1_short arr_rppd_rs
 BLOCKS := tia_bias tia_core tia_replica tia_pair
 SIZES := designs/tia_pair/sizes.toml
 BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char bias_startup \
 	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step tia_pair_offset tia_pair_psrr tia_pair_startup
 
-NETLISTS := $(PRIMS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
-GDS := $(PRIMS:%=build/gds/%.gds)
+NETLISTS := $(PRIMS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
+GDS := $(PRIMS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) build/gds/tia_bias.gds
 
-.PHONY: all netlists gds test test-method signoff signoff-tia_pair check tables size apply mc mc-draws variant crossings lef osdi datasheet
+.PHONY: all netlists gds sheets test test-method signoff signoff-tia_bias signoff-tia_pair check tables size apply mc mc-draws variant crossings lef osdi datasheet
 
 all: netlists gds
 
@@ -51,10 +52,17 @@ build/benches/%.spice: xschem/benches/%.sch $(wildcard xschem/prims/*.sch xschem
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py $(wildcard layout/prims/*.py)
+build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py layout/arrays.py layout/route.py $(wildcard layout/prims/*.py)
 	klayout -zz -r layout/build.py -rd names=$* -rd out=$(@D)
 
-test: netlists
+# tia_bias is drawn from its netlist
+build/gds/tia_bias.gds: layout/tia_bias.py build/spice/tia_bias.spice
+
+# the array test cells' schematics, written from the placement maps (committed; a test holds them to the maps)
+sheets: $(ARRAYS:%=build/gds/%.gds)
+	$(PYTHON) -m layout.sheets $(ARRAYS)
+
+test: netlists gds
 	$(PYTHON) -m pytest -q tests
 
 # the method's equations, and the sizing that takes R_F's bound from eq. 3 (the eq. 3 fault's command)
@@ -66,6 +74,12 @@ signoff: netlists gds
 	@mkdir -p build
 	signoff run signoff/prims.toml | tee build/signoff-prims.txt
 	@tail -n 1 build/signoff-prims.txt | grep -q '^SIGNOFF PASS' || { echo "prims: not signed off"; exit 1; }
+
+# tia_bias: its run must end PASS, or OPEN with every open item on signoff/pending
+signoff-tia_bias: build/gds/tia_bias.gds build/spice/tia_bias.spice build/benches/bias_char.spice
+	@mkdir -p build
+	signoff run signoff/tia_bias.toml | tee build/signoff-tia_bias.txt
+	@tail -n 1 build/signoff-tia_bias.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "tia_bias: a failure is not on signoff/pending"; exit 1; }
 
 # tia_pair has no layout yet: its run must end OPEN, with every open item on signoff/pending
 signoff-tia_pair:

@@ -21,9 +21,9 @@ below (commit 753858d).
 
 The outputs are built as follows.
 
-* V_B1: MPB1 (17 fingers, 51.7 uA at tt) feeds the diode-connected unit QB1,
-  whose emitter goes through RB1 (w = 2 um, l = 50.345 um) to VSS.
-* V_TG: MPTG (33 fingers, 100 uA) feeds the diode-connected MNTG, W = 5 um,
+* V_B1: MPB1 (18 units of 3.955 um, 53.4 uA at tt) feeds the diode-connected
+  unit QB1, whose emitter goes through RB1 (w = 2 um, l = 53.125 um) to VSS.
+* V_TG: MPTG (33 units of 4.04 um, 100 uA) feeds the diode-connected MNTG, W = 5 um,
   L = 0.9 um, a tenth of the TIA's 50 um tail at the same length.
 * V_B3: MPR3 (four fingers, 12 uA) drives RB3, and REF3 = 12 uA R_B3 is
   buffered by a two-stage Miller amplifier in unity gain (NMOS pair MNBA and
@@ -37,8 +37,8 @@ The outputs are built as follows.
   PGF described next.
 
 MPB1 and MPTG do not take their gates from PG itself but from PGF, behind the
-low-pass RPF and CPF (rppd, w = 1 um, l = 120 um, and an 80 um by 80 um
-cap_cmim to VDD). The filter sits outside the reference's loop, so the loop
+low-pass RPF and CPF (rppd, w = 1 um, l = 120 um in three segments, and
+four cap_cmim units to VDD). The filter sits outside the reference's loop, so the loop
 sees it only as a load on PG. The error amplifier runs at 12 uA from MPET
 (four fingers). Its PMOS pair MPEA and MPEB is 32 um by 2 um, and its NMOS
 mirror MNEA and MNEB is 8 um by 4 um, which carries 6 uA at the current
@@ -47,8 +47,8 @@ amplifier free of systematic offset. Why these parts are needed is explained
 under Noise below.
 
 CB3 and CTG decouple VB3 and VTG, each a 40 um by 40 um cap_cmim of 2.41 pF at
-tt and 2.17 pF at fast, its least. CB1 on VB1 and CPF are 80 um by 80 um, 9.61
-pF at tt and 8.65 pF at fast. RB1 is 6.54 kohm and RPF 30.9 kohm at tt, so the
+tt and 2.17 pF at fast, its least. CB1 on VB1 and CPF each hold what one 80 um
+by 80 um plate would, 9.61 pF at tt and 8.65 pF at fast, in four units. RB1 is 6.54 kohm and RPF 30.9 kohm at tt, so the
 filter's time constant is 0.30 us at tt (536 kHz) and 0.37 us at slow, its
 longest (from ``.venv/bin/python -c "from stagesizer import kit; print([kit.cmim_capacitance_f(w, w, c) for w in (40, 80) for c in kit.CORNERS], [kit.rppd_resistance_ohm(1, 120, c) for c in kit.CORNERS], kit.rppd_resistance_ohm(2, 50.345))"``,
 commit 753858d).
@@ -79,19 +79,78 @@ Sizes a generator rewrites
      - instance
      - rule
    * - I_B1
-     - MPB1
-     - w = 4 um n and ng = n, at 3.0 uA a finger at tt (n = 17 for 51 uA).
+     - MPB1_1 to MPB1_n
+     - n units of one finger, n the nearest whole number to W / 4 um with
+       W = I_B1 / (3.0 uA / 4 um), each W / n on the 5 nm grid (n = 18 of
+       3.955 um for 53.4 uA).
    * - R_B1
-     - RB1
-     - l at w = 2 um, straight (b = 0).
+     - RB1_1
+     - one segment at w = 2 um, straight (b = 0).
    * - V_B3
-     - RB3
-     - l at w = 1 um. V_B3 = 12 uA R_B3, so V_B3 scales with l.
+     - RB3_1 to RB3_12
+     - twelve equal series segments at w = 1 um, each of R_B3 / 12 with its
+       two heads (50.62 um). V_B3 = 12 uA R_B3, so V_B3 scales with l.
    * - tail
-     - MPTG, MNTG
-     - MPTG sets the reference current, w = 4 um I_ref / 3.0 uA with ng the
-       nearest whole number (133.33 um, ng = 33 for 100 uA). MNTG takes the
-       tail's L and a tenth of its width, so that I_tail = 10 I_ref.
+     - MPTG_1 to MPTG_n, MNTG
+     - MPTG's units as MPB1's for the reference current I_tail / 10 (n = 33
+       of 4.04 um for 100 uA). MNTG takes the tail's L and a tenth of its
+       width, so that I_tail = 10 I_ref.
+
+``stagesizer apply`` draws these instances again below a marked line at the
+end of ``tia_bias.sch``, so a changed finger or segment count adds or removes
+instances. Everything above that line is drawn by hand.
+
+Units, segments and dummies
+---------------------------
+
+The schematic holds exactly what the layout draws, so every matched device is
+split into units of one finger (or one npn13G2, or one rppd segment), each an
+instance of its own, and each matched row has a dummy at both ends.
+
+.. list-table:: Matched rows
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - row
+     - units
+     - dummies
+   * - PG mirror
+     - MPCM (2), MPCA, MPCB, MPET, MPR3 (4 each) and MPNB (1), 4 um by 2 um
+     - MPGD_1, MPGD_2
+   * - PGF mirror
+     - MPB1 (18 of 3.955 um) and MPTG (33 of 4.04 um), L = 2 um
+     - MPFD_1, MPFD_2
+   * - PTAT pair
+     - QCA among QCB1 to QCB8
+     - QD_1, QD_2
+   * - R_1
+     - RC1A and RC1B, six series segments of 56.13 um each
+     - RCD_1, RCD_2
+   * - error amplifier
+     - MPEA and MPEB, four units of 8 um by 2 um each; MNEA and MNEB, one unit
+       each
+     - MPED_1, MPED_2; MNED_1, MNED_2
+   * - V_B3 amplifier
+     - MPBB and MPBA, MNBB and MNBA, one unit each
+     - MPBD_1, MPBD_2; MNBD_1, MNBD_2
+
+Each row reads the same from both ends, with every device's units spread
+evenly over each half, so every device's centroid is the row's centre. This
+needs at most one odd count in a row (MPNB in the PG mirror, an MPTG unit in
+the PGF mirror, QCA in the PTAT row). The pairs of one unit each cannot be
+common-centroid and stand side by side between their dummies. A PMOS dummy
+has every terminal on VDD and an NMOS, npn13G2 or rppd dummy every terminal
+on VSS.
+
+The devices that are not matched are split only where the layout needs it.
+MNEX, MPBO and MNBS are drawn as two, four and four parallel units of one
+finger (2, 4 and 2 um), because the layout's rows take single fingers. RPF is
+three series segments of 39.82 um. CB1 and CPF are each four cap_cmim units of
+39.975 um by 39.975 um (9.613 pF together at tt, against 9.613 pF of one 80 um
+plate, which MIM.g does not allow). A series segment adds two contact heads,
+so each segment is R / n with its own heads (``dc.rppd_length_um``), which
+keeps every resistance at its value. RCP (54.1 um), RBZ (50 um) and RB1
+(53.125 um) stay single segments of the same height as the others.
 
 How the figures were run
 ------------------------
@@ -532,13 +591,135 @@ margin was 59.3 degrees (highr). The buffer sees only its own 2.41 pF here.
 Capacitance that the TIA adds on VB3 lowers its margin, so any decoupling there
 must be checked with it.
 
+The split block at the corners
+------------------------------
+
+Splitting the devices into units and segments leaves the block's DC point
+where it was. The figures below are bias_char and bias_startup at every
+corner, before the split (commit c41272a) and on the working tree at c41272a
+with the split drawn. They come from the ``run`` above with one change:
+bias_char reads i_b1 from the one instance MPB1, which no longer exists, so
+its i_b1 line is replaced by the current that MPB1 delivers into VB1, QB1's
+collector and base current and the loads' base current::
+
+    sed -i 's/^let i_b1 = .*/let i_b1 = @q.x1.xqb1.qnpn13g2[ic] + @q.x1.xqb1.qnpn13g2[ib] + i(Vq1b)/' bias_char.spice
+
+On the split schematic at tt that line and the sum of MPB1's eighteen units
+both read 53.3827 uA.
+
+.. list-table:: bias_char before and after the split (c41272a, working tree at c41272a)
+   :header-rows: 1
+
+   * - corner
+     - i_b1 (uA)
+     - v_b3 (V)
+     - i_tail (mA)
+     - i_vdd (uA)
+   * - tt
+     - 53.40, 53.38
+     - 1.8716, 1.8716
+     - 0.9995, 0.9992
+     - 249.7, 249.6
+   * - slow
+     - 47.84, 47.84
+     - 1.8779, 1.8771
+     - 0.8919, 0.8920
+     - 226.8, 226.8
+   * - fast
+     - 59.67, 59.61
+     - 1.8660, 1.8668
+     - 1.1206, 1.1196
+     - 275.7, 275.5
+   * - lowr
+     - 58.86, 58.84
+     - 1.8891, 1.8891
+     - 1.0927, 1.0924
+     - 274.3, 274.2
+   * - highr
+     - 48.65, 48.63
+     - 1.8591, 1.8591
+     - 0.9163, 0.9161
+     - 228.6, 228.5
+   * - hot_hv
+     - 58.29, 58.27
+     - 1.8763, 1.8763
+     - 1.0862, 1.0859
+     - 272.0, 272.0
+   * - cold_lv
+     - 49.15, 49.13
+     - 1.8752, 1.8752
+     - 0.9192, 0.9190
+     - 230.5, 230.5
+
+No current moves by more than 0.1 %, and V_B3 by 0.9 mV at most (slow). MPB1
+loses 0.03 um of its 71.22 um to the grid, and the extra contact heads of the
+segments are paid for by their shorter bodies. V_B3 now spans 1.8591 V
+(highr) to 1.8891 V (lowr) around v_b3_v = 1.8732 V of the sizes, so the
+20 mV window holds at every corner. The phase margins of both loops
+(``.venv/bin/python -m pytest -q -s tests/bias -k phase_margin``, working
+tree at c41272a) are those of the table under Loop stability to 0.1 degree.
+
+.. list-table:: bias_startup, start_ns and start_q1_ns (ns)
+   :header-rows: 1
+
+   * - corner
+     - c41272a
+     - split schematic
+     - extracted
+   * - cold_lv
+     - 2831, 2923
+     - 2837, 2930
+     - 3126, 3221
+   * - hot_hv
+     - 1873, 1947
+     - 1876, 1951
+     - 2144, 2221
+
+Layout
+------
+
+``layout/tia_bias.py`` draws the block from the netlist that xschem writes
+from the schematic (``make build/gds/tia_bias.gds``, after
+``build/spice/tia_bias.spice``), so a size applied from ``sizes.toml`` and
+netlisted is drawn again. The devices stand in six rows, from the bottom: the
+rppd segments, the npn13G2 units, the NMOS units, the error amplifier's and
+the V_B3 buffer's PMOS units, the PG mirror and the PGF mirror. Each row has a
+channel above it. Every pin rises on Metal2 to a Metal3 track of its net in
+that channel, the tracks are packed left edge first, and a net that leaves its
+channel, meets a MIM or is a port runs on vertical Metal4 trunks through every
+channel. The body ties of a MOS row are joined on Metal1, and one ThickGateOx
+covers each MOS row. The twelve MIM units lie over the rows in a grid of four
+columns, each bottom plate dropped onto a trunk of its net through Via4, each
+top plate taken through a TopMetal1 tab to a Metal5 island over a trunk. A p+
+guard ring 2 um outside everything is tied to VSS on its lower side, and VDD,
+VSS, VB1, VB3 and VTG are labelled on Metal4 at the top ends of their trunks.
+
+``signoff run signoff/tia_bias.toml`` on the working tree at c41272a passes
+DRC and LVS (the netlists match uniquely) and reads 28357 um2 for
+tia_bias.area_um2 and 2193 fF for tia_bias.wiring_fF. The extracted netlist
+has no wire resistance, so its DC figures equal the schematic's (within
+4 ppm). Its wiring capacitance slows start-up by about 290 ns, as the last
+table shows. Much of the wiring is the MIMs' Metal5 plates over the trunks
+and tracks. The rows of the block in ``signoff/tia_bias.toml`` could not be
+judged by signoff, because bias_char's i_b1 line names MPB1 (see
+``signoff/pending``).
+
 Tests
 -----
 
-``tests/bias/test_bias_block.py`` runs bias_char at tt and slow and checks
-i_tail within 5 % of 1.0 mA at tt, the 1/R scaling at slow within 3 % and
-V_B3 within 20 mV of 1.82 V. MPTG drawn 6 % wider than it is, and RB3 drawn
-long enough to put V_B3 5 mV past the upper limit, must fail those checks,
-and a figure the deck does not print fails the test. It also checks that the
-tail and the Q1 units settle within 5 us at cold_lv and hot_hv, and a phase
-margin of at least 45 degrees for both loops at every corner.
+``tests/bias/test_bias_block.py`` runs bias_char at every corner and checks
+i_tail within 5 % of i_tail_a of the sizes at tt, the 1/R scaling at every
+other corner within 3 % and V_B3 within 20 mV of v_b3_v. MPTG's units drawn
+6 % wider than they are, and RB3's segments drawn long enough to put V_B3
+5 mV past the upper limit, must fail those checks, and a figure the deck does
+not print fails the test. It also checks that the tail and the Q1 units settle
+within 5 us at cold_lv and hot_hv, and a phase margin of at least 45 degrees for both loops at every corner.
+
+``tests/bias/test_bias_sizes.py`` holds MPB1's and MPTG's units to the grid
+and to their currents, every segment of RB1 and RB3 to its share of the
+resistance, and the bounds of the rows of ``signoff/tia_bias.toml`` to the
+sizes. ``tests/layout/test_tia_bias.py`` applies sizes with 10 % more I_B1
+and 60 mV more V_B3, netlists and draws them, and finds MPB1's new unit count
+and RB3's new segment length in the GDS. It also refuses netlists the layout
+cannot draw and checks that each matched row puts every device's centroid at
+its centre.

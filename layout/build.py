@@ -1,6 +1,7 @@
 """Writes test cells to GDS: klayout -zz -r layout/build.py -rd names=NAME,... -rd out=FOLDER [-rd kit=ihp-sg13g2]
 
-Run under klayout with KLAYOUT_PATH set to the kit, so that the SG13_dev PCells exist.
+Run under klayout with KLAYOUT_PATH set to the kit, so that the SG13_dev PCells exist. An array's
+placement map goes next to its GDS as NAME.map.json.
 """
 
 import os
@@ -10,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from layout import cells, tech  # noqa: E402
+from layout import arrays, cells, route, tech, tia_bias  # noqa: E402
 
 
 def main(names, folder, kit):
@@ -18,18 +19,24 @@ def main(names, folder, kit):
         raise tech.RuleError("no cell named; give -rd names=NAME,...")
     os.makedirs(folder, exist_ok=True)
     for name in names:
-        layout, cell = cells.build(name, kit)
+        if name == tia_bias.NAME:
+            layout, cell, placement = (*tia_bias.build(tia_bias.read(tia_bias.NETLIST), kit), None)
+        else:
+            layout, cell, placement = cells.build_with_map(name, kit)
         path = os.path.join(folder, f"{name}.gds")
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         layout.write(path + ".part", options)
         os.replace(path + ".part", path)
         print(f"wrote {path}")
+        if placement is not None:
+            arrays.write_map(os.path.join(folder, f"{name}.map.json"), name, placement)
+            print(f"wrote {os.path.join(folder, name)}.map.json")
 
 
 try:
     main([name for name in globals().get("names", "").split(",") if name],
          globals().get("out", "build/gds"), globals().get("kit", tech.KIT))
-except tech.RuleError as problem:
+except (tech.RuleError, route.RouteError, tia_bias.LayoutError) as problem:
     print(f"layout/build.py: {problem}", file=sys.stderr)
     sys.exit(2)

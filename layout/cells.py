@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layout import tech
+from layout import arrays, tech
 from layout.prims import cmim, mos, npn, rppd
 from layout.prims.shapes import pin
 from layout.prims.tap import implant_grow, substrate_tie
@@ -56,17 +56,44 @@ def npn13g2_1(cell):
     return npn.draw(cell, 1)
 
 
+# R_S-sized row: two 1.64 kohm resistors of w = 10 um, each two series segments of 820 ohm, whose length is
+# rppd.length_for on the kit's typ sheet and head resistance (tests/layout/test_arrays.py holds it to the kit)
+RS_WIDTH_UM = 10.0
+RS_SEGMENT_UM = 31.305
+RS_SEGMENTS = 2
+
+
+def npn_pair(n_a, n_b):
+    def draw(cell):
+        return arrays.draw_npn(cell, arrays.checkerboard(n_a, n_b))
+    return draw
+
+
+def rppd_rs(cell):
+    return arrays.draw_rppd(cell, arrays.interleave(RS_SEGMENTS, RS_SEGMENTS), RS_WIDTH_UM, RS_SEGMENT_UM)
+
+
 TEST_CELLS = {
     "prim_nmos_hv": nmos_hv,
     "prim_pmos_hv": pmos_hv,
     "prim_rppd": rppd_2k,
     "prim_cmim": cmim_100f,
     "prim_npn13g2": npn13g2_1,
+    "arr_npn_q1": npn_pair(4, 4),
+    "arr_npn_q2": npn_pair(10, 10),
+    "arr_npn_q1_short": npn_pair(4, 3),
+    "arr_rppd_rs": rppd_rs,
 }
 
 
 def build(name, kit=tech.KIT):
     """A new layout holding the named test cell with every port labelled in the top cell."""
+    layout, cell, _ = build_with_map(name, kit)
+    return layout, cell
+
+
+def build_with_map(name, kit=tech.KIT):
+    """As build, with the placement of an array's units (None for a single primitive)."""
     tech.require_kit(kit)
     if name not in TEST_CELLS:
         raise tech.RuleError(f"unknown test cell {name!r}; known: {', '.join(TEST_CELLS)}")
@@ -74,6 +101,8 @@ def build(name, kit=tech.KIT):
     layout.dbu = tech.DBU_UM
     layout.technology_name = "sg13g2"
     cell = layout.create_cell(name)
-    for net, (metal, rect) in TEST_CELLS[name](cell).items():
+    drawn = TEST_CELLS[name](cell)
+    ports, placement = drawn if isinstance(drawn, tuple) else (drawn, None)
+    for net, (metal, rect) in ports.items():
         pin(cell, metal, rect, net)
-    return layout, cell
+    return layout, cell, placement

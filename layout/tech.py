@@ -159,6 +159,10 @@ RULES = {
     "LU.b": 20.0,
 }
 
+# wide-metal spaces: the width a line must exceed and the parallel run beyond which the space applies, in um
+# (5.16 M1.e, 5.17 Mn.e)
+WIDE_SPACE = {"M1.e": (0.30, 1.0), "Mn.e": (0.39, 1.0)}
+
 # metal stack from Metal1 upwards, with the via above each layer
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}

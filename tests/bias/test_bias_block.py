@@ -104,10 +104,10 @@ def drawn(text, instance, key):
     return float(found.group(1)), found.group(2)
 
 
-def scaled(text, instance, key, factor):
-    """The deck with one instance's value in tia_bias scaled by a factor."""
-    value, unit = drawn(text, instance, key)
-    return in_block(text, rf"^(X{instance} .* {key}=)[0-9.]+{re.escape(unit)}( |$)",
+def scaled(text, device, key, factor):
+    """The deck with one value of every unit or segment of a device in tia_bias scaled by a factor."""
+    value, unit = drawn(text, f"{device}_1", key)
+    return in_block(text, rf"^(X{device}_\d+ .* {key}=)[0-9.]+{re.escape(unit)}( |$)",
                     rf"\g<1>{value * factor:.6g}{unit}\2")
 
 
@@ -150,17 +150,18 @@ def test_without_the_kick_it_rests_at_zero(tmp_path):
     assert started(at_corner(text, "cold_lv"), tmp_path, "cold_lv") is None
 
 
-# each loop opened at a gate driven from a low impedance: (instance line, its gate net, the net it is fed from)
+# each loop opened at a gate driven from a low impedance, in every unit of the device: (the units' lines up to the
+# gate, the gate net, the net it is fed from)
 LOOPS = {
-    "core": ("XMNEX PG EO ", "EO", "x1.eo"),
-    "vb3": ("XMNBB BD VB3 ", "VB3", "vb3"),
+    "core": (r"XMNEX_\d+ PG", "EO", "x1.eo"),
+    "vb3": (r"XMNBB BD", "VB3", "vb3"),
 }
 
 
 def loop_deck(loop, corner):
     """bias_char with the loop opened by a 1 V AC source in series with a gate, V_B3 unloaded."""
     line, net, driver = LOOPS[loop]
-    text = in_block(bench("bias_char"), "^" + re.escape(line), line.replace(f" {net} ", " LOOP_IN "))
+    text = in_block(bench("bias_char"), rf"^({line}) {net} ", r"\1 LOOP_IN ")
     text = in_block(text, r"^(\.subckt tia_bias .*)$", rf"\1\nVloop LOOP_IN {net} 0 AC 1")
     text = re.sub(r"^Ib3 vb3 0 20u$", "Ib3 vb3 0 0", text, flags=re.M)
     control = (".control\nac dec 40 1k 10G\n"
@@ -174,7 +175,7 @@ def loop_deck(loop, corner):
 
 def test_both_loops_keep_their_phase_margin_at_every_corner(tmp_path):
     decks = [spice.Deck(f"{loop}_{corner}", loop_deck(loop, corner)) for loop in LOOPS for corner in kit.CORNERS]
-    results = spice.run_all(decks, tmp_path, workers=4)
+    results = spice.run_all(decks, tmp_path, workers=2)
     for name, result in results.items():
         assert {"unity", "margin"} <= result.figures.keys(), f"{name}: no unity-gain crossing"
         print(f"{name}: unity gain at {result.figures['unity'] / 1e6:.2f} MHz, phase margin {result.figures['margin']:.1f} deg")

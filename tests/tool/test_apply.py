@@ -105,16 +105,24 @@ def test_the_bias_block_follows_the_sizes():
     text = apply.bias_text(design, (ROOT / "xschem" / "tia_bias.sch").read_text())
     found = {match.group(1): dict(part.split("=", 1) for part in match.group(2).split())
              for match in re.finditer(r"\{name=(\S+) ([^}]*)\}", text)}
-    # 3 uA in each 4 um finger: 44 uA a Q1 unit is 58.665 um, the tail's tenth 133.335 um
-    assert found["MPB1"]["w"] == "58.665u" and found["MPB1"]["ng"] == "15"
-    assert found["MPTG"]["w"] == "133.335u"
-    r_b1 = kit.rppd_resistance_ohm(2.0, float(found["RB1"]["l"]) * 1e6)
+
+    # 3 uA in each 4 um finger, one instance a finger: 44 uA a Q1 unit is 58.665 um, the tail's tenth 133.335 um
+    mpb1 = [name for name in found if re.fullmatch(r"MPB1_\d+", name)]
+    assert len(mpb1) == 15 and {found[name]["w"] for name in mpb1} == {"3.91u"}
+    mptg = [name for name in found if re.fullmatch(r"MPTG_\d+", name)]
+    assert len(mptg) == 33 and {found[name]["w"] for name in mptg} == {"4.04u"}
+
+    r_b1 = sum(kit.rppd_resistance_ohm(2.0, float(found[name]["l"]) * 1e6) for name in found if name.startswith("RB1_"))
     assert r_b1 == pytest.approx(design.core.n1 * design.core.r_s_ohm, rel=1e-3)
-    r_b3 = kit.rppd_resistance_ohm(1.0, float(found["RB3"]["l"]) * 1e6)
+    rb3 = [name for name in found if re.fullmatch(r"RB3_\d+", name)]
+    assert len(rb3) == apply.RB3_SEGMENTS
+    r_b3 = sum(kit.rppd_resistance_ohm(1.0, float(found[name]["l"]) * 1e6) for name in rb3)
     assert r_b3 * apply.V_B3_CURRENT_A == pytest.approx(design.v_b3_v, rel=1e-3)
     assert found["MNTG"]["w"] == "5u" and found["MNTG"]["l"] == "0.9u"
-    with pytest.raises(apply.ApplyError, match="no instance MPB1"):
-        apply.bias_text(design, text.replace("name=MPB1", "name=MPBX"))
+
+    mark = apply.BIAS_MARK.format(command="stagesizer apply")
+    with pytest.raises(apply.ApplyError, match="0 lines marking"):
+        apply.bias_text(design, text.replace(mark, "T {no mark}"))
 
 
 # the committed design: its schematics are drawn from its sizes, and their netlists hold what the sizes say

@@ -110,7 +110,7 @@ C {code_shown.sym} -100 420 0 0 {name=control only_toplevel=true value="
 op
 let i_vdd = -i(Vdd)
 let i_tail = -i(Vtail)
-let i_b1 = @n.x1.xmpb1.nsg13_hv_pmos[ids]
+let i_b1 = @q.x1.xqb1.qnpn13g2[ic] + @q.x1.xqb1.qnpn13g2[ib] + i(Vq1b)
 let i_q1b = i(Vq1b)
 let v_b1 = v(vb1)
 let v_b3 = v(vb3)

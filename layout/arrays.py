@@ -1,0 +1,421 @@
+"""Matched arrays: npn13G2 units of two devices A and B in a pattern with dummies, and interleaved rppd rows.
+
+A pattern is a list of rows, the lowest first, of 'A', 'B' and 'D' (a dummy). checkerboard and interleave
+make the patterns of a matched pair, and draw_npn and draw_rppd draw any pattern through route.py, each
+device's terminals onto one Metal2 vertical per net beside the array and every dummy terminal onto VSS.
+Each draw returns the ports and the placement (one entry per unit or segment, with its centre in nm),
+which build.py writes next to the GDS as CELL.map.json and which the centroid functions below read.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+from layout import route, tech
+from layout.prims import npn, ring, rppd
+
+SIDES = {"A": "A", "B": "B", "D": "dummy"}
+NPN_NETS = {"A": {"C": "CA", "B": "BA", "E": "EA"}, "B": {"C": "CB", "B": "BB", "E": "EB"}}
+MAP_KEYS = {"name": str, "device": str, "side": str, "row": int, "column": int, "x_nm": int, "y_nm": int}
+
+
+class MapError(ValueError):
+    """A placement map is missing, garbled or incomplete."""
+
+
+# patterns
+
+def _count(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise tech.RuleError(f"{what} = {value!r} must be a whole number of at least 1")
+    return value
+
+
+def _drop_last(rows, side, count):
+    """The last count units of a side, in reading order from the top row's right end, become dummies."""
+    rows = [list(row) for row in rows]
+    places = [(r, c) for r in range(len(rows)) for c in range(len(rows[r])) if rows[r][c] == side]
+    for r, c in places[len(places) - count:] if count else []:
+        rows[r][c] = "D"
+    return ["".join(row) for row in rows]
+
+
+def checkerboard(n_a, n_b):
+    """Two rows of A B A B ... over B A B A ..., a dummy at each end; the smaller side's missing units are dummies."""
+    n = max(_count(n_a, "n_A"), _count(n_b, "n_B"))
+    rows = ["".join("AB"[(r + c) % 2] for c in range(n)) for r in range(2)]
+    rows = _drop_last(_drop_last(rows, "A", n - n_a), "B", n - n_b)
+    return [f"D{row}D" for row in rows]
+
+
+def interleave(segments_a, segments_b):
+    """One row of A B B A A B B A ..., a dummy segment at each end; the smaller side's missing segments are dummies."""
+    n = max(_count(segments_a, "segments of A"), _count(segments_b, "segments of B"))
+    row = "".join("ABBA"[i % 4] for i in range(2 * n))
+    rows = _drop_last(_drop_last([row], "A", n - segments_a), "B", n - segments_b)
+    return [f"D{row}D" for row in rows]
+
+
+def _checked(pattern):
+    if not isinstance(pattern, (list, tuple)) or not pattern or not all(isinstance(row, str) and row for row in pattern):
+        raise tech.RuleError(f"a pattern must be a list of non-empty rows, not {pattern!r}")
+    for row in pattern:
+        if set(row) - set(SIDES):
+            raise tech.RuleError(f"a pattern row holds only A, B and D, not {row!r}")
+    return pattern
+
+
+# placement maps
+
+def write_map(path, cell_name, units):
+    path = Path(path)
+    text = json.dumps({"generator": "layout/build.py", "cell": cell_name, "units": units}, indent=1)
+    path.with_suffix(".part").write_text(text + "\n")
+    path.with_suffix(".part").replace(path)
+
+
+def read_map(path):
+    """The units of a placement map, each checked for every key and its type."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise MapError(f"no placement map {path}; make gds writes it") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise MapError(f"placement map {path} cannot be read: {problem}") from None
+    units = data.get("units") if isinstance(data, dict) else None
+    if not isinstance(units, list) or not units:
+        raise MapError(f"placement map {path} has no list of units")
+    for index, unit in enumerate(units):
+        if not isinstance(unit, dict):
+            raise MapError(f"placement map {path}: unit {index} is not a table")
+        for key, kind in MAP_KEYS.items():
+            if key not in unit:
+                raise MapError(f"placement map {path}: unit {index} has no {key}")
+            if not isinstance(unit[key], kind) or isinstance(unit[key], bool):
+                raise MapError(f"placement map {path}: unit {index} has {key} = {unit[key]!r}, not a {kind.__name__}")
+        if unit["side"] not in SIDES.values():
+            raise MapError(f"placement map {path}: unit {index} has side {unit['side']!r}, not A, B or dummy")
+    return units
+
+
+# figures from a map
+
+def centroid(units, side):
+    """Mean centre (x, y) in nm of one side's units."""
+    chosen = [unit for unit in units if unit["side"] == side]
+    if not chosen:
+        raise MapError(f"the placement has no unit of side {side}")
+    return (sum(unit["x_nm"] for unit in chosen) / len(chosen), sum(unit["y_nm"] for unit in chosen) / len(chosen))
+
+
+def centroid_offset_nm(units):
+    """Distance in nm between the centroids of A and B."""
+    (xa, ya), (xb, yb) = centroid(units, "A"), centroid(units, "B")
+    return math.hypot(xa - xb, ya - yb)
+
+
+def rows_without_end_dummies(units):
+    """The rows whose first or last unit is not a dummy (an empty list when every row ends in dummies)."""
+    rows = {}
+    for unit in units:
+        rows.setdefault(unit["row"], []).append(unit)
+    wrong = []
+    for row, members in sorted(rows.items()):
+        members.sort(key=lambda unit: unit["column"])
+        if members[0]["side"] != "dummy" or members[-1]["side"] != "dummy":
+            wrong.append(row)
+    return wrong
+
+
+# drawing helpers
+
+def _subcell(cell, name, draw):
+    """A new cell of the layout, drawn by draw and placed by instances; returns it with what draw returned."""
+    sub = cell.layout().create_cell(name)
+    return sub, draw(sub)
+
+
+def _region(cell, name):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(name))))
+
+
+def _names(pattern, prefix):
+    counters = {side: 0 for side in SIDES}
+    names = {}
+    for r, row in enumerate(pattern):
+        for c, side in enumerate(row):
+            names[(r, c)] = f"{prefix}{side}_{counters[side]}"
+            counters[side] += 1
+    return names
+
+
+def _ring_around(cell, router, clearance_um):
+    drawn = ring.draw(cell, cell.bbox(), clearance_um=clearance_um)
+    for side in drawn.sides:
+        router.pin("VSS", "Metal1", side)
+    return drawn
+
+
+# npn13G2 arrays
+
+def _npn_unit(cell):
+    pins = npn.draw(cell, 1)
+    shapes = {"C": [pins["C"][1]], "B": [pins["B"][1]], "S": [pins["S"][1]], "E": []}
+    for polygon in _region(cell, "Metal1").merged().each():
+        rect = polygon.bbox()
+        if not any(rect.overlaps(pins[net][1]) for net in ("C", "B", "S")):
+            shapes["E"].append(rect)
+    return {"pins": pins, "metal1": shapes, "metal2": _region(cell, "Metal2").merged(),
+            "via1": _region(cell, "Via1"), "activ": _region(cell, "Activ").bbox()}
+
+
+def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
+    """Draws the npn13G2 pattern; returns (ports, placement).
+
+    nets maps each device to its nets for C, B and E (default CA, BA, EA and CB, BB, EB); S and every dummy
+    terminal are on VSS. A net of device A gets its vertical on the left, every other on the right.
+    """
+    pattern = _checked(pattern)
+    nets = NPN_NETS if nets is None else nets
+    used = {side for row in pattern for side in row} - {"D"}
+    for side in used:
+        if set(nets.get(side, {})) != {"C", "B", "E"}:
+            raise tech.RuleError(f"device {side} needs a net for each of C, B and E, not {nets.get(side)!r}")
+    unit, geometry = _subcell(cell, f"{prefix}_npn13g2_unit", _npn_unit)
+    pins, activ = geometry["pins"], geometry["activ"]
+    pitch_x = activ.width() + tech.rule_nm("Act.b")
+    pitch_y = activ.height() + tech.rule_nm("Act.b")
+    all_nets = {"VSS"} | {net for side in used for net in nets[side].values()}
+    router = route.Router(cell, all_nets)
+
+    # units, each upright and only translated, its metal registered on its nets
+    placement, names = [], _names(pattern, prefix)
+    for r, row in enumerate(pattern):
+        for c, side in enumerate(row):
+            x, y = c * pitch_x, r * pitch_y
+            cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(x, y)))
+            terminal = dict(nets[side]) if side != "D" else dict.fromkeys("CBE", "VSS")
+            terminal["S"] = "VSS"
+            for name, boxes in geometry["metal1"].items():
+                for rect in boxes:
+                    router.pin(terminal[name], "Metal1", rect.moved(x, y))
+            router.obstacle(terminal["E"], "Metal2", geometry["metal2"].moved(x, y))
+            router.obstacle(terminal["E"], "Via1", geometry["via1"].moved(x, y))
+            placement.append({"name": names[(r, c)], "device": "npn13G2", "side": SIDES[side], "row": r,
+                              "column": c, "x_nm": x, "y_nm": y, "nets": {t: terminal[t] for t in "CBES"}})
+
+    # Metal3 tracks per row: E straddles the emitter, C above the collector and B below the base, their
+    # Metal2 pads clear of the emitter's Metal2 by the space
+    emitter = geometry["metal2"].bbox()
+    half_pad = route.pitch("Metal3") // 2
+    m2_half = _pad_length("Metal2") // 2
+    clear = tech.rule_nm("Mn.b")
+    k_c = min(k for k in range(0, 100) if route.track("Metal3", k, half_pad) - m2_half >= emitter.top + clear)
+    k_b = max(k for k in range(-100, 0) if route.track("Metal3", k, half_pad) + m2_half <= emitter.bottom - clear)
+    slots = {("E", "A"): 0, ("E", "B"): -1, ("C", "A"): k_c, ("C", "B"): k_c + 1, ("B", "A"): k_b, ("B", "B"): k_b - 1}
+    swapped = {(terminal, side): slots[(terminal, "AB"[side == "A"])] for terminal, side in slots}
+    tracks = {}
+    for r, row in enumerate(pattern):
+        # A and B change tracks from row to row, so each sees the same neighbours over the pair of rows
+        for (terminal, side), k in (swapped if r % 2 else slots).items():
+            columns = [c for c, s in enumerate(row) if s == side]
+            if columns:
+                tracks[(r, terminal, side)] = (route.track("Metal3", k, r * pitch_y + half_pad), columns)
+
+    # one Metal2 vertical per net: A's nets on the left, the others on the right, spanning every track
+    left_edge, right_edge = activ.left, (max(len(row) for row in pattern) - 1) * pitch_x + activ.right
+    order = {"A": [], "B": []}
+    for side in sorted(used):
+        for terminal in "CBE":
+            net = nets[side][terminal]
+            if net not in order["A"] + order["B"]:
+                order[side].append(net)
+    pitch2 = route.pitch("Metal2")
+    if not ring_around:
+        order["A"].append("VSS")
+    vertical_x = {}
+    for k, net in enumerate(order["A"]):
+        vertical_x[net] = left_edge - (k + 1) * pitch2
+    for k, net in enumerate(order["B"]):
+        vertical_x[net] = right_edge + (k + 1) * pitch2
+    ys = [y for y, _ in tracks.values()] + [r * pitch_y + pins["S"][1].center().y for r in range(len(pattern))]
+    bottom, top = min(ys), max(ys)
+    ports = {}
+    for net, x in vertical_x.items():
+        ports[net] = ("Metal2", router.wire(net, "Metal2", (x, bottom), (x, top), width=route.pad_width("Metal2")))
+
+    # tracks, and each unit onto its track
+    for (r, terminal, side), (y, columns) in tracks.items():
+        net = nets[side][terminal]
+        xs = [c * pitch_x for c in columns] + [vertical_x[net]]
+        router.wire(net, "Metal3", (min(xs), y), (max(xs), y))
+        router.via(net, (vertical_x[net], y), "Metal2", "Metal3")
+        for c in columns:
+            x = c * pitch_x
+            if terminal == "E":
+                router.via(net, (x, y), "Metal2", "Metal3")
+            else:
+                pin = pins[terminal][1]
+                router.wire(net, "Metal1", (x, r * pitch_y + pin.center().y), (x, y))
+                router.via(net, (x, y), "Metal1", "Metal3")
+
+    # dummies: C, B and E onto the substrate tie by a Metal2 strap as wide as its pads
+    for r, row in enumerate(pattern):
+        for c, side in enumerate(row):
+            if side == "D":
+                x, y0 = c * pitch_x, r * pitch_y
+                points = [y0 + pins[name][1].center().y for name in ("C", "B", "S")]
+                router.wire("VSS", "Metal2", (x, min(points)), (x, max(points)), width=route.pad_width("Metal2"))
+                for y in points:
+                    router.via("VSS", (x, y), "Metal1", "Metal2")
+
+    # substrate ties joined along each row, then to the ring or the VSS vertical
+    strips = []
+    for r, row in enumerate(pattern):
+        bar = pins["S"][1].moved(0, r * pitch_y)
+        strip = db.Box(bar.left, bar.bottom, (len(row) - 1) * pitch_x + bar.right, bar.top)
+        strips.append(router.box("VSS", "Metal1", strip))
+    if ring_around:
+        drawn = _ring_around(cell, router, _ring_clearance_um())
+        ports["VSS"] = ("Metal1", drawn.sides[0])
+        for strip in strips:
+            left, right = drawn.sides[2], drawn.sides[3]
+            router.box("VSS", "Metal1", db.Box(left.left, strip.bottom, strip.left, strip.top))
+            router.box("VSS", "Metal1", db.Box(strip.right, strip.bottom, right.right, strip.top))
+    else:
+        x = vertical_x["VSS"]
+        for strip in strips:
+            y = strip.center().y
+            router.box("VSS", "Metal1", db.Box(x - route.pad_width("Metal1"), strip.bottom, strip.left, strip.top))
+            router.via("VSS", (x, y), "Metal1", "Metal2")
+    return ports, placement
+
+
+def _pad_length(metal):
+    """Length of a single-cut pad on the metal once lengthened to its minimum area."""
+    width = route.pad_width(metal)
+    least = round(tech.rule({"Metal1": "M1.d"}.get(metal, "Mn.d")) * 1e6)
+    length = max(width, -(-least // width))
+    length += (-length) % (2 * tech.GRID_NM)
+    return length
+
+
+def _ring_clearance_um():
+    # the ring's pSD meets the units' pSD and the resistors' EXTBlock across a gap, never touching them
+    return max(tech.rule("pSD.b"), tech.rule("EXTB.c"), tech.rule("Act.b"), tech.rule("M1.b"))
+
+
+# rppd rows
+
+def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, prefix="R"):
+    """Draws one row of equal rppd segments, w by l each; returns (ports, placement).
+
+    Segments of one side are joined head to head in series (A's ends PA and MA, B's PB and MB) or all in
+    parallel. Dummy segments have both heads on VSS, and the ring ties the body to VSS; without the ring,
+    the dummies are joined on a track of their own and the caller's ring must tie the body.
+    """
+    pattern = _checked(pattern)
+    if len(pattern) != 1:
+        raise tech.RuleError(f"an rppd pattern is one row, not {len(pattern)}")
+    if connection not in ("series", "parallel"):
+        raise tech.RuleError(f"connection = {connection!r} must be series or parallel")
+    row = pattern[0]
+    used = sorted(set(row) - {"D"})
+    width_nm, length_nm = tech.nm(w_um, "w"), tech.nm(l_um, "l")
+    segment, heads = _subcell(cell, f"{prefix}_rppd_w{width_nm}_l{length_nm}", lambda sub: rppd.draw(sub, w_um, l_um))
+    implant = _region(segment, "pSD").bbox()
+    # neighbours' implants and blocks meet edge to edge, so they merge
+    pitch_x = implant.width()
+    all_nets = {"VSS"} | {f"{end}{side}" for side in used for end in "PM"} | {f"{side}{i}" for side in used for i in range(len(row))}
+    router = route.Router(cell, all_nets)
+
+    placement, names = [], _names(pattern, prefix)
+    segment_nets = {}
+    for c, side in enumerate(row):
+        x = c * pitch_x
+        cell.insert(db.CellInstArray(segment.cell_index(), db.Trans(x, 0)))
+        placement.append({"name": names[(0, c)], "device": "rppd", "side": SIDES[side], "row": 0, "column": c,
+                          "x_nm": x + width_nm // 2, "y_nm": length_nm // 2})
+        segment_nets[c] = {}
+
+    # which head of each segment is on which net: a series chain starts at PLUS and turns at alternate ends
+    ports = {}
+    links = []
+    for side in used:
+        columns = [c for c, s in enumerate(row) if s == side]
+        if connection == "parallel":
+            for c in columns:
+                segment_nets[c] = {"PLUS": f"P{side}", "MINUS": f"M{side}"}
+            links += [(side, f"P{side}", "PLUS", columns), (side, f"M{side}", "MINUS", columns)]
+            continue
+        segment_nets[columns[0]]["PLUS"] = f"P{side}"
+        for i, c in enumerate(columns[:-1]):
+            head, link = ("MINUS" if i % 2 == 0 else "PLUS"), f"{side}{i}"
+            segment_nets[c][head] = segment_nets[columns[i + 1]][head] = link
+            links.append((side, link, head, [c, columns[i + 1]]))
+        free = ({"PLUS", "MINUS"} - set(segment_nets[columns[-1]])).pop()
+        segment_nets[columns[-1]][free] = f"M{side}"
+    for c, side in enumerate(row):
+        if side == "D":
+            segment_nets[c] = {"PLUS": "VSS", "MINUS": "VSS"}
+        for head, (_, rect) in heads.items():
+            router.pin(segment_nets[c][head], "Metal1", rect.moved(c * pitch_x, 0))
+        placement[c]["nets"] = {"PLUS": segment_nets[c]["PLUS"], "MINUS": segment_nets[c]["MINUS"], "body": "VSS"}
+
+    # links on Metal3 tracks beyond the heads: A's nearest, then B's
+    plus_pad = heads["PLUS"][1].top + _pad_length("Metal1") // 2 + tech.rule_nm("M1.b")
+    minus_pad = heads["MINUS"][1].bottom - _pad_length("Metal1") // 2 - tech.rule_nm("M1.b")
+    pitch3 = route.pitch("Metal3")
+    level = {side: k for k, side in enumerate(used)}
+    if not ring_around:
+        # without a ring the dummies' tops are joined on a VSS track beyond A's and B's
+        level["D"] = len(used)
+        links.append(("D", "VSS", "PLUS", [c for c, side in enumerate(row) if side == "D"]))
+    for side, net, head, columns in links:
+        k = level[side]
+        if head == "PLUS":
+            y = _on_grid(plus_pad + k * pitch3)
+        else:
+            y = _on_grid(minus_pad - k * pitch3)
+        xs = [c * pitch_x + width_nm // 2 for c in columns]
+        router.wire(net, "Metal3", (min(xs), y), (max(xs), y))
+        for x in xs:
+            pin = heads[head][1]
+            router.wire(net, "Metal1", (x, pin.center().y), (x, y))
+            router.via(net, (x, y), "Metal1", "Metal3")
+        if connection == "parallel":
+            ports[net] = ("Metal3", router.boxes(net, "Metal3")[0])
+
+    # the series ends are the heads themselves
+    if connection == "series":
+        for c, assigned in segment_nets.items():
+            for head, net in assigned.items():
+                if net[0] in "PM" and net[1:] in used:
+                    ports[net] = ("Metal1", heads[head][1].moved(c * pitch_x, 0))
+
+    # dummies: a Metal1 strap over the body from head to head, then out to the ring
+    straps = []
+    for c, side in enumerate(row):
+        if side == "D":
+            x = c * pitch_x + width_nm // 2
+            straps.append(router.wire("VSS", "Metal1", (x, heads["MINUS"][1].center().y),
+                                      (x, heads["PLUS"][1].center().y)))
+    if ring_around:
+        drawn = _ring_around(cell, router, _ring_clearance_um())
+        ports["VSS"] = ("Metal1", drawn.sides[0])
+        left, right = drawn.sides[2], drawn.sides[3]
+        middle = _on_grid(length_nm // 2)
+        for strap in straps:
+            x = strap.center().x
+            target = left.center().x if x < (len(row) * pitch_x) // 2 else right.center().x
+            router.wire("VSS", "Metal1", (x, middle), (target, middle))
+    else:
+        ports["VSS"] = ("Metal1", straps[0])
+    return ports, placement
+
+
+def _on_grid(value):
+    return value - value % tech.GRID_NM
