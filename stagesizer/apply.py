@@ -108,11 +108,25 @@ def symbol_text(ports, command, schematic=None):
     return "\n".join(lines) + "\n"
 
 
-def resistor_attributes(name, core):
-    width = core.width_um(name)
-    length = drawn_um(dc.rppd_length_um(getattr(core, f"{name}_ohm"), width))
-    return {"name": name.upper(), "w": _meters(width), "l": _meters(length), "model": "rppd", "body": "VSS",
-            "spiceprefix": "X", "b": 0, "m": 1}
+def resistor_attributes(name, core, segment=0):
+    """One segment of a resistor, R_F_0 the first of R_F; every segment is as wide and as long as the others."""
+    width, length = core.segment_um(name)
+    return {"name": f"{name.upper()}_{segment}", "w": _meters(drawn_um(width)), "l": _meters(drawn_um(length)),
+            "model": "rppd", "body": "VSS", "spiceprefix": "X", "b": 0, "m": 1}
+
+
+def link_net(name, link):
+    """The net between segments link - 1 and link of a resistor in series segments."""
+    return f"{name}_link{link}"
+
+
+def segment_nets(name, core, plus, minus):
+    """[(plus, minus)] of each segment: a chain from plus to minus through link nets, or all side by side."""
+    split = core.split(name)
+    if split.connection == "parallel":
+        return [(plus, minus)] * split.count
+    nodes = [plus, *(link_net(name, link) for link in range(1, split.count)), minus]
+    return list(zip(nodes[:-1], nodes[1:]))
 
 
 def core_sheet(design, name, with_input):
@@ -130,9 +144,12 @@ def core_sheet(design, name, with_input):
                                                              "spiceprefix": "X", "Nx": 1}, nets)
     ends = {"r_s": (input_net, "VSS"), "r_l1": ("VDD", "x"), "r_f": ("OUT", "x"), "r_e2": ("e2", "VSS"),
             "r_l2": ("VDD", "y"), "r_c4": ("VDD", "c4")}
-    for column, resistor in enumerate(dc.RESISTORS):
-        plus, minus = ends[resistor]
-        sheet.device("rppd", 200 * column, 900, resistor_attributes(resistor, core), {"P": plus, "M": minus})
+    column = 0
+    for resistor in dc.RESISTORS:
+        for segment, (plus, minus) in enumerate(segment_nets(resistor, core, *ends[resistor])):
+            sheet.device("rppd", 200 * column, 900, resistor_attributes(resistor, core, segment),
+                         {"P": plus, "M": minus})
+            column += 1
     capacitors = [("CC4", design.c_c4_f, "c4")]
     if design.c_peak_f > 0:
         capacitors.append(("CPEAK", design.c_peak_f, "e2"))

@@ -31,9 +31,34 @@ class OperatingPointError(ValueError):
     """No operating point, or one outside the tables."""
 
 
+CONNECTIONS = ("series", "parallel")
+# Rppd.a and Rppd.e of the SG13G2 layout rules: the least drawn width and length of an rppd body
+RPPD_LEAST_WIDTH_UM = 0.5
+RPPD_LEAST_LENGTH_UM = 0.5
+# the tallest segment a resistor row of the floorplan takes
+SEGMENT_LONGEST_UM = 50.0
+
+
+@dataclass(frozen=True)
+class Segments:
+    """How a resistor is drawn: a count of equal rppd segments, in series or side by side in parallel."""
+    count: int
+    connection: str = "series"
+
+    def __post_init__(self):
+        if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
+            raise OperatingPointError(f"a resistor needs a whole number of segments, not {self.count!r}")
+        if self.connection not in CONNECTIONS:
+            raise OperatingPointError(f"segments are connected in series or in parallel, not {self.connection!r}")
+
+
+ONE_BODY = Segments(1)
+
+
 @dataclass
 class Core:
-    """One TIA's sizes: unit counts (separate npn13G2 instances, Nx = 1) and rppd resistors at tt."""
+    """One TIA's sizes: unit counts (separate npn13G2 instances, Nx = 1) and rppd resistors at tt, each drawn
+    as its segments (one body each unless given)."""
     n1: int
     n2: int
     n3: int
@@ -47,8 +72,17 @@ class Core:
     widths_um: dict = field(default_factory=lambda: {"r_s": 10.0, "r_l1": 0.5, "r_f": 3.0, "r_l2": 10.0,
                                                       "r_e2": 10.0, "r_c4": 10.0})
 
+    segments: dict = field(default_factory=lambda: {name: ONE_BODY for name in RESISTORS})
+
     def width_um(self, name):
         return self.widths_um.get(name, 1.0)
+
+    def split(self, name):
+        return self.segments.get(name, ONE_BODY)
+
+    def segment_um(self, name):
+        """(w, l) of one of the resistor's segments at tt."""
+        return segment_um(getattr(self, f"{name}_ohm"), self.width_um(name), self.split(name))
 
     def __post_init__(self):
         for name in ("n1", "n2", "n3", "n4"):
@@ -59,6 +93,10 @@ class Core:
             value = getattr(self, f"{name}_ohm")
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise OperatingPointError(f"{name} must be a positive resistance, not {value!r}")
+        for name, split in self.segments.items():
+            if name not in RESISTORS or not isinstance(split, Segments):
+                raise OperatingPointError(f"segments of {name!r} as {split!r}: give Segments for one of"
+                                          f" {', '.join(RESISTORS)}")
 
 
 @dataclass
@@ -119,6 +157,57 @@ def resistor_at(r_tt_ohm, corner_name, w_um=1.0):
     if not (isinstance(r_tt_ohm, (int, float)) and r_tt_ohm > 0):
         raise OperatingPointError(f"a resistor of {r_tt_ohm!r} ohm cannot be drawn")
     return kit.rppd_resistance_ohm(w_um, rppd_length_um(r_tt_ohm, w_um), corner_name)
+
+
+def segment_um(r_tt_ohm, w_um, split):
+    """(w, l) of each of a resistor's equal segments: in series each takes R / n at the full width, in parallel
+    each takes n R at a width of w / n. Every segment has its own two heads."""
+    if split.connection == "series":
+        width, value = w_um, r_tt_ohm / split.count
+    else:
+        width, value = w_um / split.count, r_tt_ohm * split.count
+    return width, rppd_length_um(value, width)
+
+
+def segmented_at(r_tt_ohm, corner_name, w_um, split):
+    """A resistor of segments at a corner: each segment's body and heads at the corner, then n in series or in
+    parallel."""
+    width, length = segment_um(r_tt_ohm, w_um, split)
+    one = kit.rppd_resistance_ohm(width, length, corner_name)
+    return one * split.count if split.connection == "series" else one / split.count
+
+
+def segments_for(r_tt_ohm, w_um):
+    """The segments of a resistor that the layout interleaves A B B A with the replica's, so an even count.
+
+    Series segments keep the width and share the length; each adds two heads,
+    so the count is the least even one whose segments are at most the row's
+    SEGMENT_LONGEST_UM. Where a series segment's body would come out shorter
+    than it is wide (R_E2), the heads would take a large share of it, so the
+    resistor is split across its width instead: two parallel segments of w / 2,
+    which keep the length and the heads' share of one body.
+    """
+    try:
+        halves = segment_um(r_tt_ohm, w_um, Segments(2, "series"))[1]
+    except OperatingPointError:
+        halves = 0.0
+    if halves >= w_um:
+        count = 2
+        while segment_um(r_tt_ohm, w_um, Segments(count, "series"))[1] > SEGMENT_LONGEST_UM:
+            count += 2
+        return Segments(count, "series")
+    split = Segments(2, "parallel")
+    width, length = segment_um(r_tt_ohm, w_um, split)
+    if width < RPPD_LEAST_WIDTH_UM or length < RPPD_LEAST_LENGTH_UM:
+        raise OperatingPointError(f"{r_tt_ohm:.4g} ohm at {w_um:g} um: two series segments would be"
+                                  f" {halves:.3f} um long, under their width, and two parallel ones {width:g} by"
+                                  f" {length:.3f} um, under the least width or length of an rppd")
+    return split
+
+
+def chosen_segments(core):
+    """{resistor: Segments} by segments_for, for every resistor of the core."""
+    return {name: segments_for(getattr(core, f"{name}_ohm"), core.width_um(name)) for name in RESISTORS}
 
 
 def rppd_length_um(r_tt_ohm, w_um):
@@ -325,7 +414,7 @@ def solve_tia(core, bias, corner_name, v_b1, devices, i_in_a=0.0, units_q1=None,
     unknown = set(errors) - set(TRANSISTORS) - set(RESISTORS) - {"tail"}
     if unknown:
         raise OperatingPointError(f"no mismatch source named {', '.join(sorted(unknown))}")
-    resistors = {name: resistor_at(getattr(core, f"{name}_ohm"), corner_name, core.width_um(name))
+    resistors = {name: segmented_at(getattr(core, f"{name}_ohm"), corner_name, core.width_um(name), core.split(name))
                  * (1 + errors.get(name, 0.0)) for name in RESISTORS}
     shifts = {name: errors[name] for name in TRANSISTORS if name in errors}
     if "tail" in errors:

@@ -103,8 +103,7 @@ def budget(core, bias, corner_name, devices, v_b1=None, area_sigma=None):
         gain = (moved({name: STEP_V}) - moved({name: -STEP_V})) / (2 * STEP_V)
         found[name] = abs(gain) * vbe_sigma_v(i_over_gm, units, area_sigma)
     for name in dc.RESISTORS:
-        width = core.width_um(name)
-        length = dc.rppd_length_um(getattr(core, f"{name}_ohm"), width)
+        # n equal segments, in series or in parallel, each draw their own errors: sigma / sqrt(n) of one
         gain = (moved({name: STEP_RELATIVE}) - moved({name: -STEP_RELATIVE})) / (2 * STEP_RELATIVE)
-        found[name] = abs(gain) * rppd_sigma(width, length)
+        found[name] = abs(gain) * rppd_sigma(*core.segment_um(name)) / math.sqrt(core.split(name).count)
     return found

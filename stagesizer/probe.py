@@ -1,11 +1,13 @@
 """The loop gain of tia_pair's signal TIA around R_F, measured with Tian's probe.
 
 The cell is flattened as an extraction names it (x1/n becomes x1_n), so that a
-schematic and an extracted layout are read alike. R_F is the one resistor from
-the OUT port to the net that is an npn's base and another npn's collector (Q2's
-bases and Q1's collectors); its OUT-side terminal moves to a new node, and the
-probe sits between that node and OUT. A voltage run and a current run in the
-specification's environment give T(f) by Tian's formula.
+schematic and an extracted layout are read alike. R_F is the one chain of
+resistor segments from the OUT port to the net that is an npn's base and
+another npn's collector (Q2's bases and Q1's collectors), each link of it a net
+that joins exactly two segment terminals; the OUT-side terminal of its first
+segment moves to a new node, and the probe sits between that node and OUT. A
+voltage run and a current run in the specification's environment give T(f) by
+Tian's formula.
 """
 
 import argparse
@@ -233,8 +235,55 @@ def _whole_net(node):
     return node.lower().split("__")[0]
 
 
-def feedback_resistor(devices, out="OUT", cell=CELL):
-    """R_F and the index of its OUT-side terminal."""
+def _is_resistor(part):
+    return part.nodes is not None and len(part.nodes) >= 2 and (
+        part.cell.lower() in RESISTOR_CELLS or (not part.cell and part.name[0].lower() == "r"))
+
+
+def _is_wiring(part):
+    """A resistor or capacitor card of an extraction's wiring: a primitive R or C, not a kit cell."""
+    return not part.cell and part.name[0].lower() in "rc" and part.nodes is not None
+
+
+def _terminals(devices):
+    """{whole net: [(device, terminal index)]} of every terminal but the wiring's and the resistors' bodies."""
+    found = {}
+    for part in devices:
+        if part.nodes is None or _is_wiring(part) and part.name[0].lower() == "c":
+            continue
+        if _is_wiring(part) and len({_whole_net(node) for node in part.nodes[:2]}) == 1:
+            # a wire between two pieces of one net
+            continue
+        ends = part.nodes[:2] if part.cell.lower() in RESISTOR_CELLS else part.nodes
+        for index, node in enumerate(ends):
+            found.setdefault(_whole_net(node), []).append((part, index))
+    return found
+
+
+def _follow(first, side, terminals, ends):
+    """The chain of segments from a resistor's terminal on OUT, [(segment, index of its OUT-side terminal)], and
+    why it stops short of X (None when it reaches a net of ends)."""
+    chain, part, index = [], first, side
+    seen = {id(first)}
+    while True:
+        chain.append((part, index))
+        far = _whole_net(part.nodes[1 - index])
+        if far in ends:
+            return chain, None
+        joined = [(other, at) for other, at in terminals.get(far, []) if other is not part]
+        if len(joined) != 1:
+            count = len(joined) + 1
+            return chain, (f"{part.name} ends on {far}, which joins {count} terminal{'s' if count > 1 else ''}, not"
+                           " the two of a link between segments")
+        part, at = joined[0]
+        if not _is_resistor(part) or id(part) in seen:
+            return chain, f"{far} leads from {chain[-1][0].name} to {part.name}, which is no further segment"
+        seen.add(id(part))
+        index = at
+
+
+def feedback_chain(devices, out="OUT", cell=CELL):
+    """R_F as its chain of segments from OUT to X: [(segment, index of its OUT-side terminal)]."""
     bases, collectors = {}, {}
     for part in devices:
         if part.nodes is None:
@@ -243,21 +292,35 @@ def feedback_resistor(devices, out="OUT", cell=CELL):
             collectors.setdefault(_whole_net(part.nodes[0]), set()).add(part.name)
             bases.setdefault(_whole_net(part.nodes[1]), set()).add(part.name)
     shared = {net for net, names in bases.items() if collectors.get(net, set()) - names}
-    found = []
+    terminals = _terminals(devices)
+    found, broken = [], []
     for part in devices:
-        resistor = part.cell.lower() in RESISTOR_CELLS or part.name[0].lower() == "r"
-        if not resistor or part.nodes is None or len(part.nodes) < 2:
+        if not _is_resistor(part) or _is_wiring(part) and len({_whole_net(node) for node in part.nodes[:2]}) == 1:
             continue
         for side in (0, 1):
-            if _whole_net(part.nodes[side]) == out.lower() and _whole_net(part.nodes[1 - side]) in shared:
-                found.append((part, side))
-    looked_for = "a resistor from OUT to a net that is an npn's base and another npn's collector"
+            if _whole_net(part.nodes[side]) == out.lower() and _whole_net(part.nodes[1 - side]) != out.lower():
+                chain, stopped = _follow(part, side, terminals, shared)
+                (broken if stopped else found).append((chain, stopped))
+    looked_for = ("a chain of resistor segments from OUT to a net that is an npn's base and another npn's collector,"
+                  " through links that each join two segment terminals")
     if not found:
-        raise ProbeError(f"no R_F in {cell}: looked for {looked_for}, and found none")
+        why = "; ".join(stopped for _, stopped in broken)
+        raise ProbeError(f"no R_F in {cell}: looked for {looked_for}, and found none" + (f" ({why})" if why else ""))
     if len(found) > 1:
-        names = ", ".join(f"{part.name} ({part.nodes[0]} to {part.nodes[1]})" for part, _ in found)
+        names = ", ".join(" + ".join(part.name for part, _ in chain) + f" ({_ends(chain)})" for chain, _ in found)
         raise ProbeError(f"{len(found)} resistors in {cell} could be R_F, each {looked_for}: {names}")
-    return found[0]
+    return found[0][0]
+
+
+def _ends(chain):
+    first, side = chain[0]
+    last, index = chain[-1]
+    return f"{first.nodes[side]} to {last.nodes[1 - index]}"
+
+
+def feedback_resistor(devices, out="OUT", cell=CELL):
+    """R_F's segment on OUT and the index of its OUT-side terminal."""
+    return feedback_chain(devices, out, cell)[0]
 
 
 def probe_cards(forward, back):
@@ -265,19 +328,23 @@ def probe_cards(forward, back):
     return [f"Vtian {forward} {back} dc 0 ac {{tian_v}}", f"Itian 0 {forward} dc 0 ac {{tian_i}}"]
 
 
-def probed(devices, resistor, side):
-    """The cards with R_F's OUT-side terminal on a new node and the probe added, the probe's two nodes, and the
-    capacitors that moved with R_F."""
+def probed(devices, chain):
+    """The cards with the OUT-side terminal of R_F's first segment on a new node and the probe added, the probe's
+    two nodes, and the capacitors that moved with R_F."""
     used = {node.lower() for part in devices for node in part.nodes or ()}
     forward = "tian_f"
     while forward in used:
         forward += "_"
+    resistor, side = chain[0]
     back = resistor.nodes[side]
-    out, x = _whole_net(back), _whole_net(resistor.nodes[1 - side])
+    out = _whole_net(back)
+    along = {_whole_net(part.nodes[1 - index]) for part, index in chain}
     cards, alongside = [], []
     for part in devices:
-        # Wiring capacitance from OUT to x is part of the feedback path and would bypass the probe, so it moves too.
-        beside = part.name[0].lower() == "c" and part.nodes and sorted(map(_whole_net, part.nodes[:2])) == sorted([out, x])
+        # Wiring capacitance from OUT to X or to a link of R_F is part of the feedback path and would bypass the
+        # probe, so it moves too.
+        ends = sorted(map(_whole_net, part.nodes[:2])) if part.nodes and len(part.nodes) >= 2 else []
+        beside = part.name[0].lower() == "c" and not part.cell and out in ends and len(set(ends) & along) == 1
         if part is resistor or beside:
             nodes = [forward if _whole_net(node) == out and index < 2 else node for index, node in enumerate(part.nodes)]
             part = replace(part, nodes=nodes)
@@ -290,15 +357,15 @@ def probed(devices, resistor, side):
 # the deck
 
 def deck(netlist, header, cell=CELL, around=None):
-    """The deck's text, R_F, the capacitors moved with it, and the vectors of the probe's forward side, return side
+    """The deck's text, R_F's chain, the capacitors moved with it, and the vectors of the probe's forward side, return side
     and current."""
     top = netlist.subcircuits.get(cell.lower())
     devices = flatten(netlist, cell)
     ports = {port.lower(): port for port in top.ports}
     if sorted(port.lower() for port in top.ports) != sorted(BENCH_NETS):
         raise ProbeError(f"{cell} has the ports {' '.join(top.ports)}; the loop bench ties exactly VDD VSS IN OUT OUTREF")
-    resistor, side = feedback_resistor(devices, ports["out"], cell)
-    cards, forward, back, alongside = probed(devices, resistor, side)
+    chain = feedback_chain(devices, ports["out"], cell)
+    cards, forward, back, alongside = probed(devices, chain)
     loop_cell = f"{cell}_loop"
     nodes = " ".join(BENCH_NETS[port.lower()] for port in top.ports)
 
@@ -311,7 +378,7 @@ def deck(netlist, header, cell=CELL, around=None):
     lines = [f"* {cell}: loop gain around R_F by Tian's probe", f'.include "{header}"', *netlist.passed,
              *netlist.definitions, f".subckt {loop_cell} {' '.join(top.ports)}", *cards, ".ends",
              ".param tian_v=1 tian_i=0", f"xdut {nodes} {loop_cell}", *(around or ENVIRONMENT), ".control", *runs, ".endc", ".end"]
-    return "\n".join(lines) + "\n", resistor, alongside, vectors
+    return "\n".join(lines) + "\n", chain, alongside, vectors
 
 
 def corner_header(corner):
@@ -363,8 +430,8 @@ def loop_figures(frequency_hz, loop_gain):
 
 
 def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED, around=None):
-    """Runs the probe on a netlist in an environment (the 5 Gb/s one unless given); returns the figures, R_F and
-    the capacitors moved with it."""
+    """Runs the probe on a netlist in an environment (the 5 Gb/s one unless given); returns the figures, R_F's
+    chain of segments and the capacitors moved with it."""
     netlist_path = Path(netlist_path)
     try:
         text = netlist_path.read_text(errors="replace")
@@ -373,7 +440,7 @@ def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED, around=Non
     header = Path(header)
     if not header.is_file():
         raise ProbeError(f"no corner header {header}")
-    deck_text, resistor, alongside, vectors = deck(read(text, str(netlist_path)), header.resolve(), cell, around)
+    deck_text, chain, alongside, vectors = deck(read(text, str(netlist_path)), header.resolve(), cell, around)
     try:
         result = spice.run(spice.Deck("loop", deck_text), folder, seed=seed)
     except spice.SpiceError as problem:
@@ -391,7 +458,7 @@ def measure(netlist_path, header, folder, cell=CELL, seed=spice.SEED, around=Non
         runs.append(traces)
     voltage, current = runs
     loop_gain = tian_loop_gain(voltage[vectors[0]], voltage[vectors[1]], current[vectors[2]])
-    return loop_figures(voltage["frequency"], loop_gain), resistor, alongside
+    return loop_figures(voltage["frequency"], loop_gain), chain, alongside
 
 
 def parser():
@@ -435,14 +502,14 @@ def main(argv=None):
             raise ProbeError(f"$SIGNOFF_SEED is {seed!r}, not a whole number")
         seed = int(seed)
         around = sized_environment(arguments.sizes)
-        figures, resistor, alongside = measure(netlist, header, folder, arguments.cell, seed, around)
+        figures, chain, alongside = measure(netlist, header, folder, arguments.cell, seed, around)
     except ProbeError as problem:
         print(f"probe: {problem}", file=sys.stderr)
         return 2
     except LoopError as problem:
         print(f"probe: {problem}", file=sys.stderr)
         return 1
-    print(f"R_F is {resistor.name}, from {' to '.join(resistor.nodes[:2])}"
+    print(f"R_F is {' + '.join(part.name for part, _ in chain)}, from {_ends(chain)}"
           + "".join(f"; {name} moves with it" for name in alongside))
     print(f"t0_db = {figures['t0_db']:.4f}")
     print(f"fc_hz = {figures['fc_hz']:.6g}")

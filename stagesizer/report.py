@@ -16,7 +16,7 @@ from pathlib import Path
 from stagesizer import dc, kit, tables, units
 from stagesizer.topologies import cb_tia
 
-FORMAT = 1
+FORMAT = 2
 
 
 class ReportError(ValueError):
@@ -63,6 +63,13 @@ def attempt_misses(path):
     return first[len(UNMET):].split(", ") if first.startswith(UNMET) else []
 
 
+def segment_table(core, name):
+    """A resistor's segments as sizes.toml holds them: count, connection, and each segment's w and l at tt."""
+    split = core.split(name)
+    width, length = core.segment_um(name)
+    return {"count": split.count, "connection": split.connection, "w_um": width, "l_um": length}
+
+
 def sizes_toml(sized, command, unmet=()):
     """The text of sizes.toml."""
     design = sized.design
@@ -74,8 +81,7 @@ def sizes_toml(sized, command, unmet=()):
         _table("core", {"n1": core.n1, "n2": core.n2, "n3": core.n3, "n4": core.n4,
                         **{f"{name}_ohm": getattr(core, f"{name}_ohm") for name in dc.RESISTORS}}),
         _table("core.widths_um", {name: core.width_um(name) for name in dc.RESISTORS}),
-        _table("core.lengths_um", {name: dc.rppd_length_um(getattr(core, f"{name}_ohm"), core.width_um(name))
-                                   for name in dc.RESISTORS}),
+        *[_table(f"core.segments.{name}", segment_table(core, name)) for name in dc.RESISTORS],
         _table("capacitors", {"c_peak_f": design.c_peak_f, "c_c4_f": design.c_c4_f,
                               "c_peak_side_um": cb_tia.cmim_sides_um(design.c_peak_f)[0] if design.c_peak_f else 0.0,
                               "c_c4_side_um": cb_tia.cmim_sides_um(design.c_c4_f)[0]}),
@@ -193,6 +199,12 @@ RANGES = {
 }
 # Rppd.a is the least drawn width of an rppd
 WIDTH_RANGE_UM = (0.5, 100.0, "um")
+SEGMENTS_MOST = 100
+# a segment's written l is its value at six digits, against the l that its count and width give the resistor
+SEGMENT_LENGTH_TOLERANCE = 1e-5
+SEGMENT_KEYS = ("count", "connection", "w_um", "l_um")
+# a segment from Rppd.e to 10 mm long
+SEGMENT_LENGTH_RANGE_UM = (dc.RPPD_LEAST_LENGTH_UM, 10000.0, "um")
 # factors on the model's currents that a read-back of the schematic may give; V_B3 as in [bias]
 CORRECTION_RANGES = {"i_ref1": (0.1, 10.0, ""), "i_tail": (0.1, 10.0, ""), "i_block": (0.1, 10.0, ""),
                      "v_b3": RANGES["bias"]["v_b3_v"]}
@@ -251,9 +263,10 @@ def check(data, path):
                 in_range(f"{path}: [{table}] {key}", value, least, most, unit)
     for name in ("n1", "n2", "n3", "n4"):
         units_of = data["core"][name]
-        if isinstance(units_of, bool) or not isinstance(units_of, int) or not 1 <= units_of <= UNITS_MOST:
-            raise ReportError(f"{path}: [core] {name} = {_written(units_of)} is not a whole number of units from 1 to"
-                              f" {UNITS_MOST}")
+        if (isinstance(units_of, bool) or not isinstance(units_of, int) or not 2 <= units_of <= UNITS_MOST
+                or units_of % 2):
+            raise ReportError(f"{path}: [core] {name} = {_written(units_of)} is not an even whole number of units from"
+                              f" 2 to {UNITS_MOST}")
     lengths = tables.device("sg13_hv_nmos")["lengths_um"]
     tail = in_range(f"{path}: [bias] tail_l_um", data["bias"]["tail_l_um"], min(lengths), max(lengths), "um")
     if not any(math.isclose(tail, length, rel_tol=1e-9) for length in lengths):
@@ -265,6 +278,24 @@ def check(data, path):
                           f" {', '.join(sorted(dc.RESISTORS))}")
     for name, width in widths.items():
         in_range(f"{path}: [core.widths_um] {name}", width, *WIDTH_RANGE_UM)
+    segments = _subtable(data["core"], path, "segments")
+    if sorted(segments) != sorted(dc.RESISTORS):
+        raise ReportError(f"{path}: [core.segments] names {', '.join(sorted(segments)) or 'no resistor'}, not"
+                          f" {', '.join(sorted(dc.RESISTORS))}")
+    for name in dc.RESISTORS:
+        table = _subtable(segments, path, name)
+        where = f"{path}: [core.segments.{name}]"
+        for key in SEGMENT_KEYS:
+            if key not in table:
+                raise ReportError(f"{where} has no {key}")
+        count = table["count"]
+        if isinstance(count, bool) or not isinstance(count, int) or not 2 <= count <= SEGMENTS_MOST or count % 2:
+            raise ReportError(f"{where} count = {_written(count)} is not an even whole number of segments from 2 to"
+                              f" {SEGMENTS_MOST}")
+        if table["connection"] not in dc.CONNECTIONS:
+            raise ReportError(f"{where} connection = {_written(table['connection'])} is neither series nor parallel")
+        in_range(f"{where} w_um", table["w_um"], *WIDTH_RANGE_UM)
+        in_range(f"{where} l_um", table["l_um"], *SEGMENT_LENGTH_RANGE_UM)
     corrections = _subtable(data, path, "corrections")
     for corner in corrections:
         if corner not in kit.CORNERS:
@@ -273,6 +304,19 @@ def check(data, path):
             if key not in CORRECTION_RANGES:
                 raise ReportError(f"{path}: [corrections.{corner}] {key} is none of {', '.join(CORRECTION_RANGES)}")
             in_range(f"{path}: [corrections.{corner}] {key}", value, *CORRECTION_RANGES[key])
+
+
+def segments_agree(core, name, table, path):
+    """The written segment's w and l must be those that its count and connection give the resistor's value at
+    its width, so that what apply draws is the resistor the sizes name."""
+    width, length = core.segment_um(name)
+    where = f"{path}: [core.segments.{name}]"
+    if not math.isclose(table["w_um"], width, rel_tol=SEGMENT_LENGTH_TOLERANCE):
+        raise ReportError(f"{where} w_um = {table['w_um']:g} um, but {table['count']} {table['connection']} segments"
+                          f" of a {core.width_um(name):g} um wide {name} are each {width:g} um wide")
+    if not math.isclose(table["l_um"], length, rel_tol=SEGMENT_LENGTH_TOLERANCE):
+        raise ReportError(f"{where} l_um = {table['l_um']:g} um, but {table['count']} {table['connection']} segments"
+                          f" of {getattr(core, f'{name}_ohm'):g} ohm are each {length:.6g} um long")
 
 
 def read(path):
@@ -290,9 +334,11 @@ def read(path):
     try:
         made = dc.Core(n1=core["n1"], n2=core["n2"], n3=core["n3"], n4=core["n4"],
                        **{f"{name}_ohm": core[f"{name}_ohm"] for name in dc.RESISTORS},
-                       widths_um=dict(core.get("widths_um", {})) or dc.Core.__dataclass_fields__["widths_um"].default_factory())
+                       widths_um=dict(core.get("widths_um", {})) or dc.Core.__dataclass_fields__["widths_um"].default_factory(),
+                       segments={name: dc.Segments(table["count"], table["connection"])
+                                 for name, table in core["segments"].items()})
         for name in dc.RESISTORS:
-            dc.rppd_length_um(getattr(made, f"{name}_ohm"), made.width_um(name))
+            segments_agree(made, name, core["segments"][name], path)
         design = cb_tia.Design(c_pd_f=environment["c_pd_f"], rate_bps=environment["rate_bps"], core=made,
                                c_peak_f=data["capacitors"]["c_peak_f"], c_c4_f=data["capacitors"]["c_c4_f"],
                                i_ref1_a=bias["i_ref1_a"], i_tail_a=bias["i_tail_a"], v_b3_v=bias["v_b3_v"],

@@ -131,7 +131,7 @@ C {lab_pin.sym} 520 940 0 0 {name=l94 lab=SK}
 C {lab_pin.sym} 560 970 0 1 {name=l95 lab=EO}
 C {lab_pin.sym} 560 940 0 1 {name=l96 lab=VSS}
 T {V_B1} 1640 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MPB1 l=2u w=71.22u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MPB1 l=2u w=71.445u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l97 lab=VB1}
 C {lab_pin.sym} 1680 0 0 0 {name=l98 lab=PGF}
 C {lab_pin.sym} 1720 -30 0 1 {name=l99 lab=VDD}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 1720 150 0 1 {name=l101 lab=VB1}
 C {lab_pin.sym} 1680 180 0 0 {name=l102 lab=VB1}
 C {lab_pin.sym} 1720 210 0 1 {name=l103 lab=EB1}
 C {lab_pin.sym} 1720 180 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1720 360 0 0 {name=RB1 w=2e-6 l=53.125e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 360 0 0 {name=RB1 w=2e-6 l=56.625e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 330 0 1 {name=l105 lab=EB1}
 C {lab_pin.sym} 1720 390 0 1 {name=l106 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1880 180 0 0 {name=CB1 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 150 0 1 {name=l107 lab=VB1}
 C {lab_pin.sym} 1880 210 0 1 {name=l108 lab=VSS}
 T {V_TG} 2040 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPTG l=2u w=133.365u ng=33 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPTG l=2u w=133.605u ng=33 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l109 lab=VTG}
 C {lab_pin.sym} 2080 0 0 0 {name=l110 lab=PGF}
 C {lab_pin.sym} 2120 -30 0 1 {name=l111 lab=VDD}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1720 590 0 1 {name=l119 lab=REF3}
 C {lab_pin.sym} 1680 560 0 0 {name=l120 lab=PG}
 C {lab_pin.sym} 1720 530 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1720 560 0 1 {name=l122 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1720 740 0 0 {name=RB3 w=1e-6 l=610.425e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1720 740 0 0 {name=RB3 w=1e-6 l=633.010e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 710 0 1 {name=l123 lab=REF3}
 C {lab_pin.sym} 1720 770 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 560 0 0 {name=MPNB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -115,15 +115,21 @@ def _device(table, current_a, units, vce_v):
 
 
 def resistor_parasitics(core):
-    """Capacitance of each resistor's body to ground, by node; an end at VDD or VSS is an AC ground."""
-    ends = {"r_s": ("in",), "r_l1": ("x",), "r_f": ("x", "out"), "r_e2": ("e2",), "r_l2": ("y",), "r_c4": ("c4",)}
-    found = {}
-    for name, nodes in ends.items():
-        width = core.width_um(name)
-        per_end = kit.rppd_terminal_capacitance_f(width, dc.rppd_length_um(getattr(core, f"{name}_ohm"), width))
+    """Capacitance of each resistor's body to ground at its two ends, by node, and {resistor: (n, capacitance at
+    each link)} of those drawn as n > 1 series segments. The kit's model puts half of each segment's body, head
+    included, on each of its terminals; an end at VDD or VSS is an AC ground."""
+    found, chains = {}, {}
+    for name, nodes in predict.RESISTOR_ENDS.items():
+        split = core.split(name)
+        per_terminal = kit.rppd_terminal_capacitance_f(*core.segment_um(name))
+        # parallel segments all end on the resistor's two nodes; series ones only the outer two do
+        per_end = per_terminal * (split.count if split.connection == "parallel" else 1)
         for node in nodes:
-            found[node] = found.get(node, 0.0) + per_end
-    return found
+            if node is not None:
+                found[node] = found.get(node, 0.0) + per_end
+        if split.connection == "series" and split.count > 1:
+            chains[name] = (split.count, 2 * per_terminal)
+    return found, chains
 
 
 def cascade_at(design, tia, root=".", wiring_f=None):
@@ -145,7 +151,7 @@ def cascade_at(design, tia, root=".", wiring_f=None):
     temp_k = kit.corner(corner)["temp"] + ZERO_CELSIUS
     tail_noise = 4 * BOLTZMANN * temp_k * mos("gamma", per_um, vds, length) * mos("gm_s", per_um, vds, length) * design.tail_w_um
 
-    parasitics = resistor_parasitics(core)
+    parasitics, chains = resistor_parasitics(core)
     for node, capacitance in (wiring_f or {}).items():
         parasitics[node] = parasitics.get(node, 0.0) + capacitance
     r = tia.resistors_ohm
@@ -154,7 +160,7 @@ def cascade_at(design, tia, root=".", wiring_f=None):
         r_e2_ohm=r["r_e2"], c_peak_f=kit.cmim_capacitance_f(*cmim_sides_um(design.c_peak_f), corner) if design.c_peak_f else 0.0,
         q3=q["q3"], r_l2_ohm=r["r_l2"], q4=q["q4"], r_c4_ohm=r["r_c4"],
         c_c4_f=kit.cmim_capacitance_f(*cmim_sides_um(design.c_c4_f), corner), g_tail_s=g_tail, c_tail_f=c_tail,
-        tail_noise_a2_hz=tail_noise, temp_k=temp_k, parasitics_f=parasitics)
+        tail_noise_a2_hz=tail_noise, temp_k=temp_k, parasitics_f=parasitics, chains=chains)
 
 
 def cmim_sides_um(capacitance_f):
@@ -633,19 +639,34 @@ def iterate(design, voltages, targets, root="."):
         if name == "q2":
             wanted["eq. 12"] = by_noise["q2"]
         rule = max(wanted, key=wanted.get)
-        counts[name] = max(1, math.ceil(wanted[rule] - 1e-9))
+        counts[name] = even_units(wanted[rule])
         told = " and ".join(f"{key} ({value:.2f})" for key, value in wanted.items())
         if name == "q1":
             told += f"; eq. 13 alone would ask for {by_noise['q1']:.2f} at this current density"
-        reasons[f"n{name[1]}"] = Reason(counts[name], f"units from the {rule}, the larger of {told}",
-                                        {"sigma_target_v": sigma_target, **noise_inputs})
-    n3 = max(2, math.ceil(counts["q2"] / 2))
-    reasons["n3"] = Reason(n3, "half of Q2's units, at least two", {"n2": counts["q2"]})
+        reasons[f"n{name[1]}"] = Reason(counts[name], f"units from the {rule}, the larger of {told}, taken up to an"
+                                                      " even count", {"sigma_target_v": sigma_target, **noise_inputs})
+    n3 = even_units(counts["q2"] / 2)
+    reasons["n3"] = Reason(n3, "half of Q2's units taken up to an even count, at least two", {"n2": counts["q2"]})
     design = replace(with_core(design, n1=counts["q1"], n2=counts["q2"], n3=n3, n4=counts["q4"]),
                      i_ref1_a=i_c1 / counts["q1"])
+    design = with_core(design, segments=dc.chosen_segments(design.core))
+    reasons["segments"] = Reason(segment_summary(design.core), "the least even count of series segments at most"
+                                 f" {dc.SEGMENT_LONGEST_UM:g} um long, or two parallel ones of half the width where"
+                                 " a series segment would be shorter than wide")
     reasons["i_ref1_a"] = Reason(design.i_ref1_a, "I_C1 / n1, the V_B1 branch at one Q1 unit's current",
                                  {"i_c1_a": i_c1, "n1": counts["q1"]})
     return design, voltages, reasons
+
+
+def even_units(wanted):
+    """The least even count of units at or above what a rule asks for, at least two: the checkerboard of the
+    signal's and the replica's units is common-centroid only for an even count."""
+    return max(2, 2 * math.ceil(wanted / 2 - 1e-9))
+
+
+def segment_summary(core):
+    """The segments of every resistor in a few words, as sizes.md shows them."""
+    return ", ".join(f"{name} {core.split(name).count} {core.split(name).connection}" for name in dc.RESISTORS)
 
 
 def variables(design, voltages):
@@ -663,10 +684,11 @@ def start(c_pd_f, rate_bps, voltages=None):
     voltages = voltages or Voltages()
     r_f = 1800.0
     i_c1 = voltages.v_f_v / r_f
-    core = dc.Core(n1=5, n2=8, n3=4, n4=6, r_s_ohm=voltages.v_in_v / i_c1, r_l1_ohm=100e3, r_f_ohm=r_f,
+    core = dc.Core(n1=6, n2=8, n3=4, n4=6, r_s_ohm=voltages.v_in_v / i_c1, r_l1_ohm=100e3, r_f_ohm=r_f,
                    r_l2_ohm=400.0, r_e2_ohm=max(voltages.v_re2_v / 1.1e-3, 20.0), r_c4_ohm=450.0)
+    core = replace(core, segments=dc.chosen_segments(core))
     design = Design(c_pd_f=c_pd_f, rate_bps=rate_bps, core=core, c_peak_f=0.0, c_c4_f=c_c4_for(450.0, 0.7 * rate_bps),
-                    i_ref1_a=i_c1 / 5, i_tail_a=1e-3, v_b3_v=1.8)
+                    i_ref1_a=i_c1 / core.n1, i_tail_a=1e-3, v_b3_v=1.8)
     return design, voltages
 
 
@@ -735,6 +757,7 @@ def blend(design, voltages, proposed, proposed_voltages, relax, held=None):
     counts = {name: held.get(name, getattr(new, name)) for name in ("n1", "n2", "n3", "n4")}
     blended_core = replace(new, **counts, **{name: relax(getattr(core, name), getattr(new, name))
                                              for name in ("r_s_ohm", "r_f_ohm", "r_l2_ohm", "r_e2_ohm", "r_c4_ohm")})
+    blended_core = replace(blended_core, segments=dc.chosen_segments(blended_core))
     blended = replace(proposed, core=blended_core,
                       **{name: relax(getattr(design, name), getattr(proposed, name))
                          for name in ("i_tail_a", "v_b3_v", "c_c4_f")})

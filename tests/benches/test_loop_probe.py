@@ -171,20 +171,127 @@ def test_a_loop_that_rises_through_one_again_is_refused():
 
 # finding R_F
 
-def test_r_f_of_the_signal_tia_in_the_schematic():
+def test_r_f_of_the_signal_tia_in_the_schematic_is_its_chain_of_segments():
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: run make netlists"
     devices = probe.flatten(probe.read(SCHEMATIC.read_text(), "tia_pair.spice"))
+    chain = probe.feedback_chain(devices)
+    assert [(part.name, part.nodes[:2], side) for part, side in chain] == [
+        ("Xxsig_R_F_0", ["OUT", "xsig_r_f_link1"], 0), ("Xxsig_R_F_1", ["xsig_r_f_link1", "xsig_x"], 0)]
     resistor, side = probe.feedback_resistor(devices)
-    assert (resistor.name, resistor.nodes[:2], side) == ("Xxsig_R_F", ["OUT", "xsig_x"], 0)
+    assert (resistor.name, side) == ("Xxsig_R_F_0", 0)
 
 
 def test_r_f_in_the_flat_case_by_its_nets():
     devices = probe.flatten(probe.read(FLAT.read_text(), FLAT.name))
-    resistor, side = probe.feedback_resistor(devices)
-    assert (resistor.name, resistor.nodes[:2], side) == ("X68", ["OUT__1", "xsig_x"], 0)
-    cards, forward, back, alongside = probe.probed(devices, resistor, side)
+    chain = probe.feedback_chain(devices)
+    assert [(part.name, part.nodes[:2], side) for part, side in chain] == [("X68", ["OUT__1", "xsig_x"], 0)]
+    cards, forward, back, alongside = probe.probed(devices, chain)
     assert (forward, back, alongside) == ("tian_f", "OUT__1", ["Cw6"])
     assert "X69 OUTREF xref_x VSS rppd l=20.44u w=3u" in cards
+
+
+# R_F in segments: a stand-in of two, and the schematic's netlist in the form of an rc extraction
+
+TWO_SEGMENTS = "RF1 OUT link 12.5\nRF2 link x 12.5"
+
+
+def test_a_two_segment_r_f_reads_as_the_loop_of_one(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    one, _, _ = probe.measure(*files(tmp_path / "one", stand_in()), tmp_path / "one")
+    two, chain, _ = probe.measure(*files(tmp_path / "two", stand_in(feedback=TWO_SEGMENTS)), tmp_path / "two")
+    assert [(part.name, side) for part, side in chain] == [("RF1", 0), ("RF2", 0)]
+    assert two["pm_deg"] == pytest.approx(PM_DEG, abs=2) and two["pm_deg"] == pytest.approx(one["pm_deg"], abs=0.01)
+    assert two["t0_db"] == pytest.approx(one["t0_db"], abs=0.001)
+
+
+def test_a_chain_turned_round_is_followed_from_out():
+    text = stand_in(feedback="RF2 x link 12.5\nRF1 link OUT 12.5")
+    devices = probe.flatten(probe.read(text, "stand_in.spice"))
+    assert [(part.name, side) for part, side in probe.feedback_chain(devices)] == [("RF1", 1), ("RF2", 1)]
+
+
+@pytest.mark.parametrize("feedback, says", [
+    (TWO_SEGMENTS + "\nRLEAK link VSS 1meg", "RF1 ends on link, which joins 3 terminals, not the two of a link"),
+    (TWO_SEGMENTS + "\nXQ9 link VB1 IN VSS npn_ideal gm=1m", "RF1 ends on link, which joins 3 terminals"),
+    ("RF1 OUT link 12.5", "RF1 ends on link, which joins 1 terminal, not the two"),
+    ("RF1 OUT link 12.5\nCLINK link VSS 1p", "RF1 ends on link, which joins 1 terminal"),
+    ("RF1 OUT link 12.5\nVLINK link x 0", "link leads from RF1 to VLINK, which is no further segment"),
+], ids=["a third resistor on the link", "a transistor on the link", "a segment missing",
+        "a segment missing, its link capacitance kept", "a source in place of a segment"])
+def test_a_broken_chain_is_no_r_f(tmp_path, capsys, feedback, says):
+    netlist, _ = files(tmp_path, stand_in(feedback=feedback))
+    assert probe.main(["--netlist", str(netlist), "--corner", "tt", "--folder", str(tmp_path)]) == 2
+    error = one_line_refusal(capsys.readouterr())
+    assert "no R_F in tia_pair" in error and says in error
+
+
+def test_two_chains_from_out_to_x_are_refused():
+    text = stand_in(feedback=TWO_SEGMENTS + "\nRG1 OUT other 12.5\nRG2 other x 12.5")
+    with pytest.raises(probe.ProbeError, match="2 resistors in tia_pair could be R_F.*RF1 \\+ RF2 \\(OUT to x\\)"):
+        probe.feedback_chain(probe.flatten(probe.read(text, "stand_in.spice")))
+
+
+def extracted(text, broken=None, capacitance=True):
+    """The schematic's netlist flat, in the form of signoff's rc extraction: devices renumbered, x1/n as x1_n, R_F's
+    OUT side and its link each on pieces of their nets joined by wiring resistors, and wiring capacitance on OUT, X
+    and the link (made up for the test). broken: "third" puts a resistor on R_F's link, "missing" drops R_F's second
+    segment."""
+    devices = probe.flatten(probe.read(text, "tia_pair.spice"))
+    link = "xsig_r_f_link1"
+    cards = []
+    for number, part in enumerate(devices):
+        nodes = list(part.nodes)
+        if part.name == "Xxsig_R_F_0":
+            nodes[:2] = ["OUT__1", f"{link}__1"]
+        elif part.name == "Xxsig_R_F_1":
+            if broken == "missing":
+                continue
+            nodes[0] = f"{link}__2"
+        cards.append(" ".join([f"X{number}", *nodes, part.cell, *part.rest]))
+    wiring = ["Rw0 OUT OUT__1 0.35", f"Rw1 {link}__1 {link}__2 0.2"]
+    if capacitance:
+        wiring += [f"Cw0 {link}__1 VSS 1.2e-15", "Cw1 xsig_x VSS 2.1e-15", "Cw2 OUT VSS 4.6e-15",
+                   f"Cw3 OUT {link}__2 0.3e-15", "Cw4 OUT xsig_x 0.2e-15"]
+    if broken == "third":
+        wiring.append(f"Xstray {link}__2 VSS VSS rppd w=1e-6 l=10e-6 m=1 b=0")
+    ports = re.search(r"^\.subckt tia_pair (.*)$", text, re.M).group(1)
+    return "\n".join(["* the schematic of tia_pair flat, in the form of an rc extraction, written by a test",
+                      f".subckt tia_pair {ports}", *cards, *wiring, ".ends tia_pair"]) + "\n"
+
+
+def test_r_f_in_segments_in_the_form_of_an_rc_extraction_of_the_schematic():
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: run make netlists"
+    text = extracted(SCHEMATIC.read_text())
+    devices = probe.flatten(probe.read(text, "extracted.spice"))
+    chain = probe.feedback_chain(devices)
+    assert [part.nodes[:2] for part, _ in chain] == [["OUT__1", "xsig_r_f_link1__1"], ["xsig_r_f_link1__2", "xsig_x"]]
+    cards, forward, back, alongside = probe.probed(devices, chain)
+    assert (forward, back, sorted(alongside)) == ("tian_f", "OUT__1", ["Cw3", "Cw4"])
+    assert "Rw1 xsig_r_f_link1__1 xsig_r_f_link1__2 0.2" in cards
+
+
+@pytest.mark.parametrize("broken, says", [("third", "which joins 3 terminals"), ("missing", "which joins 1 terminal")])
+def test_a_broken_chain_in_the_extraction_form_is_no_r_f(broken, says):
+    text = extracted(SCHEMATIC.read_text(), broken)
+    with pytest.raises(probe.ProbeError, match=f"no R_F in tia_pair: .*{says}"):
+        probe.feedback_chain(probe.flatten(probe.read(text, "extracted.spice")))
+
+
+def test_the_extraction_form_reads_as_the_segmented_schematic_at_tt(tmp_path):
+    schematic, _, _ = probe.measure(SCHEMATIC, write_header(tmp_path / "schematic"), tmp_path / "schematic")
+    read = {}
+    for capacitance in (False, True):
+        folder = tmp_path / f"flat_{capacitance}"
+        folder.mkdir()
+        (folder / "extracted.spice").write_text(extracted(SCHEMATIC.read_text(), capacitance=capacitance))
+        read[capacitance], _, _ = probe.measure(folder / "extracted.spice", write_header(folder / "header"), folder)
+    # with the wires' pieces alone, the loop is the schematic's
+    assert read[False]["pm_deg"] == pytest.approx(schematic["pm_deg"], abs=0.2)
+    assert read[False]["fc_hz"] == pytest.approx(schematic["fc_hz"], rel=0.005)
+    # the made-up wiring capacitance moves the crossover and the margin, not the loop gain at 10 MHz
+    assert read[True]["t0_db"] == pytest.approx(schematic["t0_db"], abs=0.1)
+    assert 20 < read[True]["pm_deg"] < 90 and read[True]["pm_deg"] != pytest.approx(schematic["pm_deg"], abs=0.2)
 
 
 def test_the_flat_case_reads_as_the_schematic_it_was_flattened_from_at_tt(tmp_path):
@@ -209,7 +316,8 @@ PORTS = "has the ports VDD VSS IN OUT.*; the loop bench ties exactly VDD VSS IN 
 
 
 @pytest.mark.parametrize("case, text, says", [
-    ("none", stand_in(feedback="RF OUT y 25\nRY y VSS 25"), "no R_F in tia_pair: looked for a resistor from OUT"),
+    ("none", stand_in(feedback="RF OUT y 25\nRY y VSS 25"), "no R_F in tia_pair: looked for a chain of resistor"
+                                                          " segments from OUT"),
     ("two", stand_in(feedback="RF OUT x 25\nRF2 OUT x 1meg"), "2 resistors in tia_pair could be R_F"),
     ("garbled", stand_in()[:stand_in().rindex(".ends")], ".subckt tia_pair has no .ends"),
     ("four ports", stand_in().replace("tia_pair VDD VSS IN OUT OUTREF", "tia_pair VDD VSS IN OUT"), PORTS),

@@ -8,7 +8,7 @@ import pytest
 
 from stagesizer import apply, dc, kit, verify
 from tests import patched
-from tests.topology.test_cb_tia import study_design
+from tests.topology.test_cb_tia import segmented_study_design, study_design
 
 ROOT = Path(__file__).resolve().parents[2]
 INSTANCE = re.compile(r"^(X\S+) (.*?) (npn13G2|rppd|cap_cmim|sg13_hv_nmos)\s*(.*)$")
@@ -30,8 +30,51 @@ def devices(text):
     return found
 
 
+ENDS = {"r_s": ("IN", "VSS"), "r_l1": ("VDD", "x"), "r_f": ("OUT", "x"), "r_e2": ("e2", "VSS"), "r_l2": ("VDD", "y"),
+        "r_c4": ("VDD", "c4")}
+
+
+def segments_of(found, resistor):
+    """The netlisted segments of a resistor, R_F_0 first, as (nodes, parameters)."""
+    prefix = f"X{resistor.upper()}_"
+    names = sorted((name for name in found if re.fullmatch(re.escape(prefix) + r"\d+", name)),
+                   key=lambda name: int(name[len(prefix):]))
+    return [(found[name][0], found[name][2]) for name in names]
+
+
+def drawn_value_ohm(segments, connection):
+    """The tt value of a resistor from its netlisted segments."""
+    values = [kit.rppd_resistance_ohm(float(parameters["w"]) * 1e6, float(parameters["l"]) * 1e6)
+              for _, parameters in segments]
+    return sum(values) if connection == "series" else 1 / sum(1 / value for value in values)
+
+
+def check_segments(found, core, ends=ENDS):
+    for resistor in dc.RESISTORS:
+        split = core.split(resistor)
+        segments = segments_of(found, resistor)
+        assert len(segments) == split.count, resistor
+        width, length = core.segment_um(resistor)
+        for nodes, parameters in segments:
+            assert float(parameters["w"]) * 1e6 == pytest.approx(width)
+            assert float(parameters["l"]) * 1e6 == pytest.approx(length, abs=0.0025)
+            assert nodes[2] == "VSS"
+        plus, minus = ends[resistor]
+        if split.connection == "parallel":
+            assert all(nodes[:2] == [plus, minus] for nodes, _ in segments), resistor
+        else:
+            # a chain from plus to minus through links that join exactly two segment terminals
+            chain = [node for nodes, _ in segments for node in nodes[:2]]
+            assert chain[0] == plus and chain[-1] == minus, resistor
+            links = chain[1:-1]
+            assert all(links[index] == links[index + 1] for index in range(0, len(links), 2)), resistor
+            assert len(set(links)) == split.count - 1
+        assert drawn_value_ohm(segments, split.connection) == pytest.approx(getattr(core, f"{resistor}_ohm"),
+                                                                            rel=1e-3)
+
+
 def test_every_device_of_the_netlisted_core_matches_the_sizes(tmp_path):
-    design = study_design()
+    design = segmented_study_design()
     core = design.core
     netlists = drawn(tmp_path, design)
     found = devices(netlists["tia_core"])
@@ -39,11 +82,8 @@ def test_every_device_of_the_netlisted_core_matches_the_sizes(tmp_path):
         names = [name for name in found if name.startswith(prefix)]
         assert len(names) == units, prefix
         assert all(found[name][2] == {"Nx": "1"} for name in names)
-    for resistor in dc.RESISTORS:
-        nodes, model, parameters = found[f"XR_{resistor.split('_')[1].upper()}"]
-        width, length = (float(parameters[key]) * 1e6 for key in ("w", "l"))
-        assert width == pytest.approx(core.width_um(resistor))
-        assert kit.rppd_resistance_ohm(width, length) == pytest.approx(getattr(core, f"{resistor}_ohm"), rel=1e-3)
+    assert {split.connection for split in core.segments.values()} == {"series", "parallel"}
+    check_segments(found, core)
     for name, capacitance in (("XCPEAK", design.c_peak_f), ("XCC4", design.c_c4_f)):
         parameters = found[name][2]
         side = float(parameters["w"]) * 1e6
@@ -141,12 +181,13 @@ def test_every_device_of_the_netlisted_pair_matches_the_committed_sizes():
         found = devices(texts[cell])
         for prefix, units in (("XQ1_", core.n1), ("XQ2_", core.n2), ("XQ3_", core.n3), ("XQ4_", core.n4)):
             assert len([name for name in found if name.startswith(prefix)]) == units, (cell, prefix)
+        ends = ENDS if cell == "tia_core" else {**ENDS, "r_s": ("in", "VSS")}
+        check_segments(found, core, ends)
         for resistor in dc.RESISTORS:
-            parameters = found[f"XR_{resistor.split('_')[1].upper()}"][2]
-            length = float(parameters["l"]) * 1e6
-            assert length == pytest.approx(data["core"]["lengths_um"][resistor], abs=0.005)
-            assert kit.rppd_resistance_ohm(float(parameters["w"]) * 1e6, length) == pytest.approx(
-                getattr(core, f"{resistor}_ohm"), rel=1e-3)
+            written = data["core"]["segments"][resistor]
+            for _, parameters in segments_of(found, resistor):
+                assert float(parameters["l"]) * 1e6 == pytest.approx(written["l_um"], abs=0.0025)
+                assert float(parameters["w"]) * 1e6 == pytest.approx(written["w_um"], abs=0.0025)
         side = float(found["XCPEAK"][2]["w"]) * 1e6
         assert side == pytest.approx(data["capacitors"]["c_peak_side_um"], abs=0.005)
     assert "xsig VDD VSS IN OUT VB1 VB3 VTG tia_core" in texts["tia_pair"]

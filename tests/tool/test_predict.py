@@ -68,3 +68,31 @@ def test_peaking_capacitor_widens_the_band():
     peaked = example()
     peaked.c_peak_f = 0.3e-12
     assert predict.bandwidth_hz(predict.cascade_response(peaked)) > predict.bandwidth_hz(predict.cascade_response(plain))
+
+
+def test_a_chain_of_segments_without_link_capacitance_is_the_resistor_itself():
+    plain, chained = example(), example()
+    chained.chains = {"r_f": (2, 0.0), "r_s": (4, 0.0)}
+    frequencies = [1e6, 1e9, 5e9]
+    assert predict.transimpedance(chained, frequencies) == pytest.approx(predict.transimpedance(plain, frequencies))
+    # the segments' noise adds up to the resistor's
+    for name in ("r_f", "r_s"):
+        assert predict.noise_density_parts(chained, [1e6])[name] == pytest.approx(
+            predict.noise_density_parts(plain, [1e6])[name], rel=1e-9)
+
+
+def test_capacitance_on_the_link_of_r_f_delays_the_feedback_and_raises_the_peaking():
+    plain, chained = example(), example()
+    chained.chains = {"r_f": (2, 20e-15)}
+    assert predict.peaking_db(predict.cascade_response(chained)) > predict.peaking_db(predict.cascade_response(plain))
+    assert "r_f.1" in predict.index(chained)
+
+
+def test_a_chain_of_an_unknown_resistor_or_count_is_refused():
+    cascade = example()
+    cascade.chains = {"r_x": (2, 1e-15)}
+    with pytest.raises(predict.PredictError, match="no resistor 'r_x'"):
+        predict.transimpedance(cascade, [1e6])
+    cascade.chains = {"r_f": (0, 1e-15)}
+    with pytest.raises(predict.PredictError, match="r_f in 0 segments"):
+        predict.transimpedance(cascade, [1e6])

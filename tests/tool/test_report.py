@@ -6,14 +6,14 @@ import pytest
 
 from stagesizer import report
 from stagesizer.topologies import cb_tia
-from tests.topology.test_cb_tia import study_design
+from tests.topology.test_cb_tia import segmented_study_design
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
 @pytest.fixture(scope="module")
 def sized():
-    design = study_design()
+    design = segmented_study_design()
     check = cb_tia.check(design, cb_tia.targets_from_limits(ROOT))
     reasons = {"r_f_ohm": cb_tia.Reason(1860.0, "gain at lowr", {"z_min_ohm": 1020.0, "split": 0.9})}
     history = [cb_tia.variables(design, cb_tia.Voltages()), cb_tia.variables(design, cb_tia.Voltages())]
@@ -26,6 +26,9 @@ def test_sizes_read_back_as_they_were_written(tmp_path, sized):
     assert [path.name for path in paths] == ["sizes.toml", "sizes.md"]
     design, data = report.read(tmp_path / "design" / "sizes.toml")
     assert design.core.n1 == sized.design.core.n1
+    assert design.core.segments == sized.design.core.segments
+    assert data["core"]["segments"]["r_f"] == {"count": 2, "connection": "series", "w_um": 3,
+                                               "l_um": pytest.approx(sized.design.core.segment_um("r_f")[1], rel=1e-5)}
     assert design.core.r_f_ohm == pytest.approx(sized.design.core.r_f_ohm, rel=1e-5)
     assert design.c_peak_f == pytest.approx(sized.design.c_peak_f, rel=1e-5)
     assert data["predicted"]["gain"]["worst_corner"] == "lowr"
@@ -110,6 +113,7 @@ BOUNDS = [("environment", "c_pd_f", 10e-15, 10e-12), ("environment", "rate_bps",
           ("bias", "i_ref1_a", 1e-6, 3e-3), ("bias", "i_tail_a", 1e-6, 20e-3), ("bias", "v_b3_v", 0.1, 2.625),
           ("bias", "i_block_a", 1e-6, 20e-3), ("bias", "tail_w_um", 1.0, 1000.0),
           *[("core.widths_um", name, 0.5, 100.0) for name in ("r_s", "r_l1", "r_f", "r_l2", "r_e2", "r_c4")],
+          ("core.segments.r_f", "w_um", 0.5, 100.0), ("core.segments.r_e2", "l_um", 0.5, 10000.0),
           *[("corrections.tt", name, 0.1, 10.0) for name in ("i_ref1", "i_tail", "i_block")],
           ("corrections.tt", "v_b3", 0.1, 2.625)]
 EDGE = 1e-6
@@ -143,15 +147,19 @@ def test_a_design_without_c_peak_reads(tmp_path):
     assert design.c_peak_f == 0
 
 
-@pytest.mark.parametrize("value, says", [("0", "n1 = 0 is not a whole number of units from 1 to 1000"),
-                                         ("1001", "n1 = 1001 is not a whole number"),
-                                         ("4.0", "n1 = 4.0 is not a whole number"),
-                                         ("true", "n1 = true is not a whole number"),
-                                         ('"4"', 'n1 = "4" is not a whole number')])
-def test_unit_counts_must_be_whole_numbers_from_one(tmp_path, value, says):
-    refused(tmp_path, with_value("core", "n1", value), re.escape(says))
-    report.check(tomllib.loads(with_value("core", "n1", "1000")), tmp_path / "sizes.toml")
-    report.check(tomllib.loads(with_value("core", "n4", "1")), tmp_path / "sizes.toml")
+@pytest.mark.parametrize("name", ["n1", "n2", "n3", "n4"])
+@pytest.mark.parametrize("value, says", [("0", "= 0 is not an even whole number of units from 2 to 1000"),
+                                         ("1", "= 1 is not an even whole number"),
+                                         ("5", "= 5 is not an even whole number"),
+                                         ("999", "= 999 is not an even whole number"),
+                                         ("1002", "= 1002 is not an even whole number"),
+                                         ("4.0", "= 4.0 is not an even whole number"),
+                                         ("true", "= true is not an even whole number"),
+                                         ('"4"', '= "4" is not an even whole number')])
+def test_unit_counts_must_be_even_whole_numbers_from_two(tmp_path, name, value, says):
+    refused(tmp_path, with_value("core", name, value), re.escape(f"[core] {name} {says}"))
+    for value in ("2", "1000"):
+        report.check(tomllib.loads(with_value("core", name, value)), tmp_path / "sizes.toml")
 
 
 @pytest.mark.parametrize("value, says", [("0.9001", "tail_l_um is 0.9001 um, not one of the MOS tables' lengths"),
@@ -164,14 +172,81 @@ def test_the_tail_length_must_be_one_of_the_mos_tables(tmp_path, value, says):
         report.check(tomllib.loads(with_value("bias", "tail_l_um", length)), tmp_path / "sizes.toml")
 
 
-def test_a_resistor_under_the_heads_of_its_width_is_refused(tmp_path):
-    # at 10 um the two heads of an rppd are 7 ohm together at tt
-    refused(tmp_path, with_value("core", "r_e2_ohm", "6.99"), "6.99 ohm is less than the heads of a 10 um wide rppd")
-    report.read(written(tmp_path, with_value("core", "r_e2_ohm", "7.01")))
+def with_resistor(name, value):
+    """The committed sizes with a resistor of another value and its segments' length to match."""
+    from stagesizer import dc
+    data = tomllib.loads(COMMITTED.read_text())
+    table = data["core"]["segments"][name]
+    split = dc.Segments(table["count"], table["connection"])
+    length = dc.segment_um(value, data["core"]["widths_um"][name], split)[1]
+    return with_value(f"core.segments.{name}", "l_um", repr(length), with_value("core", f"{name}_ohm", repr(value)))
+
+
+def test_a_resistor_under_the_heads_of_its_segments_is_refused(tmp_path):
+    # R_E2 is two parallel segments of 5 um, each twice R_E2, whose two heads are 14 ohm together at tt
+    refused(tmp_path, with_value("core", "r_e2_ohm", "6.99"), "13.98 ohm is less than the heads of a 5.0 um wide rppd")
+    design, _ = report.read(written(tmp_path, with_resistor("r_e2", 7.01)))
+    assert design.core.r_e2_ohm == 7.01
+
+
+# the segments of every resistor
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: with_value("core.segments.r_f", "count", "3", text), "count = 3 is not an even whole number of"
+                                                                       " segments from 2 to 100"),
+    (lambda text: with_value("core.segments.r_f", "count", "0", text), "count = 0 is not an even"),
+    (lambda text: with_value("core.segments.r_f", "count", "102", text), "count = 102 is not an even"),
+    (lambda text: with_value("core.segments.r_f", "count", "2.0", text), "count = 2.0 is not an even"),
+    (lambda text: with_value("core.segments.r_f", "count", '"2"', text), 'count = "2" is not an even'),
+    (lambda text: with_value("core.segments.r_f", "connection", '"ladder"', text),
+     'connection = "ladder" is neither series nor parallel'),
+    (lambda text: with_value("core.segments.r_f", "connection", "2", text), "connection = 2 is neither"),
+    (lambda text: with_value("core.segments.r_f", "l_um", None, text), r"\[core.segments.r_f\] has no l_um"),
+    (lambda text: with_value("core.segments.r_f", "connection", None, text), r"\[core.segments.r_f\] has no"
+                                                                              " connection"),
+    (lambda text: with_value("core.segments.r_f", "l_um", '"11 um"', text), 'l_um = "11 um" is not a number'),
+    (lambda text: with_value("core.segments.r_f", "w_um", "nan", text), "w_um = nan is not a finite number"),
+    (lambda text: re.sub(r"
+\[core\.segments\.r_c4\]
+(.+
+)+", "
+", text), r"\[core.segments\] names r_e2,"
+                                                                               " r_f, r_l1, r_l2, r_s, not"),
+    (lambda text: re.sub(r"
+\[core\.segments\.\w+\]
+(.+
+)+", "
+", text), r"\[core.segments\] names no resistor"),
+], ids=["odd", "zero", "too many", "a real count", "a string count", "a connection unknown", "a number connection",
+        "no length", "no connection", "a garbled length", "a garbled width", "a resistor missing", "none"])
+def test_garbled_or_missing_segments_are_refused(tmp_path, change, says):
+    refused(tmp_path, change(COMMITTED.read_text()), says)
+
+
+def test_segments_whose_size_does_not_give_their_resistor_are_refused(tmp_path):
+    # R_F halved without its segments: the drawn segments would still be the old R_F
+    data = tomllib.loads(COMMITTED.read_text())
+    r_f = data["core"]["r_f_ohm"]
+    refused(tmp_path, with_value("core", "r_f_ohm", repr(r_f / 2)), r"\[core.segments.r_f\] l_um = .* um, but 2 series"
+                                                                     " segments of .* ohm are each .* um long")
+    report.read(written(tmp_path, with_resistor("r_f", r_f / 2)))
+    # a segment one part in 10^5 off its length is read, two parts are not
+    length = data["core"]["segments"]["r_f"]["l_um"]
+    exact = report.segment_table(report.read(COMMITTED)[0].core, "r_f")["l_um"]
+    report.read(written(tmp_path, with_value("core.segments.r_f", "l_um", repr(exact * (1 + 0.9e-5)))))
+    refused(tmp_path, with_value("core.segments.r_f", "l_um", repr(exact * (1 + 2e-5))), "l_um = ")
+    refused(tmp_path, with_value("core.segments.r_f", "l_um", repr(exact * (1 - 2e-5))), "l_um = ")
+    refused(tmp_path, with_value("core.segments.r_f", "w_um", "1.5"), r"w_um = 1.5 um, but 2 series segments of a 3 um"
+                                                                      " wide r_f are each 3 um wide")
+    refused(tmp_path, with_value("core.segments.r_f", "connection", '"parallel"'), "w_um = 3 um, but 2 parallel"
+                                                                                    " segments of a 3 um wide r_f are"
+                                                                                    " each 1.5 um wide")
+    assert length == pytest.approx(exact, rel=1e-5)
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda text: with_value("environment", "format", "2", text), "written for format 2"),
+    (lambda text: with_value("environment", "format", "1", text), "written for format 1"),
+    (lambda text: with_value("environment", "format", "3", text), "written for format 3"),
     (lambda text: with_value("environment", "format", "true", text), "written for format true"),
     (lambda text: with_value("environment", "topology", '"cg-tia"', text), "topology cg-tia"),
     (lambda text: with_value("environment", "kit", "1", text), "kit 1 and"),
@@ -181,7 +256,7 @@ def test_a_resistor_under_the_heads_of_its_width_is_refused(tmp_path):
      r"\[corrections.tt\] i_tial is none of i_ref1, i_tail, i_block, v_b3"),
     (lambda text: text.replace("[capacitors]", "[capacitors_drawn]").replace("[environment]", "capacitors = 5\n\n[environment]"),
      "capacitors is 5, not a table"),
-], ids=["format 2", "format true", "topology", "kit", "a width missing", "a corner unknown", "a correction unknown",
+], ids=["format 1", "format 3", "format true", "topology", "kit", "a width missing", "a corner unknown", "a correction unknown",
         "a table that is a value"])
 def test_a_sizes_file_of_another_kind_or_shape_is_refused(tmp_path, change, says):
     refused(tmp_path, change(COMMITTED.read_text()), says)

@@ -19,6 +19,14 @@ def study_design():
                          v_b3_v=p["vb3"])
 
 
+def segmented_study_design():
+    """The study's design as the loop would draw it: even unit counts and every resistor in its segments."""
+    from dataclasses import replace
+    design = study_design()
+    core = replace(design.core, n1=6)
+    return replace(design, core=replace(core, segments=dc.chosen_segments(core)), i_ref1_a=design.i_ref1_a * 5 / 6)
+
+
 # the prediction against a second simulation: the study's ngspice runs of sizing NU4
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -147,3 +155,95 @@ def test_a_garbled_or_incomplete_limits_table_is_refused(tmp_path, old, new, say
 def test_a_missing_limits_table_is_refused(tmp_path):
     with pytest.raises(cb_tia.DesignError, match="cannot read the limits"):
         cb_tia.targets_from_limits(tmp_path)
+
+
+# segments and even unit counts
+
+@pytest.mark.parametrize("wanted, units", [(0.3, 2), (2.0, 2), (2.01, 4), (3.0, 4), (4.0, 4), (6.7, 8), (7.0, 8)])
+def test_every_matched_device_takes_the_least_even_count_at_or_above_its_rule(wanted, units):
+    assert cb_tia.even_units(wanted) == units
+
+
+def test_the_loop_proposes_even_counts_for_every_matched_device():
+    design, voltages = cb_tia.start(0.3e-12, 5e9)
+    proposed, _, reasons = cb_tia.iterate(design, voltages, cb_tia.targets_from_limits(ROOT))
+    counts = [getattr(proposed.core, name) for name in ("n1", "n2", "n3", "n4")]
+    assert all(count >= 2 and count % 2 == 0 for count in counts), counts
+    assert "even count" in reasons["n1"].rule and "even count" in reasons["n3"].rule
+    assert proposed.core.segments == dc.chosen_segments(proposed.core)
+
+
+def test_a_resistor_in_segments_is_its_value_at_tt_and_moves_by_its_heads_elsewhere():
+    # R_F of 1966 ohm at 3 um in two series segments of 11.12 um: each 983 ohm with its own two heads
+    split = dc.Segments(2, "series")
+    assert dc.segment_um(1965.68, 3.0, split) == pytest.approx((3.0, 11.1155), abs=1e-4)
+    assert dc.segmented_at(1965.68, "tt", 3.0, split) == pytest.approx(1965.68, rel=1e-9)
+    # the heads fall with temperature where the body rises, so four heads read less than two at 125 C
+    assert dc.segmented_at(1965.68, "hot_hv", 3.0, split) < dc.resistor_at(1965.68, "hot_hv", 3.0)
+    # two parallel halves of R_E2 keep its heads' share: 2 x 156 ohm at 5 um
+    halves = dc.Segments(2, "parallel")
+    assert dc.segment_um(78.143, 10.0, halves)[0] == 5.0
+    assert dc.segmented_at(78.143, "hot_hv", 10.0, halves) == pytest.approx(dc.resistor_at(78.143, "hot_hv", 10.0),
+                                                                            rel=2e-3)
+
+
+@pytest.mark.parametrize("r_ohm, w_um, split", [
+    # R_F: series halves of 11.1 um, longer than their 3 um
+    (1965.68, 3.0, dc.Segments(2, "series")),
+    # R_L1: 196.6 um at 0.5 um takes four segments of 49.0 um, since two would be 98.3 um
+    (100e3, 0.5, dc.Segments(4, "series")),
+    # R_S: 66.2 um at 10 um, two of 32.9 um
+    (1725.09, 10.0, dc.Segments(2, "series")),
+    # R_L2 and R_E2: series halves of 7.0 and 1.2 um would be shorter than their 10 um, so two of 5 um side by side
+    (375.509, 10.0, dc.Segments(2, "parallel")),
+    (78.143, 10.0, dc.Segments(2, "parallel")),
+])
+def test_long_resistors_go_in_series_segments_and_short_ones_in_parallel(r_ohm, w_um, split):
+    assert dc.segments_for(r_ohm, w_um) == split
+
+
+def test_the_segment_rule_at_its_edges():
+    # the series halves as long as their width: series; a hair shorter: parallel
+    square = 2 * kit.rppd_resistance_ohm(10.0, 10.0)
+    assert dc.segments_for(square, 10.0) == dc.Segments(2, "series")
+    assert dc.segments_for(square * 0.999, 10.0) == dc.Segments(2, "parallel")
+    # the longest segment a row takes: two of exactly 50 um, and just over that four
+    two = 2 * kit.rppd_resistance_ohm(1.0, dc.SEGMENT_LONGEST_UM)
+    assert dc.segments_for(two, 1.0) == dc.Segments(2, "series")
+    assert dc.segments_for(two * 1.001, 1.0) == dc.Segments(4, "series")
+
+
+def test_a_resistor_that_no_segments_can_draw_is_refused():
+    # 0.5 um wide and short: halves too short and no room to split the width
+    with pytest.raises(dc.OperatingPointError, match="under the least width or length"):
+        dc.segments_for(kit.rppd_resistance_ohm(0.5, 0.4), 0.5)
+    with pytest.raises(dc.OperatingPointError, match="segments are connected in series or in parallel"):
+        dc.Segments(2, "ladder")
+    with pytest.raises(dc.OperatingPointError, match="whole number of segments"):
+        dc.Segments(0)
+
+
+def test_series_segments_put_a_share_of_the_body_on_each_link():
+    design = segmented_study_design()
+    parasitics, chains = cb_tia.resistor_parasitics(design.core)
+    one_body, _ = cb_tia.resistor_parasitics(study_design().core)
+    width, length = design.core.segment_um("r_f")
+    per_terminal = kit.rppd_terminal_capacitance_f(width, length)
+    assert chains["r_f"] == (2, pytest.approx(2 * per_terminal))
+    assert "r_e2" not in chains and "r_l2" not in chains
+    # R_F's ends each carry one segment's terminal, under the single body's
+    assert per_terminal < one_body["out"]
+    assert parasitics["out"] == pytest.approx(per_terminal)
+
+
+def test_the_prediction_of_segments_against_ngspice_on_the_segmented_schematic_at_slow_and_fast(tmp_path):
+    import shutil
+    from stagesizer import verify
+    design = segmented_study_design()
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    points = [("slow", 0.0), ("fast", 0.0)]
+    read = verify.Extraction(ROOT, tmp_path, progress=lambda line: None).responses(design, points)
+    for corner, _ in points:
+        found = cb_tia.evaluate(design, corner, light=False)
+        assert found.bw_hz == pytest.approx(read[(corner, 0.0)]["bw_hz"], rel=0.05), corner
+        assert found.peaking_db == pytest.approx(read[(corner, 0.0)]["peaking_db"], abs=0.3), corner

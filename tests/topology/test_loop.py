@@ -111,6 +111,25 @@ def test_the_loop_sizes_0_3_pf_at_5_gbs_and_meets_every_row(sized):
         assert found["three_sigma_v"] + found["fault_shift_v"] > 0.010, corner
 
 
+def test_the_loop_gives_every_matched_device_an_even_unit_count(sized):
+    core = sized.design.core
+    assert all(getattr(core, name) % 2 == 0 and getattr(core, name) >= 2 for name in ("n1", "n2", "n3", "n4"))
+
+
+def test_the_loop_draws_every_resistor_in_the_segments_of_the_rule(sized):
+    from stagesizer import dc
+    core = sized.design.core
+    assert core.segments == dc.chosen_segments(core)
+    assert all(split.count >= 2 and split.count % 2 == 0 for split in core.segments.values())
+
+
+def test_the_committed_sizes_hold_even_counts_and_the_rules_segments():
+    from stagesizer import dc
+    design, data = report.read(SIZES)
+    assert design.core.segments == dc.chosen_segments(design.core)
+    assert all(data["core"][name] % 2 == 0 for name in ("n1", "n2", "n3", "n4"))
+
+
 def ours(sized):
     core = sized.design.core
     return {"n1": core.n1, "n2": core.n2, "n4": core.n4, "rs": core.r_s_ohm, "rf": core.r_f_ohm, "re2": core.r_e2_ohm,
