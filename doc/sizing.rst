@@ -60,7 +60,13 @@ rule that set it and that rule's inputs.
        resistors' and Q3's share, shared among Q1, Q2 and Q4 so that the
        capacitance they put on X and Y is least, with every unit's f_T at
        slow at least eight times 0.7 times the bit rate. Eq. 12 gives Q2's
-       noise optimum and the larger count is taken.
+       noise optimum and the larger count is taken, up to the next even
+       count.
+   * - n3
+     - Half of n2, up to the next even count, and at least two.
+   * - segments
+     - Each resistor's segment count and connection, from its value and width
+       by the rule in *Resistor segments* below.
    * - C_C4
      - The R_C4 C_C4 pole at a fiftieth of the band.
    * - C_peak
@@ -84,7 +90,7 @@ rule that set it and that rule's inputs.
 
 A pass moves every continuous value half way to its new value. Unit counts are
 taken as proposed, up or down. A count whose proposal comes back to a value it
-left (5, 6, 5, say) is held at the largest value of that cycle for the rest of
+left (4, 6, 4, say) is held at the largest value of that cycle for the rest of
 the candidate's loop, and ``sizes.md`` gives it the rule "held at the largest
 of ..." with the pass that held it and what the last pass proposed. The loop
 stops when nothing moves by 1 % or more, or after 20 passes with the names of
@@ -95,6 +101,65 @@ I_REF1 0.982 and the tail 0.981 of what the loop's model of the bias assumes
 (``make size`` at the commit of the committed design below), and every later
 pass sizes with those factors, so the bandwidth at slow that the loop reports
 already includes the lower Q1 current.
+
+Even unit counts
+----------------
+
+The layout draws each matched npn13G2 device of the signal TIA and the
+replica as a checkerboard of two rows (A B A B over B A B A). The two
+centroids coincide only for an even count: with 9 units a row holds 5 A and
+4 B over 4 A and 5 B, and the centroids sit a row pitch over 9 apart. The
+loop therefore takes every count of Q1 to Q4 up to the next even number, and
+``stagesizer apply``, ``predict`` and ``verify`` refuse a sizes file with an
+odd count.
+
+Resistor segments
+-----------------
+
+The layout draws each resistor of the core as equal rppd segments, interleaved
+A B B A with the replica's in one row, so every resistor has an even number of
+segments, at least two. Segments are another circuit than one body. The kit's
+rppd model puts half of a body's capacitance, head included, on each terminal,
+so two series segments put a quarter of the body on each end and half of it on
+the link between them, and every series segment brings two contact heads,
+whose temperature coefficient (-950 ppm/K) is not the body's. With every
+resistor of the sizes committed at 26f254e split in two series segments and
+nothing resized, the peaking at fast rose from 0.59 to 3.24 dB (design review,
+row X2).
+
+The loop chooses each resistor's segments by one rule, ``dc.segments_for``:
+
+- A resistor whose two series halves would each be at least as long as they
+  are wide is drawn in series segments at its own width, in the least even
+  count whose segments are at most 50 um long (the height of a resistor row).
+  The least count keeps the extra heads few.
+- Otherwise the series halves would be shorter than wide and their heads a
+  large share of them, so the resistor is split across its width: two
+  parallel segments of half the width, each twice the value, which keep the
+  length and the heads' share of one body. Each half must still be 0.5 um
+  wide and long (Rppd.a and Rppd.e).
+
+Each segment's length is set so that the segments give the resistor's value
+at tt, heads included. For the committed sizes this gives R_S, R_F and R_L1 in
+2, 2 and 4 series segments and R_L2, R_E2 and R_C4 in two parallel halves of
+5 um. ``sizes.toml`` holds each resistor's count, connection and the
+segment's w and l, and reading it refuses a count that is odd or under two, a
+connection other than series or parallel, and a segment whose w or l does not
+give the resistor's value (within 1e-5 of its length), so what ``apply`` draws
+is the resistor the sizes name. ``apply`` draws every segment as an rppd
+instance of its own (R_F_0 and R_F_1, joined by the net r_f_link1), so the
+read-back, the C_peak choice, the benches and LVS see the same circuit.
+
+The prediction carries the segments too. The operating point takes each
+resistor's value at a corner as its segments' bodies and heads there. The
+cascade puts each segment's terminal capacitance on the resistor's ends, gives
+every link between two series segments its own node with the capacitance of
+the two terminals on it, and draws each segment's thermal noise across it. On
+the segmented schematic of the study's NU4 sizes the prediction lands within
+5 % of ngspice's bandwidth and 0.3 dB of its peaking at slow and fast
+(``tests/topology/test_cb_tia.py``); before the re-sizing, the committed sizes
+in segments read 4.74 GHz at slow and 3.73 dB of peaking at fast in ngspice
+against a prediction of 4.60 GHz and 3.66 dB.
 
 Where the loop leaves the paper
 -------------------------------
@@ -118,8 +183,10 @@ candidate stops with both values.
 
 Eq. 2 sees only the second stage's pole. The input pole and the follower into
 1 pF take the rest of the loop's phase, so the loop asks eq. 2 for 80 degrees.
-That leaves 43.7 degrees on the whole loop at fast in the loop bench (README,
-*tia_pair's rows on the schematic*), against the study's 44 degrees for NU4.
+On the segmented schematic that leaves 55.1 degrees on the whole loop at fast
+in the loop bench (``signoff run signoff/tia_pair.toml`` at 278f976), where
+the one-body design before it left 43.7 degrees, against the study's 44
+degrees for NU4.
 
 The bias block the loop assumes
 -------------------------------
@@ -245,24 +312,183 @@ variants below are the present loop's.
 The committed design
 --------------------
 
-``make size`` wrote the sizes committed at 35806ae: 4, 7, 4 and 6 units of Q1
-to Q4, R_S 1.73 kohm, R_F 1.97 kohm, R_L2 376 ohm, R_E2 78.1 ohm, R_C4 408 ohm
-and C_peak 1.09 pF, at R_F I_C1 = 0.42 V. Of the 16 candidates on the tables,
-0.42 V (3.995 GHz at slow) and 0.41 V (3.917 GHz) were settled again with the
-schematic read back, and 0.42 V kept the wider bandwidth with every row and
-budget met. With the schematic read back it predicts 1.02 kohm at lowr,
-3.91 GHz at slow, 587 nA at slow, 17.6 mW at hot_hv (19.4 mW with light) and
-8.82 mV of offset at slow, and ngspice reads 0.774 dB of peaking at fast where
-the prediction reads 0.848 dB. ``sizes.md`` holds every value with its rule.
-The rows on the schematic at every corner are in the README, *tia_pair's rows
-on the schematic*.
+``make size`` wrote the sizes committed at 278f976 in 136 s, with 76 ngspice
+runs of the schematic on two workers: 4, 6, 4 and 6 units of Q1 to Q4, R_S
+1.84 kohm, R_F 2.24 kohm, R_L2 334 ohm, R_E2 104 ohm, R_C4 323 ohm and C_peak
+819 fF, at R_F I_C1 = 0.48 V, with R_S, R_F and R_L1 in 2, 2 and 4 series
+segments and R_L2, R_E2 and R_C4 in two parallel halves. Of the 15 candidates
+on the tables, 0.48 V (3.89 GHz at slow) and 0.47 V (3.85 GHz) were settled
+again with the schematic read back, and 0.48 V kept the wider bandwidth with
+every row met; 0.49 V finds no R_F, because the gain floor at lowr (2226 ohm)
+passes eq. 3's bound (2178 ohm). With the schematic read back it predicts
+1.01 kohm at lowr, 3.74 GHz at slow, 571 nA at slow, 17.2 mW at hot_hv
+(19.5 mW with light) and 8.80 mV of offset at slow, and ngspice reads 0.790 dB
+of peaking at fast where the prediction reads 0.677 dB. The predicted
+bandwidth at slow misses the plan's 3.85 GHz budget, which the loop judges on
+the prediction, while ngspice reads 3.875 GHz for the same sizes.
+``sizes.md`` holds every value with its rule.
+
+The segments moved the sizes. The link of R_F's two segments delays the
+feedback and raises the peaking at fast, so V_RE2 rises from 86 to 106 mV to
+hold it, A falls, and the gain floor at lowr asks for more R_F (2.24 against
+1.97 kohm). Q2 went from 7 to 6 units, the even count above the offset
+budget's 5.49. On the schematic at every corner (``signoff run
+signoff/tia_pair.toml`` at 278f976, 226 s with its fault checks; the one-body
+figures are the README's, at eab63b6 and 26f254e):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 10 10 10 14
+
+   * - row
+     - tt
+     - slow
+     - fast
+     - lowr
+     - highr
+     - hot_hv
+     - cold_lv
+     - one body, worst
+   * - gain (kohm)
+     - 1.227
+     - 1.202
+     - 1.196
+     - 1.007
+     - 1.443
+     - 1.072
+     - 1.304
+     - 1.014 (lowr)
+   * - bandwidth (GHz)
+     - 7.34
+     - 3.88
+     - 11.37
+     - 4.97
+     - 9.64
+     - 6.20
+     - 5.95
+     - 3.96 (slow)
+   * - noise (nA)
+     - 448
+     - 592
+     - 362
+     - 582
+     - 358
+     - 565
+     - 386
+     - 609 (slow)
+   * - peaking (dB)
+     - 0.02
+     - 0.01
+     - 0.79
+     - 0.02
+     - 0.24
+     - 0.03
+     - 0.01
+     - 0.77 (fast)
+   * - power (mW)
+     - 11.7
+     - 10.4
+     - 13.9
+     - 12.5
+     - 11.6
+     - 17.2
+     - 7.8
+     - 17.6 (hot_hv)
+   * - largest V_CE (V)
+     - 1.042
+     - 1.090
+     - 1.218
+     - 1.097
+     - 1.210
+     - 1.018
+     - 1.138
+     - 1.211 (fast)
+   * - settling (ps)
+     - 252
+     - 362
+     - 271
+     - 296
+     - 221
+     - 262
+     - 296
+     - 351 (slow)
+   * - largest V_CE with light (V)
+     - 1.168
+     - 1.104
+     - 1.239
+     - 1.099
+     - 1.245
+     - 1.292
+     - 1.139
+     - 1.298 (hot_hv)
+   * - power with light (mW)
+     - 13.7
+     - 12.0
+     - 16.3
+     - 14.4
+     - 13.5
+     - 19.4
+     - 9.6
+     - 19.4 (hot_hv)
+   * - peaking with 100 uA (dB)
+     - 0.03
+     - 0.02
+     - 0.04
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.02
+     - 0.03 (hot_hv)
+   * - settling with 100 uA (ps)
+     - 387
+     - 605
+     - 271
+     - 429
+     - 359
+     - 418
+     - 316
+     - 566 (slow)
+   * - start-up (ns)
+     - 2740
+     - 3111
+     - 2384
+     - 2858
+     - 2563
+     - 2405
+     - 3372
+     - 3323 (cold_lv)
+   * - largest V_CE during start-up (V)
+     - 1.205
+     - 1.158
+     - 1.301
+     - 1.223
+     - 1.210
+     - 1.170
+     - 1.372
+     - 1.330 (cold_lv)
+   * - loop phase margin (deg)
+     - 78.3
+     - 116.2
+     - 55.1
+     - 108.7
+     - 57.9
+     - 84.3
+     - 98.2
+     - 43.7 (fast)
+
+The offset row's |mean| + 3 sigma over 40 samples is 6.13 mV at tt, 7.48 mV at
+slow and 5.28 mV at fast in the same run, and the three planted faults are
+caught. Every row is met, and the noise at slow (592 nA) is now within the
+plan's 600 nA budget. The plan's 3.85 GHz at slow is kept by 25 MHz in
+ngspice. The gain at lowr keeps 0.7 % over its row where NU4 kept 3.7 %
+(``stagesizer:gain-margin``), and V_CE during start-up at cold_lv comes
+within 28 mV of 1.4 V.
 
 For 0.3 pF at 5 Gb/s the sizes land near the study's NU4 (5, 8, 4, 6 units,
 R_S 1450 ohm, R_F 1860 ohm, C_peak about 1 pF), but for R_E2: the search
-settles at a higher R_F I_C1 than NU4's 0.37 V, and V_RE2 rises to 86 mV to
-hold the peaking at fast, so R_E2 lands 42 % above NU4's 55 ohm (a listed
-miss, ``stagesizer:nu4-distance``). The gain at lowr keeps 1.3 % over its row
-where NU4 kept 3.7 % (``stagesizer:gain-margin``).
+settles at a higher R_F I_C1 than NU4's 0.37 V, and V_RE2 rises to 106 mV to
+hold the peaking at fast, so R_E2 lands 90 % above NU4's 55 ohm (a listed
+miss, ``stagesizer:nu4-distance``).
 
 Variants
 --------
@@ -282,7 +508,7 @@ specification's.
    :widths: 34 22 22 22
 
    * -
-     - 0.3 pF, 5 Gb/s (committed)
+     - 0.3 pF, 5 Gb/s (at 35806ae)
      - 0.25 pF, 5.25 Gb/s
      - 0.5 pF, 2.5 Gb/s
    * - units of Q1, Q2, Q3, Q4
@@ -346,9 +572,11 @@ specification's.
      - 98 s, 76
      - 93 s, 56
 
-The committed column's figures are the run of ``signoff run
-signoff/tia_pair.toml`` on the committed sizes (README); the 5 Gb/s start-up
-figures in it were read before the last ``make size`` moved C_peak by 1 %.
+The three columns predate the resistor segments and the even unit counts:
+they are the sizes and the ``signoff run`` of 35806ae, in one-body resistors,
+and were not run again on the segmented schematic. The 5 Gb/s start-up
+figures in the committed column were read before the last ``make size`` of
+that design moved C_peak by 1 %.
 Faster rates find no sizes: at 5.4 Gb/s and above, and at 5.5 and 6 Gb/s for
 0.15 to 0.3 pF, the gain row's floor on R_F at lowr (1984 ohm at 5.5 Gb/s)
 exceeds what eq. 3 at X allows for the bandwidth at slow (1780 ohm) at every

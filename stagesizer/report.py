@@ -1,8 +1,8 @@
 """sizes.toml and sizes.md: the loop's sizes, and why each value is what it is.
 
 sizes.toml holds what the schematics and the layout need (unit counts, every
-resistor's value and drawn size, the capacitors' sides, the bias the core is
-given) with the photodiode and bit rate it was sized for and the predicted
+resistor's value, width and segments with each segment's w and l, the
+capacitors' sides, the bias the core is given) with the photodiode and bit rate it was sized for and the predicted
 rows. sizes.md gives each value with the rule that set it, that rule's inputs
 and the value's history over the passes. Both are written through temporary
 files and renamed only when both are complete.

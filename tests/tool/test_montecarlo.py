@@ -125,6 +125,9 @@ def test_two_runs_under_one_root_keep_their_own_folders(tmp_path, capsys):
     assert all(f"in {folder}" in printed for folder in folders)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as stagesizer:offset-draws: seed 8130 was a"
+                                       " draw of the one-body sizes; on the segmented sizes of 278f976 it reads"
+                                       " 2.078 mV")
 def test_the_draw_beyond_the_limit_reads_again(tmp_path, capsys):
     # seed 8130 at slow, found by a run of 300 samples from seed 7919 and listed in signoff/pending
     (tmp_path / "build").mkdir()

@@ -185,8 +185,12 @@ def with_resistor(name, value):
 def test_a_resistor_under_the_heads_of_its_segments_is_refused(tmp_path):
     # R_E2 is two parallel segments of 5 um, each twice R_E2, whose two heads are 14 ohm together at tt
     refused(tmp_path, with_value("core", "r_e2_ohm", "6.99"), "13.98 ohm is less than the heads of a 5.0 um wide rppd")
-    design, _ = report.read(written(tmp_path, with_resistor("r_e2", 7.01)))
-    assert design.core.r_e2_ohm == 7.01
+    # a segment at Rppd.e's 0.5 um is read, one just shorter is not
+    from stagesizer import kit
+    least = kit.rppd_resistance_ohm(5.0, 0.5) / 2
+    design, _ = report.read(written(tmp_path, with_resistor("r_e2", least * 1.0001)))
+    assert design.core.r_e2_ohm == pytest.approx(least, rel=2e-4)
+    refused(tmp_path, with_resistor("r_e2", least * 0.999), r"\[core.segments.r_e2\] l_um is .*; give one from 0.5 um")
 
 
 # the segments of every resistor
@@ -206,17 +210,9 @@ def test_a_resistor_under_the_heads_of_its_segments_is_refused(tmp_path):
                                                                               " connection"),
     (lambda text: with_value("core.segments.r_f", "l_um", '"11 um"', text), 'l_um = "11 um" is not a number'),
     (lambda text: with_value("core.segments.r_f", "w_um", "nan", text), "w_um = nan is not a finite number"),
-    (lambda text: re.sub(r"
-\[core\.segments\.r_c4\]
-(.+
-)+", "
-", text), r"\[core.segments\] names r_e2,"
+    (lambda text: re.sub(r"\n\[core\.segments\.r_c4\]\n(.+\n)+", "\n", text), r"\[core.segments\] names r_e2,"
                                                                                " r_f, r_l1, r_l2, r_s, not"),
-    (lambda text: re.sub(r"
-\[core\.segments\.\w+\]
-(.+
-)+", "
-", text), r"\[core.segments\] names no resistor"),
+    (lambda text: re.sub(r"\n\[core\.segments\.\w+\]\n(.+\n)+", "\n", text), r"\[core.segments\] names no resistor"),
 ], ids=["odd", "zero", "too many", "a real count", "a string count", "a connection unknown", "a number connection",
         "no length", "no connection", "a garbled length", "a garbled width", "a resistor missing", "none"])
 def test_garbled_or_missing_segments_are_refused(tmp_path, change, says):
