@@ -75,11 +75,11 @@ signoff: netlists gds
 	signoff run signoff/prims.toml | tee build/signoff-prims.txt
 	@tail -n 1 build/signoff-prims.txt | grep -q '^SIGNOFF PASS' || { echo "prims: not signed off"; exit 1; }
 
-# tia_bias: its run must end PASS, or OPEN with every open item on signoff/pending
+# tia_bias is signed off as a cell of its own: only SIGNOFF PASS
 signoff-tia_bias: build/gds/tia_bias.gds build/spice/tia_bias.spice build/benches/bias_char.spice
 	@mkdir -p build
 	signoff run signoff/tia_bias.toml | tee build/signoff-tia_bias.txt
-	@tail -n 1 build/signoff-tia_bias.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "tia_bias: a failure is not on signoff/pending"; exit 1; }
+	@tail -n 1 build/signoff-tia_bias.txt | grep -q '^SIGNOFF PASS' || { echo "tia_bias: not signed off"; exit 1; }
 
 # tia_pair has no layout yet: its run must end OPEN, with every open item on signoff/pending
 signoff-tia_pair:
@@ -91,6 +91,7 @@ signoff-tia_pair:
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; echo "=== make test took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== make signoff took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-tia_bias; echo "=== make signoff-tia_bias took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff-tia_pair; echo "=== make signoff-tia_pair took $$(( $$(date +%s) - start )) s"
 
 DEVICES = $(shell $(PYTHON) -c 'from stagesizer import tables; print(*tables.DEVICES)')

@@ -27,7 +27,10 @@ SEED = 1
 RUN_LIMIT = 2000
 MINUTES = 5
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
-PROBLEM = re.compile(r"^\s*(error\b|.*\berror:|.*could not find|.*unknown subckt|.*no such|.*not found"
+# A pivot not found while gmin stepping is a step of the stepping, not a failure: a stepping that fails ends in
+# one of the other lines.
+PROBLEM = re.compile(r"^(?!\s*warning: spfactor\.c, \d+, pivot for step = \d+ not found\s*$)"
+                     r"\s*(error\b|.*\berror:|.*could not find|.*unknown subckt|.*no such|.*not found"
                      r"|.*timestep too small|.*simulation\(s\) aborted|.*doAnalyses)", re.I | re.M)
 
 

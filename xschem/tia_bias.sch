@@ -735,7 +735,7 @@ C {lab_pin.sym} 7060 90 0 1 {name=l10201 lab=VTG}
 C {lab_pin.sym} 7020 60 0 0 {name=l10202 lab=PGF}
 C {lab_pin.sym} 7060 30 0 1 {name=l10203 lab=VDD}
 C {lab_pin.sym} 7060 60 0 1 {name=l10204 lab=VDD}
-C {sg13g2_pr/rppd.sym} 3200 360 0 0 {name=RB1_1 w=2e-6 l=56.625e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 360 0 0 {name=RB1_1 w=2e-6 l=56.615e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 330 0 0 {name=l10205 lab=EB1}
 C {lab_pin.sym} 3200 390 0 0 {name=l10206 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3320 360 0 0 {name=RB3_1 w=1e-6 l=52.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -156,3 +156,15 @@ def test_a_run_that_writes_no_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(spice.SpiceError, match="wrote no log"):
         spice.run(deck("silent", ""), tmp_path / "runs")
+
+
+@pytest.mark.parametrize("line, fails", [
+    ("Warning: spfactor.c, 230, Pivot for step = 1668 not found", False),
+    ("Warning: singular matrix:  check nodes n.x1.a and n.x1.b", False),
+    ("Warning: spfactor.c, 230, Pivot for step = 1668 not found; gmin stepping failed", True),
+    ("Error: no such vector v(out)", True),
+    ("Warning: model npn13G2 not found", True),
+    ("doAnalyses: iteration limit reached", True),
+])
+def test_a_pivot_step_of_gmin_stepping_is_no_failure_and_every_other_not_found_is(line, fails):
+    assert bool(spice.PROBLEM.match(line)) == fails

@@ -9,27 +9,27 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 59 
 | value | at tt | rule | inputs |
 |---|---|---|---|
 | c_c4_f | 7.05 pF | R_C4 C_C4 pole at a fiftieth of the band | r_c4_ohm 320 ohm |
-| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.875e+09; peaking_db 0.7901; at fast with 0 uA; predicted_db 0.6774; target_db 0.8 |
-| gain_a | 2.55 A | A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase margin | v_rl2_v 337 mV; v_re2_v 106 mV; gbw_rad_s 2.07e+11; c_y_f 37.3 fF; phase_margin_deg 80 |
+| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.878e+09; peaking_db 0.7892; at fast with 0 uA; predicted_db 0.6748; target_db 0.8 |
+| gain_a | 2.55 A | A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase margin | v_rl2_v 336 mV; v_re2_v 106 mV; gbw_rad_s 2.07e+11; c_y_f 37.3 fF; phase_margin_deg 80 |
 | i_c1_a | 214 uA | I_C1 = (R_F I_C1) / R_F | v_f_v 480 mV; r_f_ohm 2.25 kohm |
 | i_c2_a | 1.02 mA | the second stage's share of the supply budget at tt | budget_a 4.73 mA; tail_share_a 1 mA |
 | i_ref1_a | 53.6 uA | I_C1 / n1, the V_B1 branch at one Q1 unit's current | i_c1_a 214 uA; n1 4 |
 | i_tail_a | 1 mA | what the supply budget at tt leaves for the follower's tail | budget_a 4.73 mA; others_a 2.72 mA |
-| n1 | 4 | units from the offset budget at slow, the larger of offset budget at slow (4.00); eq. 13 alone would ask for 12.16 at this current density, taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08507; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
-| n2 | 6 | units from the offset budget at slow, the larger of offset budget at slow (5.49) and eq. 12 (0.31), taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08507; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
+| n1 | 4 | units from the offset budget at slow, the larger of offset budget at slow (4.00); eq. 13 alone would ask for 12.16 at this current density, taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08508; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
+| n2 | 6 | units from the offset budget at slow, the larger of offset budget at slow (5.50) and eq. 12 (0.31), taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08508; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
 | n3 | 4 | half of Q2's units taken up to an even count, at least two | n2 6 |
-| n4 | 6 | units from the offset budget at slow, the larger of offset budget at slow (4.80), taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08507; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
+| n4 | 6 | units from the offset budget at slow, the larger of offset budget at slow (4.80), taken up to an even count | sigma_target_v 2.12 mV; x_opt1 0.08508; c_pi1_f 45.3 fF; c_pi2_f 1.39 fF |
 | r_c4_ohm | 323 ohm | V_CE4 = V_RL2 + V_BE4 - I_C4 R_C4 reaches the ceiling with 1 mA into IN | corner hot_hv; vce4_v 1.29 V; ceiling_v 1.3 V; i_c4_a 1.08 mA |
 | r_e2_ohm | 104 ohm | R_E2 = V_RE2 / I_C2 | v_re2_v 106 mV; i_c2_a 1.02 mA |
 | r_f_max_ohm | 2.47 kohm | eq. 3 at X at slow: the X pole at the bandwidth target, C_mu2 with the cascode's Miller factor; eq. 11 agrees | gain_a 2.49 A; c_x_f 52.2 fF; miller 2.087; target_hz 3.85e+09 |
 | r_f_ohm | 2.24 kohm | gain at lowr: R_F >= Z_T,min (1 + T) / T / s | z_min_ohm 1.02 kohm; loop_gain 1.191; split 0.9093 |
-| r_l2_ohm | 334 ohm | R_L2 = V_RL2 / I_C2 | v_rl2_v 337 mV; i_c2_a 1.02 mA |
+| r_l2_ohm | 334 ohm | R_L2 = V_RL2 / I_C2 | v_rl2_v 336 mV; i_c2_a 1.02 mA |
 | r_s_ohm | 1.84 kohm | R_S = V_IN / I_C1 | v_in_v 396 mV; i_c1_a 214 uA |
 | segments | r_s 2 series, r_l1 4 series, r_f 2 series, r_l2 2 parallel, r_e2 2 parallel, r_c4 2 parallel | the least even count of series segments at most 50 um long, or two parallel ones of half the width where a series segment would be shorter than wide |  |
-| supply_budget_a | 4.73 mA | the plan's supply budget at tt, less where the power with light would pass the power row | worst_corner hot_hv; worst_power_w 0.01939 |
+| supply_budget_a | 4.73 mA | the plan's supply budget at tt, less where the power with light would pass the power row | worst_corner hot_hv; worst_power_w 0.01938 |
 | v_b3_v | 1.94 V | V_C2 = V_B3 - V_BE3 in the middle of the range that keeps Q2 and Q3 inside the window, dark and with 1 mA into IN | lowest_c2_v 980 mV; highest_c2_v 1.27 V |
 | v_f_v | 480 mV | R_F I_C1 with the widest bandwidth at slow that meets every row, none keeping every budget, searched in steps of 0.01 V from 0.37 V on the tables, the 2 widest settled again with the schematic read back | target_hz 3.85e+09 |
-| v_in_v | 394 mV | V_CE1 = V_X - V_IN reaches the floor plus its margin at the least corner | corner lowr; vce1_v 455 mV; floor_v 450 mV |
+| v_in_v | 394 mV | V_CE1 = V_X - V_IN reaches the floor plus its margin at the least corner | corner lowr; vce1_v 454 mV; floor_v 450 mV |
 | v_re2_v | 106 mV | V_RE2 at the floor that the peaking at fast set | v_t_v 25.9 mV; eq2_gain_a 3.77 A |
 
 ## R_F I_C1 candidates
@@ -53,7 +53,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | 0.49 V | no | R_F: the gain row at lowr needs at least 2226 ohm and eq. 3 at X allows at most 2178 ohm for the bandwidth at slow, so no size meets both |
 | 0.36 V | no | 2.83 GHz at slow with C_peak 713 fF |
 | 0.35 V | no | 2.72 GHz at slow with C_peak 700 fF |
-| 0.48 V | yes | 3.87 GHz at slow with C_peak 819 fF |
+| 0.48 V | yes | 3.88 GHz at slow with C_peak 819 fF |
 | 0.47 V | yes | 3.81 GHz at slow with C_peak 794 fF |
 
 ## Predicted rows
@@ -62,8 +62,8 @@ In the order tried; the last ones are settled again with the schematic read back
 |---|---|---|---|---|
 | gain (row) | lowr | 1.01 kohm | >= 1 kohm | yes |
 | bandwidth (row) | slow | 3.74 GHz | >= 3.5 GHz | yes |
-| noise (row) | slow | 571 nA | <= 800 nA | yes |
-| peaking (row) | fast | 0.677 dB | <= 1.000 dB | yes |
+| noise (row) | slow | 570 nA | <= 800 nA | yes |
+| peaking (row) | fast | 0.675 dB | <= 1.000 dB | yes |
 | power (row) | hot_hv | 17.2 mW | <= 20 mW | yes |
 | offset (row) | slow | 8.8 mV | <= 10 mV | yes |
 | vce (row) | fast | 1.22 V | <= 1.4 V | yes |
@@ -73,9 +73,9 @@ In the order tried; the last ones are settled again with the schematic read back
 | vce floor in the dark (budget) | lowr | 453 mV | >= 400 mV | yes |
 | bandwidth at slow with margin (budget) | slow | 3.74 GHz | >= 3.85 GHz | no |
 | offset at 125 C (budget) | slow | 8.8 mV | <= 9 mV | yes |
-| noise at 125 C (budget) | slow | 571 nA | <= 600 nA | yes |
+| noise at 125 C (budget) | slow | 570 nA | <= 600 nA | yes |
 | vce with 1 mA (budget) | hot_hv | 1.29 V | <= 1.3 V | yes |
-| peaking at fast and highr in ngspice (budget) | fast | 0.790 dB | <= 0.800 dB | yes |
+| peaking at fast and highr in ngspice (budget) | fast | 0.789 dB | <= 0.800 dB | yes |
 | supply current at tt (budget) | tt | 4.69 mA | <= 5.1 mA | yes |
 
 ## Offset and the planted fault
@@ -83,7 +83,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | corner | sigma | abs(mean) + 3 sigma | one replica Q1 unit short | (R_F / R_S) V_T ln(n1 / (n1 - 1)) |
 |---|---|---|---|---|
 | tt | 2.38 mV | 7.13 mV | 6.46 mV | 9.06 mV |
-| slow | 2.93 mV | 8.8 mV | 8.13 mV | 12 mV |
+| slow | 2.93 mV | 8.8 mV | 8.14 mV | 12 mV |
 | fast | 2 mV | 6 mV | 5.2 mV | 7.04 mV |
 
 ## History
