@@ -700,9 +700,12 @@ tia_bias.area_um2 and 2193 fF for tia_bias.wiring_fF. The extracted netlist
 has no wire resistance, so its DC figures equal the schematic's (within
 4 ppm). Its wiring capacitance slows start-up by about 290 ns, as the last
 table shows. Much of the wiring is the MIMs' Metal5 plates over the trunks
-and tracks. The rows of the block in ``signoff/tia_bias.toml`` could not be
-judged by signoff, because bias_char's i_b1 line names MPB1 (see
-``signoff/pending``).
+and tracks. bias_char reads I_B1 as the current into QB1's collector and base
+and out to the loads, since MPB1 is drawn as separate units that no
+extraction keeps by name. With the sizes committed at 0131937 the run of
+``signoff run signoff/tia_bias.toml`` in ``.ci/run`` ends SIGNOFF PASS: DRC
+and LVS clean, 28357 um2, 2197 fF of wiring, and every row met on the
+extracted netlist at the seven corners (README, "tia_bias").
 
 Tests
 -----

@@ -328,6 +328,16 @@ bandwidth at slow misses the plan's 3.85 GHz budget, which the loop judges on
 the prediction, while ngspice reads 3.875 GHz for the same sizes.
 ``sizes.md`` holds every value with its rule.
 
+The bias block was then drawn in units and segments as its layout draws them,
+which moved the read-back corrections by under 0.2 %, so ``make size`` was run
+again and wrote the sizes committed at 0131937 in 193 s (R_S 1837.79 against
+1838.12 ohm, R_F 2238.74 against 2238.72 ohm, V_B3 1.9424 against 1.9425 V).
+Every row on that schematic at every corner is in the README ("tia_pair's rows
+on the schematic"). Against the table below, start-up takes up to 8 ns
+longer (3380 against 3372 ns at cold_lv), V_CE during start-up at cold_lv
+falls by 2 mV to 1.370 V, and every other figure moves by at most one unit of
+its last digit.
+
 The segments moved the sizes. The link of R_F's two segments delays the
 feedback and raises the peaking at fast, so V_RE2 rises from 86 to 106 mV to
 hold it, A falls, and the gain floor at lowr asks for more R_F (2.24 against

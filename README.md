@@ -61,12 +61,16 @@ printed by `signoff sim signoff/prims.toml char_rppd --corner tt` (and
 ratio at tt, slow and fast (`make signoff`, commit 9c1945c), against the rows'
 limits of 0.97 and 1.03.
 
-`.ci/run` on a clean clone with an empty HOME took 629 s on the 8-core
-machine at commit 89e24de: 35 s to install the Python packages, 408 s of
-pytest, 23 s for the primitives' sign-off and 162 s for tia_pair's with its
-fault checks (its log, `build/ci-stages.txt`, times every stage). Most of the
-pytest time is the sizing loop, run on the tables four times and once with the
-schematic read back, and the Monte Carlo tests.
+`make signoff` also signs off the four array test cells (section Layout), and
+`make signoff-tia_bias` the bias block as a cell of its own; both must end
+`SIGNOFF PASS`. `.ci/run` on a clean clone with an empty HOME took 1404 s on
+the 8-core machine at commit 0131937: 52 s to install the Python packages,
+1003 s for `make test` (the netlists, every layout and pytest), 16 s for the
+primitives' and arrays' sign-off, 17 s for tia_bias's and 315 s for
+tia_pair's with its fault checks (its log, `build/ci-stages.txt`, times every
+stage). Most of the pytest time is the sizing loop, run on the tables four
+times and once with the schematic read back, the Monte Carlo tests and the
+bias block's benches at every corner.
 
 ## Device tables
 
@@ -176,14 +180,21 @@ exits with status 1; `stagesizer apply` refuses an attempt. `sizes.md` gives
 every value with the rule that set it, its inputs and its history.
 `stagesizer apply` writes the core (`xschem/tia_core.sch`), the replica
 (`xschem/tia_replica.sch`, the same core with its input open), the top level
-(`xschem/tia_pair.sch`), their symbols and `views/tia_pair.sym`, and sets the
-five instances of the drawn bias block (`xschem/tia_bias.sch`,
-`doc/bias_block.rst`) that follow the sizes. Every unit of a matched
-transistor is an instance of its own.
+(`xschem/tia_pair.sch`), their symbols and `views/tia_pair.sym`, and draws
+the part of the bias block (`xschem/tia_bias.sch`, `doc/bias_block.rst`)
+below its marked line that follows the sizes: MPB1's and MPTG's units, RB1,
+RB3's segments and MNTG. Every unit of a matched transistor and every segment
+of a resistor is an instance of its own. The layout interleaves each resistor
+of the core with the replica's as A B B A segments, so the loop chooses every
+resistor's segment count and connection (series for a long one, two parallel
+halves for a short one such as R_E2), writes them to `sizes.toml` and sizes on
+the segmented schematic, and gives Q1 to Q4 even unit counts so that the
+checkerboard rows are common-centroid (`doc/sizing.rst`, "Resistor
+segments").
 
-`make size` took 95 s on the 8-core machine: 16 candidates on the tables in
-63 passes and 76 ngspice runs of the schematic with two workers (the run of
-`make size` that wrote the sizes committed at 26f254e). The plan's budget is 30 s on one
+`make size` took 193 s on the 8-core machine, beside other runs: 59 passes on
+the tables and 76 ngspice runs of the schematic with two workers (the run of
+`make size` that wrote the sizes committed at 0131937). The plan's budget is 30 s on one
 core (`signoff/pending`). A second run in its own
 process writes the same bytes, which a test checks against the committed
 files.
@@ -207,8 +218,10 @@ nothing already written is touched.
 
 Every sizes file is checked on read, by `predict`, `verify`, `apply` and the
 loop bench. Each table must be a table with every required key; the format
-must be 1, the kit ihp-sg13g2 and the topology cb-tia. Unit counts n1 to n4
-are whole numbers from 1 to 1000. Every other value must be a finite, positive
+must be 2, the kit ihp-sg13g2 and the topology cb-tia. Unit counts n1 to n4
+are even whole numbers from 2 to 1000, and each resistor's segments (an even
+count of at least two, series or parallel) must give its value with their
+heads. Every other value must be a finite, positive
 number in its range: C_PD from 10 fF to 10 pF and the rate from 100 Mb/s to
 50 Gb/s, as `stagesizer size` takes them on its command line; resistors from
 1 ohm to 10 Mohm and above the two heads of an rppd of their width, at widths
@@ -240,32 +253,34 @@ schematic at every corner, and the plan's budget of 3.85 GHz at slow is kept:
 
 | row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| gain (kohm) | 1.224 | 1.219 | 1.178 | 1.014 | 1.429 | 1.072 | 1.320 | >= 1 kohm |
-| bandwidth (GHz) | 7.43 | 3.96 | 11.37 | 5.23 | 9.57 | 6.48 | 6.30 | >= 3.5 GHz |
-| noise (nA) | 460 | 609 | 372 | 599 | 367 | 581 | 395 | <= 800 nA |
-| peaking (dB) | 0.01 | 0.01 | 0.77 | 0.01 | 0.04 | 0.02 | 0.00 | <= 1 dB |
-| power (mW) | 12.1 | 10.8 | 14.4 | 12.9 | 12.0 | 17.6 | 8.3 | <= 20 mW |
-| largest V_CE (V) | 1.036 | 1.043 | 1.211 | 1.049 | 1.202 | 0.985 | 1.152 | <= 1.4 V |
-| settling (ps) | 250 | 351 | 263 | 290 | 221 | 256 | 291 | <= 1000 ps |
-| largest V_CE with light (V) | 1.150 | 1.093 | 1.220 | 1.084 | 1.227 | 1.298 | 1.154 | <= 1.4 V |
-| power with light (mW) | 13.8 | 12.1 | 16.4 | 14.5 | 13.6 | 19.4 | 9.7 | <= 20 mW |
-| peaking with 100 uA (dB) | 0.02 | 0.01 | 0.02 | 0.02 | 0.02 | 0.03 | 0.01 | <= 1 dB |
-| settling with 100 uA (ps) | 369 | 566 | 266 | 399 | 342 | 393 | 305 | <= 1000 ps |
-| start-up (ns) | 2697 | 3066 | 2356 | 2818 | 2538 | 2371 | 3323 | <= 5000 ns |
-| largest V_CE during start-up (V) | 1.074 | 1.143 | 1.214 | 1.250 | 1.226 | 1.176 | 1.330 | <= 1.4 V |
+| gain (kohm) | 1.227 | 1.203 | 1.196 | 1.007 | 1.443 | 1.072 | 1.304 | >= 1 kohm |
+| bandwidth (GHz) | 7.34 | 3.88 | 11.37 | 4.97 | 9.64 | 6.21 | 5.95 | >= 3.5 GHz |
+| noise (nA) | 448 | 592 | 362 | 582 | 358 | 565 | 385 | <= 800 nA |
+| peaking (dB) | 0.02 | 0.01 | 0.79 | 0.02 | 0.24 | 0.03 | 0.01 | <= 1 dB |
+| power (mW) | 11.7 | 10.4 | 13.9 | 12.5 | 11.6 | 17.2 | 7.8 | <= 20 mW |
+| largest V_CE (V) | 1.042 | 1.089 | 1.217 | 1.097 | 1.210 | 1.018 | 1.138 | <= 1.4 V |
+| settling (ps) | 252 | 362 | 271 | 296 | 221 | 262 | 296 | <= 1000 ps |
+| largest V_CE with light (V) | 1.168 | 1.104 | 1.239 | 1.099 | 1.245 | 1.292 | 1.139 | <= 1.4 V |
+| power with light (mW) | 13.7 | 12.0 | 16.3 | 14.4 | 13.5 | 19.4 | 9.6 | <= 20 mW |
+| peaking with 100 uA (dB) | 0.03 | 0.02 | 0.04 | 0.03 | 0.03 | 0.03 | 0.02 | <= 1 dB |
+| settling with 100 uA (ps) | 387 | 604 | 271 | 429 | 359 | 418 | 315 | <= 1000 ps |
+| start-up (ns) | 2741 | 3118 | 2385 | 2859 | 2566 | 2407 | 3380 | <= 5000 ns |
+| largest V_CE during start-up (V) | 1.205 | 1.158 | 1.301 | 1.224 | 1.210 | 1.171 | 1.370 | <= 1.4 V |
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of `signoff run
-signoff/tia_pair.toml` at commit eab63b6, which took 162 s on the 8-core
-machine with its fault checks, but for the two start-up rows, which are the
-same run's at commit 26f254e, after the bias block's start-up was mended (the
-other rows moved by under 0.001 % there, settling by 0.1 ps). The offset row's |mean| + 3 sigma over 40
-samples is 6.62 mV at tt, 8.29 mV at slow and 5.52 mV at fast in the same run.
-The noise at slow, 609 nA, passes the row but not the plan's budget of 600 nA
-(`stagesizer:noise-budget`). The three planted faults are caught, the
-replica with one Q1 unit short by the offset row (next section).
+signoff/tia_pair.toml` in the clean-clone `.ci/run` at commit 0131937, on the
+segmented schematic, which took 315 s on the 8-core machine with its fault
+checks. The offset row's |mean| + 3 sigma over 40 samples is 6.30 mV at tt,
+7.80 mV at slow and 5.34 mV at fast in the same run. The noise at slow, 592
+nA, keeps the plan's budget of 600 nA; the bandwidth at slow, 3.88 GHz, keeps
+its 3.85 GHz by 25 MHz, where the loop's prediction reads 3.74 GHz
+(`stagesizer:bandwidth-budget`). The loop bench reads a phase margin of 55.1
+to 116.2 degrees over the seven corners, the least at fast. The three planted
+faults are caught in the same run, the replica with one Q1 unit short by the
+offset row (next section).
 The loop takes R_F's bandwidth bound at X from eq. 3, so eq. 3 without its
-(1 + A) leaves `stagesizer size` no sizes (R_F at most 477 ohm, under the gain
-row's floor, and eq. 11 disagrees) and fails the tables-only sizing test of
+(1 + A) leaves `stagesizer size` no sizes (R_F at most 477 ohm on the sizes of
+1d2c558, under the gain row's floor, and eq. 11 disagrees) and fails the tables-only sizing test of
 `make test-method`, which holds R_F within 5 % of the committed R_F; and
 R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 `make apply`) fails the gain row.
@@ -274,9 +289,9 @@ R_F at half its value (a patch to `designs/tia_pair/sizes.toml`, rebuilt by
 
 The offset row runs the `tia_pair_offset` bench (an `.op`, printing
 v(OUT) - v(OUTREF) and both output levels) through signoff's 40 fixed-seed
-samples at tt, slow and fast. On the schematic |mean| + 3 sigma is 6.62 mV at
-tt, 8.29 mV at slow and 5.52 mV at fast (`signoff run signoff/tia_pair.toml`,
-commit eab63b6). The same seeds run outside signoff with `make mc N=40
+samples at tt, slow and fast. On the segmented schematic |mean| + 3 sigma is
+6.30 mV at tt, 7.80 mV at slow and 5.34 mV at fast (`signoff run
+signoff/tia_pair.toml` in `.ci/run` at commit 0131937). The same seeds run outside signoff with `make mc N=40
 CORNER=slow` (`stagesizer mc`), which swaps the bench's libraries for the
 kit's mismatch sections and gives every sample its own `.option seed`; `make
 mc N=1000 SEED=1` runs more. Each run of `stagesizer mc` works in a folder of
@@ -309,8 +324,11 @@ sample of those 300, seed 8130, reads +10.19 mV, a draw of 3.5 sigma. It is
 kept as a fixed case that `make mc-draws` reruns (`stagesizer mc --samples 1
 --seed 8130 --corner slow`, 10.185 mV) and is listed in `signoff/pending` as a
 draw beyond the limit. With the sizes before the 10 mV search the same 300 tt
-seeds held 7.54 mV and seed 104950 read +10.44 mV; with the present sizes it
-reads 6.87 mV.
+seeds held 7.54 mV and seed 104950 read +10.44 mV; with the sizes of
+eab63b6 it reads 6.87 mV. On the segmented sizes of 278f976 seed 8130 reads
+2.078 mV, so the draw beyond the limit no longer stands, and no draw beyond it
+has been searched for on them (`stagesizer:offset-draws`, a listed strict
+xfail).
 
 Every `.op` of the whole block, and of `tia_bias` alone, reaches its point only
 by gmin stepping, and ngspice prints "temperature limiting function received
@@ -407,9 +425,85 @@ the tail and Q4"). The least margin is 70 mV, Q3 at cold_lv.
 
 ## Layout
 
-`make gds` writes the test cells to `build/gds/` with
-`klayout -zz -r layout/build.py`, which needs `KLAYOUT_PATH` set to the kit's
-KLayout folder for the SG13_dev PCells (the Makefile sets it). `make netlists`
-writes the cells' schematics to `build/spice/` and the testbenches to
-`build/benches/`. GDS, netlists and sign-off reports stay in `build/` and are
-never committed.
+Every layout is drawn by klayout.db scripts in `layout/` and nothing is drawn
+by hand. `make gds` writes the primitives' test cells, the array test cells
+and the bias block to `build/gds/` with `klayout -zz -r layout/build.py`,
+which needs `KLAYOUT_PATH` set to the kit's KLayout folder for the SG13_dev
+PCells (the Makefile sets it). `make netlists` writes the cells' schematics to
+`build/spice/` and the testbenches to `build/benches/`. GDS, placement maps,
+netlists and sign-off reports stay in `build/` and are never committed.
+
+| file | contents |
+|---|---|
+| `layout/tech.py` | layer numbers and rule values, each named by its rule in the SG13G2 layout rules |
+| `layout/prims/` | sg13_hv_nmos and sg13_hv_pmos, rppd, cap_cmim, the kit's npn13G2 PCell placed upright, via stacks, ties and the substrate guard ring (`ring.py`) |
+| `layout/route.py` | straight wires and via stacks on a track grid; a shape that touches or comes nearer than the layer's space to another net's shape raises at once |
+| `layout/arrays.py` | matched npn13G2 row pairs in a checkerboard and matched rppd rows of A B B A segments, each with a dummy at every row end, and their placement maps |
+| `layout/sheets.py` | the array test cells' schematics, written from the placement maps (`make sheets`) |
+| `layout/tia_bias.py` | the bias block, drawn from its netlist |
+
+The routing layers follow their use: Metal1 inside a unit, Metal2 vertical and
+Metal3 horizontal between units, Metal4 for the bias nets, Metal5 and
+TopMetal1 for the supplies. A unit that a device lacks (the replica's fault)
+becomes a dummy in place, with every terminal on VSS, so nothing else moves.
+Each array writes `build/gds/CELL.map.json` with every unit's device, side,
+row, column, centre and nets; reading a missing, garbled or incomplete map
+fails. For every even unit count from 2 to 12 the centroids of A and B agree
+to one grid step, read from the map and from the GDS (`pytest
+tests/layout/test_arrays.py`). With one unit fewer on one side the offset is
+1583 nm for 4 and 3 units and 2561 nm for 10 and 9 (the same tests, printed
+with `-s -k offset_reported`, on the working tree at c41272a).
+
+### The array test cells
+
+The array test cells are signed off with the primitives by `make signoff`.
+Their xschem schematics hold every unit and segment, dummies too, and LVS
+merges the series segments and drops the shorted dummies.
+
+| test cell | contents | area (um2) | wiring (fF) |
+|---|---|---:|---:|
+| arr_npn_q1 | npn13G2 A and B, 4 units each, two checkerboard rows | 671.5 | 50.3 |
+| arr_npn_q2 | npn13G2 A and B, 10 units each | 1271.9 | 114.4 |
+| arr_npn_q1_short | the Q1 pair with one B unit fewer, the replica fault's shape | 671.5 | 49.4 |
+| arr_rppd_rs | rppd A and B of 1.64 kohm at w = 10 um, two series segments each | 2208.3 | 207.5 |
+
+Area and wiring are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run
+signoff/prims.toml` at commit 0131937 (`build/signoff/prims/report.json`).
+Summed per net from `signoff extract signoff/prims.toml arr_npn_q1 arr_npn_q2`
+on the working tree at c41272a, the A and B nets of each pair carry wiring
+within 3 % of each other (CA 12.43 fF against CB 12.53 fF in arr_npn_q1, EA
+36.68 fF against EB 36.49 fF in arr_npn_q2).
+
+### tia_bias
+
+The bias block is a cell of its own, with its own substrate ring to VSS and
+the ports VDD, VSS, VB1, VB3 and VTG labelled on Metal4 in the top cell.
+`layout/tia_bias.py` reads `build/spice/tia_bias.spice`, the netlist of the
+schematic that `stagesizer apply` draws from `sizes.toml`, so a changed size
+redraws the layout (a test applies 10 % more I_B1 and 60 mV more V_B3 and
+finds MPB1's new unit count and RB3's new segment length in the GDS). The
+schematic draws every unit and segment that the layout draws: the PG and PGF
+mirrors as rows of single 2 um long fingers with dummies at the row ends, QCA
+centred among QCB1 to QCB8, the long resistors in series segments near 50 um
+and the two 80 um MIMs as four units each (`doc/bias_block.rst`).
+
+`make signoff-tia_bias` runs `signoff run signoff/tia_bias.toml`: DRC, LVS
+and extraction of the cell, and the block's own rows on the extracted netlist
+at the seven corners, from the `bias_char` testbench. The tail current must
+lie within 5 % of the sizes' I_TAIL scaled as 1/R of the corner's rppd sheet,
+and V_B3 within 20 mV of the sizes' V_B3; a test holds the rows' bounds to
+`sizes.toml`. Only `SIGNOFF PASS` passes `make check`.
+
+| figure | tt | slow | fast | lowr | highr | hot_hv | cold_lv |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tail current (mA) | 1.0016 | 0.8941 | 1.1222 | 1.0950 | 0.9182 | 1.0885 | 0.9211 |
+| V_B3 (V) | 1.9393 | 1.9431 | 1.9346 | 1.9540 | 1.9267 | 1.9444 | 1.9424 |
+
+The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
+rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
+(fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
+`build/signoff/tia_bias/spec/values.csv` of the run at commit 0131937, which
+ends `SIGNOFF PASS`, with an area of 28357 um2
+and 2197 fF of extracted wiring capacitance (`tia_bias.area_um2`,
+`tia_bias.wiring_fF`). Start-up and the two loops' phase margins are held on
+the schematic by `pytest tests/bias` (`bias_block:extracted-rows`).
