@@ -9,17 +9,9 @@ import pytest
 from layout import arrays, cells, route, tech
 from layout.prims import rppd
 from stagesizer import kit
+from tests.layout.drawing import new_cell
 
 ROOT = Path(__file__).resolve().parents[2]
-LAYOUTS = []
-
-
-def new_cell():
-    # the layout is kept, because a cell dies with its layout
-    layout = db.Layout()
-    layout.dbu = tech.DBU_UM
-    LAYOUTS.append(layout)
-    return layout.create_cell("T")
 
 
 def klayout(script, folder, *arguments):

@@ -8,23 +8,9 @@ import pytest
 from layout import cells, tech
 from layout.prims import cmim, mos, npn, rppd
 from layout.prims.via import via_stack
+from tests.layout.drawing import new_cell, shapes
 
 ROOT = Path(__file__).resolve().parents[2]
-
-
-LAYOUTS = []
-
-
-def new_cell():
-    # the layout is kept, because a cell dies with its layout
-    layout = db.Layout()
-    layout.dbu = tech.DBU_UM
-    LAYOUTS.append(layout)
-    return layout.create_cell("T")
-
-
-def shapes(cell, name):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(name))))
 
 
 # MOS

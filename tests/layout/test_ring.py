@@ -3,20 +3,7 @@ import pytest
 
 from layout import tech
 from layout.prims import ring
-
-LAYOUTS = []
-
-
-def new_cell():
-    # the layout is kept, because a cell dies with its layout
-    layout = db.Layout()
-    layout.dbu = tech.DBU_UM
-    LAYOUTS.append(layout)
-    return layout.create_cell("T")
-
-
-def shapes(cell, name):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(name))))
+from tests.layout.drawing import new_cell, shapes
 
 
 AROUND = db.Box(0, 0, 20000, 12000)
