@@ -98,7 +98,8 @@ Sizes a generator rewrites
 
 ``stagesizer apply`` draws these instances again below a marked line at the
 end of ``tia_bias.sch``, so a changed finger or segment count adds or removes
-instances. Everything above that line is drawn by hand.
+instances. Everything above that line is the committed schematic, which apply
+leaves as it is.
 
 Units, segments and dummies
 ---------------------------

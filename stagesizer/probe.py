@@ -318,11 +318,6 @@ def _ends(chain):
     return f"{first.nodes[side]} to {last.nodes[1 - index]}"
 
 
-def feedback_resistor(devices, out="OUT", cell=CELL):
-    """R_F's segment on OUT and the index of its OUT-side terminal."""
-    return feedback_chain(devices, out, cell)[0]
-
-
 def probe_cards(forward, back):
     """Tian's probe: a 0 V source from R_F's side to the amplifier's output, and a current into R_F's side."""
     return [f"Vtian {forward} {back} dc 0 ac {{tian_v}}", f"Itian 0 {forward} dc 0 ac {{tian_i}}"]

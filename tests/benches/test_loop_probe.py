@@ -177,8 +177,6 @@ def test_r_f_of_the_signal_tia_in_the_schematic_is_its_chain_of_segments():
     chain = probe.feedback_chain(devices)
     assert [(part.name, part.nodes[:2], side) for part, side in chain] == [
         ("Xxsig_R_F_0", ["OUT", "xsig_r_f_link1"], 0), ("Xxsig_R_F_1", ["xsig_r_f_link1", "xsig_x"], 0)]
-    resistor, side = probe.feedback_resistor(devices)
-    assert (resistor.name, side) == ("Xxsig_R_F_0", 0)
 
 
 def test_r_f_in_the_flat_case_by_its_nets():

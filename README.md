@@ -425,8 +425,8 @@ the tail and Q4"). The least margin is 70 mV, Q3 at cold_lv.
 
 ## Layout
 
-Every layout is drawn by klayout.db scripts in `layout/` and nothing is drawn
-by hand. `make gds` writes the primitives' test cells, the array test cells
+Every layout is drawn by the klayout.db scripts in `layout/`, from the
+committed sources. `make gds` writes the primitives' test cells, the array test cells
 and the bias block to `build/gds/` with `klayout -zz -r layout/build.py`,
 which needs `KLAYOUT_PATH` set to the kit's KLayout folder for the SG13_dev
 PCells (the Makefile sets it). `make netlists` writes the cells' schematics to
