@@ -46,12 +46,14 @@ density of MNEX (6 uA in 4 um by 2 um). Matching that density keeps the
 amplifier free of systematic offset. Why these parts are needed is explained
 under Noise below.
 
-CB3 and CTG decouple VB3 and VTG, each a 40 um by 40 um cap_cmim of 2.41 pF at
-tt and 2.17 pF at fast, its least. CB1 on VB1 and CPF each hold what one 80 um
-by 80 um plate would, 9.61 pF at tt and 8.65 pF at fast, in four units. RB1 is 6.54 kohm and RPF 30.9 kohm at tt, so the
-filter's time constant is 0.30 us at tt (536 kHz) and 0.37 us at slow, its
-longest (from ``.venv/bin/python -c "from stagesizer import kit; print([kit.cmim_capacitance_f(w, w, c) for w in (40, 80) for c in kit.CORNERS], [kit.rppd_resistance_ohm(1, 120, c) for c in kit.CORNERS], kit.rppd_resistance_ohm(2, 50.345))"``,
-commit 753858d).
+The decoupling is sized by its share of the input noise (Decoupling, below).
+CB1 on VB1 is one cap_cmim of 44.5 um by 71.87 um, 4.81 pF at tt; CTG on VTG
+one of 14.11 um square, 0.30 pF; CPF on PGF one of 9.955 um square, 0.15 pF.
+CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, source, drain and body
+on VSS, which hold at least the 2.41 pF of the 40 um MIM that CB3 was at
+every corner. RB1 is 7.35 kohm and RPF 30.9 kohm at tt, so the filter on PGF
+now has a time constant of 4.6 ns at tt (34 MHz); the filter's part of the
+noise was measured to be small (Decoupling).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -146,9 +148,8 @@ on VSS.
 The devices that are not matched are split only where the layout needs it.
 MNEX, MPBO and MNBS are drawn as two, four and four parallel units of one
 finger (2, 4 and 2 um), because the layout's rows take single fingers. RPF is
-three series segments of 39.82 um. CB1 and CPF are each four cap_cmim units of
-39.975 um by 39.975 um (9.613 pF together at tt, against 9.613 pF of one 80 um
-plate, which MIM.g does not allow). A series segment adds two contact heads,
+three series segments of 39.82 um. CB3's fourteen MOS gates stand in a strip
+of their own. A series segment adds two contact heads,
 so each segment is R / n with its own heads (``dc.rppd_length_um``), which
 keeps every resistance at its value. RCP (54.1 um), RBZ (50 um) and RB1
 (53.125 um) stay single segments of the same height as the others.
@@ -321,8 +322,9 @@ MPB1 17/2 times larger.
 Three changes address these paths. RPF and CPF feed MPB1 and MPTG from PG
 through a 536 kHz low-pass, which removes the noise of MNEX and MPCM and the
 error amplifier's noise above that frequency. Its time constant is bounded by
-start-up, and its own noise is about kT/CPF at PGF, which is why CPF is
-9.6 pF. The error amplifier's PMOS pair has sixteen times the gate area and
+start-up, and its own noise is about kT/CPF at PGF, which is why CPF was
+9.6 pF; the decoupling study below measured that a 0.15 pF CPF adds 1.1 % to
+the input noise at slow, so it is now 0.15 pF. The error amplifier's PMOS pair has sixteen times the gate area and
 twice the current, which lowers its flicker and its white noise. CB1, four
 times larger, moves the pole of VB1 to about 2.3 MHz, so the noise of MPB1,
 QB1 and RB1 themselves reaches the input over a quarter of the band.
@@ -592,6 +594,264 @@ margin was 59.3 degrees (highr). The buffer sees only its own 2.41 pF here.
 Capacitance that the TIA adds on VB3 lowers its margin, so any decoupling there
 must be checked with it.
 
+Decoupling
+----------
+
+Each decoupling capacitor is sized by its share of the integrated input noise
+at slow, the corner of the noise row's least margin. The reference is the
+drawing before this change: CB1 and CPF four 39.975 um MIM units each
+(9.61 pF at tt), CB3 and CTG one 40 um unit each (2.41 pF). One capacitor at a
+time goes down a ladder from twice to a sixty-fourth of its reference, the
+others at their reference, and tia_pair's noise and ac benches run at slow
+with it. A capacitor keeps the smallest rung that adds at most 2 % to the
+noise figure and keeps the bandwidth at slow at or above 3.85 GHz, the
+schematic's budget (10 % over the 3.5 GHz row for the layout). The rungs are
+then run together, and where the combination falls short one capacitor is
+raised a rung at a time, the one that buys the most per farad first
+(``.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins``,
+@RUN@; its output is ``build/bias_study/decoupling.txt``).
+
+.. list-table:: One capacitor at a time at slow: input noise (nA), added noise, bandwidth
+   :header-rows: 1
+
+   * - rung
+     - CB1
+     - CPF
+     - CB3
+     - CTG
+   * - x2
+     - 590.97, -0.15 %, 3.887 GHz
+     - 590.60, -0.21 %, 3.878 GHz
+     - 591.82, -0.00 %, 3.888 GHz
+     - 591.83, -0.00 %, 3.879 GHz
+   * - x1 (reference)
+     - 591.83, 0, 3.878 GHz
+     - 591.83, 0, 3.878 GHz
+     - 591.83, 0, 3.878 GHz
+     - 591.83, 0, 3.878 GHz
+   * - x1/2
+     - 593.04, +0.21 %, 3.864 GHz
+     - 593.47, +0.28 %, 3.878 GHz
+     - 591.86, +0.01 %, 3.858 GHz
+     - 591.84, +0.00 %, 3.876 GHz
+   * - x1/4
+     - 595.35, +0.60 %, 3.839 GHz
+     - 595.24, +0.58 %, 3.878 GHz
+     - 591.94, +0.02 %, 3.820 GHz
+     - 591.84, +0.00 %, 3.873 GHz
+   * - x1/8
+     - 600.71, +1.50 %, 3.776 GHz
+     - 596.72, +0.83 %, 3.878 GHz
+     - 592.11, +0.05 %, 3.754 GHz
+     - 591.84, +0.00 %, 3.870 GHz
+   * - x1/16
+     - 614.14, +3.77 %, 3.606 GHz
+     - 597.73, +1.00 %, 3.878 GHz
+     - 592.51, +0.11 %, 3.651 GHz
+     - 591.85, +0.00 %, 3.867 GHz
+   * - x1/32
+     - 647.78, +9.45 %, 3.271 GHz
+     - 598.32, +1.10 %, 3.878 GHz
+     - 593.34, +0.25 %, 3.510 GHz
+     - 591.85, +0.00 %, 3.865 GHz
+   * - x1/64
+     - 722.79, +22.1 %, 2.788 GHz
+     - 598.63, +1.15 %, 3.878 GHz
+     - 594.74, +0.49 %, 3.355 GHz
+     - 591.86, +0.00 %, 3.863 GHz
+
+Two capacitors matter for the bandwidth, not the noise. CB1 and CB3 sit at
+the bases of Q1 and Q3, so a small one lets the base move with the signal and
+costs bandwidth before noise: CB3 at a quarter adds 0.02 % of noise but loses
+1.5 % of bandwidth. CPF's added noise levels off near 1.15 % from a sixteenth
+down; the study does not separate why (MPB1 and MPTG put 409 um2 of hv gate on PGF,
+about 1.1 to 1.6 pF in saturation and inversion by the unit measured below,
+which is then larger than CPF itself). CTG barely matters: the tail's noise reaches OUT
+through the follower's low impedance.
+
+Alone, the rungs are CB1 x1/2, CPF x1/64, CB3 x1/2 and CTG x1/64. Together
+they fell under the bandwidth floor, so the repair raised CTG three rungs to
+x1/8 and CB3 one rung to x1, each time the raise with the most bandwidth per
+farad. The combination reads 602.65 nA (+1.83 %) and 3.856 GHz at slow:
+CB1 4.81 pF, CPF 0.150 pF, CB3 2.41 pF and CTG 0.301 pF at tt, 7.67 pF in all
+against 24.04 pF before.
+
+.. list-table:: Every corner: input noise (nA) and bandwidth (GHz), the reference against the block as drawn
+   :header-rows: 1
+
+   * - corner
+     - reference
+     - as drawn
+     - added noise
+   * - tt
+     - 447.97, 7.338
+     - 463.32, 7.335
+     - +3.43 %
+   * - slow
+     - 591.83, 3.878
+     - 602.67, 3.864
+     - +1.83 %
+   * - fast
+     - 361.88, 11.370
+     - 381.75, 11.373
+     - +5.49 %
+   * - lowr
+     - 582.14, 4.970
+     - 597.01, 4.960
+     - +2.56 %
+   * - highr
+     - 357.57, 9.640
+     - 372.02, 9.643
+     - +4.04 %
+   * - hot_hv
+     - 564.88, 6.207
+     - 581.50, 6.201
+     - +2.94 %
+   * - cold_lv
+     - 385.44, 5.952
+     - 397.50, 5.942
+     - +3.13 %
+
+The 2 % rule holds at slow only, as the study states it; elsewhere the block
+adds up to 5.5 % (fast), where the noise row keeps a wide margin (381.75 nA
+against 800 nA). The worst corner for the row remains slow at 602.67 nA.
+"As drawn" is the schematic with CB3 as MOS gates, and it reads as the
+chosen MIM rungs do, within 0.01 % of noise and 0.2 % of bandwidth.
+
+A smaller CPF lowers the core loop's phase margin, since the filter no
+longer hides the load of MPB1 and MPTG behind RPF. With both loops opened as
+under Loop stability:
+
+.. list-table:: Phase margin (degrees) of the core loop against CPF; the V_B3 buffer stays at 72.1 to 80.7
+   :header-rows: 1
+
+   * - CPF
+     - tt
+     - slow
+     - fast
+     - lowr
+     - highr
+     - hot_hv
+     - cold_lv
+   * - x1
+     - 71.4
+     - 72.1
+     - 68.2
+     - 70.9
+     - 66.8
+     - 70.4
+     - 71.3
+   * - x1/4
+     - 62.2
+     - 61.3
+     - 60.9
+     - 59.9
+     - 60.7
+     - 59.4
+     - 64.1
+   * - x1/16
+     - 56.2
+     - 56.8
+     - 55.0
+     - 56.4
+     - 55.1
+     - 55.3
+     - 57.8
+   * - x1/64, as drawn
+     - 54.4
+     - 56.1
+     - 52.9
+     - 56.1
+     - 52.9
+     - 54.6
+     - 55.5
+
+The least margin, 52.9 degrees at fast and highr, stays above the 45 degrees
+that ``tests/bias`` holds at every corner.
+
+hv MOS gate capacitance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An hv NMOS gate to a VSS channel is about three times denser than MIM where
+it stays in inversion. ``xschem/benches/bias_moscap.sch`` measures CB3's
+22 um by 2 um unit on VB3, and a 10 um by 2 um unit on each other decoupled
+node (NMOS to VSS at VB1, VTG and EO, PMOS to VDD at PGF), at every corner: its capacitance
+from a small AC drive, at the node's voltage and 0.1 V either side, against
+its value at full gate drive (``.venv/bin/python -m pytest -q -s tests/bias/test_moscap.py``,
+@RUN@). A node counts as in inversion when the unit holds at least 90 % of its
+full-drive capacitance there and moves by at most 20 % per volt around it.
+
+.. list-table:: One unit at each node: capacitance (fF), share of its full-drive value, change per volt (%)
+   :header-rows: 1
+
+   * - corner
+     - V_B3 (V)
+     - VB3, 22 um
+     - VB1
+     - VTG
+     - EO
+     - PGF
+   * - tt
+     - 1.939
+     - 202.7, 0.990, 2.4
+     - 88.9, 0.954, 10.2
+     - 89.2, 0.957, 9.3
+     - 83.4, 0.895, 43.2
+     - 84.4, 0.927, 29.5
+   * - slow
+     - 1.943
+     - 193.7, 0.990, 2.9
+     - 83.2, 0.934, 15.9
+     - 85.2, 0.957, 9.0
+     - 78.5, 0.882, 42.4
+     - 80.0, 0.917, 28.3
+   * - fast
+     - 1.935
+     - 212.0, 0.991, 1.9
+     - 94.1, 0.967, 6.8
+     - 93.5, 0.960, 8.8
+     - 88.6, 0.910, 39.5
+     - 89.0, 0.937, 28.9
+   * - lowr
+     - 1.954
+     - 193.7, 0.991, 2.9
+     - 83.3, 0.936, 15.4
+     - 85.7, 0.963, 7.6
+     - 79.5, 0.893, 35.3
+     - 80.8, 0.927, 23.2
+   * - highr
+     - 1.927
+     - 212.0, 0.991, 1.9
+     - 94.1, 0.966, 6.9
+     - 93.1, 0.956, 10.3
+     - 87.8, 0.902, 47.9
+     - 88.3, 0.929, 35.6
+   * - hot_hv
+     - 1.944
+     - 201.0, 0.987, 2.8
+     - 86.7, 0.935, 14.1
+     - 88.6, 0.956, 8.2
+     - 82.0, 0.884, 37.9
+     - 83.5, 0.921, 24.8
+   * - cold_lv
+     - 1.942
+     - 196.6, 0.993, 2.1
+     - 87.0, 0.965, 8.3
+     - 86.8, 0.963, 9.0
+     - 82.3, 0.913, 41.4
+     - 82.5, 0.935, 31.5
+
+Fourteen units on VB3 hold 2.838 pF at tt, 2.711 pF at slow and 2.969 pF at
+fast, against 2.406, 2.647 and 2.166 pF of the 40 um MIM; at slow and lowr
+the margin is 2.4 %. The unit is 4.6 fF/um2 at tt, three times the MIM's.
+
+VB3, near 1.94 V, keeps its fourteen units in inversion at every corner, and
+they hold at least CB3's chosen 2.41 pF at each (a test fails with one unit
+fewer). VB1 and VTG stay in inversion too, but their MIM lies over the MOS
+strips, where it takes no area of its own, while MOS gates would. EO and PGF
+sit near their devices' thresholds and leave inversion at some corner, so
+they keep MIM.
+
 The split block at the corners
 ------------------------------
 
@@ -682,31 +942,74 @@ Layout
 ``layout/tia_bias.py`` draws the block from the netlist that xschem writes
 from the schematic (``make build/gds/tia_bias.gds``, after
 ``build/spice/tia_bias.spice``), so a size applied from ``sizes.toml`` and
-netlisted is drawn again. The devices stand in six rows, from the bottom: the
-rppd segments, the npn13G2 units, the NMOS units, the error amplifier's and
-the V_B3 buffer's PMOS units, the PG mirror and the PGF mirror. Each row has a
-channel above it. Every pin rises on Metal2 to a Metal3 track of its net in
-that channel, the tracks are packed left edge first, and a net that leaves its
-channel, meets a MIM or is a port runs on vertical Metal4 trunks through every
-channel. The body ties of a MOS row are joined on Metal1, and one ThickGateOx
-covers each MOS row. The twelve MIM units lie over the rows in a grid of four
-columns, each bottom plate dropped onto a trunk of its net through Via4, each
-top plate taken through a TopMetal1 tab to a Metal5 island over a trunk. A p+
-guard ring 2 um outside everything is tied to VSS on its lower side, and VDD,
-VSS, VB1, VB3 and VTG are labelled on Metal4 at the top ends of their trunks.
+netlisted is drawn again. The devices stand in sixteen strips, from the
+bottom: the rppd segments; the PTAT row of npn13G2 units folded into three
+strips; the error amplifier's and the V_B3 buffer's NMOS; the other NMOS;
+CB3's fourteen MOS gates; the error amplifier's and buffer's PMOS; MPSU and
+MPSF; the PG mirror folded into three strips and the PGF mirror into five. A
+matched row too long for the block's width is folded: each strip holds a
+consecutive part of the symmetric row between a pair of dummies, the parts'
+sizes read the same from both ends (10, 9, 10 units in the PG mirror), and
+each part is centred in the width of the widest, so every device's centroid
+stays at the row's centre. MOS strips of one body net abut, sharing one
+ThickGateOx and one well.
 
-``signoff run signoff/tia_bias.toml`` on the working tree at c41272a passes
-DRC and LVS (the netlists match uniquely) and reads 28357 um2 for
-tia_bias.area_um2 and 2193 fF for tia_bias.wiring_fF. The extracted netlist
-has no wire resistance, so its DC figures equal the schematic's (within
-4 ppm). Its wiring capacitance slows start-up by about 290 ns, as the last
-table shows. Much of the wiring is the MIMs' Metal5 plates over the trunks
-and tracks. bias_char reads I_B1 as the current into QB1's collector and base
-and out to the loads, since MPB1 is drawn as separate units that no
-extraction keeps by name. With the sizes committed at 0131937 the run of
-``signoff run signoff/tia_bias.toml`` in ``.ci/run`` ends SIGNOFF PASS: DRC
-and LVS clean, 28357 um2, 2197 fF of wiring, and every row met on the
-extracted netlist at the seven corners (README, "tia_bias").
+Every pin rises on Metal2 to a Metal3 track of its net laid over its own
+strip, and a net that leaves its strip, meets a MIM or is a port runs on a
+vertical Metal4 trunk through the block, 0.5 um wide. Every wire and via
+stack is sized for its net's current from the per-net current table,
+``designs/tia_pair/currents.toml`` (keys ``tia_bias:net.NAME``; the largest
+is 0.27 mA on VDD), and ``layout/check_current.py`` reads the GDS and the
+route record against it (doc/layout.rst). The five MIMs (CB1, CEC, CBC, CTG
+and CPF, 6696 um2 of plate) lie in shelves over the strips, each bottom plate
+dropped onto a trunk of its net through Via4, each top plate taken through a
+TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
+0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
+labelled on Metal4 at the top ends of their trunks.
+
+``make signoff-tia_bias`` (@RUN@) passes DRC and LVS and ends SIGNOFF PASS
+with 9029.3 um2 for tia_bias.area_um2 (47.85 um by 188.70 um) and 1997 fF for
+tia_bias.wiring_fF, against 28357 um2 and 2197 fF before. The floorplan's
+budget for the block is 8000 um2, so it is 1029 um2 over; that stays open as
+``layout:bias-area``. The strips set the height, and the MIM shelves over them
+reach from 3.6 um to 177.1 um of it, so a smaller block needs both shorter
+strips and MIM of another shape; the aspect is for the pair's floorplan to
+decide. The extracted netlist has
+no wire resistance, so its DC figures equal the schematic's. bias_char reads
+I_B1 as the current into QB1's collector and base and out to the loads, since
+MPB1 is drawn as separate units that no extraction keeps by name.
+
+.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (@RUN@)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - lowr
+     - highr
+     - hot_hv
+     - cold_lv
+   * - tail current (mA)
+     - 1.0016
+     - 0.8941
+     - 1.1222
+     - 1.0950
+     - 0.9182
+     - 1.0885
+     - 0.9211
+   * - V_B3 (V)
+     - 1.9393
+     - 1.9431
+     - 1.9346
+     - 1.9540
+     - 1.9267
+     - 1.9444
+     - 1.9424
+
+The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
+rppd corners, 1.0577 to 1.1690 mA at the bcs ones and 1.9224 to 1.9624 V for
+V_B3.
 
 Tests
 -----

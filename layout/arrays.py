@@ -172,11 +172,13 @@ def _npn_unit(cell):
             "via1": _region(cell, "Via1"), "activ": _region(cell, "Activ").bbox()}
 
 
-def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
+def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q", table=None, keys=None, record=None):
     """Draws the npn13G2 pattern; returns (ports, placement).
 
     nets maps each device to its nets for C, B and E (default CA, BA, EA and CB, BB, EB); S and every dummy
-    terminal are on VSS. A net of device A gets its vertical on the left, every other on the right.
+    terminal are on VSS. A net of device A gets its vertical on the left, every other on the right. With a
+    current table ({key: A}) and keys ({net: key}) the wires and stacks are sized for the currents; record, a
+    dict, receives the router's record of them.
     """
     pattern = _checked(pattern)
     nets = NPN_NETS if nets is None else nets
@@ -189,8 +191,44 @@ def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
     pitch_x = activ.width() + tech.rule_nm("Act.b")
     pitch_y = activ.height() + tech.rule_nm("Act.b")
     all_nets = {"VSS"} | {net for side in used for net in nets[side].values()}
-    router = route.Router(cell, all_nets)
+    router = route.Router(cell, all_nets, table, keys)
 
+    # each unit carries its device's current over its count, a row's track the sum of its units
+    count = {side: sum(row.count(side) for row in pattern) for side in used}
+    row_share = {(r, side): row.count(side) / count[side] for r, row in enumerate(pattern) for side in used}
+    unit_share = {side: 1 / count[side] for side in used}
+    most = {side: max(share for (_, s), share in row_share.items() if s == side) for side in used}
+
+    # extents of each terminal's tracks and pads, the largest over both sides, from a trial draw
+    scratch = db.Layout()
+    scratch.dbu = tech.DBU_UM
+    trial = route.Router(scratch.create_cell("trial"), all_nets, table, keys)
+    half3, half2 = {}, {}
+    for terminal in "CBE":
+        bottom = "Metal2" if terminal == "E" else "Metal1"
+        for side in used:
+            net = nets[side][terminal]
+            track_width = route.Router.width_for("Metal3", trial.current(net, most[side])) \
+                if table is not None else route.min_width("Metal3")
+            end_pads = trial.via(net, (0, 0), "Metal2", "Metal3", share=most[side])
+            unit_pads = trial.via(net, (0, 40000 * (1 + "CBE".index(terminal))), bottom, "Metal3",
+                                  share=unit_share[side])
+            half3[terminal] = max(half3.get(terminal, 0), track_width // 2, end_pads["Metal3"].height() // 2,
+                                  unit_pads["Metal3"].height() // 2)
+            half2[terminal] = max(half2.get(terminal, 0), unit_pads["Metal2"].height() // 2)
+            trial = route.Router(scratch.create_cell("trial"), all_nets, table, keys)
+
+    # Metal3 tracks per row: E straddles the emitter, C above the collector and B below the base, their
+    # Metal2 pads clear of the emitter's Metal2 by the space
+    emitter = geometry["metal2"].bbox()
+    space = max(tech.rule_nm("Mn.b"), tech.rule_nm("Mn.e"))
+    y_e = _grid_up(space // 2 + half3["E"])
+    y_c = _grid_up(max(emitter.top + space + half2["C"], y_e + half3["E"] + space + half3["C"]))
+    y_b = -_grid_up(max(-emitter.bottom + space + half2["B"], y_e + half3["E"] + space + half3["B"]))
+    offsets = {("E", "A"): y_e, ("E", "B"): -y_e, ("C", "A"): y_c, ("C", "B"): y_c + 2 * half3["C"] + space,
+               ("B", "A"): y_b, ("B", "B"): y_b - 2 * half3["B"] - space}
+    if offsets[("C", "B")] + half3["C"] + space > pitch_y + offsets[("B", "B")] - half3["B"]:
+        pitch_y = _grid_up(offsets[("C", "B")] + half3["C"] + space - offsets[("B", "B")] + half3["B"])
     # units, each upright and only translated, its metal registered on its nets
     placement, names = [], _names(pattern, prefix)
     for r, row in enumerate(pattern):
@@ -207,23 +245,14 @@ def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
             placement.append({"name": names[(r, c)], "device": "npn13G2", "side": SIDES[side], "row": r,
                               "column": c, "x_nm": x, "y_nm": y, "nets": {t: terminal[t] for t in "CBES"}})
 
-    # Metal3 tracks per row: E straddles the emitter, C above the collector and B below the base, their
-    # Metal2 pads clear of the emitter's Metal2 by the space
-    emitter = geometry["metal2"].bbox()
-    half_pad = route.pitch("Metal3") // 2
-    m2_half = _pad_length("Metal2") // 2
-    clear = tech.rule_nm("Mn.b")
-    k_c = min(k for k in range(0, 100) if route.track("Metal3", k, half_pad) - m2_half >= emitter.top + clear)
-    k_b = max(k for k in range(-100, 0) if route.track("Metal3", k, half_pad) + m2_half <= emitter.bottom - clear)
-    slots = {("E", "A"): 0, ("E", "B"): -1, ("C", "A"): k_c, ("C", "B"): k_c + 1, ("B", "A"): k_b, ("B", "B"): k_b - 1}
-    swapped = {(terminal, side): slots[(terminal, "AB"[side == "A"])] for terminal, side in slots}
+    swapped = {(terminal, side): offsets[(terminal, "AB"[side == "A"])] for terminal, side in offsets}
     tracks = {}
     for r, row in enumerate(pattern):
         # A and B change tracks from row to row, so each sees the same neighbours over the pair of rows
-        for (terminal, side), k in (swapped if r % 2 else slots).items():
+        for (terminal, side), offset in (swapped if r % 2 else offsets).items():
             columns = [c for c, s in enumerate(row) if s == side]
             if columns:
-                tracks[(r, terminal, side)] = (route.track("Metal3", k, r * pitch_y + half_pad), columns)
+                tracks[(r, terminal, side)] = (r * pitch_y + offset, columns)
 
     # one Metal2 vertical per net: A's nets on the left, the others on the right, spanning every track
     left_edge, right_edge = activ.left, (max(len(row) for row in pattern) - 1) * pitch_x + activ.right
@@ -233,34 +262,52 @@ def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
             net = nets[side][terminal]
             if net not in order["A"] + order["B"]:
                 order[side].append(net)
-    pitch2 = route.pitch("Metal2")
     if not ring_around:
         order["A"].append("VSS")
+    half_x = {}
+    for net in order["A"] + order["B"]:
+        shares = [row_share[(r, side)] for (r, terminal, side) in tracks if nets[side][terminal] == net] or [1.0]
+        pads = trial.via(net, (0, 80000 + 10000 * len(half_x)), "Metal2", "Metal3", share=max(shares))
+        width = route.Router.width_for("Metal2", trial.current(net)) if table is not None else route.min_width("Metal2")
+        half_x[net] = max(width // 2, pads["Metal2"].width() // 2, route.pad_width("Metal2") // 2)
     vertical_x = {}
-    for k, net in enumerate(order["A"]):
-        vertical_x[net] = left_edge - (k + 1) * pitch2
-    for k, net in enumerate(order["B"]):
-        vertical_x[net] = right_edge + (k + 1) * pitch2
+    for names_, edge, sense in ((order["A"], left_edge, -1), (order["B"], right_edge, 1)):
+        x, previous = edge + sense * route.pitch("Metal2") // 2, 0
+        for net in names_:
+            x += sense * (previous + space + half_x[net] if previous else half_x[net])
+            x = _grid_up(x) if sense > 0 else -_grid_up(-x)
+            vertical_x[net], previous = x, half_x[net]
     ys = [y for y, _ in tracks.values()] + [r * pitch_y + pins["S"][1].center().y for r in range(len(pattern))]
     bottom, top = min(ys), max(ys)
     ports = {}
     for net, x in vertical_x.items():
-        ports[net] = ("Metal2", router.wire(net, "Metal2", (x, bottom), (x, top), width=route.pad_width("Metal2")))
+        ports[net] = ("Metal2", router.wire(net, "Metal2", (x, bottom), (x, top), width=2 * half_x[net]))
 
     # tracks, and each unit onto its track
     for (r, terminal, side), (y, columns) in tracks.items():
-        net = nets[side][terminal]
+        net, share = nets[side][terminal], row_share[(r, side)]
         xs = [c * pitch_x for c in columns] + [vertical_x[net]]
-        router.wire(net, "Metal3", (min(xs), y), (max(xs), y))
-        router.via(net, (vertical_x[net], y), "Metal2", "Metal3")
+        router.wire(net, "Metal3", (min(xs), y), (max(xs), y), share=share)
+        router.via(net, (vertical_x[net], y), "Metal2", "Metal3", share=share)
         for c in columns:
             x = c * pitch_x
             if terminal == "E":
-                router.via(net, (x, y), "Metal2", "Metal3")
+                router.via(net, (x, y), "Metal2", "Metal3", share=unit_share[side])
             else:
-                pin = pins[terminal][1]
-                router.wire(net, "Metal1", (x, r * pitch_y + pin.center().y), (x, y))
-                router.via(net, (x, y), "Metal1", "Metal3")
+                # the strap starts inside the pin, never past its inner edge towards the emitter
+                pin = pins[terminal][1].moved(0, r * pitch_y)
+                width = max(route.Router.width_for("Metal1", router.current(net, unit_share[side]) or 0),
+                            router.stack_size(net, "Metal1", "Metal3", share=unit_share[side])[0])
+                width += width % (2 * tech.GRID_NM)
+                half = width // 2
+                if y > pin.center().y:
+                    start = max(pin.center().y, pin.bottom + half)
+                    end = max(y, start + 2 * tech.GRID_NM)
+                else:
+                    start = min(pin.center().y, pin.top - half)
+                    end = min(y, start - 2 * tech.GRID_NM)
+                router.wire(net, "Metal1", (x, start), (x, end), width=width, share=unit_share[side])
+                router.via(net, (x, y), "Metal1", "Metal3", share=unit_share[side])
 
     # dummies: C, B and E onto the substrate tie by a Metal2 strap as wide as its pads
     for r, row in enumerate(pattern):
@@ -291,7 +338,13 @@ def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q"):
             y = strip.center().y
             router.box("VSS", "Metal1", db.Box(x - route.pad_width("Metal1"), strip.bottom, strip.left, strip.top))
             router.via("VSS", (x, y), "Metal1", "Metal2")
+    if record is not None:
+        record.update(router.record())
     return ports, placement
+
+
+def _grid_up(value):
+    return -(-int(value) // tech.GRID_NM) * tech.GRID_NM
 
 
 def _pad_length(metal):
@@ -310,12 +363,14 @@ def _ring_clearance_um():
 
 # rppd rows
 
-def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, prefix="R"):
+def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, prefix="R", table=None, keys=None,
+              record=None):
     """Draws one row of equal rppd segments, w by l each; returns (ports, placement).
 
     Segments of one side are joined head to head in series (A's ends PA and MA, B's PB and MB) or all in
     parallel. Dummy segments have both heads on VSS, and the ring ties the body to VSS; without the ring,
-    the dummies are joined on a track of their own and the caller's ring must tie the body.
+    the dummies are joined on a track of their own and the caller's ring must tie the body. table, keys and
+    record are as for draw_npn.
     """
     pattern = _checked(pattern)
     if len(pattern) != 1:
@@ -329,8 +384,10 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
     implant = _region(segment, "pSD").bbox()
     # neighbours' implants and blocks meet edge to edge, so they merge
     pitch_x = implant.width()
-    all_nets = {"VSS"} | {f"{end}{side}" for side in used for end in "PM"} | {f"{side}{i}" for side in used for i in range(len(row))}
-    router = route.Router(cell, all_nets)
+    all_nets = {"VSS"} | {f"{end}{side}" for side in used for end in "PM"}
+    if connection == "series":
+        all_nets |= {f"{side}{i}" for side in used for i in range(row.count(side) - 1)}
+    router = route.Router(cell, all_nets, table, keys)
 
     placement, names = [], _names(pattern, prefix)
     segment_nets = {}
@@ -338,7 +395,7 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
         x = c * pitch_x
         cell.insert(db.CellInstArray(segment.cell_index(), db.Trans(x, 0)))
         placement.append({"name": names[(0, c)], "device": "rppd", "side": SIDES[side], "row": 0, "column": c,
-                          "x_nm": x + width_nm // 2, "y_nm": length_nm // 2})
+                          "x_nm": x + width_nm // 2, "y_nm": length_nm // 2, "w_nm": width_nm, "l_nm": length_nm})
         segment_nets[c] = {}
 
     # which head of each segment is on which net: a series chain starts at PLUS and turns at alternate ends
@@ -365,29 +422,76 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
             router.pin(segment_nets[c][head], "Metal1", rect.moved(c * pitch_x, 0))
         placement[c]["nets"] = {"PLUS": segment_nets[c]["PLUS"], "MINUS": segment_nets[c]["MINUS"], "body": "VSS"}
 
-    # links on Metal3 tracks beyond the heads: A's nearest, then B's
-    plus_pad = heads["PLUS"][1].top + _pad_length("Metal1") // 2 + tech.rule_nm("M1.b")
-    minus_pad = heads["MINUS"][1].bottom - _pad_length("Metal1") // 2 - tech.rule_nm("M1.b")
-    pitch3 = route.pitch("Metal3")
-    level = {side: k for k, side in enumerate(used)}
+    # links: a stack on each head, a Metal2 riser and a Metal3 track beyond the heads. The links of A and B
+    # that match (the same place in the chain, or the same end when parallel) are drawn to equal length: the
+    # one with the shorter run along the row sits farther out, and its risers make up the difference
+    share = {side: (1.0 if connection == "series" else 1 / row.count(side)) for side in used}
+    contacts = _region(segment, "Cont")
+    head_contacts = {head: sum(1 for _ in contacts.interacting(db.Region(rect)).each()) for head, (_, rect) in heads.items()}
+    for c, side in enumerate(row):
+        body = db.Box(c * pitch_x, 0, c * pitch_x + width_nm, length_nm)
+        router.resistor(segment_nets[c]["PLUS"], body, "vertical", width_nm, share=share.get(side, 1.0))
+        for head, (_, rect) in heads.items():
+            router.primitive_stack(segment_nets[c][head], (c * pitch_x + width_nm // 2, rect.center().y), "GatPoly",
+                                   head_contacts[head], share=share.get(side, 1.0))
+    space = max(tech.rule_nm("Mn.b"), tech.rule_nm("Mn.e"))
+    centre = {head: heads[head][1].center().y for head in heads}
+
+    def link_width(net, most):
+        """One width for a link's risers and track: its current's on Metal2 and Metal3, and its widest pad."""
+        widths = [route.min_width("Metal3")]
+        if table is not None:
+            widths += [route.Router.width_for(metal, router.current(net, most)) for metal in ("Metal2", "Metal3")]
+        for bottom, top in (("Metal1", "Metal2"), ("Metal2", "Metal3")):
+            widths.append(max(router.stack_size(net, bottom, top, share=most)))
+        width = max(widths)
+        return width + width % (2 * tech.GRID_NM)
+    base = {"PLUS": heads["PLUS"][1].top + _pad_length("Metal1") // 2 + tech.rule_nm("M1.b"),
+            "MINUS": heads["MINUS"][1].bottom - _pad_length("Metal1") // 2 - tech.rule_nm("M1.b")}
+    runs = {}
+    for side, net, head, columns in links:
+        xs = [c * pitch_x + width_nm // 2 for c in columns]
+        tap = _on_grid(sum(xs) // len(xs))
+        runs[net] = (xs, tap, max(xs) - min(xs) if connection == "series" else max(abs(x - tap) for x in xs))
+    extra = {}
+    by_place = {}
+    for side, net, head, columns in links:
+        by_place.setdefault((head, net[1:] if connection == "series" else net[0]), []).append((side, net))
+    for place, members in by_place.items():
+        if len(members) == 2:
+            (_, first), (_, second) = members
+            difference = runs[first][2] - runs[second][2]
+            if connection == "series":
+                difference //= 2
+            extra[first], extra[second] = max(0, -difference), max(0, difference)
+    farthest = max(extra.values(), default=0)
     if not ring_around:
         # without a ring the dummies' tops are joined on a VSS track beyond A's and B's
-        level["D"] = len(used)
-        links.append(("D", "VSS", "PLUS", [c for c, side in enumerate(row) if side == "D"]))
+        dummies = [c for c, side in enumerate(row) if side == "D"]
+        links.append(("D", "VSS", "PLUS", dummies))
+        xs = [c * pitch_x + width_nm // 2 for c in dummies]
+        runs["VSS"] = (xs, xs[0], 0)
+        extra["VSS"] = farthest + route.pitch("Metal3") + space
     for side, net, head, columns in links:
-        k = level[side]
-        if head == "PLUS":
-            y = _on_grid(plus_pad + k * pitch3)
-        else:
-            y = _on_grid(minus_pad - k * pitch3)
-        xs = [c * pitch_x + width_nm // 2 for c in columns]
-        router.wire(net, "Metal3", (min(xs), y), (max(xs), y))
+        xs, tap, _ = runs[net]
+        sense = 1 if head == "PLUS" else -1
+        y = base[head] + sense * _grid_up(extra.get(net, 0))
+        along = 1.0 if connection == "series" or side == "D" else None
+        # risers and track of one width, as wide as the widest pad, so equal lengths give equal resistance
+        width = link_width(net, share.get(side, 1.0) if along else min(1.0, len(xs) * share[side]))
         for x in xs:
-            pin = heads[head][1]
-            router.wire(net, "Metal1", (x, pin.center().y), (x, y))
-            router.via(net, (x, y), "Metal1", "Metal3")
-        if connection == "parallel":
-            ports[net] = ("Metal3", router.boxes(net, "Metal3")[0])
+            router.via(net, (x, centre[head]), "Metal1", "Metal2", share=share.get(side, 1.0))
+            router.wire(net, "Metal2", (x, centre[head]), (x, y), width=width, share=share.get(side, 1.0))
+            router.via(net, (x, y), "Metal2", "Metal3", share=share.get(side, 1.0))
+        if along:
+            if max(xs) > min(xs):
+                router.wire(net, "Metal3", (min(xs), y), (max(xs), y), width=width, share=along)
+        else:
+            for ends in ([x for x in xs if x <= tap], [x for x in xs if x >= tap]):
+                if ends and (min(ends + [tap]) < max(ends + [tap])):
+                    router.wire(net, "Metal3", (min(ends + [tap]), y), (max(ends + [tap]), y), width=width,
+                                share=min(1.0, len(ends) * share[side]))
+            ports[net] = ("Metal3", db.Box(tap - width // 2, y - width // 2, tap + width // 2, y + width // 2))
 
     # the series ends are the heads themselves
     if connection == "series":
@@ -414,6 +518,8 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
             router.wire("VSS", "Metal1", (x, middle), (target, middle))
     else:
         ports["VSS"] = ("Metal1", straps[0])
+    if record is not None:
+        record.update(router.record())
     return ports, placement
 
 

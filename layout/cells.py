@@ -1,8 +1,12 @@
-"""The primitive test cells: one of each primitive at a size tia_pair uses, with labelled ports."""
+"""The primitive test cells: one of each primitive at a size tia_pair uses, and the matched arrays at tia_pair's
+sizes and currents, with labelled ports."""
+
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 
-from layout import arrays, tech
+from layout import arrays, current_table, tech
 from layout.prims import cmim, mos, npn, rppd
 from layout.prims.shapes import pin
 from layout.prims.tap import implant_grow, substrate_tie
@@ -56,21 +60,47 @@ def npn13g2_1(cell):
     return npn.draw(cell, 1)
 
 
-# R_S-sized row: two 1.64 kohm resistors of w = 10 um, each two series segments of 820 ohm, whose length is
-# rppd.length_for on the kit's typ sheet and head resistance (tests/layout/test_arrays.py holds it to the kit)
-RS_WIDTH_UM = 10.0
-RS_SEGMENT_UM = 31.305
-RS_SEGMENTS = 2
+SIZES = Path(__file__).resolve().parents[1] / "designs" / "tia_pair" / "sizes.toml"
+CURRENTS = Path(__file__).resolve().parents[1] / "designs" / "tia_pair" / "currents.toml"
+RESISTOR_NAMES = {"r_s": "R_S", "r_l1": "R_L1", "r_f": "R_F", "r_l2": "R_L2", "r_e2": "R_E2", "r_c4": "R_C4"}
 
 
-def npn_pair(n_a, n_b):
+def sizes():
+    """The committed sizes of tia_pair, which the array test cells are drawn at."""
+    try:
+        with open(SIZES, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise tech.RuleError(f"cannot read the sizes {SIZES}: {problem}") from None
+
+
+def npn_pair(device, short=0):
+    """Q1 to Q4 at their unit count for A and B (B short by a number of units), each unit at its current."""
     def draw(cell):
-        return arrays.draw_npn(cell, arrays.checkerboard(n_a, n_b))
+        count = sizes()["core"][f"n{device[1]}"]
+        keys = {f"{terminal}{side}": f"tia_core:{device}.{terminal}" for terminal in "CBE" for side in "AB"}
+        keys["VSS"] = "dummy"
+        record = {}
+        ports, placement = arrays.draw_npn(cell, arrays.checkerboard(count, count - short),
+                                           table=current_table.load_table(CURRENTS), keys=keys, record=record)
+        return ports, placement, record
     return draw
 
 
-def rppd_rs(cell):
-    return arrays.draw_rppd(cell, arrays.interleave(RS_SEGMENTS, RS_SEGMENTS), RS_WIDTH_UM, RS_SEGMENT_UM)
+def rppd_row(name):
+    """A resistor of tia_pair as drawn: its segments for A and B interleaved, at their current."""
+    def draw(cell):
+        segments = sizes()["core"]["segments"][name]
+        pattern = arrays.interleave(segments["count"], segments["count"])
+        nets = {"VSS"} | {f"{end}{side}" for end in "PM" for side in "AB"}
+        if segments["connection"] == "series":
+            nets |= {f"{side}{link}" for side in "AB" for link in range(segments["count"] - 1)}
+        keys = {net: (f"tia_core:{RESISTOR_NAMES[name]}" if net != "VSS" else "dummy") for net in nets}
+        record = {}
+        ports, placement = arrays.draw_rppd(cell, pattern, segments["w_um"], segments["l_um"], segments["connection"],
+                                            table=current_table.load_table(CURRENTS), keys=keys, record=record)
+        return ports, placement, record
+    return draw
 
 
 TEST_CELLS = {
@@ -79,21 +109,24 @@ TEST_CELLS = {
     "prim_rppd": rppd_2k,
     "prim_cmim": cmim_100f,
     "prim_npn13g2": npn13g2_1,
-    "arr_npn_q1": npn_pair(4, 4),
-    "arr_npn_q2": npn_pair(10, 10),
-    "arr_npn_q1_short": npn_pair(4, 3),
-    "arr_rppd_rs": rppd_rs,
+    "arr_npn_q1": npn_pair("Q1"),
+    "arr_npn_q2": npn_pair("Q2"),
+    "arr_npn_q3": npn_pair("Q3"),
+    "arr_npn_q4": npn_pair("Q4"),
+    "arr_npn_q1_short": npn_pair("Q1", short=1),
+    **{f"arr_rppd_{name.replace('_', '')}": rppd_row(name) for name in RESISTOR_NAMES},
 }
 
 
 def build(name, kit=tech.KIT):
     """A new layout holding the named test cell with every port labelled in the top cell."""
-    layout, cell, _ = build_with_map(name, kit)
+    layout, cell, _, _ = build_with_map(name, kit)
     return layout, cell
 
 
 def build_with_map(name, kit=tech.KIT):
-    """As build, with the placement of an array's units (None for a single primitive)."""
+    """As build, with the placement of an array's units and the record of its routing (None for a single
+    primitive, whose metal is its own and which the router does not draw)."""
     tech.require_kit(kit)
     if name not in TEST_CELLS:
         raise tech.RuleError(f"unknown test cell {name!r}; known: {', '.join(TEST_CELLS)}")
@@ -102,7 +135,7 @@ def build_with_map(name, kit=tech.KIT):
     layout.technology_name = "sg13g2"
     cell = layout.create_cell(name)
     drawn = TEST_CELLS[name](cell)
-    ports, placement = drawn if isinstance(drawn, tuple) else (drawn, None)
+    ports, placement, record = drawn if isinstance(drawn, tuple) else (drawn, None, None)
     for net, (metal, rect) in ports.items():
         pin(cell, metal, rect, net)
-    return layout, cell, placement
+    return layout, cell, placement, record

@@ -85,10 +85,34 @@ def _place(rect):
 
 
 class Router:
-    def __init__(self, cell, nets=None):
+    """Draws into cell; with a current table ({key: A}) and keys ({net: key}) every wire and stack is sized for
+    its net's current times the share it carries, and each is written to the record the current check reads."""
+
+    def __init__(self, cell, nets=None, table=None, keys=None):
         self.cell = cell
         self.nets = None if nets is None else set(nets)
         self.shapes = {}
+        self.table, self.keys = table, dict(keys or {})
+        if table is not None:
+            for net in sorted(self.nets or self.keys):
+                if net not in self.keys:
+                    raise RouteError(f"net {net} has no key into the current table")
+                if self.keys[net] not in table:
+                    raise RouteError(f"net {net}: the current table has no entry {self.keys[net]!r}")
+        self.wires, self.stacks, self.resistors = [], [], []
+
+    def current(self, net, share=1.0):
+        """DC current in A of a shape on the net carrying the share of the net's current (None without a table)."""
+        if self.table is None:
+            return None
+        if not 0 < share <= 1:
+            raise RouteError(f"a share of net {net}'s current must lie in (0, 1], not {share!r}")
+        return self.table[self.keys[net]] * share
+
+    def record(self):
+        """The nets' keys and every wire, stack and resistor drawn, for the current check."""
+        return {"nets": dict(self.keys), "wires": list(self.wires), "stacks": list(self.stacks),
+                "resistors": list(self.resistors)}
 
     def _net(self, net):
         if not isinstance(net, str) or not net:
@@ -173,8 +197,9 @@ class Router:
         """Draws a box of metal on a net, such as a strap or a pad, with the same checks as a wire."""
         return self._add(self._net(net), _metal(metal), rect, drawn=True)
 
-    def wire(self, net, metal, start, end, width=None, any_direction=False):
-        """A straight wire between two points (x, y) in nm, its ends carried half a width past them."""
+    def wire(self, net, metal, start, end, width=None, any_direction=False, share=1.0):
+        """A straight wire between two points (x, y) in nm, its ends carried half a width past them, at least as
+        wide as the share of the net's current needs."""
         net, metal = self._net(net), _metal(metal)
         (x1, y1), (x2, y2) = start, end
         if (x1, y1) == (x2, y2):
@@ -191,20 +216,62 @@ class Router:
             raise RouteError(f"a {metal} wire of net {net} {width} nm wide is under {least} nm ({MIN_WIDTH[metal]})")
         if width % (2 * tech.GRID_NM):
             raise RouteError(f"a {metal} wire {width} nm wide has no centre line on the {tech.GRID_NM} nm grid")
+        current = self.current(net, share)
+        if current is not None:
+            width = max(width, self.width_for(metal, current))
         half = width // 2
         rect = db.Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-        return self._add(net, metal, rect, drawn=True)
+        drawn = self._add(net, metal, rect, drawn=True)
+        self.wires.append({"net": net, "layer": metal, "start": [x1, y1], "end": [x2, y2], "width_nm": width,
+                           "share": share})
+        return drawn
 
-    def via(self, net, point, bottom, top, columns=1, rows=1):
+    @staticmethod
+    def width_for(metal, current):
+        """Width of a line of the metal for the current, on the grid of centre lines (2 grid steps)."""
+        try:
+            need = tech.width_for_current_nm(metal, current)
+        except tech.RuleError as problem:
+            raise RouteError(str(problem)) from None
+        return need + need % (2 * tech.GRID_NM)
+
+    def cuts_for(self, net, bottom, top, share=1.0):
+        """The most cuts any via of a stack from bottom to top needs for the share of the net's current."""
+        current = self.current(net, share)
+        if current is None:
+            return 1
+        lower, upper = tech.METALS.index(bottom), tech.METALS.index(top)
+        try:
+            return max(tech.cuts_for_current(tech.VIA_ABOVE[metal], current) for metal in tech.METALS[lower:upper])
+        except tech.RuleError as problem:
+            raise RouteError(f"net {net}: {problem}") from None
+
+    def primitive_stack(self, net, point, bottom, columns, rows=1, share=1.0):
+        """Records the contacts a primitive drew from bottom (Activ or GatPoly) to Metal1 at point, for the check."""
+        self.stacks.append({"net": self._net(net), "point": list(point), "bottom": bottom, "top": "Metal1",
+                            "columns": columns, "rows": rows, "share": share})
+
+    def resistor(self, net, body, direction, width_nm, share=1.0):
+        """Records an rppd body of the net (drawn by its primitive) for the current check."""
+        current = self.current(net, share)
+        if current is not None and width_nm * tech.DBU_UM < tech.rppd_width_for_current_um(current) - 1e-9:
+            raise RouteError(f"rppd of net {net} {width_nm} nm wide carries {current * 1e3:.3f} mA, over"
+                             f" {tech.RPPD_MA_PER_UM} mA/um")
+        self.resistors.append({"net": net, "box": [body.left, body.bottom, body.right, body.top],
+                               "direction": direction, "width_nm": int(width_nm), "share": share})
+
+    def via(self, net, point, bottom, top, columns=1, rows=1, share=1.0):
         """A via stack from bottom to top centred at point (x, y) in nm; returns {metal: pad}.
 
         Each pad holds its cuts with the endcap enclosure on every side and is lengthened along its
-        layer's direction (x where none is set) until it meets the metal's minimum area.
+        layer's direction (x where none is set) until it meets the metal's minimum area. A stack with
+        fewer cuts than the share of the net's current needs gets more columns.
         """
         net, bottom, top = self._net(net), _metal(bottom), _metal(top)
         lower, upper = tech.METALS.index(bottom), tech.METALS.index(top)
         if upper <= lower:
             raise RouteError(f"a via stack of net {net} must rise: {bottom} to {top}")
+        columns, rows = self._grown(self.cuts_for(net, bottom, top, share), columns, rows)
         x, y = point
         pads = {}
         for metal in tech.METALS[lower:upper]:
@@ -223,7 +290,35 @@ class Router:
                 grow = tech.rule_nm(ENCLOSURE[(name, via)])
                 pad = field.enlarged(grow, grow)
                 pads[name] = pad if name not in pads else pads[name] + pad
+        self.stacks.append({"net": net, "point": [x, y], "bottom": bottom, "top": top, "columns": columns,
+                            "rows": rows, "share": share})
         return {metal: self.box(net, metal, self._with_area(metal, pad)) for metal, pad in pads.items()}
+
+    def stack_size(self, net, bottom, top, columns=1, rows=1, share=1.0):
+        """(width, height) in nm of the widest pad a via stack would draw, for placing tracks before drawing."""
+        columns, rows = self._grown(self.cuts_for(net, bottom, top, share), columns, rows)
+        lower, upper = tech.METALS.index(bottom), tech.METALS.index(top)
+        widest = (0, 0)
+        for metal in tech.METALS[lower:upper]:
+            via = tech.VIA_ABOVE[metal]
+            size, space = tech.rule_nm(CUT[via][0]), tech.rule_nm(CUT[via][1])
+            if CUT[via][3] is not None and columns > CUT[via][3] and rows > CUT[via][3]:
+                space = tech.rule_nm(CUT[via][2])
+            width, height = columns * size + (columns - 1) * space, rows * size + (rows - 1) * space
+            for name in (metal, tech.METALS[tech.METALS.index(metal) + 1]):
+                grow = 2 * tech.rule_nm(ENCLOSURE[(name, via)])
+                widest = (max(widest[0], width + grow), max(widest[1], height + grow))
+        return widest
+
+    @staticmethod
+    def _grown(need, columns, rows):
+        """Columns and rows of at least need cuts: a stack asked for one cut grows square, any other in columns."""
+        if columns * rows >= need:
+            return columns, rows
+        if columns == rows == 1:
+            columns = math.ceil(math.sqrt(need))
+            return columns, -(-need // columns)
+        return -(-need // rows), rows
 
     @staticmethod
     def _cut_boxes(field, size, space, columns, rows):

@@ -5,6 +5,8 @@ section is given above each group. Lengths are in um, areas in um2. The layout
 generators work in database units of 1 nm and keep to the 5 nm drawing grid.
 """
 
+import math
+
 KIT = "ihp-sg13g2"
 DBU_UM = 0.001
 GRID_UM = 0.005  # section 3.1
@@ -217,3 +219,46 @@ def rule_nm(name):
     """A rule value in nm, rounded up to the grid."""
     value = rule(name) / DBU_UM
     return int(-(-round(value, 6) // GRID_NM) * GRID_NM)
+
+
+# maximum DC current densities, SG13G2 Process Specification section 2.15 (11 years at 105 C): for each metal
+# the current a line may carry up to the width given, in mA and um, and the current per um of width above it;
+# the current of one cut; rppd per um of width
+CURRENT_PER_LINE = {"Metal1": (0.36, 0.36, 1.0), "Metal2": (0.6, 0.3, 2.0), "Metal3": (0.6, 0.3, 2.0),
+                    "Metal4": (0.6, 0.3, 2.0), "Metal5": (0.6, 0.3, 2.0)}
+CURRENT_PER_CUT_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4}
+RPPD_MA_PER_UM = 1.2
+
+
+def _current_ma(amps):
+    try:
+        value = float(amps)
+    except (TypeError, ValueError):
+        raise RuleError(f"current {amps!r} is not a number") from None
+    if not value >= 0 or value == float("inf"):
+        raise RuleError(f"current {amps!r} A is not a finite current of at least zero")
+    return round(value * 1e3, 9)
+
+
+def width_for_current_nm(metal, amps):
+    """Least width on the grid of a line of the metal carrying the DC current (at least the minimum width)."""
+    if metal not in CURRENT_PER_LINE:
+        raise RuleError(f"no current-density figure for {metal}")
+    current = _current_ma(amps)
+    up_to_ma, up_to_um, per_um = CURRENT_PER_LINE[metal]
+    least = rule_nm({"Metal1": "M1.a"}.get(metal, "Mn.a"))
+    if current <= up_to_ma:
+        return least
+    width = round(current / per_um / DBU_UM, 6)
+    return max(least, math.ceil(width / GRID_NM) * GRID_NM)
+
+
+def cuts_for_current(cut, amps):
+    """Least number of cuts of the layer (Cont, Via1 to Via4) that carry the DC current, at least one."""
+    if cut not in CURRENT_PER_CUT_MA:
+        raise RuleError(f"no current-density figure for {cut}")
+    return max(1, math.ceil(round(_current_ma(amps) / CURRENT_PER_CUT_MA[cut], 9)))
+
+
+def rppd_width_for_current_um(amps):
+    return _current_ma(amps) / RPPD_MA_PER_UM

@@ -1,20 +1,24 @@
 """tia_bias drawn from its netlist, inside its own guard ring.
 
 The generator reads the subcircuit that xschem writes from the schematic (build/spice/tia_bias.spice), so a size
-changed in sizes.toml, applied and netlisted, is drawn again. Devices stand in rows, matched units interleaved
-symmetrically with a dummy at each end, and each row has a routing channel above it: every pin rises on Metal2
-to a Metal3 track of its net, and nets that leave a channel run on Metal4 trunks across the block. The MIMs lie
-over the rows, each plate dropped onto a trunk of its net.
+changed in sizes.toml, applied and netlisted, is drawn again. Devices stand in strips, matched units interleaved
+symmetrically with a dummy at each end; a matched row too long for the block is folded into as many strips as it
+has pairs of dummies, each strip a consecutive part of the symmetric row, which keeps every device's centroid at
+the centre. Every pin rises on Metal2 to a Metal3 track of its net laid over its own strip, and nets that leave a
+strip run on Metal4 trunks across the block. The MIMs lie over the strips, each plate dropped onto a trunk of its
+net.
 """
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
-from layout import route, tech
+from layout import current_table, route, tech
 from layout.prims import cmim, mos, npn, ring, rppd
 from layout.prims.shapes import pin
+from layout.prims.via import cut_array
 
 NAME = "tia_bias"
 PORTS = ("VDD", "VSS", "VB1", "VB3", "VTG")
@@ -22,14 +26,23 @@ PIN_ORDER = {"sg13_hv_pmos": ("D", "G", "S", "B"), "sg13_hv_nmos": ("D", "G", "S
              "npn13G2": ("C", "B", "E", "S"), "rppd": ("P", "M", "body"), "cap_cmim": ("c0", "c1")}
 WIRE = 290
 STUB_PITCH = 500
-TRUNK_PITCH = 700
-UNIT_GAP = {"mos": 1000, "npn": 600, "rppd": 1000}
-ROW_GAP = 1500
-# a MOS unit narrower than this takes its gate out to the left on Metal1
+# a trunk as wide as the via pads it carries, so that pads at nearby heights leave no notch beside it
+TRUNK_WIDTH = 500
+TRUNK_PITCH = 760
+UNIT_GAP = {"mos": 500, "npn": 600, "rppd": 0}
+ROW_GAP = 700
+NMOS_GAP = 400
+# tracks keep this far inside their strip's lowest and highest shape
+TRACK_MARGIN = 600
+# a MOS unit narrower than this takes its gate out to the left on Metal1, and stands farther from its neighbour
 NARROW_NM = 1300
+NARROW_GAP = 750
 MIM_GAP_X = 2000
-MIM_GAP_Y = 4500
-RING_CLEARANCE = 2000
+MIM_GAP_Y = 4000
+RING_CLEARANCE = 300
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "designs" / "tia_pair" / "currents.toml"
+TABLE_PREFIX = "tia_bias:net."
 
 
 class LayoutError(ValueError):
@@ -42,6 +55,15 @@ class Device:
     model: str
     nets: dict
     params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Strip:
+    """One strip of units, left to right; a folded row's part leads it (fold names the row, lead its units)."""
+    kind: str
+    names: list
+    fold: str = ""
+    lead: int = 0
 
 
 def _um(text):
@@ -78,13 +100,13 @@ def read_netlist(text):
     return devices
 
 
-def units(devices, prefix):
+def units(devices, prefix, required=True):
     """The units of a device, by name: PREFIX alone, or PREFIX_1, PREFIX_2, ... in order."""
     if prefix in devices:
         return [prefix]
     found = sorted((name for name in devices if re.fullmatch(rf"{re.escape(prefix)}_\d+", name)),
                    key=lambda name: int(name.rsplit("_", 1)[1]))
-    if not found:
+    if not found and required:
         raise LayoutError(f"the netlist has no {prefix}")
     return found
 
@@ -106,47 +128,100 @@ def symmetric(groups):
     return left + centre + right[::-1]
 
 
-def floorplan(devices):
-    """Rows from the bottom up, each (kind, [device names]), and the MIMs."""
-    def named(*prefixes):
-        return [unit for prefix in prefixes for unit in units(devices, prefix)]
+def part_sizes(count, parts):
+    """Sizes of consecutive parts of a row of count units that read the same from both ends (as 6, 7, 6), so that
+    the parts stacked in strips keep the row's symmetry."""
+    if parts < 1 or count < parts:
+        raise LayoutError(f"a row of {count} units cannot be folded into {parts} strips")
+    base, extra = divmod(count, parts)
+    sizes = [base] * parts
+    if extra % 2 and not parts % 2:
+        raise LayoutError(f"a row of {count} units has no symmetric fold into {parts} strips")
+    if extra % 2:
+        sizes[parts // 2] += 1
+    for index in range(extra // 2):
+        sizes[index] += 1
+        sizes[parts - 1 - index] += 1
+    return sizes
 
-    rows = [
-        ("rppd", named("RCD_1") + symmetric({"RC1A": named("RC1A"), "RC1B": named("RC1B")}) + named("RCD_2")
-         + named("RCP", "RBZ", "RPF", "RB1", "RB3")),
-        ("npn", named("QB1", "QSU", "QD_1") + symmetric({"QCA": named("QCA"), "QCB": named(*[f"QCB{i}" for i in
-                                                                                             range(1, 9)])})
-         + named("QD_2")),
-        ("mos", named("MNED_1", "MNEA", "MNEB", "MNED_2", "MNEX", "MNSC", "MNSK", "MNBD_1", "MNBB", "MNBA",
-                      "MNBD_2", "MNNB", "MNBT", "MNBS", "MNTG")),
-        ("mos", named("MPED_1") + symmetric({"MPEA": named("MPEA"), "MPEB": named("MPEB")})
-         + named("MPED_2", "MPBD_1", "MPBB", "MPBA", "MPBD_2", "MPBO", "MPSF", "MPSU")),
-        ("mos", named("MPGD_1") + symmetric({prefix: named(prefix) for prefix in
-                                             ("MPCM", "MPCA", "MPCB", "MPET", "MPR3", "MPNB")}) + named("MPGD_2")),
-        ("mos", named("MPFD_1") + symmetric({"MPB1": named("MPB1"), "MPTG": named("MPTG")}) + named("MPFD_2")),
+
+def folded(row, dummies):
+    """A symmetric row split into len(dummies) // 2 strips, each part between a pair of dummies."""
+    if len(dummies) % 2 or not dummies:
+        raise LayoutError(f"a folded row needs its dummies in pairs, not {len(dummies)}")
+    strips, start = [], 0
+    for index, size in enumerate(part_sizes(len(row), len(dummies) // 2)):
+        strips.append([dummies[2 * index]] + row[start:start + size] + [dummies[2 * index + 1]])
+        start += size
+    return strips
+
+
+def floorplan(devices):
+    """Strips from the bottom up and the MIMs."""
+    def named(*prefixes, required=True):
+        return [unit for prefix in prefixes for unit in units(devices, prefix, required)]
+
+    def fold(kind, key, row, dummy, extras=()):
+        """The strips of a folded matched row; extras[i] (a list of units) follows the part in strip i."""
+        parts = folded(row, named(dummy))
+        following = [[] for _ in parts]
+        for index, extra in enumerate(extras):
+            following[min(index, len(parts) - 1)] += list(extra)
+        return [Strip(kind, part + following[index], key, len(part)) for index, part in enumerate(parts)]
+
+    ptat = symmetric({"QCA": named("QCA"), "QCB": named(*[f"QCB{i}" for i in range(1, 9)])})
+    pg = symmetric({prefix: named(prefix) for prefix in ("MPCM", "MPCA", "MPCB", "MPET", "MPR3", "MPNB")})
+    pgf = symmetric({"MPB1": named("MPB1"), "MPTG": named("MPTG")})
+    output = named("MPBO")
+    strips = [
+        Strip("rppd", named("RCD_1") + symmetric({"RC1A": named("RC1A"), "RC1B": named("RC1B")}) + named("RCD_2")
+              + named("RCP", "RBZ", "RPF", "RB1", "RB3")),
+        *fold("npn", "ptat", ptat, "QD", (named("QB1"), [], named("QSU"))),
+        Strip("mos", named("MNED_1", "MNEA", "MNEB", "MNED_2", "MNBD_1", "MNBB", "MNBA", "MNBD_2")),
+        Strip("mos", named("MNEX", "MNSC", "MNSK", "MNNB", "MNBT", "MNBS", "MNTG")),
+        Strip("mos", named("MCB3", "MCTG", "MCB1", required=False)),
+        Strip("mos", named("MPED_1") + symmetric({"MPEA": named("MPEA"), "MPEB": named("MPEB")})
+              + named("MPED_2", "MPBD_1", "MPBB", "MPBA", "MPBD_2")),
+        Strip("mos", named("MPSU", "MPSF") + named("MCPF", required=False)),
+        *fold("mos", "pg", pg, "MPGD", (output[:len(output) // 2], [], output[len(output) // 2:])),
+        *fold("mos", "pgf", pgf, "MPFD"),
     ]
-    mims = named("CB1", "CPF", "CEC", "CTG", "CBC", "CB3")
-    placed = [name for _, names in rows for name in names] + mims
+    strips = [strip for strip in strips if strip.names]
+    mims = [name for prefix in ("CB1", "CEC", "CBC", "CB3", "CTG", "CPF") for name in units(devices, prefix, False)
+            if devices[name].model == "cap_cmim"]
+    placed = [name for strip in strips for name in strip.names] + mims
     repeated = sorted({name for name in placed if placed.count(name) > 1})
     if repeated:
         raise LayoutError(f"placed twice: {', '.join(repeated)}")
     left_out = sorted(set(devices) - set(placed))
     if left_out:
         raise LayoutError(f"the floorplan does not place {', '.join(left_out)}")
-    return rows, mims
+    return strips, mims
+
+
+def _keys(nets):
+    return {net: TABLE_PREFIX + net for net in nets}
+
+
+def current_router(cell, nets, table_path=TABLE):
+    """A router that sizes every wire and stack from the current table, or a plain one where no table is given."""
+    if table_path is None:
+        return route.Router(cell, nets)
+    return route.Router(cell, nets, table=current_table.load_table(table_path), keys=_keys(nets))
 
 
 class Drawer:
-    """One tia_bias layout: device cells, their rows, the channels, trunks, MIMs, ring and ports."""
+    """One tia_bias layout: device cells, their strips, the tracks, trunks, MIMs, ring and ports."""
 
-    def __init__(self, layout, devices):
+    def __init__(self, layout, devices, table_path=None):
         self.layout = layout
         self.devices = devices
         self.top = layout.create_cell(NAME)
-        nets = {net for device in devices.values() for net in device.nets.values()}
-        self.router = route.Router(self.top, nets)
+        self.nets = {net for device in devices.values() for net in device.nets.values()}
+        self.router = current_router(self.top, self.nets, table_path)
         self.cells = {}
         self.stubs = {}
+        self.extents = []
 
     def layer(self, name):
         return self.layout.layer(*tech.layer(name))
@@ -161,7 +236,7 @@ class Drawer:
             key = ("cmim", _um(device.params["w"]), _um(device.params["l"]))
         else:
             if device.params.get("ng", "1") != "1":
-                raise LayoutError(f"{device.name} has ng={device.params['ng']}; the rows draw units of one finger")
+                raise LayoutError(f"{device.name} has ng={device.params['ng']}; the strips draw units of one finger")
             key = (device.model, _um(device.params["w"]), _um(device.params["l"]))
         if key not in self.cells:
             cell = self.layout.create_cell("_".join(str(part).replace(".", "p") for part in key))
@@ -177,12 +252,27 @@ class Drawer:
         return self.cells[key]
 
     def footprint(self, device):
-        """The box that sets a unit's pitch in its row: Activ for MOS (their wells and implants merge), the whole
+        """The box that sets a unit's pitch in its strip: Activ for MOS (their wells and implants merge), the whole
         cell otherwise."""
         cell, _ = self.device_cell(device)
         if device.model.startswith("sg13_hv"):
             return db.Region(cell.begin_shapes_rec(self.layer("Activ"))).bbox()
         return cell.bbox()
+
+    def narrow(self, device):
+        if not device.model.startswith("sg13_hv"):
+            return False
+        _, pins = self.device_cell(device)
+        return pins["D"][1].center().x - pins["S"][1].center().x < NARROW_NM
+
+    def gap(self, kind, device):
+        return NARROW_GAP if kind == "mos" and self.narrow(device) else UNIT_GAP[kind]
+
+    def lead_width(self, strip):
+        """Width of the strip's leading folded part."""
+        names = strip.names[:strip.lead]
+        widths = [self.footprint(self.devices[name]).width() for name in names]
+        return sum(widths) + sum(self.gap(strip.kind, self.devices[name]) for name in names[1:])
 
     def place(self, device, x, y):
         """Instances the device's cell shifted by (x, y); returns {pin: (net, metal, box)}."""
@@ -207,25 +297,56 @@ class Drawer:
                 if not owner:
                     raise LayoutError(f"{device.name}: {metal} at {polygon.bbox()} belongs to no pin")
                 self.router.obstacle(nets[owner[0]], metal, db.Region(polygon))
+        if device.model == "rppd":
+            self.record_resistor(device, cell, shift, nets)
         return {name: (nets[name], metal, box) for name, (metal, box) in placed.items()}
 
-    # rows
-    def draw_row(self, index, kind, names, y):
-        """One row with its lowest shape at y; returns its top. Stubs are kept for the channel above."""
+    def record_resistor(self, device, cell, shift, nets):
+        """The rppd body and its head contacts for the current check, on the terminal net of least current."""
+        body = db.Region(cell.begin_shapes_rec(self.layer("PolyRes"))).bbox().transformed(shift)
+        net = nets["PLUS"]
+        if self.router.table is not None:
+            net = min((nets["PLUS"], nets["MINUS"]), key=lambda name: self.router.current(name))
+        self.router.resistor(net, body, "vertical", body.width())
+        contacts = db.Region(cell.begin_shapes_rec(self.layer("Cont")))
+        _, pins = self.device_cell(device)
+        for head, (_, box) in pins.items():
+            count = sum(1 for _ in contacts.interacting(db.Region(box)).each())
+            self.router.primitive_stack(nets[head], (box.transformed(shift).center().x, box.transformed(shift).center().y),
+                                        "GatPoly", count)
+
+    # strips
+    def draw_strip(self, index, strip, y, lead_width=None):
+        """One strip with its lowest shape at y, its leading folded part centred in lead_width. Stubs are kept for
+        the tracks over it."""
         self.stubs[index] = []
-        x = 0
-        placed, shifts = [], []
+        kind, names = strip.kind, strip.names
+        own = self.lead_width(strip) if strip.lead else 0
+        x = ((lead_width or own) - own) // 2
+        x -= x % tech.GRID_NM
+        placed, shifts, taken = [], [], []
         bottom = min(self.device_cell(self.devices[name])[0].bbox().bottom for name in names)
-        for name in names:
+        for position, name in enumerate(names):
             device = self.devices[name]
+            if position == strip.lead and strip.lead:
+                x = max(x, (lead_width or own) + self.gap(kind, device))
+            elif position:
+                x += self.gap(kind, device)
             box = self.footprint(device)
+            # every stub of the strip keeps a stub pitch from the others, whatever track each rises or falls to
+            offsets = [offset - box.left for offset in self.stub_offsets(device)]
+            while any(abs(x + offset - other) < STUB_PITCH for offset in offsets for other in taken):
+                x += tech.GRID_NM
+            taken += [x + offset for offset in offsets]
             pins = self.place(device, x - box.left, y - bottom)
             placed.append((device, pins))
             shifts.append(db.Trans(x - box.left, y - bottom))
-            x += box.width() + UNIT_GAP[kind]
+            x += box.width()
         if kind == "mos":
             self.body_rail(index, placed)
             self.merge_implants([(self.devices[name], shift) for name, shift in zip(names, shifts)])
+        if kind == "rppd":
+            self.merge_blocks([(self.devices[name], shift) for name, shift in zip(names, shifts)])
         for device, pins in placed:
             if kind == "mos":
                 self.mos_stubs(index, pins)
@@ -233,37 +354,65 @@ class Drawer:
                 self.npn_stubs(index, pins)
             else:
                 self.rppd_stubs(index, pins)
-        extent = self.top.bbox()
-        return max(stub[2] for stub in self.stubs[index]), extent
 
-    def merge_implants(self, units):
-        """One ThickGateOx over the row, and the pSD of neighbouring PMOS units joined, so that no gap between
+    def stub_offsets(self, device):
+        """x of each stub of a unit in its own cell, as the stub methods below place them."""
+        _, pins = self.device_cell(device)
+        if device.model == "npn13G2":
+            return [pins["C"][1].center().x + 1300, pins["B"][1].center().x + 1900, pins["S"][1].center().x - 2000,
+                    pins["E"][1].center().x]
+        if device.model == "rppd":
+            return [pins["MINUS"][1].left + 180, pins["PLUS"][1].right - 180]
+        source, drain, gate = (pins[name][1].center().x for name in ("S", "D", "G"))
+        return [source, drain, gate if drain - source >= NARROW_NM else source - STUB_PITCH - 150]
+
+    def merge_implants(self, members):
+        """One ThickGateOx over the strip, and the pSD of neighbouring PMOS units joined, so that no gap between
         units is under TGO.e or pSD.b."""
         def extent(device, shift, name):
             cell, _ = self.device_cell(device)
             return db.Region(cell.begin_shapes_rec(self.layer(name))).bbox().transformed(shift)
 
-        oxide = [extent(device, shift, "ThickGateOx") for device, shift in units]
-        self.top.shapes(self.layer("ThickGateOx")).insert(db.Box(min(box.left for box in oxide),
-                                                                 min(box.bottom for box in oxide),
-                                                                 max(box.right for box in oxide),
-                                                                 max(box.top for box in oxide)))
-        if units[0][0].model != "sg13_hv_pmos":
+        oxide = [extent(device, shift, "ThickGateOx") for device, shift in members]
+        merged = db.Box(min(box.left for box in oxide), min(box.bottom for box in oxide),
+                        max(box.right for box in oxide), max(box.top for box in oxide))
+        self.top.shapes(self.layer("ThickGateOx")).insert(merged)
+        self.extents.append({"ThickGateOx": merged})
+        if members[0][0].model != "sg13_hv_pmos":
             return
-        implants = [extent(device, shift, "pSD") for device, shift in units]
+        wells = [extent(device, shift, "NWell") for device, shift in members]
+        self.extents[-1]["NWell"] = db.Box(min(box.left for box in wells), min(box.bottom for box in wells),
+                                           max(box.right for box in wells), max(box.top for box in wells))
+        implants = [extent(device, shift, "pSD") for device, shift in members]
         for left, right in zip(implants, implants[1:]):
             self.top.shapes(self.layer("pSD")).insert(db.Box(left.right, max(left.bottom, right.bottom), right.left,
                                                              min(left.top, right.top)))
+        wells = [extent(device, shift, "NWell") for device, shift in members]
+        for left, right in zip(wells, wells[1:]):
+            if right.left > left.right:
+                self.top.shapes(self.layer("NWell")).insert(db.Box(left.right, max(left.bottom, right.bottom),
+                                                                   right.left, min(left.top, right.top)))
+
+    def merge_blocks(self, members):
+        """One pSD and one EXTBlock over the resistor strip, so that abutting segments of unequal length leave no
+        notch (pSD.b, EXTB.b)."""
+        for name in ("pSD", "EXTBlock"):
+            extents = [db.Region(self.device_cell(device)[0].begin_shapes_rec(self.layer(name))).bbox().transformed(shift)
+                       for device, shift in members]
+            self.top.shapes(self.layer(name)).insert(db.Box(min(box.left for box in extents),
+                                                            min(box.bottom for box in extents),
+                                                            max(box.right for box in extents),
+                                                            max(box.top for box in extents)))
 
     def stub(self, index, net, x, y, bottom="Metal1"):
         self.stubs[index].append((net, x, y, bottom))
 
     def body_rail(self, index, placed):
-        """The row's body ties joined on Metal1 and taken up at both ends."""
+        """The strip's body ties joined on Metal1 and taken up at both ends."""
         ties = [pins["B"] for _, pins in placed]
         nets = {net for net, _, _ in ties}
         if len(nets) != 1:
-            raise LayoutError(f"row {index} has bodies on {', '.join(sorted(nets))}, not one net")
+            raise LayoutError(f"strip {index} has bodies on {', '.join(sorted(nets))}, not one net")
         net = nets.pop()
         bottom = max(box.bottom for _, _, box in ties)
         top = min(box.top for _, _, box in ties)
@@ -310,7 +459,7 @@ class Drawer:
 
 
 def tracks(stubs, trunks):
-    """Metal3 tracks of one channel, packed left edge first: {net: (track, low, high)}, and the track count."""
+    """Metal3 tracks of one strip, packed left edge first: {net: (track, low, high)}, and the track count."""
     spans = {}
     for net, x, _, _ in stubs:
         low, high = spans.get(net, (x, x))
@@ -358,99 +507,185 @@ class Trunks:
         raise LayoutError(f"no room for a trunk of {net} between {low} and {high} nm")
 
 
-def build(netlist_text, kit=tech.KIT):
+def plate_cut(router, net, point):
+    """A TopVia1 from a Metal5 pad to TopMetal1 over it at point. It joins a MIM's top plate, which carries no DC
+    current, and the current table gives no figure for TopVia1, so the cut is registered with the router but not
+    recorded as a stack."""
+    size = tech.rule_nm("TV1.a")
+    x, y = point
+    field = db.Box(x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+    router.obstacle(net, "TopVia1", field)
+    cut_array(router.cell, "TopVia1", field)
+    grow = tech.rule_nm("TV1.c")
+    router.box(net, "Metal5", field.enlarged(grow, grow))
+
+
+def strip_gap(devices, below, above):
+    """Space between two strips: none between MOS strips of one body net, whose wells and oxide merge."""
+    if above is None or below.kind != "mos" or above.kind != "mos":
+        return ROW_GAP
+    models = {devices[name].model for name in below.names + above.names}
+    bodies = {devices[name].nets["B"] for name in below.names + above.names}
+    if len(bodies) > 1 or len(models) > 1:
+        return ROW_GAP
+    # an NMOS strip's gate pads reach past its oxide, and the next strip's body ties lie low in it
+    return 0 if models == {"sg13_hv_pmos"} else NMOS_GAP
+
+
+def abutting(devices, strips, extents):
+    """Runs of more than one MOS strip with no ROW_GAP between them, as lists of their implant extents."""
+    runs, run, mos_index = [], [], 0
+    for index, strip in enumerate(strips):
+        if strip.kind != "mos":
+            continue
+        run.append(extents[mos_index])
+        mos_index += 1
+        above = strips[index + 1] if index + 1 < len(strips) else None
+        if strip_gap(devices, strip, above) == ROW_GAP:
+            if len(run) > 1:
+                runs.append(run)
+            run = []
+    return runs
+
+
+def mim_slots(sizes, width):
+    """MIMs packed in shelves from the bottom up, left to right within width: [(left, bottom)] in the order of
+    sizes [(w, h)] in nm, each shelf MIM_GAP_Y above the tallest MIM of the one below."""
+    slots, x, y, shelf = [], 0, 0, 0
+    for w, h in sizes:
+        if x and x + w > width:
+            x, y, shelf = 0, y + shelf + MIM_GAP_Y, 0
+        slots.append((x, y))
+        x += w + MIM_GAP_X
+        shelf = max(shelf, h)
+    return slots
+
+
+def build(netlist_text, kit=tech.KIT, table_path=TABLE):
     """A new layout holding tia_bias drawn from the netlist's subcircuit, its ports labelled in the top cell."""
+    layout, top, _ = build_with_record(netlist_text, kit, table_path)
+    return layout, top
+
+
+def build_with_record(netlist_text, kit=tech.KIT, table_path=TABLE):
+    """As build, with the router's record of wires, stacks and resistors for the current check."""
     tech.require_kit(kit)
     devices = read_netlist(netlist_text)
-    rows, mims = floorplan(devices)
+    strips, mims = floorplan(devices)
 
-    # each row alone first, for its height and the places of its stubs
+    # each strip alone first, for its size and the places of its stubs; folded parts share the widest part's width
     trial = Drawer(_new_layout(), devices)
-    heights, row_stubs, widths = [], [], []
-    for index, (kind, names) in enumerate(rows):
-        trial.top = trial.layout.create_cell(f"row_{index}")
-        trial.router = route.Router(trial.top, trial.router.nets)
-        trial.draw_row(index, kind, names, 0)
-        heights.append(trial.top.bbox().height())
-        widths.append(trial.top.bbox().right)
-        row_stubs.append(trial.stubs[index])
+    leads = {}
+    for strip in strips:
+        if strip.lead:
+            leads[strip.fold] = max(leads.get(strip.fold, 0), trial.lead_width(strip))
+    heights, widths, strip_stubs, bottoms = [], [], [], []
+    for index, strip in enumerate(strips):
+        trial.top = trial.layout.create_cell(f"strip_{index}")
+        trial.router = route.Router(trial.top, trial.nets)
+        trial.draw_strip(index, strip, 0, leads.get(strip.fold))
+        extent = trial.top.bbox()
+        heights.append(extent.height())
+        bottoms.append(extent.bottom)
+        widths.append(extent.right)
+        strip_stubs.append(trial.stubs[index])
+    width = max(widths)
 
-    # MIM columns over the rows, and trunks: under each plate for its nets, then near the pins of every net that
-    # leaves its channel or is a port
-    mim_cell, _ = trial.device_cell(devices[mims[0]])
-    mim_pitch_x = mim_cell.bbox().width() + MIM_GAP_X
-    mim_pitch_y = mim_cell.bbox().height() + MIM_GAP_Y
-    columns = max(1, max(widths) // mim_pitch_x)
+    # MIMs in shelves over the strips, and trunks: under each MIM for its nets, then near the pins of every net
+    # that leaves its strip or is a port
+    boxes = [trial.device_cell(devices[name])[0].bbox() for name in mims]
+    slots = mim_slots([(box.width(), box.height()) for box in boxes], width)
     trunks = Trunks()
-    slots = []
-    for order, name in enumerate(mims):
-        column, line = order % columns, order // columns
-        left = column * mim_pitch_x
-        low, high = left + 2000, left + mim_pitch_x - MIM_GAP_X - 2000
+    for name, box, (left, _) in zip(mims, boxes, slots):
+        low, high = left + 2000, left + box.width() - 2000
         device = devices[name]
-        bottom_x = trunks.add(device.nets["c1"], left + (high - low) // 3, low, high)
-        top_x = trunks.add(device.nets["c0"], left + 2 * (high - low) // 3, low, high)
-        slots.append((name, left, line, bottom_x, top_x))
-    channels_of = {}
-    for index, stubs in enumerate(row_stubs):
+        trunks.add(device.nets["c1"], low + (high - low) // 3, low, high)
+        trunks.add(device.nets["c0"], low + 2 * (high - low) // 3, low, high)
+    strips_of = {}
+    for index, stubs in enumerate(strip_stubs):
         for net, *_ in stubs:
-            channels_of.setdefault(net, set()).add(index)
-    for net in sorted(channels_of):
-        if len(channels_of[net]) > 1 or net in PORTS:
-            xs = [x for stubs in row_stubs for stub_net, x, _, _ in stubs if stub_net == net]
-            trunks.add(net, sum(xs) // len(xs), 0, max(widths))
+            strips_of.setdefault(net, set()).add(index)
+    for net in sorted(strips_of):
+        if len(strips_of[net]) > 1 or net in PORTS:
+            xs = [x for stubs in strip_stubs for stub_net, x, _, _ in stubs if stub_net == net]
+            trunks.add(net, sum(xs) // len(xs), 0, width)
     missing = [port for port in PORTS if port not in trunks.by_net]
     if missing:
         raise LayoutError(f"no device reaches the ports {', '.join(missing)}")
 
-    # rows and channels stacked, each channel as high as its tracks
-    drawer = Drawer(_new_layout(), devices)
+    # strips stacked, each as high as its devices or its tracks, the tracks laid over the strip
+    drawer = Drawer(_new_layout(), devices, table_path)
     y = 0
-    channel_tracks = []
-    for index, (kind, names) in enumerate(rows):
-        drawer.draw_row(index, kind, names, y)
+    strip_tracks = []
+    for index, strip in enumerate(strips):
+        drawer.draw_strip(index, strip, y, leads.get(strip.fold))
         found, count = tracks(drawer.stubs[index], trunks.by_net)
-        first = y + heights[index] + 600
-        channel_tracks.append({net: (first + track * STUB_PITCH, low, high) for net, (track, low, high) in found.items()})
-        y = first + count * STUB_PITCH + ROW_GAP
+        first = y + bottoms[index] + TRACK_MARGIN
+        # an npn's Metal2 emitter is wide metal, so its strip's tracks lie above every pin
+        if strip.kind == "npn":
+            first = max(first, max(stub[2] for stub in drawer.stubs[index]) + STUB_PITCH)
+        strip_tracks.append({net: (first + track * STUB_PITCH, low, high) for net, (track, low, high) in found.items()})
+        used = first - y + max(0, count - 1) * STUB_PITCH + TRACK_MARGIN
+        y += max(heights[index], used) + strip_gap(devices, strip, strips[index + 1] if index + 1 < len(strips) else None)
     router = drawer.router
 
-    # the tracks, the stubs up to them, then the trunks down through every channel
-    for found in channel_tracks:
+    # abutting MOS strips share one oxide and one well, so that no gap or notch between them is under TGO.e or NW.b
+    for group in abutting(devices, strips, drawer.extents):
+        for name in group[0]:
+            boxes = [extents[name] for extents in group]
+            drawer.top.shapes(drawer.layer(name)).insert(db.Box(min(box.left for box in boxes),
+                                                                min(box.bottom for box in boxes),
+                                                                max(box.right for box in boxes),
+                                                                max(box.top for box in boxes)))
+
+    # the tracks, the stubs to them, then the trunks through every strip
+    for found in strip_tracks:
         for net, (y_track, low, high) in found.items():
             if high > low:
                 router.wire(net, "Metal3", (low, y_track), (high, y_track), width=WIRE)
+    risers = {}
     for index, stubs in drawer.stubs.items():
-        for net, x, y_pin, bottom in stubs:
-            y_track = channel_tracks[index][net][0]
+        for net, x, y_pin, bottom in sorted(stubs, key=lambda stub: (stub[1], stub[2])):
+            y_track = strip_tracks[index][net][0]
+            # strips that abut can put stubs of one net on one line, too close to be apart: they are joined
+            low, high = min(y_pin, y_track), max(y_pin, y_track)
+            below = risers.get((net, x))
+            if below is not None and low - below < 2 * STUB_PITCH:
+                router.wire(net, "Metal2", (x, below), (x, low), width=WIRE)
+            risers[(net, x)] = high
             if bottom == "Metal1":
                 router.via(net, (x, y_pin), "Metal1", "Metal2")
-            router.wire(net, "Metal2", (x, y_pin), (x, y_track), width=WIRE)
+            if y_track != y_pin:
+                router.wire(net, "Metal2", (x, y_pin), (x, y_track), width=WIRE)
             router.via(net, (x, y_track), "Metal2", "Metal3")
 
-    # MIMs from the bottom of the rows up, each plate onto its trunk; the top plate through a TopMetal1 tab to a
+    # MIMs from the bottom of the strips up, each plate onto its trunk; the top plate through a TopMetal1 tab to a
     # Metal5 island under it
     mim_bottom = 3000
-    for name, left, line, bottom_x, top_x in slots:
+    for name, (left, bottom) in zip(mims, slots):
         device = drawer.devices[name]
         cell, _ = drawer.device_cell(device)
         origin_x = left - cell.bbox().left
-        origin_y = mim_bottom + line * mim_pitch_y - cell.bbox().bottom
+        origin_y = mim_bottom + bottom - cell.bbox().bottom
         pins = drawer.place(device, origin_x, origin_y)
         bottom_net, _, plate = pins["MINUS"]
         top_net, _, top_plate = pins["PLUS"]
+        low, high = left + 2000, left + cell.bbox().width() - 2000
+        bottom_x = next(x for x in trunks.by_net[bottom_net] if low <= x <= high)
+        top_x = next(x for x in trunks.by_net[top_net] if low <= x <= high)
         router.via(bottom_net, (bottom_x, _grid(plate.center().y)), "Metal4", "Metal5")
         island_y = _grid(plate.bottom - 600 - 310 - 300)
         half = tech.rule_nm("TM1.a") // 2
         router.box(top_net, "TopMetal1", db.Box(top_x - half, island_y - half, top_x + half, top_plate.bottom + 2 * half))
-        router.via(top_net, (top_x, island_y), "Metal4", "TopMetal1")
+        router.via(top_net, (top_x, island_y), "Metal4", "Metal5")
+        plate_cut(router, top_net, (top_x, island_y))
 
     block = drawer.top.bbox()
-    low, high = block.bottom - 500, block.top + 500
+    low, high = block.bottom, block.top
     for net, xs in trunks.by_net.items():
         for x in xs:
-            router.wire(net, "Metal4", (x, low), (x, high), width=WIRE)
-            for found in channel_tracks:
+            router.wire(net, "Metal4", (x, low), (x, high), width=TRUNK_WIDTH)
+            for found in strip_tracks:
                 if net in found:
                     router.via(net, (x, found[net][0]), "Metal3", "Metal4")
 
@@ -459,12 +694,12 @@ def build(netlist_text, kit=tech.KIT):
     router.obstacle("VSS", "Metal1", guard.metal)
     x = trunks.by_net["VSS"][0]
     side = guard.sides[0]
-    router.wire("VSS", "Metal4", (x, low), (x, _grid(side.center().y)), width=WIRE)
+    router.wire("VSS", "Metal4", (x, low), (x, _grid(side.center().y)), width=TRUNK_WIDTH)
     router.via("VSS", (x, _grid(side.center().y)), "Metal1", "Metal4")
     for port in PORTS:
         x = trunks.by_net[port][0]
-        pin(drawer.top, "Metal4", db.Box(x - WIRE // 2, high - 2000, x + WIRE // 2, high + WIRE // 2), port)
-    return drawer.layout, drawer.top
+        pin(drawer.top, "Metal4", db.Box(x - TRUNK_WIDTH // 2, high - 2000, x + TRUNK_WIDTH // 2, high), port)
+    return drawer.layout, drawer.top, router.record()
 
 
 def _new_layout():

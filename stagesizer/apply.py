@@ -14,9 +14,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from stagesizer import dc
+from stagesizer.dc import GRID_UM, drawn_um
 from stagesizer.topologies import cb_tia
 
-GRID_UM = 0.005
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 KIT_SYMBOLS = "sg13g2_pr"
 # pins of the kit's symbols, as offsets from the symbol's origin
@@ -52,11 +52,6 @@ BIAS_ORIGIN = (3200, -140)
 
 class ApplyError(ValueError):
     """Sizes that cannot be drawn, or a folder that cannot be written."""
-
-
-def drawn_um(value_um):
-    """A drawn length on the 5 nm grid."""
-    return round(round(value_um / GRID_UM) * GRID_UM, 3)
 
 
 def _meters(value_um):

@@ -34,6 +34,8 @@ class OperatingPointError(ValueError):
 CONNECTIONS = ("series", "parallel")
 # Rppd.a and Rppd.e of the SG13G2 layout rules: the least drawn width and length of an rppd body
 RPPD_LEAST_WIDTH_UM = 0.5
+# drawing grid
+GRID_UM = 0.005
 RPPD_LEAST_LENGTH_UM = 0.5
 # the tallest segment a resistor row of the floorplan takes
 SEGMENT_LONGEST_UM = 50.0
@@ -159,14 +161,19 @@ def resistor_at(r_tt_ohm, corner_name, w_um=1.0):
     return kit.rppd_resistance_ohm(w_um, rppd_length_um(r_tt_ohm, w_um), corner_name)
 
 
+def drawn_um(value_um):
+    """A drawn length on the 5 nm grid."""
+    return round(round(value_um / GRID_UM) * GRID_UM, 3)
+
+
 def segment_um(r_tt_ohm, w_um, split):
     """(w, l) of each of a resistor's equal segments: in series each takes R / n at the full width, in parallel
-    each takes n R at a width of w / n. Every segment has its own two heads."""
+    each takes n R at a width of w / n. Every segment has its own two heads, and its length is drawn on the grid."""
     if split.connection == "series":
         width, value = w_um, r_tt_ohm / split.count
     else:
         width, value = w_um / split.count, r_tt_ohm * split.count
-    return width, rppd_length_um(value, width)
+    return width, drawn_um(rppd_length_um(value, width))
 
 
 def segmented_at(r_tt_ohm, corner_name, w_um, split):

@@ -134,6 +134,16 @@ def sizes_md(sized, command, unmet=()):
         inputs = "; ".join(f"{key} {_shown(key, part)}" for key, part in reason.inputs.items()
                            if _shown(key, part) is not None)
         lines.append(f"| {name} | {_shown(name, value) if value is not None else 'none'} | {reason.rule} | {inputs} |")
+    lines += ["", "## Segments as drawn", "", "Each segment's length is drawn on the 5 nm grid; the resistance is the"
+              " drawn segments' at tt, against the value above.", "",
+              "| resistor | segments | w (um) | l (um) | drawn at tt | value |", "|---|---|---|---|---|---|"]
+    core = design.core
+    for name in dc.RESISTORS:
+        split = core.split(name)
+        width, length = core.segment_um(name)
+        drawn_ohm = dc.segmented_at(getattr(core, f"{name}_ohm"), "tt", core.width_um(name), split)
+        lines.append(f"| {name} | {split.count} {split.connection} | {width:g} | {length:g} |"
+                     f" {units.format(drawn_ohm, 'ohm', 6)} | {units.format(getattr(core, f'{name}_ohm'), 'ohm', 6)} |")
     lines += ["", "## R_F I_C1 candidates", "", "In the order tried; the last ones are settled again with the schematic"
               " read back where the sizing did so.", "", "| R_F I_C1 | read back | outcome |", "|---|---|---|"]
     for candidate in sized.candidates:

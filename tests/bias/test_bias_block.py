@@ -158,10 +158,11 @@ LOOPS = {
 }
 
 
-def loop_deck(loop, corner):
-    """bias_char with the loop opened by a 1 V AC source in series with a gate, V_B3 unloaded."""
+def loop_deck(loop, corner, text=None):
+    """bias_char (or a deck of it with tia_bias changed) with the loop opened by a 1 V AC source in series with a
+    gate, V_B3 unloaded."""
     line, net, driver = LOOPS[loop]
-    text = in_block(bench("bias_char"), rf"^({line}) {net} ", r"\1 LOOP_IN ")
+    text = in_block(bench("bias_char") if text is None else text, rf"^({line}) {net} ", r"\1 LOOP_IN ")
     text = in_block(text, r"^(\.subckt tia_bias .*)$", rf"\1\nVloop LOOP_IN {net} 0 AC 1")
     text = re.sub(r"^Ib3 vb3 0 20u$", "Ib3 vb3 0 0", text, flags=re.M)
     control = (".control\nac dec 40 1k 10G\n"

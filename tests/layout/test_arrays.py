@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import arrays, cells, route, tech
+from layout import arrays, cells, route, sides, tech
 from layout.prims import rppd
 from stagesizer import kit
 from tests.layout.drawing import new_cell
@@ -90,7 +90,11 @@ def test_device_without_a_net_for_each_terminal_fails():
 
 @pytest.mark.parametrize("n", range(2, 13, 2))
 def test_even_pairs_are_common_centroid_in_the_map_and_the_gds(patterns, n):
-    units = arrays.read_map(patterns / f"pair_{n}.map.json")
+    # each unit's side is the one its terminals are wired to in the GDS, which must be the map's label
+    labelled = arrays.read_map(patterns / f"pair_{n}.map.json")
+    traced = {unit["name"]: unit["traced"] for unit in sides.trace(patterns / f"pair_{n}.gds", patterns / f"pair_{n}.map.json")}
+    assert [traced[unit["name"]] for unit in labelled] == [unit["side"] for unit in labelled]
+    units = [{**unit, "side": traced[unit["name"]]} for unit in labelled]
     assert sum(unit["side"] == "A" for unit in units) == sum(unit["side"] == "B" for unit in units) == n
     assert arrays.centroid_offset_nm(units) <= tech.GRID_NM
     assert arrays.rows_without_end_dummies(units) == []
@@ -224,12 +228,19 @@ def test_build_writes_an_arrays_map_beside_its_gds(built):
 
 # rppd rows, drawn in this interpreter (no PCell)
 
-def test_rs_segment_length_is_820_ohm_on_the_kit():
-    geometry = kit.rppd_geometry()
-    offset = geometry["width_offset_m"] + geometry["model_width_offset_m"]
-    length = rppd.length_for(1640.0 / cells.RS_SEGMENTS, cells.RS_WIDTH_UM, kit.rppd_sheet_ohm("typ"),
-                             geometry["head_ohm_m"], offset)
-    assert length == pytest.approx(cells.RS_SEGMENT_UM, abs=0.003)
+@pytest.mark.parametrize("name", list(cells.RESISTOR_NAMES))
+def test_each_resistor_row_is_drawn_at_the_committed_sizes(name):
+    segments = cells.sizes()["core"]["segments"][name]
+    _, _, units, record = cells.build_with_map(f"arr_rppd_{name.replace('_', '')}")
+    drawn = [unit for unit in units if unit["side"] != "dummy"]
+    assert len(drawn) == 2 * segments["count"]
+    assert {(unit["w_nm"], unit["l_nm"]) for unit in units} == {(round(segments["w_um"] * 1000), round(segments["l_um"] * 1000))}
+    # the drawn segments make the sized resistor, within what the 5 nm grid moves it
+    value = cells.sizes()["core"][f"{name}_ohm"]
+    one = kit.rppd_resistance_ohm(segments["w_um"], segments["l_um"])
+    made = one * segments["count"] if segments["connection"] == "series" else one / segments["count"]
+    assert made == pytest.approx(value, rel=2e-3)
+    assert {resistor["width_nm"] for resistor in record["resistors"]} == {round(segments["w_um"] * 1000)}
 
 
 @pytest.mark.parametrize("segments", [2, 4])
@@ -265,7 +276,7 @@ def test_parallel_row_joins_every_head_of_a_side():
 
 
 def test_rs_cell_labels_its_ports():
-    layout, cell, units = cells.build_with_map("arr_rppd_rs")
+    layout, cell, units, _ = cells.build_with_map("arr_rppd_rs")
     labels = {shape.text.string for index in layout.layer_indexes() for shape in cell.each_shape(index) if shape.is_text()}
     assert labels == {"PA", "MA", "PB", "MB", "VSS"}
     assert [u["side"] for u in units] == ["dummy", "A", "B", "B", "A", "dummy"]

@@ -7,7 +7,7 @@ from layout import arrays, sheets
 ROOT = Path(__file__).resolve().parents[2]
 
 
-@pytest.mark.parametrize("name", list(sheets.SHEETS))
+@pytest.mark.parametrize("name", list(sheets.sheets()))
 def test_the_committed_sheets_are_what_the_generator_writes_from_the_built_maps(name):
     path = ROOT / "build" / "gds" / f"{name}.map.json"
     assert path.is_file(), f"{path} is missing: run make gds"

@@ -2,13 +2,14 @@
 
 import dataclasses
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from layout import tech, tia_bias
+from layout import current_table, route, tech, tia_bias
 from stagesizer import apply, dc
 from stagesizer.cli import _sizes
 
@@ -163,10 +164,107 @@ def test_two_odd_counts_have_no_symmetric_row():
 
 
 def test_the_committed_rows_end_in_dummies_around_the_matched_units():
-    rows, _ = tia_bias.floorplan(tia_bias.read_netlist(committed_netlist()))
-    by_first = {names[0]: names for _, names in rows}
-    for first, last in (("RCD_1", "RCD_2"), ("QD_1", "QD_2"), ("MPGD_1", "MPGD_2"), ("MPFD_1", "MPFD_2"),
-                        ("MPED_1", "MPED_2")):
+    strips, _ = tia_bias.floorplan(tia_bias.read_netlist(committed_netlist()))
+    by_first = {strip.names[0]: strip.names for strip in strips}
+    for first, last in (("RCD_1", "RCD_2"), ("MPED_1", "MPED_2")):
         names = next(names for names in by_first.values() if first in names)
         matched = names[names.index(first) + 1:names.index(last)]
         assert matched and not any(name.endswith(("D_1", "D_2")) for name in matched)
+    folds = {}
+    for strip in strips:
+        if strip.fold:
+            part = strip.names[:strip.lead]
+            folds.setdefault(strip.fold, []).append(part)
+            assert re.fullmatch(r"(QD|MPGD|MPFD)_\d+", part[0]) and re.fullmatch(r"(QD|MPGD|MPFD)_\d+", part[-1])
+            assert not any(re.fullmatch(r"(QD|MPGD|MPFD)_\d+", name) for name in part[1:-1])
+    assert sorted(folds) == ["pg", "pgf", "ptat"]
+
+
+def positions(parts):
+    """(x, y) of every unit of parts stacked as strips, each part centred on the widest."""
+    widest = max(len(part) for part in parts)
+    return {name: ((widest - len(part)) / 2 + index, row) for row, part in enumerate(parts)
+            for index, name in enumerate(part)}
+
+
+@pytest.mark.parametrize("fold", ["ptat", "pg", "pgf"])
+def test_every_folded_device_keeps_its_centroid_at_the_centre(fold):
+    devices = tia_bias.read_netlist(committed_netlist())
+    strips, _ = tia_bias.floorplan(devices)
+    parts = [strip.names[1:strip.lead - 1] for strip in strips if strip.fold == fold]
+    assert len(parts) > 1
+    found = positions(parts)
+    centre = (sum(x for x, _ in found.values()) / len(found), (len(parts) - 1) / 2)
+    for device in {re.sub(r"(_\d+|\d+)$", "", name) for name in found}:
+        members = [found[name] for name in found if re.sub(r"(_\d+|\d+)$", "", name) == device]
+        assert sum(x for x, _ in members) / len(members) == pytest.approx(centre[0]), device
+        assert sum(y for _, y in members) / len(members) == pytest.approx(centre[1]), device
+
+
+@pytest.mark.parametrize("count, parts, sizes", [(19, 3, [6, 7, 6]), (51, 5, [10, 10, 11, 10, 10]), (9, 3, [3, 3, 3]),
+                                                 (11, 3, [4, 3, 4]), (20, 2, [10, 10]), (9, 1, [9])])
+def test_a_fold_reads_the_same_from_both_ends(count, parts, sizes):
+    assert tia_bias.part_sizes(count, parts) == sizes
+
+
+@pytest.mark.parametrize("count, parts", [(19, 2), (3, 4), (5, 0)])
+def test_a_fold_without_a_symmetric_split_fails(count, parts):
+    with pytest.raises(tia_bias.LayoutError):
+        tia_bias.part_sizes(count, parts)
+
+
+@pytest.mark.parametrize("dummies", [[], ["D_1"], ["D_1", "D_2", "D_3"]])
+def test_a_fold_needs_its_dummies_in_pairs(dummies):
+    with pytest.raises(tia_bias.LayoutError, match="dummies"):
+        tia_bias.folded(["A_1", "B_1", "A_2"], dummies)
+
+
+def test_a_folded_part_is_placed_between_its_own_pair_of_dummies():
+    row = [f"U_{index}" for index in range(1, 8)]
+    assert tia_bias.folded(row, ["D_1", "D_2", "D_3", "D_4", "D_5", "D_6"]) == [
+        ["D_1", "U_1", "U_2", "D_2"], ["D_3", "U_3", "U_4", "U_5", "D_4"], ["D_5", "U_6", "U_7", "D_6"]]
+
+
+# strips, MIMs and the current table
+
+def test_only_abutting_mos_strips_of_one_body_share_their_implants():
+    devices = tia_bias.read_netlist(committed_netlist())
+
+    def strip(*names):
+        return tia_bias.Strip("mos", list(names))
+    assert tia_bias.strip_gap(devices, strip("MPCM_1"), strip("MPB1_1")) == 0
+    assert tia_bias.strip_gap(devices, strip("MNEA"), strip("MNTG")) == tia_bias.NMOS_GAP
+    assert tia_bias.strip_gap(devices, strip("MNEA"), strip("MPCM_1")) == tia_bias.ROW_GAP
+    assert tia_bias.strip_gap(devices, strip("MPCM_1"), strip("MNEA")) == tia_bias.ROW_GAP
+    assert tia_bias.strip_gap(devices, tia_bias.Strip("npn", ["QCA"]), tia_bias.Strip("npn", ["QB1"])) == tia_bias.ROW_GAP
+    assert tia_bias.strip_gap(devices, strip("MPCM_1"), None) == tia_bias.ROW_GAP
+
+
+def test_a_mim_one_grid_step_too_wide_for_its_shelf_starts_the_next():
+    fits = tia_bias.mim_slots([(20000, 10000), (20000, 5000)], 42000)
+    assert fits == [(0, 0), (22000, 0)]
+    over = tia_bias.mim_slots([(20000, 10000), (20005, 5000)], 42000)
+    assert over == [(0, 0), (0, 10000 + tia_bias.MIM_GAP_Y)]
+    # the next shelf stands on the taller of the two, whichever comes first
+    assert tia_bias.mim_slots([(20000, 5000), (20000, 10000), (30000, 1000)], 42000)[2] == (0, 10000 + tia_bias.MIM_GAP_Y)
+    assert tia_bias.mim_slots([(20000, 10000), (20000, 5000), (30000, 1000)], 42000)[2] == (0, 10000 + tia_bias.MIM_GAP_Y)
+
+
+def test_a_current_table_without_a_net_of_the_block_fails(tmp_path):
+    devices = tia_bias.read_netlist(committed_netlist())
+    nets = {net for device in devices.values() for net in device.nets.values()}
+    text = tia_bias.TABLE.read_text()
+    assert '"tia_bias:net.VB1"' in text
+    table = tmp_path / "currents.toml"
+    table.write_text("\n".join(line for line in text.splitlines() if not line.startswith('"tia_bias:net.VB1"')) + "\n")
+    cell = db.Layout().create_cell("T")
+    with pytest.raises(route.RouteError, match="VB1"):
+        tia_bias.current_router(cell, nets, table)
+    tia_bias.current_router(cell, nets, tia_bias.TABLE)
+
+
+def test_a_garbled_current_table_fails(tmp_path):
+    table = tmp_path / "currents.toml"
+    table.write_text("[current\n")
+    with pytest.raises(current_table.TableError):
+        tia_bias.current_router(db.Layout().create_cell("T"), {"VDD"}, table)

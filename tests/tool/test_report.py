@@ -185,12 +185,14 @@ def with_resistor(name, value):
 def test_a_resistor_under_the_heads_of_its_segments_is_refused(tmp_path):
     # R_E2 is two parallel segments of 5 um, each twice R_E2, whose two heads are 14 ohm together at tt
     refused(tmp_path, with_value("core", "r_e2_ohm", "6.99"), "13.98 ohm is less than the heads of a 5.0 um wide rppd")
-    # a segment at Rppd.e's 0.5 um is read, one just shorter is not
-    from stagesizer import kit
+    # a segment drawn at Rppd.e's 0.5 um is read, one drawn a grid step shorter is not
+    from stagesizer import dc, kit
     least = kit.rppd_resistance_ohm(5.0, 0.5) / 2
     design, _ = report.read(written(tmp_path, with_resistor("r_e2", least * 1.0001)))
     assert design.core.r_e2_ohm == pytest.approx(least, rel=2e-4)
-    refused(tmp_path, with_resistor("r_e2", least * 0.999), r"\[core.segments.r_e2\] l_um is .*; give one from 0.5 um")
+    shorter = kit.rppd_resistance_ohm(5.0, 0.497) / 2
+    assert dc.segment_um(shorter, 10.0, dc.Segments(2, "parallel"))[1] == 0.495
+    refused(tmp_path, with_resistor("r_e2", shorter), r"\[core.segments.r_e2\] l_um is .*; give one from 0.5 um")
 
 
 # the segments of every resistor

@@ -174,10 +174,15 @@ def test_the_loop_proposes_even_counts_for_every_matched_device():
 
 
 def test_a_resistor_in_segments_is_its_value_at_tt_and_moves_by_its_heads_elsewhere():
-    # R_F of 1966 ohm at 3 um in two series segments of 11.12 um: each 983 ohm with its own two heads
+    # R_F of 1966 ohm at 3 um in two series segments of 11.1155 um: each 983 ohm with its own two heads, the
+    # length drawn on the 5 nm grid
     split = dc.Segments(2, "series")
-    assert dc.segment_um(1965.68, 3.0, split) == pytest.approx((3.0, 11.1155), abs=1e-4)
-    assert dc.segmented_at(1965.68, "tt", 3.0, split) == pytest.approx(1965.68, rel=1e-9)
+    assert dc.rppd_length_um(1965.68 / 2, 3.0) == pytest.approx(11.1155, abs=1e-4)
+    assert dc.segment_um(1965.68, 3.0, split) == (3.0, 11.115)
+    # at tt the resistor is that of its drawn segments, which the grid moves by at most half a step of 11.1 um
+    drawn = 2 * kit.rppd_resistance_ohm(3.0, 11.115, "tt")
+    assert dc.segmented_at(1965.68, "tt", 3.0, split) == pytest.approx(drawn, rel=1e-12)
+    assert dc.segmented_at(1965.68, "tt", 3.0, split) == pytest.approx(1965.68, rel=0.0025 / 11.1155)
     # the heads fall with temperature where the body rises, so four heads read less than two at 125 C
     assert dc.segmented_at(1965.68, "hot_hv", 3.0, split) < dc.resistor_at(1965.68, "hot_hv", 3.0)
     # two parallel halves of R_E2 keep its heads' share: 2 x 156 ohm at 5 um

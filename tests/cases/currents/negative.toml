@@ -1,0 +1,3 @@
+[current]
+"dummy" = 0.0
+"tia_core:Q2.E" = -1e-15

@@ -1,0 +1,5 @@
+[environment]
+kit = "ihp-sg13g2"
+[currents]
+"dummy" = 0.0
+"tia_core:Q2.E" = 1.020e-03

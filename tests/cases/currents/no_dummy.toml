@@ -1,0 +1,2 @@
+[current]
+"tia_core:Q2.E" = 1.020e-03

@@ -437,10 +437,15 @@ netlists and sign-off reports stay in `build/` and are never committed.
 |---|---|
 | `layout/tech.py` | layer numbers and rule values, each named by its rule in the SG13G2 layout rules |
 | `layout/prims/` | sg13_hv_nmos and sg13_hv_pmos, rppd, cap_cmim, the kit's npn13G2 PCell placed upright, via stacks, ties and the substrate guard ring (`ring.py`) |
-| `layout/route.py` | straight wires and via stacks on a track grid; a shape that touches or comes nearer than the layer's space to another net's shape raises at once |
-| `layout/arrays.py` | matched npn13G2 row pairs in a checkerboard and matched rppd rows of A B B A segments, each with a dummy at every row end, and their placement maps |
+| `layout/route.py` | straight wires and via stacks on a track grid, each as wide and with as many cuts as its DC current needs; a shape that touches or comes nearer than the layer's space to another net's shape raises at once |
+| `layout/arrays.py` | matched npn13G2 row pairs in a checkerboard and matched rppd rows of A B B A segments with links of equal length, each with a dummy at every row end, and their placement maps |
+| `layout/cells.py` | the primitives' test cells, and the array test cells at the committed sizes and currents |
+| `layout/currents.py`, `layout/current_table.py` | the DC current table (`make currents`) and its reader |
+| `layout/check_current.py` | the own current-density check of a built cell against its route record and the table |
+| `layout/links.py` | A against B of each resistor row's links, from its extraction with wiring resistance |
+| `layout/sides.py` | each unit's side read from its wiring in the GDS |
 | `layout/sheets.py` | the array test cells' schematics, written from the placement maps (`make sheets`) |
-| `layout/tia_bias.py` | the bias block, drawn from its netlist |
+| `layout/tia_bias.py` | the bias block, drawn from its netlist in strips (long matched rows folded), its MIM over them, every wire sized from the current table |
 
 The routing layers follow their use: Metal1 inside a unit, Metal2 vertical and
 Metal3 horizontal between units, Metal4 for the bias nets, Metal5 and
@@ -456,23 +461,50 @@ with `-s -k offset_reported`, on the working tree at c41272a).
 
 ### The array test cells
 
-The array test cells are signed off with the primitives by `make signoff`.
-Their xschem schematics hold every unit and segment, dummies too, and LVS
-merges the series segments and drops the shorted dummies.
+The array test cells are drawn at the committed sizes (Q1 to Q4 at n1 to n4
+units a side, Q1 with one B unit fewer, and every resistor's row with its
+segments) and signed off with the primitives by `make signoff`. Their xschem
+schematics hold every unit and segment, dummies too, and LVS merges the series
+segments and drops the shorted dummies. The resistor rows are extracted with
+wiring resistance.
 
 | test cell | contents | area (um2) | wiring (fF) |
 |---|---|---:|---:|
-| arr_npn_q1 | npn13G2 A and B, 4 units each, two checkerboard rows | 671.5 | 50.3 |
-| arr_npn_q2 | npn13G2 A and B, 10 units each | 1271.9 | 114.4 |
-| arr_npn_q1_short | the Q1 pair with one B unit fewer, the replica fault's shape | 671.5 | 49.4 |
-| arr_rppd_rs | rppd A and B of 1.64 kohm at w = 10 um, two series segments each | 2208.3 | 207.5 |
+| arr_npn_q1 | Q1: npn13G2 A and B, 4 units each, two checkerboard rows | 670.1 | 47.4 |
+| arr_npn_q2 | Q2: 6 units each | 957.0 | 98.6 |
+| arr_npn_q3 | Q3: 4 units each | 753.2 | 68.7 |
+| arr_npn_q4 | Q4: 6 units each | 892.2 | 77.0 |
+| arr_npn_q1_short | the Q1 pair with one B unit fewer, the replica fault's shape | 670.1 | 46.6 |
+| arr_rppd_rs | R_S: 2 series segments of 10 um by 35.115 um a side | 3083.3 | 231.4 |
+| arr_rppd_rl1 | R_L1: 4 series segments of 0.5 um by 48.955 um | 539.1 | 64.9 |
+| arr_rppd_rf | R_F: 2 series segments of 3 um by 12.695 um | 409.4 | 35.3 |
+| arr_rppd_rl2 | R_L2: 2 parallel segments of 5 um by 12.595 um | 926.5 | 58.9 |
+| arr_rppd_re2 | R_E2: 2 parallel segments of 5 um by 3.76 um | 630.2 | 29.0 |
+| arr_rppd_rc4 | R_C4: 2 parallel segments of 5 um by 12.17 um | 886.5 | 54.4 |
 
 Area and wiring are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run
-signoff/prims.toml` at commit 0131937 (`build/signoff/prims/report.json`).
-Summed per net from `signoff extract signoff/prims.toml arr_npn_q1 arr_npn_q2`
-on the working tree at c41272a, the A and B nets of each pair carry wiring
-within 3 % of each other (CA 12.43 fF against CB 12.53 fF in arr_npn_q1, EA
-36.68 fF against EB 36.49 fF in arr_npn_q2).
+signoff/prims.toml` on the working tree at 80b61d1, which ends `SIGNOFF PASS`
+(`build/signoff/prims/report.json`).
+
+Every wire and via stack is drawn for its DC current, with the maximum current
+densities of the SG13G2 Process Specification, section 2.15 (11 years at
+105 C); the specification gives no figure at 125 C, so the hot corners are
+held to the 105 C figures. The currents are `designs/tia_pair/currents.toml`,
+which `make currents` writes from the operating point at slow, lowr and
+hot_hv, in the dark and with 1 mA into IN, the largest per terminal and net.
+With 1 mA of light Q2, Q3, R_L2 and R_E2 carry about 2.9 mA at hot_hv, so
+Q2's and Q3's verticals are 1.47 um of Metal2 with four Via2 cuts where each
+row's track meets them. `python -m layout.check_current build/gds/CELL.gds`
+checks a built cell against its route record and the table, and `make test`
+runs it on every array test cell. The links of each matched resistor pair are
+drawn to equal length, width and cuts; from the rc extraction A and B differ
+by 0.0000 ohm in every row (`python -m layout.links` after `signoff run
+signoff/prims.toml`, working tree at 80b61d1), against limits of 0.2 ohm in
+R_E2's row and 0.05 % of the resistor elsewhere. Each unit's side is read
+from its wiring in the GDS (`layout/sides.py`), and the centroid tests require
+it to equal the map's label. `doc/layout.rst` has the current table, the
+widths and cuts drawn, the links by hand and from the extraction, and what
+the checks leave out.
 
 ### tia_bias
 
@@ -484,8 +516,20 @@ redraws the layout (a test applies 10 % more I_B1 and 60 mV more V_B3 and
 finds MPB1's new unit count and RB3's new segment length in the GDS). The
 schematic draws every unit and segment that the layout draws: the PG and PGF
 mirrors as rows of single 2 um long fingers with dummies at the row ends, QCA
-centred among QCB1 to QCB8, the long resistors in series segments near 50 um
-and the two 80 um MIMs as four units each (`doc/bias_block.rst`).
+centred among QCB1 to QCB8, and the long resistors in series segments near 50 um
+(`doc/bias_block.rst`). A matched row too long for the block is folded into
+strips of consecutive parts between pairs of dummies, which keeps every
+device's centroid at the row's centre, and the MIMs lie in shelves over the
+strips. The decoupling is sized by its share of the input noise at slow:
+each of CB1, CPF, CB3 and CTG went down a ladder from twice to a
+sixty-fourth of its earlier value and kept the smallest rung that adds at
+most 2 % to the integrated input noise and keeps 3.85 GHz at slow
+(`.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins`,
+@RUN@). 7.67 pF are left of 24.04 pF, and the block as drawn reads 602.67 nA
+at slow against 591.83 nA before (+1.83 %), 3.864 GHz against 3.878 GHz.
+CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, which stay in
+inversion at every corner and hold at least the 2.41 pF that the study
+keeps (`tests/bias/test_moscap.py`).
 
 `make signoff-tia_bias` runs `signoff run signoff/tia_bias.toml`: DRC, LVS
 and extraction of the cell, and the block's own rows on the extracted netlist
@@ -502,8 +546,9 @@ and V_B3 within 20 mV of the sizes' V_B3; a test holds the rows' bounds to
 The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
 rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
 (fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
-`build/signoff/tia_bias/spec/values.csv` of the run at commit 0131937, which
-ends `SIGNOFF PASS`, with an area of 28357 um2
-and 2197 fF of extracted wiring capacitance (`tia_bias.area_um2`,
-`tia_bias.wiring_fF`). Start-up and the two loops' phase margins are held on
+`build/signoff/tia_bias/spec/values.csv` of `make signoff-tia_bias` at
+@RUN@, which ends `SIGNOFF PASS`, with an area of 9029.3 um2 and 1997 fF of
+extracted wiring capacitance (`tia_bias.area_um2`, `tia_bias.wiring_fF`),
+against 28357 um2 and 2197 fF before the decoupling study. The floorplan's
+budget for the block is 8000 um2, so `layout:bias-area` stays open. Start-up and the two loops' phase margins are held on
 the schematic by `pytest tests/bias` (`bias_block:extracted-rows`).

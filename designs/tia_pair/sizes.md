@@ -9,8 +9,8 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 59 
 | value | at tt | rule | inputs |
 |---|---|---|---|
 | c_c4_f | 7.05 pF | R_C4 C_C4 pole at a fiftieth of the band | r_c4_ohm 320 ohm |
-| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.878e+09; peaking_db 0.7892; at fast with 0 uA; predicted_db 0.6748; target_db 0.8 |
-| gain_a | 2.55 A | A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase margin | v_rl2_v 336 mV; v_re2_v 106 mV; gbw_rad_s 2.07e+11; c_y_f 37.3 fF; phase_margin_deg 80 |
+| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.864e+09; peaking_db 0.7828; at fast with 0 uA; predicted_db 0.6781; target_db 0.8 |
+| gain_a | 2.55 A | A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase margin | v_rl2_v 337 mV; v_re2_v 106 mV; gbw_rad_s 2.07e+11; c_y_f 37.3 fF; phase_margin_deg 80 |
 | i_c1_a | 214 uA | I_C1 = (R_F I_C1) / R_F | v_f_v 480 mV; r_f_ohm 2.25 kohm |
 | i_c2_a | 1.02 mA | the second stage's share of the supply budget at tt | budget_a 4.73 mA; tail_share_a 1 mA |
 | i_ref1_a | 53.6 uA | I_C1 / n1, the V_B1 branch at one Q1 unit's current | i_c1_a 214 uA; n1 4 |
@@ -23,7 +23,7 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 59 
 | r_e2_ohm | 104 ohm | R_E2 = V_RE2 / I_C2 | v_re2_v 106 mV; i_c2_a 1.02 mA |
 | r_f_max_ohm | 2.47 kohm | eq. 3 at X at slow: the X pole at the bandwidth target, C_mu2 with the cascode's Miller factor; eq. 11 agrees | gain_a 2.49 A; c_x_f 52.2 fF; miller 2.087; target_hz 3.85e+09 |
 | r_f_ohm | 2.24 kohm | gain at lowr: R_F >= Z_T,min (1 + T) / T / s | z_min_ohm 1.02 kohm; loop_gain 1.191; split 0.9093 |
-| r_l2_ohm | 334 ohm | R_L2 = V_RL2 / I_C2 | v_rl2_v 336 mV; i_c2_a 1.02 mA |
+| r_l2_ohm | 334 ohm | R_L2 = V_RL2 / I_C2 | v_rl2_v 337 mV; i_c2_a 1.02 mA |
 | r_s_ohm | 1.84 kohm | R_S = V_IN / I_C1 | v_in_v 396 mV; i_c1_a 214 uA |
 | segments | r_s 2 series, r_l1 4 series, r_f 2 series, r_l2 2 parallel, r_e2 2 parallel, r_c4 2 parallel | the least even count of series segments at most 50 um long, or two parallel ones of half the width where a series segment would be shorter than wide |  |
 | supply_budget_a | 4.73 mA | the plan's supply budget at tt, less where the power with light would pass the power row | worst_corner hot_hv; worst_power_w 0.01938 |
@@ -31,6 +31,19 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 59 
 | v_f_v | 480 mV | R_F I_C1 with the widest bandwidth at slow that meets every row, none keeping every budget, searched in steps of 0.01 V from 0.37 V on the tables, the 2 widest settled again with the schematic read back | target_hz 3.85e+09 |
 | v_in_v | 394 mV | V_CE1 = V_X - V_IN reaches the floor plus its margin at the least corner | corner lowr; vce1_v 454 mV; floor_v 450 mV |
 | v_re2_v | 106 mV | V_RE2 at the floor that the peaking at fast set | v_t_v 25.9 mV; eq2_gain_a 3.77 A |
+
+## Segments as drawn
+
+Each segment's length is drawn on the 5 nm grid; the resistance is the drawn segments' at tt, against the value above.
+
+| resistor | segments | w (um) | l (um) | drawn at tt | value |
+|---|---|---|---|---|---|
+| r_s | 2 series | 10 | 35.115 | 1.83779 kohm | 1.83791 kohm |
+| r_l1 | 4 series | 0.5 | 48.955 | 99.9998 kohm | 100 kohm |
+| r_f | 2 series | 3 | 12.695 | 2.23837 kohm | 2.23872 kohm |
+| r_l2 | 2 parallel | 5 | 12.595 | 333.686 ohm | 333.666 ohm |
+| r_e2 | 2 parallel | 5 | 3.76 | 104.526 ohm | 104.474 ohm |
+| r_c4 | 2 parallel | 5 | 12.17 | 322.662 ohm | 322.631 ohm |
 
 ## R_F I_C1 candidates
 
@@ -48,13 +61,13 @@ In the order tried; the last ones are settled again with the schematic read back
 | 0.44 V | no | 3.7 GHz at slow with C_peak 675 fF |
 | 0.45 V | no | 3.78 GHz at slow with C_peak 681 fF |
 | 0.46 V | no | 3.83 GHz at slow with C_peak 688 fF |
-| 0.47 V | no | 3.85 GHz at slow with C_peak 688 fF |
+| 0.47 V | no | 3.86 GHz at slow with C_peak 688 fF |
 | 0.48 V | no | 3.89 GHz at slow with C_peak 700 fF |
-| 0.49 V | no | R_F: the gain row at lowr needs at least 2226 ohm and eq. 3 at X allows at most 2178 ohm for the bandwidth at slow, so no size meets both |
+| 0.49 V | no | R_F: the gain row at lowr needs at least 2225 ohm and eq. 3 at X allows at most 2178 ohm for the bandwidth at slow, so no size meets both |
 | 0.36 V | no | 2.83 GHz at slow with C_peak 713 fF |
 | 0.35 V | no | 2.72 GHz at slow with C_peak 700 fF |
-| 0.48 V | yes | 3.88 GHz at slow with C_peak 819 fF |
-| 0.47 V | yes | 3.81 GHz at slow with C_peak 794 fF |
+| 0.48 V | yes | 3.86 GHz at slow with C_peak 819 fF |
+| 0.47 V | yes | 3.82 GHz at slow with C_peak 800 fF |
 
 ## Predicted rows
 
@@ -63,7 +76,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | gain (row) | lowr | 1.01 kohm | >= 1 kohm | yes |
 | bandwidth (row) | slow | 3.74 GHz | >= 3.5 GHz | yes |
 | noise (row) | slow | 570 nA | <= 800 nA | yes |
-| peaking (row) | fast | 0.675 dB | <= 1.000 dB | yes |
+| peaking (row) | fast | 0.678 dB | <= 1.000 dB | yes |
 | power (row) | hot_hv | 17.2 mW | <= 20 mW | yes |
 | offset (row) | slow | 8.8 mV | <= 10 mV | yes |
 | vce (row) | fast | 1.22 V | <= 1.4 V | yes |
@@ -75,7 +88,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | offset at 125 C (budget) | slow | 8.8 mV | <= 9 mV | yes |
 | noise at 125 C (budget) | slow | 570 nA | <= 600 nA | yes |
 | vce with 1 mA (budget) | hot_hv | 1.29 V | <= 1.3 V | yes |
-| peaking at fast and highr in ngspice (budget) | fast | 0.789 dB | <= 0.800 dB | yes |
+| peaking at fast and highr in ngspice (budget) | fast | 0.783 dB | <= 0.800 dB | yes |
 | supply current at tt (budget) | tt | 4.69 mA | <= 5.1 mA | yes |
 
 ## Offset and the planted fault
@@ -83,7 +96,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | corner | sigma | abs(mean) + 3 sigma | one replica Q1 unit short | (R_F / R_S) V_T ln(n1 / (n1 - 1)) |
 |---|---|---|---|---|
 | tt | 2.38 mV | 7.13 mV | 6.46 mV | 9.06 mV |
-| slow | 2.93 mV | 8.8 mV | 8.14 mV | 12 mV |
+| slow | 2.93 mV | 8.8 mV | 8.13 mV | 12 mV |
 | fast | 2 mV | 6 mV | 5.2 mV | 7.04 mV |
 
 ## History
