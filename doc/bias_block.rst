@@ -609,7 +609,7 @@ schematic's budget (10 % over the 3.5 GHz row for the layout). The rungs are
 then run together, and where the combination falls short one capacitor is
 raised a rung at a time, the one that buys the most per farad first
 (``.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins``,
-@RUN@; its output is ``build/bias_study/decoupling.txt``).
+commit f595771; its output is ``build/bias_study/decoupling.txt``).
 
 .. list-table:: One capacitor at a time at slow: input noise (nA), added noise, bandwidth
    :header-rows: 1
@@ -778,7 +778,7 @@ it stays in inversion. ``xschem/benches/bias_moscap.sch`` measures CB3's
 node (NMOS to VSS at VB1, VTG and EO, PMOS to VDD at PGF), at every corner: its capacitance
 from a small AC drive, at the node's voltage and 0.1 V either side, against
 its value at full gate drive (``.venv/bin/python -m pytest -q -s tests/bias/test_moscap.py``,
-@RUN@). A node counts as in inversion when the unit holds at least 90 % of its
+commit f595771). A node counts as in inversion when the unit holds at least 90 % of its
 full-drive capacitance there and moves by at most 20 % per volt around it.
 
 .. list-table:: One unit at each node: capacitance (fF), share of its full-drive value, change per volt (%)
@@ -967,7 +967,7 @@ TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
 0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
 labelled on Metal4 at the top ends of their trunks.
 
-``make signoff-tia_bias`` (@RUN@) passes DRC and LVS and ends SIGNOFF PASS
+``make signoff-tia_bias`` (commit f595771) passes DRC and LVS and ends SIGNOFF PASS
 with 9029.3 um2 for tia_bias.area_um2 (47.85 um by 188.70 um) and 1997 fF for
 tia_bias.wiring_fF, against 28357 um2 and 2197 fF before. The floorplan's
 budget for the block is 8000 um2, so it is 1029 um2 over; that stays open as
@@ -979,7 +979,7 @@ no wire resistance, so its DC figures equal the schematic's. bias_char reads
 I_B1 as the current into QB1's collector and base and out to the loads, since
 MPB1 is drawn as separate units that no extraction keeps by name.
 
-.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (@RUN@)
+.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (commit f595771)
    :header-rows: 1
 
    * - figure

@@ -58,7 +58,7 @@ photocurrent and X rises, so Q2, Q3, R_L2 and R_E2 carry about 2.9 mA at
 hot_hv, nearly three times their 1.0 mA in the dark at slow. These set the
 widest wires:
 
-.. list-table:: Largest currents (``make currents`` on the working tree at 80b61d1)
+.. list-table:: Largest currents (``designs/tia_pair/currents.toml`` of ``make currents``, committed at f595771)
    :header-rows: 1
    :widths: 28 18 54
 
@@ -98,7 +98,7 @@ grows into a square array, and a wire narrower than its current needs is
 widened. The widths and cuts drawn for side A of each array test cell (side B
 is drawn alike) are these:
 
-.. list-table:: Widths and cuts drawn (``build/gds/CELL.route.json`` of ``make gds`` on the working tree at 80b61d1)
+.. list-table:: Widths and cuts drawn (``build/gds/CELL.route.json`` of ``make gds`` at commit f595771)
    :header-rows: 1
    :widths: 18 82
 
@@ -165,7 +165,7 @@ links. ``make signoff`` runs it after the primitives are signed off and fails
 when a row's difference reaches 0.2 ohm in R_E2's row (0.2 mV of offset at
 about 1 mV an ohm in Q2's emitter) or 0.05 % of the resistor elsewhere.
 
-.. list-table:: A against B from the extraction (``signoff run signoff/prims.toml`` then ``python -m layout.links``, working tree at 80b61d1)
+.. list-table:: A against B from the extraction (``signoff run signoff/prims.toml`` then ``python -m layout.links``, commit f595771)
    :header-rows: 1
    :widths: 22 22 22 17 17
 
@@ -210,7 +210,7 @@ A hand count of the links, squares of Metal2 and Metal3 times 0.088 ohm and
 extraction rules), gives 13.0 ohm for R_S's series link against 16.3 ohm from
 the extraction (the extraction also holds the heads' Metal1), and 5.0 ohm for
 each of R_E2's paths against 6.2 ohm (``pytest -s tests/layout/test_links.py``,
-working tree at 80b61d1). The test holds the two within 25 %.
+commit f595771). The test holds the two within 25 %.
 
 The links are not small against the low resistors, and no figure of the
 schematic has them yet: the extraction reads R_E2 as 110.7 ohm against its
@@ -230,7 +230,7 @@ what the pair will draw. Every segment length is written to ``sizes.toml`` on
 the 5 nm grid, and ``sizes.md`` gives the resistance of the drawn segments
 beside each value.
 
-.. list-table:: The array test cells (``signoff run signoff/prims.toml`` on the working tree at 80b61d1, ``SIGNOFF PASS``)
+.. list-table:: The array test cells (``signoff run signoff/prims.toml`` at commit f595771, ``SIGNOFF PASS``)
    :header-rows: 1
    :widths: 22 48 15 15
 

@@ -24,7 +24,7 @@ minus = "VSS"
 units = 1
 side_um = 40.0
 
-# The rungs the study chose (.venv/bin/python -m tests.bias.decoupling_study, working tree at 80b61d1), as
+# The rungs the study chose (.venv/bin/python -m tests.bias.decoupling_study, commit f595771), as
 # multiples of the reference above; the schematic draws them and tests/bias holds it to them.
 [chosen]
 CB1 = 0.5

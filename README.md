@@ -483,7 +483,7 @@ wiring resistance.
 | arr_rppd_rc4 | R_C4: 2 parallel segments of 5 um by 12.17 um | 886.5 | 54.4 |
 
 Area and wiring are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run
-signoff/prims.toml` on the working tree at 80b61d1, which ends `SIGNOFF PASS`
+signoff/prims.toml` at commit f595771, which ends `SIGNOFF PASS`
 (`build/signoff/prims/report.json`).
 
 Every wire and via stack is drawn for its DC current, with the maximum current
@@ -499,7 +499,7 @@ checks a built cell against its route record and the table, and `make test`
 runs it on every array test cell. The links of each matched resistor pair are
 drawn to equal length, width and cuts; from the rc extraction A and B differ
 by 0.0000 ohm in every row (`python -m layout.links` after `signoff run
-signoff/prims.toml`, working tree at 80b61d1), against limits of 0.2 ohm in
+signoff/prims.toml`, commit f595771), against limits of 0.2 ohm in
 R_E2's row and 0.05 % of the resistor elsewhere. Each unit's side is read
 from its wiring in the GDS (`layout/sides.py`), and the centroid tests require
 it to equal the map's label. `doc/layout.rst` has the current table, the
@@ -525,7 +525,7 @@ each of CB1, CPF, CB3 and CTG went down a ladder from twice to a
 sixty-fourth of its earlier value and kept the smallest rung that adds at
 most 2 % to the integrated input noise and keeps 3.85 GHz at slow
 (`.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins`,
-@RUN@). 7.67 pF are left of 24.04 pF, and the block as drawn reads 602.67 nA
+commit f595771). 7.67 pF are left of 24.04 pF, and the block as drawn reads 602.67 nA
 at slow against 591.83 nA before (+1.83 %), 3.864 GHz against 3.878 GHz.
 CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, which stay in
 inversion at every corner and hold at least the 2.41 pF that the study
@@ -547,7 +547,7 @@ The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
 rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
 (fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
 `build/signoff/tia_bias/spec/values.csv` of `make signoff-tia_bias` at
-@RUN@, which ends `SIGNOFF PASS`, with an area of 9029.3 um2 and 1997 fF of
+commit f595771, which ends `SIGNOFF PASS`, with an area of 9029.3 um2 and 1997 fF of
 extracted wiring capacitance (`tia_bias.area_um2`, `tia_bias.wiring_fF`),
 against 28357 um2 and 2197 fF before the decoupling study. The floorplan's
 budget for the block is 8000 um2, so `layout:bias-area` stays open. Start-up and the two loops' phase margins are held on
