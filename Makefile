@@ -19,7 +19,7 @@ BENCHES := char_rppd char_cmim char_nmos_hv char_pmos_hv char_npn13g2 bias_char 
 	tia_pair_op tia_pair_ac tia_pair_noise tia_pair_step tia_pair_offset tia_pair_psrr tia_pair_startup
 
 NETLISTS := $(PRIMS:%=build/spice/%.spice) $(ARRAYS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
-GDS := $(PRIMS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) build/gds/tia_bias.gds
+GDS := $(PRIMS:%=build/gds/%.gds) $(ARRAYS:%=build/gds/%.gds) build/gds/tia_bias.gds build/gds/tia_pair.gds
 
 .PHONY: all netlists gds sheets test test-method signoff signoff-tia_bias signoff-tia_pair check tables size apply mc mc-draws variant crossings lef osdi datasheet currents
 
@@ -60,6 +60,10 @@ build/gds/%.gds: layout/build.py layout/cells.py layout/tech.py layout/arrays.py
 # tia_bias is drawn from its netlist
 build/gds/tia_bias.gds: layout/tia_bias.py build/spice/tia_bias.spice
 
+# tia_pair is drawn from the netlists of both TIAs and of tia_bias, and the sizes' segments
+build/gds/tia_pair.gds: layout/tia_pair.py layout/tia_bias.py build/spice/tia_core.spice build/spice/tia_replica.spice \
+		build/spice/tia_bias.spice
+
 # the array test cells' schematics, written from the placement maps (committed; a test holds them to the maps)
 sheets: $(ARRAYS:%=build/gds/%.gds)
 	$(PYTHON) -m layout.sheets $(ARRAYS)
@@ -84,8 +88,8 @@ signoff-tia_bias: build/gds/tia_bias.gds build/spice/tia_bias.spice build/benche
 	signoff run signoff/tia_bias.toml | tee build/signoff-tia_bias.txt
 	@tail -n 1 build/signoff-tia_bias.txt | grep -q '^SIGNOFF PASS' || { echo "tia_bias: not signed off"; exit 1; }
 
-# tia_pair has no layout yet: its run must end OPEN, with every open item on signoff/pending
-signoff-tia_pair:
+# tia_pair on its extracted layout: its run must end PASS, or OPEN with every open item on signoff/pending
+signoff-tia_pair: netlists gds
 	@mkdir -p build
 	signoff run signoff/tia_pair.toml | tee build/signoff-tia_pair.txt
 	@tail -n 1 build/signoff-tia_pair.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "tia_pair: a failure is not on signoff/pending"; exit 1; }

@@ -48,12 +48,12 @@ under Noise below.
 
 The decoupling is sized by its share of the input noise (Decoupling, below).
 CB1 on VB1 is one cap_cmim of 44.5 um by 71.87 um, 4.81 pF at tt; CTG on VTG
-one of 14.11 um square, 0.30 pF; CPF on PGF one of 9.955 um square, 0.15 pF.
+one of 14.11 um square, 0.30 pF; CPF on PGF one of 44.5 um by 71.87 um, 4.81 pF.
 CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, source, drain and body
 on VSS, which hold at least the 2.41 pF of the 40 um MIM that CB3 was at
 every corner. RB1 is 7.35 kohm and RPF 30.9 kohm at tt, so the filter on PGF
-now has a time constant of 4.6 ns at tt (34 MHz); the filter's part of the
-noise was measured to be small (Decoupling).
+has a time constant of 0.15 us at tt (1.07 MHz). CPF is set by the start-up
+row, not by the noise (Decoupling).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -323,8 +323,8 @@ Three changes address these paths. RPF and CPF feed MPB1 and MPTG from PG
 through a 536 kHz low-pass, which removes the noise of MNEX and MPCM and the
 error amplifier's noise above that frequency. Its time constant is bounded by
 start-up, and its own noise is about kT/CPF at PGF, which is why CPF was
-9.6 pF; the decoupling study below measured that a 0.15 pF CPF adds 1.1 % to
-the input noise at slow, so it is now 0.15 pF. The error amplifier's PMOS pair has sixteen times the gate area and
+9.6 pF; the decoupling study below measured that a 0.15 pF CPF adds only
+1.1 % to the input noise at slow, and CPF is now 4.81 pF for the start-up. The error amplifier's PMOS pair has sixteen times the gate area and
 twice the current, which lowers its flicker and its white noise. CB1, four
 times larger, moves the pole of VB1 to about 2.3 MHz, so the noise of MPB1,
 QB1 and RB1 themselves reaches the input over a quarter of the band.
@@ -609,7 +609,11 @@ schematic's budget (10 % over the 3.5 GHz row for the layout). The rungs are
 then run together, and where the combination falls short one capacitor is
 raised a rung at a time, the one that buys the most per farad first
 (``.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins``,
-commit f595771; its output is ``build/bias_study/decoupling.txt``).
+the study run on the working tree at c5e14da with the start-up step, whose choice @D@ draws; its output is ``build/bias_study/decoupling.txt``). Last, tia_pair's
+start-up bench runs at every corner with the chosen rungs, and where the
+rows vce_startup (1.4 V) and startup (5000 ns) fail, the single raise of one
+capacitor, to any higher rung, that adds the least capacitance and holds
+them is taken.
 
 .. list-table:: One capacitor at a time at slow: input noise (nA), added noise, bandwidth
    :header-rows: 1
@@ -672,51 +676,63 @@ through the follower's low impedance.
 Alone, the rungs are CB1 x1/2, CPF x1/64, CB3 x1/2 and CTG x1/64. Together
 they fell under the bandwidth floor, so the repair raised CTG three rungs to
 x1/8 and CB3 one rung to x1, each time the raise with the most bandwidth per
-farad. The combination reads 602.65 nA (+1.83 %) and 3.856 GHz at slow:
-CB1 4.81 pF, CPF 0.150 pF, CB3 2.41 pF and CTG 0.301 pF at tt, 7.67 pF in all
-against 24.04 pF before.
+farad. That combination reads 602.65 nA (+1.83 %) and 3.856 GHz at slow.
 
-.. list-table:: Every corner: input noise (nA) and bandwidth (GHz), the reference against the block as drawn
+Its start-up failed the vce_startup row: 1.4389 V at hot_hv against 1.4 V
+(1.2533, 1.2379, 1.3606, 1.1967, 1.3097, 1.4389 and 1.3917 V at tt, slow,
+fast, lowr, highr, hot_hv and cold_lv). With a small CPF the PGF mirror
+follows PG at once, so the bias outputs come up before the tail holds OUT.
+The start-up step tried the raises cheapest first, eleven of them up to
+CPF x1/2, and none of CPF to x1/4, CTG to x2 or CB3 to x2 held (CPF x1/4
+reads 1.4218 V at cold_lv). CPF x1/2 holds: 1.2046, 1.1885, 1.3036, 1.2016,
+1.2233, 1.2777 and 1.3898 V, the least margin 10 mV at cold_lv, and every
+start within 2695 ns. CB1 x1, which adds 4.81 pF against CPF's 4.66 pF,
+would hold too (1.3916 V at cold_lv in a separate run of the same bench).
+The drawn rungs are CB1 4.81 pF, CPF 4.81 pF, CB3 2.41 pF and CTG 0.301 pF at
+tt, 12.33 pF in all against 24.04 pF, and the combination reads 594.99 nA
+(+0.53 %) and 3.856 GHz at slow.
+
+.. list-table:: Every corner: input noise (nA) and bandwidth (GHz), the reference against the chosen rungs
    :header-rows: 1
 
    * - corner
      - reference
-     - as drawn
+     - chosen
      - added noise
    * - tt
      - 447.97, 7.338
-     - 463.32, 7.335
-     - +3.43 %
+     - 452.01, 7.325
+     - +0.90 %
    * - slow
      - 591.83, 3.878
-     - 602.67, 3.864
-     - +1.83 %
+     - 594.99, 3.856
+     - +0.53 %
    * - fast
      - 361.88, 11.370
-     - 381.75, 11.373
-     - +5.49 %
+     - 367.04, 11.365
+     - +1.43 %
    * - lowr
      - 582.14, 4.970
-     - 597.01, 4.960
-     - +2.56 %
+     - 586.39, 4.950
+     - +0.73 %
    * - highr
      - 357.57, 9.640
-     - 372.02, 9.643
-     - +4.04 %
+     - 361.38, 9.634
+     - +1.07 %
    * - hot_hv
      - 564.88, 6.207
-     - 581.50, 6.201
-     - +2.94 %
+     - 569.62, 6.168
+     - +0.84 %
    * - cold_lv
      - 385.44, 5.952
-     - 397.50, 5.942
-     - +3.13 %
+     - 388.47, 5.939
+     - +0.79 %
 
-The 2 % rule holds at slow only, as the study states it; elsewhere the block
-adds up to 5.5 % (fast), where the noise row keeps a wide margin (381.75 nA
-against 800 nA). The worst corner for the row remains slow at 602.67 nA.
-"As drawn" is the schematic with CB3 as MOS gates, and it reads as the
-chosen MIM rungs do, within 0.01 % of noise and 0.2 % of bandwidth.
+The block adds at most 1.43 % at any corner (fast, 367.04 nA against 800 nA),
+and the worst corner for the row remains slow at 594.99 nA. In the study's
+decks each group is drawn as MIM units; the schematic draws CB3 as MOS gates,
+which read as the MIM of the same rung within 0.01 % of noise and 0.2 % of
+bandwidth at every corner in the same study run before the start-up step.
 
 A smaller CPF lowers the core loop's phase margin, since the filter no
 longer hides the load of MPB1 and MPTG behind RPF. With both loops opened as
@@ -766,8 +782,9 @@ under Loop stability:
      - 54.6
      - 55.5
 
-The least margin, 52.9 degrees at fast and highr, stays above the 45 degrees
-that ``tests/bias`` holds at every corner.
+The study ran the margins at these rungs only, not at the drawn x1/2; the
+least of them, 52.9 degrees at fast and highr, stays above the 45 degrees
+that ``tests/bias`` holds for the drawn block at every corner.
 
 hv MOS gate capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -961,25 +978,26 @@ stack is sized for its net's current from the per-net current table,
 ``designs/tia_pair/currents.toml`` (keys ``tia_bias:net.NAME``; the largest
 is 0.27 mA on VDD), and ``layout/check_current.py`` reads the GDS and the
 route record against it (doc/layout.rst). The five MIMs (CB1, CEC, CBC, CTG
-and CPF, 6696 um2 of plate) lie in shelves over the strips, each bottom plate
+and CPF, 9796 um2 of plate) lie in shelves over the strips, each bottom plate
 dropped onto a trunk of its net through Via4, each top plate taken through a
 TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
 0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
 labelled on Metal4 at the top ends of their trunks.
 
-``make signoff-tia_bias`` (commit f595771) passes DRC and LVS and ends SIGNOFF PASS
-with 9029.3 um2 for tia_bias.area_um2 (47.85 um by 188.70 um) and 1997 fF for
-tia_bias.wiring_fF, against 28357 um2 and 2197 fF before. The floorplan's
-budget for the block is 8000 um2, so it is 1029 um2 over; that stays open as
-``layout:bias-area``. The strips set the height, and the MIM shelves over them
-reach from 3.6 um to 177.1 um of it, so a smaller block needs both shorter
-strips and MIM of another shape; the aspect is for the pair's floorplan to
-decide. The extracted netlist has
+``make signoff-tia_bias`` (on the working tree at c5e14da that @D@
+holds) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
+tia_bias.area_um2 (47.96 um by 256.79 um) and 2340 fF for tia_bias.wiring_fF,
+against 28357 um2 and 2197 fF before. Without the start-up step's CPF it was
+9029.3 um2. The floorplan's budget for the block is 8000 um2, so it is
+4316 um2 over; that stays open as ``layout:bias-area``. The MIM shelves now
+reach from 3.6 um to 254.2 um, over the strips and past them, so the MIM
+sets the height: a smaller block needs less MIM (CB1 or CPF as hv MOS gates,
+for VB1 holds them in inversion at every corner) or another aspect. The extracted netlist has
 no wire resistance, so its DC figures equal the schematic's. bias_char reads
 I_B1 as the current into QB1's collector and base and out to the loads, since
 MPB1 is drawn as separate units that no extraction keeps by name.
 
-.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (commit f595771)
+.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (@D@)
    :header-rows: 1
 
    * - figure

@@ -230,7 +230,7 @@ what the pair will draw. Every segment length is written to ``sizes.toml`` on
 the 5 nm grid, and ``sizes.md`` gives the resistance of the drawn segments
 beside each value.
 
-.. list-table:: The array test cells (``signoff run signoff/prims.toml`` at commit f595771, ``SIGNOFF PASS``)
+.. list-table:: The array test cells (``signoff run signoff/prims.toml`` at @D@, ``SIGNOFF PASS``)
    :header-rows: 1
    :widths: 22 48 15 15
 
@@ -240,48 +240,48 @@ beside each value.
      - wiring (fF)
    * - arr_npn_q1
      - Q1: 4 and 4 units
-     - 670.1
+     - 687.2
      - 47.4
    * - arr_npn_q2
      - Q2: 6 and 6 units
-     - 957.0
+     - 958.7
      - 98.6
    * - arr_npn_q3
      - Q3: 4 and 4 units
-     - 753.2
-     - 68.7
+     - 756.4
+     - 68.6
    * - arr_npn_q4
      - Q4: 6 and 6 units
-     - 892.2
-     - 77.0
+     - 910.8
+     - 76.9
    * - arr_npn_q1_short
      - Q1: 4 and 3 units
-     - 670.1
-     - 46.6
+     - 687.2
+     - 46.5
    * - arr_rppd_rs
      - R_S: 2 series segments of 10 um by 35.115 um a side
-     - 3083.3
-     - 231.4
+     - 3093.5
+     - 231.1
    * - arr_rppd_rl1
      - R_L1: 4 series segments of 0.5 um by 48.955 um
-     - 539.1
-     - 64.9
+     - 552.7
+     - 64.8
    * - arr_rppd_rf
      - R_F: 2 series segments of 3 um by 12.695 um
-     - 409.4
-     - 35.3
+     - 415.1
+     - 35.2
    * - arr_rppd_rl2
      - R_L2: 2 parallel segments of 5 um by 12.595 um
-     - 926.5
-     - 58.9
+     - 939.7
+     - 58.8
    * - arr_rppd_re2
      - R_E2: 2 parallel segments of 5 um by 3.76 um
-     - 630.2
+     - 641.9
      - 29.0
    * - arr_rppd_rc4
      - R_C4: 2 parallel segments of 5 um by 12.17 um
-     - 886.5
-     - 54.4
+     - 893.9
+     - 54.3
 
 Sides from the nets
 -------------------
@@ -302,3 +302,45 @@ on every array test cell. A deliberate test bug,
 ``layout/arrays.py`` wires row 0 to A and row 1 to B with the labels unchanged;
 the centroid from the labels still agrees to one grid step, and the trace
 reports every unit on the wrong row.
+
+The pair
+--------
+
+``layout/tia_pair.py`` assembles tia_pair from the arrays above. It reads the
+netlists of tia_core, tia_replica and tia_bias that xschem writes, so a unit
+that a TIA's netlist leaves with every terminal on VSS is drawn as a dummy in
+its place; a resistor whose segments in the netlist differ from those of
+``sizes.toml`` in count, width, length or chaining is refused, and so is a
+device the floorplan does not draw (``tests/layout/test_tia_pair.py``).
+
+Every array is drawn without a ring of its own and stands in one of seven
+slots, bottom to top: R_S; Q1 with R_F and R_L1; Q2; R_E2 with the tails;
+Q3; Q4; R_L2 with R_C4. A port leaves its array outwards: an npn13G2
+device's Metal2 vertical up or down, towards the channel that already holds
+more of its net's ports; a resistor row's end from its head or from its
+outermost riser, away from the body. Each port rises on Metal2 to a Metal3
+lane of its net in the channel beside the slot, and each lane is as wide as
+its ports' share of the net's current needs. A net whose ports all face one
+channel (X, Y, c2, VB1 and VB3 where they do) stays on its lane; every other
+lane runs on to the net's Metal4 trunk beside the column. The lanes are
+stacked in each channel so that ports rising from below meet the lowest and
+ports falling from above the highest. Metal4 and Metal5 are free over the
+arrays, which route on Metal1 to Metal3.
+
+C_C4 and C_peak of both TIAs lie over the column from the top down, so they
+keep off X and IN in the lower slots. Each bottom plate (VSS) runs on Metal5
+to a VSS trunk, each top plate through a TopMetal1 tab and a TopVia1 to a
+Metal5 island over its own trunk. The ring (``layout/prims/ring.py``) now
+stands its contacts one contact pitch apart all the way round, corners
+included: the ring grows until each side of its contact line is a whole
+number of pitches. Before, each corner left a gap of 395 to 490 nm, which
+the guard-ring check found on every array test cell.
+
+The own checks run on the built pair in ``make test``:
+``layout/check_guard_ring.py`` finds the ring closed round all 96 units of
+the map and tied to VSS, ``layout/check_centroid.py`` finds A and B of every
+group 0 nm apart with dummies at every row end (the units' sides read from
+their wiring, tia_bias's units left out through the map's ``apart`` list),
+and ``layout/check_current.py`` finds every wire and stack of the pair within
+the current-density limits. The pair's figures and its rows after extraction
+are in the README.

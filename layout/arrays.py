@@ -69,9 +69,13 @@ def _checked(pattern):
 
 # placement maps
 
-def write_map(path, cell_name, units):
+def write_map(path, cell_name, units, apart=()):
+    """The placement map; apart names cells of the layout whose units are no part of its pairs."""
     path = Path(path)
-    text = json.dumps({"generator": "layout/build.py", "cell": cell_name, "units": units}, indent=1)
+    data = {"generator": "layout/build.py", "cell": cell_name, "units": units}
+    if apart:
+        data["apart"] = list(apart)
+    text = json.dumps(data, indent=1)
     path.with_suffix(".part").write_text(text + "\n")
     path.with_suffix(".part").replace(path)
 
@@ -172,13 +176,15 @@ def _npn_unit(cell):
             "via1": _region(cell, "Via1"), "activ": _region(cell, "Activ").bbox()}
 
 
-def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q", table=None, keys=None, record=None):
+def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q", table=None, keys=None, record=None,
+             registry=None):
     """Draws the npn13G2 pattern; returns (ports, placement).
 
     nets maps each device to its nets for C, B and E (default CA, BA, EA and CB, BB, EB); S and every dummy
     terminal are on VSS. A net of device A gets its vertical on the left, every other on the right. With a
     current table ({key: A}) and keys ({net: key}) the wires and stacks are sized for the currents; record, a
-    dict, receives the router's record of them.
+    dict, receives the router's record of them, and registry, a dict, every shape the router knows by layer and
+    net, for a caller that routes on to the ports.
     """
     pattern = _checked(pattern)
     nets = NPN_NETS if nets is None else nets
@@ -340,6 +346,8 @@ def draw_npn(cell, pattern, nets=None, ring_around=True, prefix="Q", table=None,
             router.via("VSS", (x, y), "Metal1", "Metal2")
     if record is not None:
         record.update(router.record())
+    if registry is not None:
+        registry.update(router.shapes)
     return ports, placement
 
 
@@ -364,13 +372,13 @@ def _ring_clearance_um():
 # rppd rows
 
 def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, prefix="R", table=None, keys=None,
-              record=None):
+              record=None, registry=None):
     """Draws one row of equal rppd segments, w by l each; returns (ports, placement).
 
     Segments of one side are joined head to head in series (A's ends PA and MA, B's PB and MB) or all in
     parallel. Dummy segments have both heads on VSS, and the ring ties the body to VSS; without the ring,
-    the dummies are joined on a track of their own and the caller's ring must tie the body. table, keys and
-    record are as for draw_npn.
+    the dummies are joined on a track of their own and the caller's ring must tie the body. table, keys, record
+    and registry are as for draw_npn.
     """
     pattern = _checked(pattern)
     if len(pattern) != 1:
@@ -471,7 +479,9 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
         links.append(("D", "VSS", "PLUS", dummies))
         xs = [c * pitch_x + width_nm // 2 for c in dummies]
         runs["VSS"] = (xs, xs[0], 0)
-        extra["VSS"] = farthest + route.pitch("Metal3") + space
+        # clear of the widest link's track and pads, however much current it carries
+        widest = max((link_width(net, 1.0) for _, net, _, _ in links if net != "VSS"), default=0)
+        extra["VSS"] = farthest + max(route.pitch("Metal3"), widest // 2 + space + link_width("VSS", 1.0) // 2)
     for side, net, head, columns in links:
         xs, tap, _ = runs[net]
         sense = 1 if head == "PLUS" else -1
@@ -520,6 +530,8 @@ def draw_rppd(cell, pattern, w_um, l_um, connection="series", ring_around=True, 
         ports["VSS"] = ("Metal1", straps[0])
     if record is not None:
         record.update(router.record())
+    if registry is not None:
+        registry.update(router.shapes)
     return ports, placement
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from layout import arrays, cells, current_table, route, tech, tia_bias  # noqa: E402
+from layout import arrays, cells, current_table, route, tech, tia_bias, tia_pair  # noqa: E402
 
 
 def main(names, folder, kit):
@@ -23,6 +23,9 @@ def main(names, folder, kit):
         if name == tia_bias.NAME:
             layout, cell, record = tia_bias.build_with_record(tia_bias.read(tia_bias.NETLIST), kit)
             placement = None
+        elif name == tia_pair.NAME:
+            layout, cell, placement, record = tia_pair.build(
+                *(tia_pair.read(path) for path in (*tia_pair.NETLISTS.values(), tia_pair.BIAS_NETLIST)), kit=kit)
         else:
             layout, cell, placement, record = cells.build_with_map(name, kit)
         path = os.path.join(folder, f"{name}.gds")
@@ -32,7 +35,8 @@ def main(names, folder, kit):
         os.replace(path + ".part", path)
         print(f"wrote {path}")
         if placement is not None:
-            arrays.write_map(os.path.join(folder, f"{name}.map.json"), name, placement)
+            arrays.write_map(os.path.join(folder, f"{name}.map.json"), name, placement,
+                             apart=[tia_bias.NAME] if name == tia_pair.NAME else ())
             print(f"wrote {os.path.join(folder, name)}.map.json")
         if record is not None:
             write_record(os.path.join(folder, f"{name}.route.json"), name, record)
@@ -51,6 +55,7 @@ def write_record(path, name, record):
 try:
     main([name for name in globals().get("names", "").split(",") if name],
          globals().get("out", "build/gds"), globals().get("kit", tech.KIT))
-except (tech.RuleError, route.RouteError, tia_bias.LayoutError, current_table.TableError) as problem:
+except (tech.RuleError, route.RouteError, tia_bias.LayoutError, tia_pair.LayoutError, current_table.TableError,
+        arrays.MapError) as problem:
     print(f"layout/build.py: {problem}", file=sys.stderr)
     sys.exit(2)

@@ -16,6 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout import current_table, tech
+from layout import gds as gds_file
 from layout.prims.via import MIN_WIDTH
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,15 +77,10 @@ def needed_rppd_width_nm(amps):
 # readers
 
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no GDS {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise CheckError(f"GDS {path} cannot be read: {problem}") from None
-    return layout
+        return gds_file.read(path, one_top=False)[0]
+    except gds_file.GdsError as problem:
+        raise CheckError(str(problem)) from None
 
 
 def read_record(path):

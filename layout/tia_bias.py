@@ -75,13 +75,13 @@ def _um(text):
     return round(value if found.group(2) else value * 1e6, 4)
 
 
-def read_netlist(text):
-    """{name: Device} of the tia_bias subcircuit in a netlist."""
-    found = re.search(r"^\.subckt tia_bias ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+def read_netlist(text, name=NAME, ports=PORTS):
+    """{name: Device} of a subcircuit (tia_bias unless named) in a netlist, its ports as given."""
+    found = re.search(rf"^\.subckt {re.escape(name)} ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
     if not found:
-        raise LayoutError("the netlist holds no subcircuit tia_bias")
-    if found.group(1).split() != list(PORTS):
-        raise LayoutError(f"tia_bias has the ports {found.group(1)}, not {' '.join(PORTS)}")
+        raise LayoutError(f"the netlist holds no subcircuit {name}")
+    if found.group(1).split() != list(ports):
+        raise LayoutError(f"{name} has the ports {found.group(1)}, not {' '.join(ports)}")
     devices = {}
     for line in found.group(2).splitlines():
         if not line.strip() or line.startswith(("*", ".")):

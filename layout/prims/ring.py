@@ -5,7 +5,6 @@ from collections import namedtuple
 import klayout.db as db
 
 from layout import tech
-from layout.prims.shapes import cuts
 
 Ring = namedtuple("Ring", "metal sides inner outer")
 
@@ -39,6 +38,14 @@ def draw(cell, around, width_um=None, clearance_um=None):
     grow = max(tech.rule_nm("pSD.c1"), (tech.rule_nm("pSD.a") - width + 1) // 2)
     grow += (-grow) % tech.GRID_NM
     activ_inner = around.enlarged(clearance + grow, clearance + grow)
+    # the contacts stand on the Activ's centre line one pitch apart all round, corners included, so the ring
+    # is grown until each side of that line is a whole number of pitches
+    pitch = contact + tech.rule_nm("Cnt.b")
+    line = activ_inner.enlarged(width // 2, width // 2)
+    extra_x, extra_y = (-line.width()) % pitch, (-line.height()) % pitch
+    left_x, low_y = extra_x // 2 - (extra_x // 2) % tech.GRID_NM, extra_y // 2 - (extra_y // 2) % tech.GRID_NM
+    activ_inner = db.Box(activ_inner.left - left_x, activ_inner.bottom - low_y,
+                         activ_inner.right + extra_x - left_x, activ_inner.top + extra_y - low_y)
     activ_outer = activ_inner.enlarged(width, width)
     implant_inner, implant_outer = activ_inner.enlarged(-grow, -grow), activ_outer.enlarged(grow, grow)
 
@@ -46,20 +53,18 @@ def draw(cell, around, width_um=None, clearance_um=None):
     cell.shapes(layout.layer(*tech.layer("Activ"))).insert(_frame(activ_outer, activ_inner))
     cell.shapes(layout.layer(*tech.layer("pSD"))).insert(_frame(implant_outer, implant_inner))
 
-    # contact bands: bottom and top the full length, left and right between them, one Cnt.b clear
+    line = activ_inner.enlarged(width // 2, width // 2)
+    if width % 2 or line.width() % pitch or line.height() % pitch:
+        raise tech.RuleError(f"the ring's contact line {line} is no whole number of {pitch} nm pitches")
+    points = [(x, y) for x in range(line.left, line.right + 1, pitch) for y in (line.bottom, line.top)]
+    points += [(x, y) for y in range(line.bottom + pitch, line.top, pitch) for x in (line.left, line.right)]
+    half = contact // 2
+    index = layout.layer(*tech.layer("Cont"))
+    for x, y in points:
+        cell.shapes(index).insert(db.Box(x - half, y - half, x + contact - half, y + contact - half))
+
     band = activ_outer.enlarged(-enclosure, -enclosure)
     inner_band = activ_inner.enlarged(enclosure, enclosure)
-    space = tech.rule_nm("Cnt.b")
-    bands = [
-        db.Box(band.left, band.bottom, band.right, inner_band.bottom),
-        db.Box(band.left, inner_band.top, band.right, band.top),
-        db.Box(band.left, inner_band.bottom + space, inner_band.left, inner_band.top - space),
-        db.Box(inner_band.right, inner_band.bottom + space, band.right, inner_band.top - space),
-    ]
-    for field in bands:
-        if field.height() >= contact and field.width() >= contact:
-            cuts(cell, "Cont", field, contact, space)
-
     cap = tech.rule_nm("M1.c1")
     metal_outer, metal_inner = band.enlarged(cap, cap), inner_band.enlarged(-cap, -cap)
     metal = _frame(metal_outer, metal_inner)

@@ -4,7 +4,9 @@ Each of CB1, CPF, CB3 and CTG is replaced in tia_pair's noise and ac decks by ca
 ladder, from twice down to a sixty-fourth of its reference value, one capacitor at a time with the others at their
 reference. A capacitor keeps the smallest rung that adds at most 2 % to the integrated input noise and keeps the
 bandwidth at slow at or above the schematic budget; the rungs are then run together and raised one at a time, the
-cheapest repair first, until the combination holds both.
+cheapest repair first, until the combination holds both. Last, tia_pair's start-up bench runs at every corner, and
+where the start-up rows (vce_startup and startup) fail, the single raise of one capacitor that adds the least
+capacitance and holds them is taken.
 
     .venv/bin/python -m tests.bias.decoupling_study [--workers 2] [--corners]
 """
@@ -34,6 +36,13 @@ BANDWIDTH_FLOOR_HZ = 3.85e9
 SIDE_MAX_UM = 75.0
 GRID_UM = 0.005
 FIGURES = {"noise": ("in_rms_a",), "ac": ("bw_hz", "peaking_db", "tz_ohm")}
+STARTUP_BENCH = ROOT / "build" / "benches" / "tia_pair_startup.spice"
+# the rows vce_startup and startup of signoff/tia_pair.toml
+VCE_STARTUP_MAX_V = 1.4
+START_MAX_NS = 5000.0
+STARTUP_FIGURES = ("vce_start_max_v", "start_ns")
+# configurations run at once in the start-up search, each at every corner
+STARTUP_BATCH = 2
 
 
 class StudyError(RuntimeError):
@@ -186,6 +195,30 @@ def repair(chosen, evaluate, reference, base):
     return chosen, current, steps
 
 
+def startup_holds(by_corner):
+    """Whether the start-up rows hold at every corner of {corner: figures}."""
+    return all(found["vce_start_max_v"] <= VCE_STARTUP_MAX_V and found["start_ns"] <= START_MAX_NS
+               for found in by_corner.values())
+
+
+def raise_for_startup(chosen, evaluate, reference):
+    """The chosen rungs as they are when the start-up rows hold, else with the one raise of one capacitor, to any
+    higher rung, that adds the least capacitance at tt and holds them; candidates run cheapest first, a batch at a
+    time. Returns (factors, {corner: figures}, steps); no single raise that holds fails."""
+    found = evaluate([chosen])[0]
+    if startup_holds(found):
+        return chosen, found, []
+    candidates = sorted(((factor - chosen[group]) * capacitance_f(reference[group]), GROUPS.index(group), group, factor)
+                        for group in GROUPS for factor in RUNGS if factor > chosen[group])
+    for start in range(0, len(candidates), STARTUP_BATCH):
+        batch = candidates[start:start + STARTUP_BATCH]
+        configurations = [dict(chosen, **{group: factor}) for _, _, group, factor in batch]
+        for (_, _, group, factor), factors, result in zip(batch, configurations, evaluate(configurations)):
+            if startup_holds(result):
+                return factors, result, [(group, chosen[group], factor, "start-up")]
+    raise StudyError("no single raise of one capacitor holds the start-up rows")
+
+
 # runs
 
 def _decks():
@@ -230,6 +263,39 @@ class Runner:
                 raise StudyError(f"{deck_name} printed no {', '.join(missing)}")
             self.done.setdefault(name, {}).update({key: result.figures[key] for key in FIGURES[bench]})
         return [self.done[name] for name in names]
+
+
+class StartupRunner:
+    """Runs tia_pair's start-up bench for configurations ({group: factor}) at every corner, each once; returns
+    {corner: figures} for each."""
+
+    def __init__(self, reference, workers, folder=FOLDER, corners=None):
+        if not STARTUP_BENCH.is_file():
+            target = STARTUP_BENCH.relative_to(ROOT) if STARTUP_BENCH.is_relative_to(ROOT) else STARTUP_BENCH
+            raise StudyError(f"{STARTUP_BENCH} is missing: make {target}")
+        self.reference, self.workers, self.folder = reference, workers, folder
+        self.text = STARTUP_BENCH.read_text()
+        self.corners = list(kit.CORNERS) if corners is None else list(corners)
+        self.done = {}
+
+    def __call__(self, configurations):
+        decks, keys, names = [], [], {}
+        for factors in configurations:
+            key = _key(factors)
+            keys.append(key)
+            if key in self.done or key in keys[:-1]:
+                continue
+            text = configured(self.text, factors, self.reference)
+            for corner in self.corners:
+                names[f"startup_{key}_{corner}"] = (key, corner)
+                decks.append(spice.Deck(f"startup_{key}_{corner}", crossings.deck_at(text, kit.corner(corner))))
+        for deck_name, result in spice.run_all(decks, self.folder, workers=self.workers).items():
+            missing = [name for name in STARTUP_FIGURES if name not in result.figures]
+            if missing:
+                raise StudyError(f"{deck_name} printed no {', '.join(missing)}")
+            key, corner = names[deck_name]
+            self.done.setdefault(key, {})[corner] = {name: result.figures[name] for name in STARTUP_FIGURES}
+        return [self.done[key] for key in keys]
 
 
 def margins(reference, workers, folder=FOLDER, rungs=(1.0, 1 / 4, 1 / 16, 1 / 64)):
@@ -306,6 +372,19 @@ def main(arguments=None):
     for group, before, after, reason in steps:
         lines.append(f"raised {group} from x{before:g} to x{after:g} for the {reason}")
     lines.append(_row("together", found, base))
+
+    start_runner = StartupRunner(reference, options.workers)
+    before = start_runner([final])[0]
+    lines.append("start-up, largest V_CE (V) and start (ns) at " + ", ".join(kit.CORNERS) + ":")
+    lines.append("  together   " + " ".join(f"{before[corner]['vce_start_max_v']:.4f}/{before[corner]['start_ns']:.0f}"
+                                            for corner in kit.CORNERS))
+    final, after, steps = raise_for_startup(final, start_runner, reference)
+    for group, low, high, reason in steps:
+        lines.append(f"raised {group} from x{low:g} to x{high:g} for the {reason}")
+        lines.append("  raised     " + " ".join(f"{after[corner]['vce_start_max_v']:.4f}/{after[corner]['start_ns']:.0f}"
+                                                for corner in kit.CORNERS))
+        found = run([final])[0]
+        lines.append(_row("with the raise", found, base))
     for group in GROUPS:
         lines.append(f"chosen {group}: x{final[group]:g} of the reference, "
                      + ", ".join(f"{capacitance_f(reference[group], corner) * final[group] * 1e12:.3f} pF at {corner}"

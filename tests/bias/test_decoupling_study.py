@@ -215,3 +215,61 @@ def test_each_mim_group_is_drawn_at_its_chosen_rung(reference, group):
 def test_cb3_is_no_mim_but_mos_units():
     assert drawn_capacitance_f("CB3") == 0.0
     assert re.search(r"^XMCB3_1 VSS VB3 VSS VSS sg13_hv_nmos ", NETLIST.read_text(), re.M)
+
+
+# the start-up rows
+
+def startup(vce_by_corner, start_ns=2000.0):
+    return {corner: {"vce_start_max_v": vce, "start_ns": start_ns} for corner, vce in vce_by_corner.items()}
+
+
+@pytest.mark.parametrize("vce, start_ns, holds", [(1.4, 5000.0, True), (1.4001, 5000.0, False),
+                                                  (1.4, 5000.1, False)])
+def test_the_start_up_rows_hold_up_to_each_limit(vce, start_ns, holds):
+    assert study.startup_holds(startup({"tt": 1.2, "cold_lv": vce}, start_ns)) is holds
+    assert study.startup_holds(startup({"cold_lv": vce, "tt": 1.2}, start_ns)) is holds
+
+
+def test_start_up_that_holds_keeps_the_rungs(reference):
+    chosen = dict(study.load_chosen())
+    final, _, steps = study.raise_for_startup(chosen, fake(lambda factors: startup({"tt": 1.3})), reference)
+    assert final == chosen and steps == []
+
+
+@pytest.mark.parametrize("cheap, dear", [("CPF", "CB1"), ("CB1", "CPF")])
+def test_the_least_capacitance_that_holds_the_start_up_is_taken(reference, cheap, dear):
+    chosen = {"CB1": 0.5, "CPF": 1 / 64, "CB3": 1.0, "CTG": 1 / 8}
+    # a raise of either group to the rung that holds; the one that adds less capacitance must be taken
+    holding = {cheap: chosen[cheap] * 4, dear: chosen[dear] * 2}
+
+    def figures(factors):
+        holds = any(factors[group] >= rung for group, rung in holding.items())
+        return startup({"hot_hv": 1.35 if holds else 1.44})
+    added = {group: (rung - chosen[group]) * study.capacitance_f(reference[group]) for group, rung in holding.items()}
+    final, found, steps = study.raise_for_startup(chosen, fake(figures), reference)
+    winner = min(added, key=added.get)
+    assert steps == [(winner, chosen[winner], holding[winner], "start-up")]
+    assert final[winner] == holding[winner] and study.startup_holds(found)
+
+
+def test_a_start_up_no_single_raise_holds_fails(reference):
+    chosen = dict(study.load_chosen())
+    with pytest.raises(study.StudyError, match="no single raise"):
+        study.raise_for_startup(chosen, fake(lambda factors: startup({"cold_lv": 1.5})), reference)
+
+
+def test_a_start_up_run_that_prints_no_figure_fails(monkeypatch, reference, tmp_path):
+    monkeypatch.setattr(study, "STARTUP_BENCH", NETLIST)
+    monkeypatch.setattr(spice, "run_all", lambda decks, folder, workers: {
+        deck.name: spice.Result(deck.name, {"vce_start_max_v": 1.2}) for deck in decks})
+    monkeypatch.setattr(study.crossings, "deck_at", lambda text, settings: text)
+    monkeypatch.setattr(study, "configured", lambda text, factors, reference: text)
+    runner = study.StartupRunner(reference, 1, tmp_path, corners=["tt"])
+    with pytest.raises(study.StudyError, match="printed no start_ns"):
+        runner([dict(study.load_chosen())])
+
+
+def test_a_missing_start_up_bench_fails(monkeypatch, reference, tmp_path):
+    monkeypatch.setattr(study, "STARTUP_BENCH", tmp_path / "none.spice")
+    with pytest.raises(study.StudyError, match="make"):
+        study.StartupRunner(reference, 1, tmp_path)

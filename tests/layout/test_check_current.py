@@ -271,7 +271,7 @@ def test_command_defaults_to_the_record_beside_the_gds_and_its_table(tmp_path, c
 # every cell the router draws, as make gds built it
 
 ROOT = Path(__file__).resolve().parents[2]
-ROUTED = [name for name in cells.TEST_CELLS if name.startswith("arr_")] + ["tia_bias"]
+ROUTED = [name for name in cells.TEST_CELLS if name.startswith("arr_")] + ["tia_bias", "tia_pair"]
 
 
 @pytest.mark.parametrize("name", ROUTED)

@@ -63,8 +63,25 @@ def test_wider_ring_and_given_clearance():
     cell = new_cell()
     drawn = ring.draw(cell, AROUND, width_um=1.0, clearance_um=1.0)
     activ = shapes(cell, "Activ").merged()
-    assert activ.bbox().width() - (AROUND.width() + 2 * 1000 + 2 * tech.rule_nm("pSD.c1")) == 2 * 1000
-    assert drawn.inner.left == -1000
+    pitch = tech.rule_nm("Cnt.a") + tech.rule_nm("Cnt.b")
+    # the ring grows by less than a contact pitch, so that its contact line is a whole number of pitches
+    for extent, size in ((activ.bbox().width(), AROUND.width()), (activ.bbox().height(), AROUND.height())):
+        grown = extent - (size + 2 * 1000 + 2 * tech.rule_nm("pSD.c1") + 2 * 1000)
+        assert 0 <= grown < pitch
+    assert -1000 - pitch // 2 <= drawn.inner.left <= -1000
+
+
+def test_contacts_stand_one_pitch_apart_round_the_corners():
+    cell = new_cell()
+    ring.draw(cell, AROUND)
+    pitch = tech.rule_nm("Cnt.a") + tech.rule_nm("Cnt.b")
+    centres = sorted(box.center() for box in (polygon.bbox() for polygon in shapes(cell, "Cont").each()))
+    line = db.Box(min(p.x for p in centres), min(p.y for p in centres), max(p.x for p in centres),
+                  max(p.y for p in centres))
+    assert line.width() % pitch == 0 and line.height() % pitch == 0
+    # every contact on the line, and as many as the line's length holds at one pitch, corners once
+    assert all(p.x in (line.left, line.right) or p.y in (line.bottom, line.top) for p in centres)
+    assert len(centres) == 2 * (line.width() + line.height()) // pitch
 
 
 def test_ring_too_narrow_for_a_contact_fails():

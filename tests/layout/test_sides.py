@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import arrays, cells, sides, tech
+from layout import arrays, cells, sides, tech, tia_pair
 from layout.prims import shapes
 from tests.layout.drawing import new_cell
 from tests.layout.test_arrays import klayout
@@ -29,6 +29,20 @@ def rows_wired(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rows_wired")
     copy = patched_module(ROW_FAULT, "layout/arrays.py", folder, "arrays_with_rows_wired_by_row").__file__
     return klayout(CASES / "build_patched.py", folder / "gds", "-rd", f"copy={copy}", "-rd", "names=arr_npn_q1,arr_npn_q2")
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    """tia_pair and its map, written by layout/build.py from the netlists in build/spice."""
+    return klayout(ROOT / "layout" / "build.py", tmp_path_factory.mktemp("pair"), "-rd", "names=tia_pair")
+
+
+@pytest.fixture(scope="module")
+def pair_rows_wired(tmp_path_factory):
+    """tia_pair built with the copy of arrays.py that carries the row-wiring test bug."""
+    folder = tmp_path_factory.mktemp("pair_rows_wired")
+    copy = patched_module(ROW_FAULT, "layout/arrays.py", folder, "arrays_with_rows_wired_in_the_pair").__file__
+    return klayout(CASES / "build_patched.py", folder / "gds", "-rd", f"copy={copy}", "-rd", "names=tia_pair")
 
 
 def paths(folder, name):
@@ -107,6 +121,130 @@ def test_rows_wired_by_row_are_reported_unit_by_unit(built, rows_wired, name):
     assert {unit["name"] for unit in differing} == wrong
     rows = {unit["name"]: unit["row"] for unit in units}
     assert all(unit["traced"] == "AB"[rows[unit["name"]] % 2] for unit in differing)
+
+
+# tia_pair: the signal TIA (A) and the replica (B) known by the circuits their units lie in
+
+def test_traced_sides_equal_the_map_on_tia_pair(pair):
+    traced = sides.trace(*paths(pair, "tia_pair"))
+    assert [unit["traced"] for unit in traced] == [unit["side"] for unit in traced]
+    groups = {}
+    for unit in arrays.read_map(paths(pair, "tia_pair")[1]):
+        groups.setdefault(unit["group"], set()).add(unit["side"])
+    assert groups == {group: {"A", "B", "dummy"} for group in tia_pair.NPN + tia_pair.RESISTORS}
+    reached = {unit["name"]: unit["reached"] for unit in traced}
+    assert reached["Q1.Q1A_0"] == {"C": {"IN", "OUT"}, "B": {"tia_bias"}, "E": {"IN"}}
+    assert reached["Q1.Q1B_0"] == {"C": {"OUTREF"}, "B": {"tia_bias"}, "E": {"OUTREF"}}
+    assert reached["R_S.R_SB_1"] == {"PLUS": {"VSS"}, "MINUS": {"OUTREF"}}
+    assert sides.compare(*paths(pair, "tia_pair")) == []
+
+
+def test_the_pairs_circuit_ports_are_the_ones_tia_pair_names():
+    own = {side: {tia_pair.top_net(side, port) for port in tia_pair.CORE_PORTS[tia_pair.SUBCIRCUITS[side]]
+                  if port not in tia_pair.SHARED} for side in "AB"}
+    assert sides.CIRCUITS["tia_pair"] == own
+    assert sides.SHARED == set(tia_pair.SHARED)
+    assert set(tia_pair.PORTS) == {"VDD", "VSS"} | own["A"] | own["B"]
+
+
+def test_rows_wired_by_row_in_the_pair_are_reported_unit_by_unit(pair, pair_rows_wired):
+    units = arrays.read_map(paths(pair_rows_wired, "tia_pair")[1])
+    assert [unit["side"] for unit in units] == [unit["side"] for unit in arrays.read_map(paths(pair, "tia_pair")[1])]
+    npn = [unit for unit in units if unit["device"] == "npn13G2"]
+    assert all(arrays.centroid_offset_nm([unit for unit in npn if unit["group"] == group]) <= tech.GRID_NM
+               for group in tia_pair.NPN)
+
+    differing = sides.compare(*paths(pair_rows_wired, "tia_pair"))
+    wrong = {unit["name"] for unit in npn if unit["side"] not in ("dummy", "AB"[unit["row"] % 2])}
+    assert wrong
+    assert {unit["name"] for unit in differing} == wrong
+    rows = {unit["name"]: unit["row"] for unit in units}
+    assert all(unit["traced"] == "AB"[rows[unit["name"]] % 2] for unit in differing)
+
+
+@pytest.mark.parametrize("first, second", [("Q2.Q2A_0", "Q2.Q2B_0"), ("Q2.Q2B_0", "Q2.Q2A_0"),
+                                           ("R_L1.R_L1D_0", "R_L1.R_L1A_0"), ("R_F.R_FA_1", "R_F.R_FB_0")])
+def test_swapped_labels_in_the_pair_are_reported_in_either_order(pair, tmp_path, first, second):
+    def swap(units):
+        units[first]["side"], units[second]["side"] = units[second]["side"], units[first]["side"]
+    drawn = {unit["name"]: unit["side"] for unit in arrays.read_map(paths(pair, "tia_pair")[1])}
+    differing = sides.compare(*relabelled(pair, "tia_pair", tmp_path, swap))
+    assert {unit["name"]: unit["traced"] for unit in differing} == {first: drawn[first], second: drawn[second]}
+    assert {unit["name"]: unit["side"] for unit in differing} == {first: drawn[second], second: drawn[first]}
+
+
+def test_in_joined_to_outref_leaves_every_unit_of_both_tias_on_no_side(pair, tmp_path):
+    def join(layout, top, units):
+        # a Metal5 bar over the port pins, onto each by a Via4, where no other Metal5 or Via4 lies
+        index = layout.layer(*tech.layer("Metal4.pin"))
+        at = {shape.text.string: shape.text.trans.disp for shape in top.shapes(index).each() if shape.is_text()}
+        y = at["IN"].y
+        bar = db.Box(at["IN"].x - 300, y - 300, at["OUTREF"].x + 300, y + 300)
+        for name in ("Metal5", "Via4"):
+            assert (db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(name)))) & db.Region(bar)).is_empty()
+        top.shapes(layout.layer(*tech.layer("Metal5"))).insert(bar)
+        for port in ("IN", "OUTREF"):
+            top.shapes(layout.layer(*tech.layer("Via4"))).insert(db.Box(at[port].x - 100, y - 100, at[port].x + 100,
+                                                                        y + 100))
+    traced = sides.trace(*edited(pair, "tia_pair", tmp_path, join))
+    assert all(unit["traced"] is None for unit in traced if unit["side"] != "dummy")
+    assert all(unit["traced"] == "dummy" for unit in traced if unit["side"] == "dummy")
+    reached = {unit["name"]: unit["reached"] for unit in traced}
+    assert reached["Q1.Q1A_0"]["E"] == {"IN", "OUTREF"}
+    assert reached["Q2.Q2B_0"]["C"] == {"IN", "OUTREF"}
+
+
+def test_a_port_label_of_the_other_tia_leaves_both_tias_on_no_side(pair, tmp_path):
+    def rename(layout, top, units):
+        index = layout.layer(*tech.layer("Metal4.pin"))
+        label = next(shape for shape in top.shapes(index).each() if shape.is_text() and shape.text.string == "OUTREF")
+        label.text = db.Text("OUT", label.text.trans)
+    # the replica's units then lie in a circuit of A's, but on other nets than A's units of their group
+    differing = sides.compare(*edited(pair, "tia_pair", tmp_path, rename))
+    both = {unit["name"] for unit in arrays.read_map(paths(pair, "tia_pair")[1]) if unit["side"] != "dummy"}
+    assert {unit["name"] for unit in differing} == both
+    assert all(unit["traced"] is None for unit in differing)
+    problems = {unit["problem"] for unit in differing}
+    npn = {f"the A units of {group} are on 2 different sets of nets, not one" for group in tia_pair.NPN}
+    rppd = {f"the A segments of {group} form 2 resistors, not one" for group in tia_pair.RESISTORS}
+    assert problems == npn | rppd
+    assert {unit["name"]: unit["reached"] for unit in differing}["Q4.Q4B_0"]["E"] == {"OUT"}
+
+
+def test_a_bias_net_labelled_in_the_top_cell_is_shared_as_before(pair, tmp_path):
+    def label(layout, top, units):
+        # VB1 named on Q1A_0's base pin
+        unit = next(unit for unit in units if unit["name"] == "Q1.Q1A_0")
+        metal, centre = sides._pcell_pins(layout.cell(sides.PCELL))["B"]
+        place = centre + db.Vector(unit["x_nm"], unit["y_nm"])
+        top.shapes(layout.layer(*tech.layer(f"{metal}.pin"))).insert(db.Text("VB1", db.Trans(place.x, place.y)))
+    traced = sides.trace(*edited(pair, "tia_pair", tmp_path, label))
+    assert [unit["traced"] for unit in traced] == [unit["side"] for unit in traced]
+    reached = {unit["name"]: unit["reached"] for unit in traced}
+    assert reached["Q1.Q1A_0"]["B"] == reached["Q1.Q1B_3"]["B"] == {"VB1"}
+    assert reached["Q3.Q3A_0"]["B"] == {"tia_bias"}
+
+
+@pytest.mark.parametrize("apart, says", [
+    ("tia_bias", "apart = 'tia_bias' is not a list of cell names"),
+    ([""], "is not a list of cell names"),
+    ([7], "is not a list of cell names"),
+    (["tia_bais"], "apart names tia_bais, which is no cell of the GDS"),
+    (["tia_pair"], "apart names the top cell tia_pair"),
+    (["tia_bias", "tia_pair_Q1"], r"the map's npn13G2 units at \[\(.* are not in the GDS"),
+    # the bias cell's own npn13G2 variant is then taken for a unit
+    (None, r"npn13G2\$1"),
+    ([], r"npn13G2\$1"),
+])
+def test_garbled_apart_list_fails(pair, tmp_path, apart, says):
+    gds, placement = paths(pair, "tia_pair")
+    data = json.loads(placement.read_text())
+    assert data.pop("apart") == ["tia_bias"]
+    if apart is not None:
+        data["apart"] = apart
+    (tmp_path / "tia_pair.map.json").write_text(json.dumps(data))
+    with pytest.raises(sides.SideError, match=says):
+        sides.compare(gds, tmp_path / "tia_pair.map.json")
 
 
 # planted faults in a built GDS or map
@@ -267,3 +405,80 @@ def test_a_segment_is_on_its_sides_ends_in_either_order():
     assert sides.side_of({"PLUS": {"PA"}, "MINUS": {"MB"}}, ports)[0] is None
     assert sides.side_of({"PLUS": {"MB"}, "MINUS": {"PA"}}, ports)[0] is None
     assert sides.side_of({"PLUS": {"VSS"}, "MINUS": {"MA"}}, ports)[0] is None
+
+
+
+# the side rule in a cell of two circuits
+
+PAIR_PORTS, SHARED = sides.CIRCUITS["tia_pair"], sides.SHARED | {"tia_bias"}
+
+
+@pytest.mark.parametrize("reached, side", [
+    ({"C": {"IN", "OUT"}, "B": {"tia_bias"}, "E": {"IN"}}, "A"),
+    ({"C": {"OUTREF"}, "B": {"tia_bias"}, "E": {"OUTREF"}}, "B"),
+    ({"C": {"OUTREF"}, "B": {"VB1"}, "E": {"OUTREF"}}, "B"),
+    ({"PLUS": {"VDD"}, "MINUS": {"OUTREF"}}, "B"),
+    ({"PLUS": {"OUT"}, "MINUS": {"VSS"}}, "A"),
+    ({"C": {"VSS"}, "B": {"VSS"}, "E": {"VSS"}}, "dummy"),
+])
+def test_a_unit_in_one_circuit_is_that_side(reached, side):
+    assert sides.circuit_side(reached, PAIR_PORTS, SHARED) == (side, None)
+
+
+@pytest.mark.parametrize("reached, says", [
+    ({"C": {"IN", "OUT"}, "B": {"tia_bias"}, "E": {"OUTREF"}}, "its terminals reach both circuits"),
+    ({"C": {"OUTREF"}, "B": {"tia_bias"}, "E": {"IN"}}, "its terminals reach both circuits"),
+    ({"C": {"IN", "OUTREF"}, "B": {"tia_bias"}, "E": {"IN"}}, "C reaches IN+OUTREF, the ports of no one circuit"),
+    ({"PLUS": {"OUT", "VSS"}, "MINUS": {"OUT"}}, "PLUS reaches OUT+VSS"),
+    ({"PLUS": {"VDD", "VSS"}, "MINUS": {"OUT"}}, "PLUS reaches VDD+VSS"),
+    ({"PLUS": {"VDD"}, "MINUS": {"VSS"}}, "every terminal is on a shared net"),
+    ({"C": {"VSS"}, "B": {"VSS"}, "E": {"tia_bias"}}, "every terminal is on a shared net"),
+    ({"PLUS": {"VSS"}, "MINUS": {"X"}}, "MINUS reaches X"),
+    ({"C": {"IN"}, "B": set(), "E": {"IN"}}, "B reaches no port"),
+])
+def test_a_unit_across_circuits_or_on_none_is_on_no_side(reached, says):
+    side, problem = sides.circuit_side(reached, PAIR_PORTS, SHARED)
+    assert side is None and says in problem
+
+
+class FakeNets:
+    """Nets by name for the group rule: VDD, VSS and VB3 labelled, VB1 unlabelled into the bias cell."""
+
+    def labels(self, net):
+        return {net} & {"VDD", "VSS", "VB3"}
+
+    def apart(self, net):
+        return {"tia_bias"} if net == "VB1" else set()
+
+
+def group(*members):
+    """(units, terminals, judged) of one group from (name, device, side, {terminal: net})."""
+    units = [{"name": name, "device": device, "side": side, "group": "G"} for name, device, side, _ in members]
+    terminals = {name: {t: {net} for t, net in nets.items()} for name, _, _, nets in members}
+    return units, terminals, {name: (side, None) for name, _, side, _ in members}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_sides_npn_units_on_other_nets_all_leave_the_group(order):
+    members = [("QA_0", "npn13G2", "A", {"C": "x", "B": "VB1", "E": "IN"}),
+               ("QA_1", "npn13G2", "A", {"C": "c2", "B": "VB1", "E": "IN"}),
+               ("QB_0", "npn13G2", "B", {"C": "r_x", "B": "VB1", "E": "r_in"}),
+               ("QB_1", "npn13G2", "B", {"C": "r_x", "B": "VB1", "E": "r_in"})][::order]
+    split = sides.split_groups(*group(*members), FakeNets())
+    assert split == {name: (None, "the A units of G are on 2 different sets of nets, not one")
+                     for name in ("QA_0", "QA_1")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_sides_segments_joined_only_by_a_supply_or_bias_net_leave_the_group(order):
+    chained = [("RA_0", "rppd", "A", {"PLUS": "IN", "MINUS": "link"}),
+               ("RA_1", "rppd", "A", {"PLUS": "VSS", "MINUS": "link"})][::order]
+    assert sides.split_groups(*group(*chained), FakeNets()) == {}
+    parallel = [("RB_0", "rppd", "B", {"PLUS": "VDD", "MINUS": "r_y"}),
+                ("RB_1", "rppd", "B", {"PLUS": "VDD", "MINUS": "r_y"})][::order]
+    assert sides.split_groups(*group(*parallel), FakeNets()) == {}
+    for shared in ("VDD", "VB1", "VB3"):
+        apart = [("RB_0", "rppd", "B", {"PLUS": shared, "MINUS": "r_y"}),
+                 ("RB_1", "rppd", "B", {"PLUS": shared, "MINUS": "r_c4"})][::order]
+        assert sides.split_groups(*group(*apart), FakeNets()) == \
+            {name: (None, "the B segments of G form 2 resistors, not one") for name in ("RB_0", "RB_1")}

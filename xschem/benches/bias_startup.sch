@@ -107,6 +107,7 @@ C {code_shown.sym} -520 420 0 0 {name=MODELS only_toplevel=true value="
 "}
 C {code_shown.sym} -100 420 0 0 {name=control only_toplevel=true value="
 .control
+option method=gear chgtol=1e-18
 tran 2n 10u
 let i_tail = -i(Vtail)
 let i_final = i_tail[length(i_tail) - 1]

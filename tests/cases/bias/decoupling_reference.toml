@@ -24,10 +24,11 @@ minus = "VSS"
 units = 1
 side_um = 40.0
 
-# The rungs the study chose (.venv/bin/python -m tests.bias.decoupling_study, commit f595771), as
-# multiples of the reference above; the schematic draws them and tests/bias holds it to them.
+# The rungs the study chose (.venv/bin/python -m tests.bias.decoupling_study, on the working tree at c5e14da
+# with its start-up step, which raised CPF from a sixty-fourth to a half for the vce_startup row), as multiples
+# of the reference above; the schematic draws them and tests/bias holds it to them.
 [chosen]
 CB1 = 0.5
-CPF = 0.015625
+CPF = 0.5
 CB3 = 1.0
 CTG = 0.125

@@ -1,0 +1,29 @@
+"""Reading a built layout for the project's own checks: a GDS that is missing or cannot be read fails."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+
+class GdsError(ValueError):
+    """A GDS that is missing, cannot be read, has another database unit or has not one top cell."""
+
+
+def read(path, one_top=True, dbu_um=None):
+    """(layout, top cell) of a GDS; the top cell is None where one_top is false and the file may hold several."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"no GDS {path}; make gds writes it")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise GdsError(f"GDS {path} cannot be read: {problem}") from None
+    if dbu_um is not None and abs(layout.dbu - dbu_um) > 1e-9:
+        raise GdsError(f"GDS {path} has a database unit of {layout.dbu} um, not {dbu_um} um")
+    if not one_top:
+        return layout, None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise GdsError(f"GDS {path} has {len(tops)} top cells, not one")
+    return layout, tops[0]

@@ -246,10 +246,11 @@ capacitor of both outputs' 50 ohm loads and the noise sweep's stop, so a
 variant is benched without editing a schematic, and `verify` refuses benches
 that differ from the sizes. The op bench also gives the largest V_CE and the
 power with 100 uA and with 1 mA into IN, and the ac and step benches run again
-with 100 uA of DC input (`at = {iin = ["100u"]}`). Until tia_pair has a
-layout, signoff holds every row to the schematic, and the run ends SIGNOFF
-OPEN with the rows on `signoff/pending`. Every row of this table is met on the
-schematic at every corner, and the plan's budget of 3.85 GHz at slow is kept:
+with 100 uA of DC input (`at = {iin = ["100u"]}`). Now that tia_pair has a
+layout, signoff holds every row to its extraction (section Layout, tia_pair),
+and the run ends SIGNOFF OPEN with the bandwidth on `signoff/pending`. Before
+the layout, every row of this table was met on the schematic at every
+corner, and the plan's budget of 3.85 GHz at slow was kept:
 
 | row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
@@ -426,8 +427,8 @@ the tail and Q4"). The least margin is 70 mV, Q3 at cold_lv.
 ## Layout
 
 Every layout is drawn by the klayout.db scripts in `layout/`, from the
-committed sources. `make gds` writes the primitives' test cells, the array test cells
-and the bias block to `build/gds/` with `klayout -zz -r layout/build.py`,
+committed sources. `make gds` writes the primitives' test cells, the array test cells,
+the bias block and tia_pair to `build/gds/` with `klayout -zz -r layout/build.py`,
 which needs `KLAYOUT_PATH` set to the kit's KLayout folder for the SG13_dev
 PCells (the Makefile sets it). `make netlists` writes the cells' schematics to
 `build/spice/` and the testbenches to `build/benches/`. GDS, placement maps,
@@ -444,6 +445,8 @@ netlists and sign-off reports stay in `build/` and are never committed.
 | `layout/check_current.py` | the own current-density check of a built cell against its route record and the table |
 | `layout/links.py` | A against B of each resistor row's links, from its extraction with wiring resistance |
 | `layout/sides.py` | each unit's side read from its wiring in the GDS |
+| `layout/tia_pair.py` | tia_pair: both TIAs in matched arrays, their lanes and trunks, the MIMs, its ring and tia_bias beside it |
+| `layout/check_guard_ring.py`, `layout/check_centroid.py` | the own checks of the ring and of the matched pairs, on a GDS and its placement map |
 | `layout/sheets.py` | the array test cells' schematics, written from the placement maps (`make sheets`) |
 | `layout/tia_bias.py` | the bias block, drawn from its netlist in strips (long matched rows folded), its MIM over them, every wire sized from the current table |
 
@@ -470,20 +473,20 @@ wiring resistance.
 
 | test cell | contents | area (um2) | wiring (fF) |
 |---|---|---:|---:|
-| arr_npn_q1 | Q1: npn13G2 A and B, 4 units each, two checkerboard rows | 670.1 | 47.4 |
-| arr_npn_q2 | Q2: 6 units each | 957.0 | 98.6 |
-| arr_npn_q3 | Q3: 4 units each | 753.2 | 68.7 |
-| arr_npn_q4 | Q4: 6 units each | 892.2 | 77.0 |
-| arr_npn_q1_short | the Q1 pair with one B unit fewer, the replica fault's shape | 670.1 | 46.6 |
-| arr_rppd_rs | R_S: 2 series segments of 10 um by 35.115 um a side | 3083.3 | 231.4 |
-| arr_rppd_rl1 | R_L1: 4 series segments of 0.5 um by 48.955 um | 539.1 | 64.9 |
-| arr_rppd_rf | R_F: 2 series segments of 3 um by 12.695 um | 409.4 | 35.3 |
-| arr_rppd_rl2 | R_L2: 2 parallel segments of 5 um by 12.595 um | 926.5 | 58.9 |
-| arr_rppd_re2 | R_E2: 2 parallel segments of 5 um by 3.76 um | 630.2 | 29.0 |
-| arr_rppd_rc4 | R_C4: 2 parallel segments of 5 um by 12.17 um | 886.5 | 54.4 |
+| arr_npn_q1 | Q1: npn13G2 A and B, 4 units each, two checkerboard rows | 687.2 | 47.4 |
+| arr_npn_q2 | Q2: 6 units each | 958.7 | 98.6 |
+| arr_npn_q3 | Q3: 4 units each | 756.4 | 68.6 |
+| arr_npn_q4 | Q4: 6 units each | 910.8 | 76.9 |
+| arr_npn_q1_short | the Q1 pair with one B unit fewer, the replica fault's shape | 687.2 | 46.5 |
+| arr_rppd_rs | R_S: 2 series segments of 10 um by 35.115 um a side | 3093.5 | 231.1 |
+| arr_rppd_rl1 | R_L1: 4 series segments of 0.5 um by 48.955 um | 552.7 | 64.8 |
+| arr_rppd_rf | R_F: 2 series segments of 3 um by 12.695 um | 415.1 | 35.2 |
+| arr_rppd_rl2 | R_L2: 2 parallel segments of 5 um by 12.595 um | 939.7 | 58.8 |
+| arr_rppd_re2 | R_E2: 2 parallel segments of 5 um by 3.76 um | 641.9 | 29.0 |
+| arr_rppd_rc4 | R_C4: 2 parallel segments of 5 um by 12.17 um | 893.9 | 54.3 |
 
 Area and wiring are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run
-signoff/prims.toml` at commit f595771, which ends `SIGNOFF PASS`
+signoff/prims.toml` at @D@, which ends `SIGNOFF PASS`
 (`build/signoff/prims/report.json`).
 
 Every wire and via stack is drawn for its DC current, with the maximum current
@@ -499,12 +502,104 @@ checks a built cell against its route record and the table, and `make test`
 runs it on every array test cell. The links of each matched resistor pair are
 drawn to equal length, width and cuts; from the rc extraction A and B differ
 by 0.0000 ohm in every row (`python -m layout.links` after `signoff run
-signoff/prims.toml`, commit f595771), against limits of 0.2 ohm in
+signoff/prims.toml`, @D@), against limits of 0.2 ohm in
 R_E2's row and 0.05 % of the resistor elsewhere. Each unit's side is read
 from its wiring in the GDS (`layout/sides.py`), and the centroid tests require
-it to equal the map's label. `doc/layout.rst` has the current table, the
+it to equal the map's label. In an array test cell a side is the port label
+its terminals reach; in tia_pair, whose inner nets carry no label, the units'
+nets are joined into two circuits through the map's units, each named by the
+ports it reaches (IN and OUT for the signal TIA, OUTREF for the replica), and
+the units of one side of a group must share their nets. `doc/layout.rst` has the current table, the
 widths and cuts drawn, the links by hand and from the extraction, and what
 the checks leave out.
+
+### tia_pair
+
+`layout/tia_pair.py` draws the pair from the netlists of `tia_core`,
+`tia_replica` and `tia_bias` and from the segments in `sizes.toml`. Each
+matched device of the signal TIA (A) and the replica (B) is one array of
+`layout/arrays.py` without a ring of its own: Q1 to Q4 in checkerboards,
+R_S, R_L1, R_F, R_L2, R_E2 and R_C4 in A B B A rows, a dummy at every row
+end. The arrays stand in seven slots from the bottom up: R_S; Q1 with R_F and
+R_L1 beside it; Q2; R_E2 with the two tail transistors; Q3; Q4; R_L2 with
+R_C4. Every port leaves its array outwards on Metal2 to a Metal3 lane of its
+net in the channel between two slots; X, Y, c2, VB1 and VB3 run on their
+lane alone where all their ports face one channel, and the other nets go on
+to a Metal4 trunk, the signal TIA's on the left and the replica's and the
+bias nets on the right, with VDD and VSS on both sides joined by Metal5
+straps. C_C4 and C_peak of both TIAs lie over Q3, Q4 and the load rows,
+clear of X and IN. A p+ ring to VSS closes round the pair, tia_bias with its
+own ring stands to its right, and VDD, VSS, IN, OUT and OUTREF are labelled
+in the top cell. A unit a TIA's netlist leaves on VSS (the replica fault) is
+drawn as a dummy in its place, so the fault stays DRC and LVS clean.
+
+`make signoff-tia_pair` runs `signoff run signoff/tia_pair.toml` on the
+layout: DRC (the kit's KLayout deck) clean, LVS matched, and every row at
+every corner on the netlist that Magic extracts from the GDS with its wiring
+capacitance (`parasitics = "c"`; the resistance extraction works too, but a
+noise run on it took over two minutes a corner, `layout:tia_pair-rc`). The
+run at @D@ took 335 s with its four planted faults, and reads 50977.1 um2 for
+tia_pair.area_um2 (tia_bias 12315.6 um2 of it) against the 25000 um2 stretch
+row, and 3554 fF for tia_pair.wiring_fF. Every row but the bandwidth holds
+after extraction:
+
+| row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
+|---|---:|---:|---:|---:|---:|---:|---:|---|
+| gain (kohm) | 1.225 | 1.201 | 1.195 | 1.005 | 1.442 | 1.070 | 1.302 | >= 1 kohm |
+| bandwidth (GHz) | 2.19 | 1.48 | 3.06 | 1.89 | 2.37 | 1.94 | 2.21 | >= 3.5 GHz, missed |
+| noise (nA) | 498 | 672 | 396 | 652 | 395 | 628 | 432 | <= 800 nA |
+| peaking (dB) | 0.02 | 0.01 | 0.02 | 0.02 | 0.02 | 0.02 | 0.01 | <= 1 dB |
+| power (mW) | 11.7 | 10.4 | 13.9 | 12.5 | 11.6 | 17.2 | 7.8 | <= 20 mW |
+| offset, 3 sigma of 40 (mV) | 6.84 | 8.45 | 5.74 | | | | | <= 10 mV |
+| V_CE (V) | 1.042 | 1.089 | 1.217 | 1.097 | 1.211 | 1.018 | 1.138 | <= 1.4 V |
+| settling (ps) | 561 | 738 | 434 | 577 | 557 | 551 | 623 | <= 1000 ps |
+| start-up (ns) | 2448 | 2680 | 2212 | 2492 | 2376 | 2161 | 2873 | <= 5000 ns |
+| V_CE in start-up (V) | 1.226 | 1.203 | 1.332 | 1.241 | 1.211 | 1.262 | 1.360 | <= 1.4 V |
+| loop phase margin (deg) | 131.3 | 150.0 | 122.9 | 144.5 | 125.4 | 134.8 | 136.4 | none |
+
+The figures are `build/signoff/tia_pair/spec/values.csv` of that run. The
+bandwidth falls from 3.88 GHz on the schematic to 1.48 GHz at slow because X
+carries about 60 fF of wiring, of which the Q1 and Q2 arrays alone hold 33 fF,
+where `doc/wiring_budget.md` gives X a budget of 1.23 fF (98 MHz per fF at
+slow). The loop's crossing falls with it, from 2.0 to 7.4 GHz on the
+schematic to 0.37 to 1.39 GHz, and its margin rises. Closing the bandwidth
+needs the loop to size with the layout's wiring (`stagesizer:parasitics`),
+so the row stays on `signoff/pending` with these figures.
+
+`python -m stagesizer.wiring --extracted build/extracted/tia_pair.spice`,
+after `signoff extract signoff/tia_pair.toml tia_pair` at @D@, sums the
+extracted capacitors on each net of both TIAs:
+
+| net | signal TIA (fF) | replica (fF) | apart | budget (fF) |
+|---|---:|---:|---:|---:|
+| X | 59.7 | 52.7 | 11.7 % | 1.23 |
+| Y | 61.7 | 72.2 | 14.5 % | 1.69 |
+| IN | 31.1 | 24.3 | 21.9 % | 7.37 |
+| e2 | 68.4 | 73.4 | 6.7 % | none |
+| c2 | 76.4 | 69.8 | 8.7 % | none |
+| c4 | 52.9 | 51.8 | 2.0 % | none |
+| OUT, OUTREF | 77.0 | 68.2 | 11.5 % | 100 |
+
+X, Y and IN are over their budgets, and six nets differ between the TIAs by
+more than the plan's 5 %, because the slots are not mirror images (R_F and
+R_L1 stand to the right of Q1); each is a row of `signoff/pending`. The
+signal IN includes its trunk to the port. `make wiring-budget` (outside CI,
+about 80 s) writes the budgets: X, Y and IN may each cost a third of the
+bandwidth margin at slow or of the peaking margin at fast, whichever is
+less, OUT and OUTREF a tenth of their 1 pF load, and a replica net its signal
+net's budget.
+
+The project's own checks pass on the built pair in `make test`: the guard
+ring is closed round all 96 units of the map and tied to VSS
+(`layout/check_guard_ring.py`), A and B of every group are 0 nm apart with a
+dummy at every row end (`layout/check_centroid.py`), and every wire and
+stack is within the current-density limits (`layout/check_current.py`). The
+four faults of `signoff/tia_pair.toml` are caught in that run: the R_F head
+on OUT opened in the GDS by `tests/faults/open_rf_terminal.py` fails LVS
+("port OUT lacks 1 rppd end"), the replica with one Q1 unit fewer, drawn as
+a dummy and DRC and LVS clean, fails the offset row on the extraction
+(16.9 mV, 3 sigma at slow), the halved R_F fails the gain row, and the
+equation fault fails its test.
 
 ### tia_bias
 
@@ -525,8 +620,13 @@ each of CB1, CPF, CB3 and CTG went down a ladder from twice to a
 sixty-fourth of its earlier value and kept the smallest rung that adds at
 most 2 % to the integrated input noise and keeps 3.85 GHz at slow
 (`.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins`,
-commit f595771). 7.67 pF are left of 24.04 pF, and the block as drawn reads 602.67 nA
-at slow against 591.83 nA before (+1.83 %), 3.864 GHz against 3.878 GHz.
+on the working tree at c5e14da that @D@ draws). The study's last step runs
+tia_pair's start-up at every corner and takes the cheapest single raise that
+holds the vce_startup and startup rows: with CPF at a sixty-fourth, V_CE
+reached 1.4389 V at hot_hv during start-up, and CPF at a half holds it
+(largest 1.3898 V, at cold_lv). 12.33 pF are left of 24.04 pF, and the block
+as drawn reads 594.99 nA at slow against 591.83 nA before (+0.53 %),
+3.856 GHz against 3.878 GHz.
 CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, which stay in
 inversion at every corner and hold at least the 2.41 pF that the study
 keeps (`tests/bias/test_moscap.py`).
@@ -547,7 +647,7 @@ The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
 rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
 (fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
 `build/signoff/tia_bias/spec/values.csv` of `make signoff-tia_bias` at
-commit f595771, which ends `SIGNOFF PASS`, with an area of 9029.3 um2 and 1997 fF of
+@D@, which ends `SIGNOFF PASS`, with an area of 12315.6 um2 and 2340 fF of
 extracted wiring capacitance (`tia_bias.area_um2`, `tia_bias.wiring_fF`),
 against 28357 um2 and 2197 fF before the decoupling study. The floorplan's
 budget for the block is 8000 um2, so `layout:bias-area` stays open. Start-up and the two loops' phase margins are held on

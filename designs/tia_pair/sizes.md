@@ -9,7 +9,7 @@ Sized for a photodiode of 300 fF at 5 Gb/s (0.7 times the rate: 3.5 GHz), in 59 
 | value | at tt | rule | inputs |
 |---|---|---|---|
 | c_c4_f | 7.05 pF | R_C4 C_C4 pole at a fiftieth of the band | r_c4_ohm 320 ohm |
-| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.864e+09; peaking_db 0.7828; at fast with 0 uA; predicted_db 0.6781; target_db 0.8 |
+| c_peak_f | 819 fF | C_peak with the widest bandwidth at slow whose peaking in ngspice stays within the target at fast and highr, dark and with 100 uA into IN; the prediction's sweep proposes each trial with its target moved by what it reads high | bandwidth_slow_hz 3.863e+09; peaking_db 0.7819; at fast with 0 uA; predicted_db 0.6781; target_db 0.8 |
 | gain_a | 2.55 A | A = V_RL2 / (V_RE2 + V_T), no more than eq. 2 allows for GBW_A at the target phase margin | v_rl2_v 337 mV; v_re2_v 106 mV; gbw_rad_s 2.07e+11; c_y_f 37.3 fF; phase_margin_deg 80 |
 | i_c1_a | 214 uA | I_C1 = (R_F I_C1) / R_F | v_f_v 480 mV; r_f_ohm 2.25 kohm |
 | i_c2_a | 1.02 mA | the second stage's share of the supply budget at tt | budget_a 4.73 mA; tail_share_a 1 mA |
@@ -88,7 +88,7 @@ In the order tried; the last ones are settled again with the schematic read back
 | offset at 125 C (budget) | slow | 8.8 mV | <= 9 mV | yes |
 | noise at 125 C (budget) | slow | 570 nA | <= 600 nA | yes |
 | vce with 1 mA (budget) | hot_hv | 1.29 V | <= 1.3 V | yes |
-| peaking at fast and highr in ngspice (budget) | fast | 0.783 dB | <= 0.800 dB | yes |
+| peaking at fast and highr in ngspice (budget) | fast | 0.782 dB | <= 0.800 dB | yes |
 | supply current at tt (budget) | tt | 4.69 mA | <= 5.1 mA | yes |
 
 ## Offset and the planted fault
