@@ -609,7 +609,7 @@ schematic's budget (10 % over the 3.5 GHz row for the layout). The rungs are
 then run together, and where the combination falls short one capacitor is
 raised a rung at a time, the one that buys the most per farad first
 (``.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins``,
-the study run on the working tree at c5e14da with the start-up step, whose choice @D@ draws; its output is ``build/bias_study/decoupling.txt``). Last, tia_pair's
+the study run on the working tree at c5e14da with the start-up step, whose choice commit cfc5c35 draws; its output is ``build/bias_study/decoupling.txt``). Last, tia_pair's
 start-up bench runs at every corner with the chosen rungs, and where the
 rows vce_startup (1.4 V) and startup (5000 ns) fail, the single raise of one
 capacitor, to any higher rung, that adds the least capacitance and holds
@@ -984,7 +984,7 @@ TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
 0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
 labelled on Metal4 at the top ends of their trunks.
 
-``make signoff-tia_bias`` (on the working tree at c5e14da that @D@
+``make signoff-tia_bias`` (on the working tree at c5e14da that commit cfc5c35
 holds) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
 tia_bias.area_um2 (47.96 um by 256.79 um) and 2340 fF for tia_bias.wiring_fF,
 against 28357 um2 and 2197 fF before. Without the start-up step's CPF it was
@@ -997,7 +997,7 @@ no wire resistance, so its DC figures equal the schematic's. bias_char reads
 I_B1 as the current into QB1's collector and base and out to the loads, since
 MPB1 is drawn as separate units that no extraction keeps by name.
 
-.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (@D@)
+.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (commit cfc5c35)
    :header-rows: 1
 
    * - figure

@@ -230,7 +230,7 @@ what the pair will draw. Every segment length is written to ``sizes.toml`` on
 the 5 nm grid, and ``sizes.md`` gives the resistance of the drawn segments
 beside each value.
 
-.. list-table:: The array test cells (``signoff run signoff/prims.toml`` at @D@, ``SIGNOFF PASS``)
+.. list-table:: The array test cells (``signoff run signoff/prims.toml`` at commit cfc5c35, ``SIGNOFF PASS``)
    :header-rows: 1
    :widths: 22 48 15 15
 

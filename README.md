@@ -486,7 +486,7 @@ wiring resistance.
 | arr_rppd_rc4 | R_C4: 2 parallel segments of 5 um by 12.17 um | 893.9 | 54.3 |
 
 Area and wiring are `CELL.area_um2` and `CELL.wiring_fF` of `signoff run
-signoff/prims.toml` at @D@, which ends `SIGNOFF PASS`
+signoff/prims.toml` at commit cfc5c35, which ends `SIGNOFF PASS`
 (`build/signoff/prims/report.json`).
 
 Every wire and via stack is drawn for its DC current, with the maximum current
@@ -502,7 +502,7 @@ checks a built cell against its route record and the table, and `make test`
 runs it on every array test cell. The links of each matched resistor pair are
 drawn to equal length, width and cuts; from the rc extraction A and B differ
 by 0.0000 ohm in every row (`python -m layout.links` after `signoff run
-signoff/prims.toml`, @D@), against limits of 0.2 ohm in
+signoff/prims.toml`, commit cfc5c35), against limits of 0.2 ohm in
 R_E2's row and 0.05 % of the resistor elsewhere. Each unit's side is read
 from its wiring in the GDS (`layout/sides.py`), and the centroid tests require
 it to equal the map's label. In an array test cell a side is the port label
@@ -538,7 +538,7 @@ layout: DRC (the kit's KLayout deck) clean, LVS matched, and every row at
 every corner on the netlist that Magic extracts from the GDS with its wiring
 capacitance (`parasitics = "c"`; the resistance extraction works too, but a
 noise run on it took over two minutes a corner, `layout:tia_pair-rc`). The
-run at @D@ took 335 s with its four planted faults, and reads 50977.1 um2 for
+run at commit cfc5c35 took 335 s with its four planted faults, and reads 50977.1 um2 for
 tia_pair.area_um2 (tia_bias 12315.6 um2 of it) against the 25000 um2 stretch
 row, and 3554 fF for tia_pair.wiring_fF. Every row but the bandwidth holds
 after extraction:
@@ -567,7 +567,7 @@ needs the loop to size with the layout's wiring (`stagesizer:parasitics`),
 so the row stays on `signoff/pending` with these figures.
 
 `python -m stagesizer.wiring --extracted build/extracted/tia_pair.spice`,
-after `signoff extract signoff/tia_pair.toml tia_pair` at @D@, sums the
+after `signoff extract signoff/tia_pair.toml tia_pair` at commit cfc5c35, sums the
 extracted capacitors on each net of both TIAs:
 
 | net | signal TIA (fF) | replica (fF) | apart | budget (fF) |
@@ -620,7 +620,7 @@ each of CB1, CPF, CB3 and CTG went down a ladder from twice to a
 sixty-fourth of its earlier value and kept the smallest rung that adds at
 most 2 % to the integrated input noise and keeps 3.85 GHz at slow
 (`.venv/bin/python -m tests.bias.decoupling_study --workers 2 --corners --margins`,
-on the working tree at c5e14da that @D@ draws). The study's last step runs
+on the working tree at c5e14da that commit cfc5c35 draws). The study's last step runs
 tia_pair's start-up at every corner and takes the cheapest single raise that
 holds the vce_startup and startup rows: with CPF at a sixty-fourth, V_CE
 reached 1.4389 V at hot_hv during start-up, and CPF at a half holds it
@@ -647,7 +647,7 @@ The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
 rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
 (fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
 `build/signoff/tia_bias/spec/values.csv` of `make signoff-tia_bias` at
-@D@, which ends `SIGNOFF PASS`, with an area of 12315.6 um2 and 2340 fF of
+commit cfc5c35, which ends `SIGNOFF PASS`, with an area of 12315.6 um2 and 2340 fF of
 extracted wiring capacitance (`tia_bias.area_um2`, `tia_bias.wiring_fF`),
 against 28357 um2 and 2197 fF before the decoupling study. The floorplan's
 budget for the block is 8000 um2, so `layout:bias-area` stays open. Start-up and the two loops' phase margins are held on
