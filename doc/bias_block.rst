@@ -984,8 +984,7 @@ TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
 0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
 labelled on Metal4 at the top ends of their trunks.
 
-``make signoff-tia_bias`` (on the working tree at c5e14da that commit cfc5c35
-holds) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
+``make signoff-tia_bias`` (commit cfc5c35) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
 tia_bias.area_um2 (47.96 um by 256.79 um) and 2340 fF for tia_bias.wiring_fF,
 against 28357 um2 and 2197 fF before. Without the start-up step's CPF it was
 9029.3 um2. The floorplan's budget for the block is 8000 um2, so it is

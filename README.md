@@ -61,14 +61,14 @@ printed by `signoff sim signoff/prims.toml char_rppd --corner tt` (and
 ratio at tt, slow and fast (`make signoff`, commit 9c1945c), against the rows'
 limits of 0.97 and 1.03.
 
-`make signoff` also signs off the four array test cells (section Layout), and
+`make signoff` also signs off the array test cells (section Layout), and
 `make signoff-tia_bias` the bias block as a cell of its own; both must end
-`SIGNOFF PASS`. `.ci/run` on a clean clone with an empty HOME took 1404 s on
-the 8-core machine at commit 0131937: 52 s to install the Python packages,
-1003 s for `make test` (the netlists, every layout and pytest), 16 s for the
-primitives' and arrays' sign-off, 17 s for tia_bias's and 315 s for
-tia_pair's with its fault checks (its log, `build/ci-stages.txt`, times every
-stage). Most of the pytest time is the sizing loop, run on the tables four
+`SIGNOFF PASS`. `.ci/run` on a clean clone with an empty HOME took 1433 s on
+the 8-core machine at commit e713de8: 28 s to install the Python packages,
+960 s for `make test` (the netlists, every layout and pytest), 10 s for the
+primitives' and arrays' sign-off, 9 s for tia_bias's and 425 s for
+tia_pair's on its extracted layout with its fault checks (its log,
+`build/ci-stages.txt`, times every stage). Most of the pytest time is the sizing loop, run on the tables four
 times and once with the schematic read back, the Monte Carlo tests and the
 bias block's benches at every corner.
 
