@@ -687,7 +687,9 @@ CPF x1/2, and none of CPF to x1/4, CTG to x2 or CB3 to x2 held (CPF x1/4
 reads 1.4218 V at cold_lv). CPF x1/2 holds: 1.2046, 1.1885, 1.3036, 1.2016,
 1.2233, 1.2777 and 1.3898 V, the least margin 10 mV at cold_lv, and every
 start within 2695 ns. CB1 x1, which adds 4.81 pF against CPF's 4.66 pF,
-would hold too (1.3916 V at cold_lv in a separate run of the same bench).
+would hold too: 1.3916 V at cold_lv, in a grid of CPF and CB1 rungs run on
+tia_pair_startup outside the study on the working tree at c5e14da, which no
+command of the project repeats.
 The drawn rungs are CB1 4.81 pF, CPF 4.81 pF, CB3 2.41 pF and CTG 0.301 pF at
 tt, 12.33 pF in all against 24.04 pF, and the combination reads 594.99 nA
 (+0.53 %) and 3.856 GHz at slow.
@@ -732,7 +734,7 @@ The block adds at most 1.43 % at any corner (fast, 367.04 nA against 800 nA),
 and the worst corner for the row remains slow at 594.99 nA. In the study's
 decks each group is drawn as MIM units; the schematic draws CB3 as MOS gates,
 which read as the MIM of the same rung within 0.01 % of noise and 0.2 % of
-bandwidth at every corner in the same study run before the start-up step.
+bandwidth at every corner in the study's run at commit f595771, before the start-up step.
 
 A smaller CPF lowers the core loop's phase margin, since the filter no
 longer hides the load of MPB1 and MPTG behind RPF. With both loops opened as

@@ -334,9 +334,12 @@ Metal5 island over its own trunk. The ring (``layout/prims/ring.py``) now
 stands its contacts one contact pitch apart all the way round, corners
 included: the ring grows until each side of its contact line is a whole
 number of pitches. Before, each corner left a gap of 395 to 490 nm, which
-the guard-ring check found on every array test cell.
+the guard-ring check found (``python -m layout.check_guard_ring`` on
+``arr_npn_q1`` and on tia_pair, on the working tree at c5e14da).
 
-The own checks run on the built pair in ``make test``:
+The own checks run on the built pair in ``make test``. At commit cfc5c35
+(``python -m layout.check_guard_ring build/gds/tia_pair.gds``, and
+``check_centroid`` and ``check_current`` alike)
 ``layout/check_guard_ring.py`` finds the ring closed round all 96 units of
 the map and tied to VSS, ``layout/check_centroid.py`` finds A and B of every
 group 0 nm apart with dummies at every row end (the units' sides read from

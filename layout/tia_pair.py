@@ -5,10 +5,11 @@ the segments of designs/tia_pair/sizes.toml. Each matched device of the two TIAs
 A the signal TIA and B the replica, with a dummy at every row end; a unit that a TIA's netlist leaves with every
 terminal on VSS (the replica fault) is drawn as a dummy in its place. The arrays stand in slots, one above
 another, and the slots are parted by channels. Every port of an array leaves it outwards on Metal2 to a Metal3
-lane of its net in the channel beside it, and each lane runs to a Metal4 trunk of its net in the signal
-channel on the left (the signal TIA's nets) or the replica channel on the right (the replica's and the bias
-nets); VDD and VSS have a trunk in both, joined by Metal5 straps. The MIMs (C_C4 and C_peak of both TIAs) lie
-over the arrays, their plates taken to the trunks on Metal5 and TopMetal1. A guard ring to VSS closes around the
+lane of its net in the channel beside it. A net whose ports all face one channel stays on its lane (LOCAL);
+every other lane runs to a Metal4 trunk of its net in the signal channel on the left (the signal TIA's nets) or
+the replica channel on the right (the replica's and the bias nets); VDD and VSS have a trunk in both, joined by
+Metal5 straps. The MIMs (C_C4 and C_peak of both TIAs) lie over the upper slots, their plates taken to the
+trunks on Metal5 and TopMetal1. A guard ring to VSS closes around the
 pair, and tia_bias, with its own ring, stands to its right, its ports taken up into the top channel.
 """
 
@@ -181,8 +182,7 @@ def draw_npn_group(layout, name, devices, table):
 
 def draw_rppd_group(layout, name, devices, sizes, table):
     """A resistor of both TIAs, its segments interleaved A B B A; the array's nets renamed to the pair's."""
-    key = name.lower().replace("_", "_")
-    segments = sizes["core"]["segments"][key.lower()]
+    segments = sizes["core"]["segments"][name.lower()]
     names = {"VSS": "VSS"}
     for side in "AB":
         first, last, links = resistor_chain(devices[side], name, segments)
@@ -202,7 +202,6 @@ def draw_rppd_group(layout, name, devices, sizes, table):
         unit["nets"] = {terminal: names.get(net, net) for terminal, net in unit["nets"].items()}
     group = Group(name, "rppd", cell, {names[net]: port for net, port in ports.items() if net in names},
                   placement, _renamed(registry, names), record)
-    group.names = names
     body_middle = segments["l_um"] * 500
     for local_net, (metal, box) in ports.items():
         net = names[local_net]
@@ -286,9 +285,6 @@ class Pair:
         self.bias_text = bias_text
         self.groups = {}
 
-    def layer(self, name):
-        return self.layout.layer(*tech.layer(name))
-
     def draw_groups(self):
         for name in NPN:
             self.groups[name] = draw_npn_group(self.layout, name, self.devices, self.table)
@@ -325,9 +321,7 @@ def build(core_text, replica_text, bias_text, sizes=None, kit=tech.KIT, table_pa
     sizes = cells.sizes() if sizes is None else sizes
     table = current_table.load_table(table_path)
     devices = read_tias({"A": core_text, "B": replica_text})
-    layout = db.Layout()
-    layout.dbu = tech.DBU_UM
-    layout.technology_name = "sg13g2"
+    layout = tia_bias._new_layout()
     pair = Pair(layout, sizes, devices, table, bias_text)
     pair.draw_groups()
     return assemble(pair)

@@ -34,9 +34,9 @@ class OperatingPointError(ValueError):
 CONNECTIONS = ("series", "parallel")
 # Rppd.a and Rppd.e of the SG13G2 layout rules: the least drawn width and length of an rppd body
 RPPD_LEAST_WIDTH_UM = 0.5
-# drawing grid
-GRID_UM = 0.005
 RPPD_LEAST_LENGTH_UM = 0.5
+# the drawing grid (SG13G2 layout rules, section 3.1)
+GRID_UM = 0.005
 # the tallest segment a resistor row of the floorplan takes
 SEGMENT_LONGEST_UM = 50.0
 

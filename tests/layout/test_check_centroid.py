@@ -11,6 +11,8 @@ from tests.layout.test_arrays import klayout
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "centroid"
+# a text file, not GDS, which every own check must fail to read
+GARBLED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "layout" / "garbled_gds.txt"
 ARRAYS = [name for name in cells.TEST_CELLS if name.startswith("arr_")]
 SHORT = "arr_npn_q1_short"
 
@@ -259,7 +261,7 @@ def test_missing_and_garbled_gds_fail(built, tmp_path):
     placement = paths(built, "arr_npn_q1")[1]
     whole = paths(built, "arr_npn_q1")[0].read_bytes()
     (tmp_path / "half.gds").write_bytes(whole[:len(whole) // 2])
-    for gds, says in ((tmp_path / "none.gds", "no GDS"), (CASES / "garbled.gds", "cannot be read"),
+    for gds, says in ((tmp_path / "none.gds", "no GDS"), (GARBLED, "cannot be read"),
                       (tmp_path / "half.gds", "cannot be read")):
         faults = check_centroid.check(gds, placement)
         assert len(faults) == 1 and ": cannot check: " in faults[0] and says in faults[0]

@@ -9,6 +9,8 @@ import pytest
 from layout import cells, check_current, tech
 
 CASES = Path(__file__).resolve().parents[1] / "cases" / "current"
+# a text file, not GDS, which every own check must fail to read
+GARBLED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "layout" / "garbled_gds.txt"
 
 # Metal2 wire at x = 0 from y = 0 to 4000, drawn 510 nm wide
 WIRE = {"net": "A", "layer": "Metal2", "start": [0, 0], "end": [0, 4000], "width_nm": 510, "share": 1.0}
@@ -202,9 +204,9 @@ def test_missing_gds_fails(tmp_path):
     assert len(found) == 1 and "no GDS" in found[0]
 
 
-@pytest.mark.parametrize("case, message", [("garbled.gds", "Stream has unknown format"), ("truncated", "end-of-file")])
+@pytest.mark.parametrize("case, message", [("garbled", "Stream has unknown format"), ("truncated", "end-of-file")])
 def test_garbled_gds_fails(tmp_path, case, message):
-    gds = CASES / case
+    gds = GARBLED
     if case == "truncated":
         whole = write_gds(tmp_path / "whole.gds", [WIRE_BOX]).read_bytes()
         gds = tmp_path / "T.gds"

@@ -13,6 +13,8 @@ from tests.layout.test_arrays import klayout
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "guard_ring"
+# a text file, not GDS, which every own check must fail to read
+GARBLED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "layout" / "garbled_gds.txt"
 ARRAYS = [name for name in cells.TEST_CELLS if name.startswith("arr_")]
 PITCH = tech.rule_nm("Cnt.a") + tech.rule_nm("Cnt.b")
 STEP = tech.GRID_NM
@@ -353,7 +355,7 @@ def test_missing_and_garbled_gds_fail(built, tmp_path):
     gds, placement = paths(built, "arr_npn_q1")
     whole = gds.read_bytes()
     (tmp_path / "half.gds").write_bytes(whole[:len(whole) // 2])
-    for path, says in ((tmp_path / "none.gds", "no GDS"), (CASES / "garbled.gds", "cannot be read"),
+    for path, says in ((tmp_path / "none.gds", "no GDS"), (GARBLED, "cannot be read"),
                        (tmp_path / "half.gds", "cannot be read")):
         faults = check_guard_ring.check(path, placement)
         assert len(faults) == 1 and ": cannot check: " in faults[0] and says in faults[0], faults

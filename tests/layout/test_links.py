@@ -23,7 +23,7 @@ def case_with(tmp_path, name, change):
 
 # the reader and the solver
 
-def test_a_bridge_worked_by_hand():
+def test_a_bridge_in_closed_form():
     # V(n1) = 6/11 with 1 V across by symmetry, so 16/2200 A flows: 137.5 ohm
     ports, branches = links.read_network(CASES / "bridge.spice")
     assert ports == ["PA", "MA", "PB", "MB", "VSS"]

@@ -16,6 +16,8 @@ from layout import tech
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "tests" / "faults" / "open_rf_terminal.py"
 CASES = ROOT / "tests" / "cases" / "open_terminal"
+# a text file, not GDS, which every own check must fail to read
+GARBLED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "layout" / "garbled_gds.txt"
 # maps and layouts the tests derive from the built cell, written outside the repository
 WRITTEN = Path(tempfile.mkdtemp(prefix="open_terminal_"))
 CELL = "arr_rppd_rf"
@@ -290,7 +292,7 @@ def no_size(built):
 
 @pytest.mark.parametrize("gds, placement, words", [
     (lambda built: CASES / "absent.gds", lambda built: MAP, "no GDS"),
-    (lambda built: CASES / "garbled.gds", lambda built: MAP, "cannot be read"),
+    (lambda built: GARBLED, lambda built: MAP, "cannot be read"),
     (lambda built: GDS, lambda built: CASES / "absent.map.json", "no placement map"),
     (lambda built: GDS, lambda built: CASES / "truncated.map.json", "cannot be read"),
     (lambda built: GDS, other_cell, "has no cell arr_rppd_rx"),

@@ -13,6 +13,8 @@ from tests.patched import patched_module
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "sides"
+# a text file, not GDS, which every own check must fail to read
+GARBLED = Path(__file__).resolve().parents[2] / "tests" / "cases" / "layout" / "garbled_gds.txt"
 ROW_FAULT = ROOT / "tests" / "layout" / "patches" / "rows_wired_by_row.patch"
 ARRAYS = [name for name in cells.TEST_CELLS if name.startswith("arr_")]
 
@@ -300,7 +302,7 @@ def test_missing_and_garbled_gds_fail(built, tmp_path):
     with pytest.raises(sides.SideError, match="no GDS"):
         sides.compare(tmp_path / "none.gds", placement)
     with pytest.raises(sides.SideError, match="cannot be read"):
-        sides.compare(CASES / "garbled.gds", placement)
+        sides.compare(GARBLED, placement)
     whole = paths(built, "arr_npn_q1")[0].read_bytes()
     (tmp_path / "half.gds").write_bytes(whole[:len(whole) // 2])
     with pytest.raises(sides.SideError, match="cannot be read"):

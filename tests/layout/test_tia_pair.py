@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import arrays, check_current, tech, tia_pair
+from layout import arrays, cells, check_current, tech, tia_pair
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILT = ROOT / "build" / "gds" / "tia_pair.gds"
@@ -138,38 +138,24 @@ def test_a_netlist_without_the_replica_fails():
         tia_pair.read_tias({"A": texts[0], "B": texts[0]})
 
 
-def test_a_resistor_segment_off_the_sizes_fails():
+R_F = cells.sizes()["core"]["segments"]["r_f"]
+
+
+@pytest.mark.parametrize("pattern, replacement, check, says", [
+    (r"^(XR_F_0 .* l=)(\S+)", r"\g<1>13.000e-6", lambda d: tia_pair.resistor_chain(d, "R_F", R_F), "R_F_0 is 3.0 by 13.0 um"),
+    (r"^(XR_F_1) r_f_link1 ", r"\1 elsewhere ", lambda d: tia_pair.resistor_chain(d, "R_F", R_F), "not in series"),
+    (r"^(XQ2_0) c2 ", r"\1 y ", lambda d: tia_pair.working_units(d, "Q2"), "not on the same nets"),
+    (r"^(XQ3_\d+) \S+ \S+ \S+ \S+ ", r"\1 VSS VSS VSS VSS ", lambda d: tia_pair.working_units(d, "Q3"), "every unit of Q3"),
+])
+def test_a_signal_tia_the_pair_cannot_draw_fails(pattern, replacement, check, says):
+    """A segment off the sizes, a broken series chain, units of one device on different nets, a device with every
+    unit on VSS."""
     texts = netlists()
-    core = re.sub(r"^(XR_F_0 .* l=)(\S+)", r"\g<1>13.000e-6", texts[0], flags=re.M)
+    core = re.sub(pattern, replacement, texts[0], flags=re.M)
+    assert core != texts[0]
     devices = tia_pair.read_tias({"A": core, "B": texts[1]})
-    from layout import cells
-    with pytest.raises(tia_pair.LayoutError, match="R_F_0 is 3.0 by 13.0 um"):
-        tia_pair.resistor_chain(devices["A"], "R_F", cells.sizes()["core"]["segments"]["r_f"])
-
-
-def test_a_broken_series_chain_fails():
-    texts = netlists()
-    core = re.sub(r"^(XR_F_1) r_f_link1 ", r"\1 elsewhere ", texts[0], flags=re.M)
-    devices = tia_pair.read_tias({"A": core, "B": texts[1]})
-    from layout import cells
-    with pytest.raises(tia_pair.LayoutError, match="not in series"):
-        tia_pair.resistor_chain(devices["A"], "R_F", cells.sizes()["core"]["segments"]["r_f"])
-
-
-def test_units_of_one_device_on_different_nets_fail():
-    texts = netlists()
-    core = re.sub(r"^(XQ2_0) c2 ", r"\1 y ", texts[0], flags=re.M)
-    devices = tia_pair.read_tias({"A": core, "B": texts[1]})
-    with pytest.raises(tia_pair.LayoutError, match="not on the same nets"):
-        tia_pair.working_units(devices["A"], "Q2")
-
-
-def test_a_device_with_every_unit_on_vss_fails():
-    texts = netlists()
-    core = re.sub(r"^(XQ3_\d+) \S+ \S+ \S+ \S+ ", r"\1 VSS VSS VSS VSS ", texts[0], flags=re.M)
-    devices = tia_pair.read_tias({"A": core, "B": texts[1]})
-    with pytest.raises(tia_pair.LayoutError, match="every unit of Q3"):
-        tia_pair.working_units(devices["A"], "Q3")
+    with pytest.raises(tia_pair.LayoutError, match=says):
+        check(devices["A"])
 
 
 def test_a_device_the_floorplan_does_not_draw_fails(tmp_path):

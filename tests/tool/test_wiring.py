@@ -468,8 +468,8 @@ def bandwidth_from_trace(path):
     return 10 ** logs
 
 
-def test_ten_femtofarads_at_x_by_hand_agree_with_the_study(x_study, tmp_path):
-    """The bench edited as by hand: the slow corner's libraries, supply and temperature of the specification's
+def test_ten_femtofarads_at_x_in_an_edited_bench_agree_with_the_study(x_study, tmp_path):
+    """The bench edited in the test itself: the slow corner's libraries, supply and temperature of the specification's
     corner table, a capacitor written into tia_core after Q1's first unit, and the response read from a trace
     with its own -3 dB reading, so that neither wiring.loaded, crossings.deck_at nor the bench's meas is used."""
     text = bench()
@@ -485,9 +485,9 @@ def test_ten_femtofarads_at_x_by_hand_agree_with_the_study(x_study, tmp_path):
     reference, loaded = (bandwidth_from_trace(tmp_path / deck.name / "z.txt") for deck in decks)
 
     assert reference == pytest.approx(x_study.reference_hz["signal"], rel=0.002)
-    by_hand = reference - loaded
+    edited = reference - loaded
     by_study = x_study.reference_hz["signal"] - x_study.bandwidth_hz[("signal", "x", 10e-15)]
-    assert by_hand == pytest.approx(by_study, rel=0.02)
+    assert edited == pytest.approx(by_study, rel=0.02)
 
 
 def test_the_command_fails_without_the_bench(tmp_path, capsys):

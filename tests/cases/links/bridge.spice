@@ -1,4 +1,4 @@
-* a network of resistors only, whose resistance from PA to MA is worked by hand in the test
+* a network of resistors only, whose resistance from PA to MA the test holds to its closed-form value
 .subckt bridge PA MA PB MB VSS
 R1 PA n1 100
 R2 PA n2 200

@@ -510,7 +510,7 @@ its terminals reach; in tia_pair, whose inner nets carry no label, the units'
 nets are joined into two circuits through the map's units, each named by the
 ports it reaches (IN and OUT for the signal TIA, OUTREF for the replica), and
 the units of one side of a group must share their nets. `doc/layout.rst` has the current table, the
-widths and cuts drawn, the links by hand and from the extraction, and what
+widths and cuts drawn, the links counted from squares and cuts and from the extraction, and what
 the checks leave out.
 
 ### tia_pair
@@ -558,11 +558,15 @@ after extraction:
 | loop phase margin (deg) | 131.3 | 150.0 | 122.9 | 144.5 | 125.4 | 134.8 | 136.4 | none |
 
 The figures are `build/signoff/tia_pair/spec/values.csv` of that run. The
-bandwidth falls from 3.88 GHz on the schematic to 1.48 GHz at slow because X
-carries about 60 fF of wiring, of which the Q1 and Q2 arrays alone hold 33 fF,
-where `doc/wiring_budget.md` gives X a budget of 1.23 fF (98 MHz per fF at
-slow). The loop's crossing falls with it, from 2.0 to 7.4 GHz on the
-schematic to 0.37 to 1.39 GHz, and its margin rises. Closing the bandwidth
+bandwidth falls from 3.88 GHz on the schematic (the table of section
+"tia_pair's rows on the schematic") to 1.48 GHz at slow because X carries
+about 60 fF of wiring (the table below), where `doc/wiring_budget.md` gives X
+a budget of 1.23 fF (98 MHz per fF at slow). The Q1 and Q2 arrays alone put
+33 fF on X: the capacitors on CA of arr_npn_q1 sum to 11.6 fF and on BA of
+arr_npn_q2 to 21.4 fF in `signoff extract signoff/prims.toml arr_npn_q1
+arr_npn_q2` at commit cfc5c35. The loop's crossing falls with it, from 2.0 to
+7.4 GHz on the schematic (the run of `make signoff-tia_pair` in `.ci/run` at
+c5e14da, before the layout) to 0.37 to 1.39 GHz, and its margin rises. Closing the bandwidth
 needs the loop to size with the layout's wiring (`stagesizer:parasitics`),
 so the row stays on `signoff/pending` with these figures.
 
