@@ -570,6 +570,10 @@ c5e14da, before the layout) to 0.37 to 1.39 GHz, and its margin rises. Closing t
 needs the loop to size with the layout's wiring (`stagesizer:parasitics`),
 so the row stays on `signoff/pending` with these figures.
 
+The interleaved arrays couple each signal net to its replica twin, so OUTREF
+follows each edge of OUT in part and recovers after it. The offset row holds
+OUTREF with no input only.
+
 `python -m stagesizer.wiring --extracted build/extracted/tia_pair.spice`,
 after `signoff extract signoff/tia_pair.toml tia_pair` at commit cfc5c35, sums the
 extracted capacitors on each net of both TIAs:
