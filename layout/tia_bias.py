@@ -6,7 +6,8 @@ symmetrically with a dummy at each end; a matched row too long for the block is 
 has pairs of dummies, each strip a consecutive part of the symmetric row, which keeps every device's centroid at
 the centre. Every pin rises on Metal2 to a Metal3 track of its net laid over its own strip, and nets that leave a
 strip run on Metal4 trunks across the block. The MIMs lie over the strips, each plate dropped onto a trunk of its
-net.
+net. Each MOS strip has a row of body ties under its units; an NMOS strip whose units reach farther than LU.b
+(20 um) from that row has a second row over their gate straps, on the same net.
 """
 
 import re
@@ -18,6 +19,7 @@ import klayout.db as db
 from layout import current_table, route, tech
 from layout.prims import cmim, mos, npn, ring, rppd
 from layout.prims.shapes import pin
+from layout.prims.tap import implant_grow, substrate_tie
 from layout.prims.via import cut_array
 
 NAME = "tia_bias"
@@ -343,8 +345,10 @@ class Drawer:
             shifts.append(db.Trans(x - box.left, y - bottom))
             x += box.width()
         if kind == "mos":
+            members = [(self.devices[name], shift) for name, shift in zip(names, shifts)]
             self.body_rail(index, placed)
-            self.merge_implants([(self.devices[name], shift) for name, shift in zip(names, shifts)])
+            upper = self.upper_body_rail(index, placed, members)
+            self.merge_implants(members, upper)
         if kind == "rppd":
             self.merge_blocks([(self.devices[name], shift) for name, shift in zip(names, shifts)])
         for device, pins in placed:
@@ -366,14 +370,20 @@ class Drawer:
         source, drain, gate = (pins[name][1].center().x for name in ("S", "D", "G"))
         return [source, drain, gate if drain - source >= NARROW_NM else source - STUB_PITCH - 150]
 
-    def merge_implants(self, members):
-        """One ThickGateOx over the strip, and the pSD of neighbouring PMOS units joined, so that no gap between
-        units is under TGO.e or pSD.b."""
-        def extent(device, shift, name):
-            cell, _ = self.device_cell(device)
-            return db.Region(cell.begin_shapes_rec(self.layer(name))).bbox().transformed(shift)
+    def extent(self, device, shift, name):
+        """The box of a unit's shapes on a layer, shifted to its place in the strip."""
+        cell, _ = self.device_cell(device)
+        return db.Region(cell.begin_shapes_rec(self.layer(name))).bbox().transformed(shift)
 
+    def merge_implants(self, members, upper=None):
+        """One ThickGateOx over the strip, and over its upper row of ties where it has one (upper, that row's
+        Activ), and the pSD of neighbouring PMOS units joined, so that no gap between units is under TGO.e or
+        pSD.b."""
+        extent = self.extent
         oxide = [extent(device, shift, "ThickGateOx") for device, shift in members]
+        if upper is not None:
+            enclosure = tech.rule_nm("TGO.a")
+            oxide.append(upper.enlarged(enclosure, enclosure))
         merged = db.Box(min(box.left for box in oxide), min(box.bottom for box in oxide),
                         max(box.right for box in oxide), max(box.top for box in oxide))
         self.top.shapes(self.layer("ThickGateOx")).insert(merged)
@@ -422,6 +432,49 @@ class Drawer:
         middle = _grid((bottom + top) // 2)
         for x in (left + 200, right - 200):
             self.stub(index, net, x, middle)
+
+    def upper_body_rail(self, index, placed, members):
+        """A second row of substrate ties over the gate straps of an NMOS strip whose Activ reaches farther than
+        LU.b from the ties under it, joined on Metal1 and taken up at both ends as the lower rail is; returns the
+        row's Activ, or None where the strip needs none. Rows more than twice LU.b apart are refused."""
+        if members[0][0].model != "sg13_hv_nmos":
+            return None
+        reach = tech.rule_nm("LU.b")
+        activ = [self.extent(device, shift, "Activ") for device, shift in members]
+        lower = [pins["B"][2] for _, pins in placed]
+        tie_top = max(box.top for box in lower)
+        # the unit's own tie lies under its whole width, so the farthest part of its Activ is its top edge
+        tallest = max(box.top for box in activ)
+        if tallest - tie_top <= reach:
+            return None
+        net = placed[0][1]["B"][0]
+        poly_top = max(self.extent(device, shift, "GatPoly").top for device, shift in members)
+        # a gate's Metal1 reaches to its strap's contacts' enclosure or to the Via1 pad of its stub at the centre
+        pad = tech.rule_nm("V1.a") // 2 + tech.rule_nm("V1.c1")
+        gate_top = max(max(pins["G"][2].top, _grid(pins["G"][2].center().y) + pad) for _, pins in placed)
+        # the tie's Activ clears the gate straps' poly (Gat.d), its Metal1 the gates' Metal1 (M1.b) and its pSD
+        # the channel (pSD.j1)
+        left = min(box.left for box in activ)
+        right = max(box.right for box in activ)
+        height = tech.rule_nm("Cnt.a") + 2 * tech.rule_nm("Cnt.c")
+        metal_inset = tech.rule_nm("Cnt.c") - tech.rule_nm("M1.c1")
+        bottom = _grid_up(max(poly_top + tech.rule_nm("Gat.d"), gate_top + tech.rule_nm("M1.b") - metal_inset,
+                              tallest + tech.rule_nm("pSD.j1") + implant_grow(right - left, height)))
+        top = bottom + height
+        # midway between the rows is the part farthest from both
+        if bottom - tie_top > 2 * reach:
+            raise LayoutError(f"strip {index}: its rows of ties are {(bottom - tie_top) / 1000} um apart, past twice "
+                              f"LU.b ({reach / 1000} um)")
+        tie, metal, _ = substrate_tie(self.top, left, bottom, right, top)
+        self.router.obstacle(net, "Metal1", db.Region(metal))
+        # the rail reaches as far as the lower one, so that both rise on the same lines
+        rail = db.Box(min(box.left for box in lower) - 700, metal.bottom, max(box.right for box in lower) + 700,
+                      metal.top)
+        self.router.box(net, "Metal1", rail)
+        middle = _grid((rail.bottom + rail.top) // 2)
+        for x in (rail.left + 200, rail.right - 200):
+            self.stub(index, net, x, middle)
+        return tie
 
     def mos_stubs(self, index, pins):
         source_net, _, source = pins["S"]
@@ -482,6 +535,10 @@ def tracks(stubs, trunks):
 
 def _grid(value):
     return int(round(value / tech.GRID_NM)) * tech.GRID_NM
+
+
+def _grid_up(value):
+    return -(-value // tech.GRID_NM) * tech.GRID_NM
 
 
 class Trunks:
@@ -643,21 +700,24 @@ def build_with_record(netlist_text, kit=tech.KIT, table_path=TABLE):
         for net, (y_track, low, high) in found.items():
             if high > low:
                 router.wire(net, "Metal3", (low, y_track), (high, y_track), width=WIRE)
-    risers = {}
+    risers, landed = {}, set()
     for index, stubs in drawer.stubs.items():
         for net, x, y_pin, bottom in sorted(stubs, key=lambda stub: (stub[1], stub[2])):
             y_track = strip_tracks[index][net][0]
-            # strips that abut can put stubs of one net on one line, too close to be apart: they are joined
+            # strips that abut can put stubs of one net on one line, too close to be apart: they are joined; the
+            # two body rails of a strip rise on one line to one via on their track
             low, high = min(y_pin, y_track), max(y_pin, y_track)
             below = risers.get((net, x))
-            if below is not None and low - below < 2 * STUB_PITCH:
+            if below is not None and 0 < low - below < 2 * STUB_PITCH:
                 router.wire(net, "Metal2", (x, below), (x, low), width=WIRE)
             risers[(net, x)] = high
             if bottom == "Metal1":
                 router.via(net, (x, y_pin), "Metal1", "Metal2")
             if y_track != y_pin:
                 router.wire(net, "Metal2", (x, y_pin), (x, y_track), width=WIRE)
-            router.via(net, (x, y_track), "Metal2", "Metal3")
+            if (net, x, y_track) not in landed:
+                router.via(net, (x, y_track), "Metal2", "Metal3")
+                landed.add((net, x, y_track))
 
     # MIMs from the bottom of the strips up, each plate onto its trunk; the top plate through a TopMetal1 tab to a
     # Metal5 island under it
