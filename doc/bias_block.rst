@@ -973,6 +973,20 @@ each part is centred in the width of the widest, so every device's centroid
 stays at the row's centre. MOS strips of one body net abut, sharing one
 ThickGateOx and one well.
 
+Each MOS strip has a row of body ties under its units. CB3's units are 22 um
+wide, more than the 20 um that LU.b of the SG13G2 layout rules (section 7.2) allows
+between any part of N+Activ and a substrate tie, so their strip has a second
+row of ties over the gate straps, joined on Metal1 and taken to the VSS track
+at both ends of the strip as the lower row is. The space between the two rows
+is 23.215 um, and the farthest part of a unit lies 11.61 um from a tie
+(``python -m layout.check_latchup build/gds/tia_bias.gds``, commit 493587f). The
+generator draws that row for any NMOS strip whose units reach farther than
+20 um from the row under them. The kit's DRC deck, as sign-off runs it,
+judges LU.b by whole shapes and passes a unit with a tie within 20 um of any
+part of it. Without the upper row the three middle units' tops lie beyond
+the limit and ``layout/check_latchup.py`` names them
+(``tests/layout/test_check_latchup.py``).
+
 Every pin rises on Metal2 to a Metal3 track of its net laid over its own
 strip, and a net that leaves its strip, meets a MIM or is a port runs on a
 vertical Metal4 trunk through the block, 0.5 um wide. Every wire and via
@@ -986,8 +1000,8 @@ TopMetal1 tab and one TopVia1 to a Metal5 island over a trunk. A p+ guard ring
 0.3 um outside everything is tied to VSS, and VDD, VSS, VB1, VB3 and VTG are
 labelled on Metal4 at the top ends of their trunks.
 
-``make signoff-tia_bias`` (commit cfc5c35) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
-tia_bias.area_um2 (47.96 um by 256.79 um) and 2340 fF for tia_bias.wiring_fF,
+``make signoff-tia_bias`` (commit 493587f) passes DRC and LVS and ends SIGNOFF PASS with 12315.6 um2 for
+tia_bias.area_um2 (47.96 um by 256.79 um) and 2346 fF for tia_bias.wiring_fF,
 against 28357 um2 and 2197 fF before. Without the start-up step's CPF it was
 9029.3 um2. The floorplan's budget for the block is 8000 um2, so it is
 4316 um2 over; that stays open as ``layout:bias-area``. The MIM shelves now
@@ -998,7 +1012,7 @@ no wire resistance, so its DC figures equal the schematic's. bias_char reads
 I_B1 as the current into QB1's collector and base and out to the loads, since
 MPB1 is drawn as separate units that no extraction keeps by name.
 
-.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (commit cfc5c35)
+.. list-table:: The rows of signoff/tia_bias.toml on the extracted netlist (commit 493587f)
    :header-rows: 1
 
    * - figure

@@ -345,5 +345,14 @@ the map and tied to VSS, ``layout/check_centroid.py`` finds A and B of every
 group 0 nm apart with dummies at every row end (the units' sides read from
 their wiring, tia_bias's units left out through the map's ``apart`` list),
 and ``layout/check_current.py`` finds every wire and stack of the pair within
-the current-density limits. The pair's figures and its rows after extraction
-are in the README.
+the current-density limits. At commit 493587f
+``python -m layout.check_latchup build/gds/tia_pair.gds`` finds each of the
+pair's 108 parts of N+Activ outside NWell within 20 um of a substrate tie
+(LU.b, SG13G2 layout rules, section 7.2), the farthest 11.61 um away, midway up the
+units of CB3 in tia_bias (doc/bias_block.rst, Layout). In the array test
+cells arr_npn_q1 to arr_npn_q4 the farthest part is 2.1 um from a tie (the
+same command on their GDS). The check reads Activ, pSD and NWell only. N+Activ
+is Activ outside pSD and NWell, and a tie is Activ under pSD outside NWell,
+so Activ under an nSD block would count as N+Activ and Activ under a PWell
+block as N+Activ or as a tie. The project draws neither block. The pair's
+figures and its rows after extraction are in the README.

@@ -447,6 +447,7 @@ netlists and sign-off reports stay in `build/` and are never committed.
 | `layout/sides.py` | each unit's side read from its wiring in the GDS |
 | `layout/tia_pair.py` | tia_pair: both TIAs in matched arrays, their lanes and trunks, the MIMs, its ring and tia_bias beside it |
 | `layout/check_guard_ring.py`, `layout/check_centroid.py` | the own checks of the ring and of the matched pairs, on a GDS and its placement map |
+| `layout/check_latchup.py` | the own latch-up check of a GDS: every part of N+Activ outside NWell within 20 um of a substrate tie (LU.b) |
 | `layout/sheets.py` | the array test cells' schematics, written from the placement maps (`make sheets`) |
 | `layout/tia_bias.py` | the bias block, drawn from its netlist in strips (long matched rows folded), its MIM over them, every wire sized from the current table |
 
@@ -538,9 +539,9 @@ layout: DRC (the kit's KLayout deck) clean, LVS matched, and every row at
 every corner on the netlist that Magic extracts from the GDS with its wiring
 capacitance (`parasitics = "c"`; the resistance extraction works too, but a
 noise run on it took over two minutes a corner, `layout:tia_pair-rc`). The
-run at commit cfc5c35 took 335 s with its four planted faults, and reads 50977.1 um2 for
+run at commit 493587f took 330 s with its four planted faults, and reads 50977.1 um2 for
 tia_pair.area_um2 (tia_bias 12315.6 um2 of it) against the 25000 um2 stretch
-row, and 3554 fF for tia_pair.wiring_fF. Every row but the bandwidth holds
+row, and 3560 fF for tia_pair.wiring_fF. Every row but the bandwidth holds
 after extraction:
 
 | row | tt | slow | fast | lowr | highr | hot_hv | cold_lv | limit |
@@ -550,10 +551,10 @@ after extraction:
 | noise (nA) | 498 | 672 | 396 | 652 | 395 | 628 | 432 | <= 800 nA |
 | peaking (dB) | 0.02 | 0.01 | 0.02 | 0.02 | 0.02 | 0.02 | 0.01 | <= 1 dB |
 | power (mW) | 11.7 | 10.4 | 13.9 | 12.5 | 11.6 | 17.2 | 7.8 | <= 20 mW |
-| offset, 3 sigma of 40 (mV) | 6.84 | 8.45 | 5.74 | | | | | <= 10 mV |
+| offset, 3 sigma of 40 (mV) | 6.90 | 8.47 | 5.83 | | | | | <= 10 mV |
 | V_CE (V) | 1.042 | 1.089 | 1.217 | 1.097 | 1.211 | 1.018 | 1.138 | <= 1.4 V |
 | settling (ps) | 561 | 738 | 434 | 577 | 557 | 551 | 623 | <= 1000 ps |
-| start-up (ns) | 2448 | 2680 | 2212 | 2492 | 2376 | 2161 | 2873 | <= 5000 ns |
+| start-up (ns) | 2449 | 2670 | 2211 | 2495 | 2368 | 2161 | 2872 | <= 5000 ns |
 | V_CE in start-up (V) | 1.226 | 1.203 | 1.332 | 1.241 | 1.211 | 1.262 | 1.360 | <= 1.4 V |
 | loop phase margin (deg) | 131.3 | 150.0 | 122.9 | 144.5 | 125.4 | 134.8 | 136.4 | none |
 
@@ -575,7 +576,7 @@ follows each edge of OUT in part and recovers after it. The offset row holds
 OUTREF with no input only.
 
 `python -m stagesizer.wiring --extracted build/extracted/tia_pair.spice`,
-after `signoff extract signoff/tia_pair.toml tia_pair` at commit cfc5c35, sums the
+after `signoff extract signoff/tia_pair.toml tia_pair` at commit 493587f, sums the
 extracted capacitors on each net of both TIAs:
 
 | net | signal TIA (fF) | replica (fF) | apart | budget (fF) |
@@ -600,13 +601,18 @@ net's budget.
 The project's own checks pass on the built pair in `make test`: the guard
 ring is closed round all 96 units of the map and tied to VSS
 (`layout/check_guard_ring.py`), A and B of every group are 0 nm apart with a
-dummy at every row end (`layout/check_centroid.py`), and every wire and
-stack is within the current-density limits (`layout/check_current.py`). The
-four faults of `signoff/tia_pair.toml` are caught in that run: the R_F head
+dummy at every row end (`layout/check_centroid.py`), every wire and
+stack is within the current-density limits (`layout/check_current.py`), and
+every part of N+Activ outside NWell lies within 20 um of a substrate tie
+(`layout/check_latchup.py`). The farthest part, 11.61 um from a tie, is
+midway up CB3's units in tia_bias (`python -m layout.check_latchup
+build/gds/tia_pair.gds`, commit 493587f). The
+four faults of `signoff/tia_pair.toml` are caught in the run of
+`make signoff-tia_pair` at commit 493587f: the R_F head
 on OUT opened in the GDS by `tests/faults/open_rf_terminal.py` fails LVS
 ("port OUT lacks 1 rppd end"), the replica with one Q1 unit fewer, drawn as
 a dummy and DRC and LVS clean, fails the offset row on the extraction
-(16.9 mV, 3 sigma at slow), the halved R_F fails the gain row, and the
+(17.1 mV, 3 sigma at slow), the halved R_F fails the gain row, and the
 equation fault fails its test.
 
 ### tia_bias
@@ -637,7 +643,14 @@ as drawn reads 594.99 nA at slow against 591.83 nA before (+0.53 %),
 3.856 GHz against 3.878 GHz.
 CB3 on VB3 is fourteen hv NMOS gates of 22 um by 2 um, which stay in
 inversion at every corner and hold at least the 2.41 pF that the study
-keeps (`tests/bias/test_moscap.py`).
+keeps (`tests/bias/test_moscap.py`). Their channels are 22 um wide, more than
+the 20 um that LU.b of the SG13G2 layout rules (section 7.2) allows between any part of N+Activ
+and a substrate tie, so their strip has a second row of ties to VSS over the
+gate straps besides the row under the units, and `layout/check_latchup.py`
+finds every part within 11.61 um of a tie (`python -m layout.check_latchup
+build/gds/tia_bias.gds`, commit 493587f). The kit's DRC deck, as sign-off
+runs it, judges LU.b by whole shapes and passes a unit with a tie within
+20 um of any part of it, so the check stands in for the rest of the rule.
 
 `make signoff-tia_bias` runs `signoff run signoff/tia_bias.toml`: DRC, LVS
 and extraction of the cell, and the block's own rows on the extracted netlist
@@ -655,7 +668,7 @@ The bounds are 0.9519 to 1.0521 mA at tt, 0.8654 to 0.9565 mA at the wcs
 rppd corners (slow, highr, cold_lv), 1.0577 to 1.1690 mA at the bcs ones
 (fast, lowr, hot_hv) and 1.9224 to 1.9624 V for V_B3. The figures are
 `build/signoff/tia_bias/spec/values.csv` of `make signoff-tia_bias` at
-commit cfc5c35, which ends `SIGNOFF PASS`, with an area of 12315.6 um2 and 2340 fF of
+commit 493587f, which ends `SIGNOFF PASS`, with an area of 12315.6 um2 and 2346 fF of
 extracted wiring capacitance (`tia_bias.area_um2`, `tia_bias.wiring_fF`),
 against 28357 um2 and 2197 fF before the decoupling study. The floorplan's
 budget for the block is 8000 um2, so `layout:bias-area` stays open. Start-up and the two loops' phase margins are held on
