@@ -60,14 +60,7 @@ def read_placement(path):
     return cell, units
 
 
-def region(layout, top, name, merged=True):
-    """The shapes of a layer in the top cell and below, flattened; an empty region when the layer is absent."""
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return db.Region()
-    shapes = db.Region(top.begin_shapes_rec(index))
-    shapes.merged_semantics = merged
-    return shapes
+region = gds_file.shapes
 
 
 # units

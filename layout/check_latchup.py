@@ -25,25 +25,9 @@ class CheckError(ValueError):
     """A GDS that is missing or cannot be read, or a cell with nothing for the rule to judge."""
 
 
-def read_layout(path):
-    """(layout, top cell) of a GDS with one top cell, in database units of 1 nm."""
-    try:
-        return gds_file.read(path, dbu_um=tech.DBU_UM)
-    except gds_file.GdsError as problem:
-        raise CheckError(str(problem)) from None
-
-
-def region(layout, top, name):
-    """The merged shapes of a layer in the top cell and below; an empty region when the layer is absent."""
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
 def layers(layout, top):
     """(N+Activ outside NWell, substrate ties outside NWell) of the flattened cell."""
-    activ, implant, well = (region(layout, top, name) for name in ("Activ", "pSD", "NWell"))
+    activ, implant, well = (gds_file.shapes(layout, top, name).merged() for name in ("Activ", "pSD", "NWell"))
     outside = activ - well
     return outside - implant, outside & implant
 
@@ -89,7 +73,10 @@ def farthest(nactiv, ties, limit=LIMIT_NM, step=tech.GRID_NM):
 
 def inspect(path, limit=LIMIT_NM):
     """(faults, summary) of a built cell; a summary only where there is no fault."""
-    layout, top = read_layout(path)
+    try:
+        layout, top = gds_file.read(path, dbu_um=tech.DBU_UM)
+    except gds_file.GdsError as problem:
+        raise CheckError(str(problem)) from None
     nactiv, ties = layers(layout, top)
     if nactiv.is_empty():
         raise CheckError(f"{path}: cell {top.name} has no N+Activ outside NWell, nothing for LU.b to judge")

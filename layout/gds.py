@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout import tech
+
 
 class GdsError(ValueError):
     """A GDS that is missing, cannot be read, has another database unit or has not one top cell."""
@@ -27,3 +29,13 @@ def read(path, one_top=True, dbu_um=None):
     if len(tops) != 1:
         raise GdsError(f"GDS {path} has {len(tops)} top cells, not one")
     return layout, tops[0]
+
+
+def shapes(layout, top, name, merged=True):
+    """The shapes of a layer in the top cell and below, flattened; an empty region when the layer is absent."""
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return db.Region()
+    found = db.Region(top.begin_shapes_rec(index))
+    found.merged_semantics = merged
+    return found

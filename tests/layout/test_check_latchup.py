@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import check_latchup, tech
+from layout import check_latchup, gds, tech
 from tests.patched import patched_module
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -162,7 +162,7 @@ def test_the_built_cells_pass(name):
 def test_the_figure_of_tia_bias_is_half_the_space_between_the_decoupling_rows():
     """The hand calculation: the units of the VB3 decoupling strip are the tallest N+Activ, and the part of them
     farthest from a tie lies midway between the row of ties under them and the row over their gate straps."""
-    layout, top = check_latchup.read_layout(built("tia_bias"))
+    layout, top = gds.read(built("tia_bias"))
     nactiv, ties = check_latchup.layers(layout, top)
     tallest = max(nactiv.each(), key=lambda polygon: polygon.bbox().height()).bbox()
     assert tallest.height() == 22000, "the decoupling units of VB3 are 22 um wide"
